@@ -1,0 +1,28 @@
+* {title}
+{libraries}
+.include {netlist}
+{options}
+.temp {temp}
+
+* supplies
+Vvss vss 0 0
+Viovss iovss 0 0
+Vvdd vdd 0 {vdd}
+Viovdd iovdd 0 {vddio}
+
+* driver off
+Vc2p c2p 0 0
+Ven c2p_en 0 0
+
+* pad under test, biased at half the I/O supply
+Vpad pad 0 dc {bias} ac 1
+{device}
+
+.control
+set num_threads=1
+set filetype=binary
+ac lin 1 {frequency} {frequency}
+write ccomp.raw i(Vpad)
+quit 0
+.endc
+.end

@@ -1,0 +1,165 @@
+# I-V tables, V-t tables, ramp and C_comp
+
+package require Tcl 8.6
+package require sovita::spice
+package require sovita::plan
+
+namespace eval ::sovita::extract {}
+
+# Current into the pad of one sweep, keyed by its 10 mV lattice index
+proc ::sovita::extract::sweep {path source} {
+    set raw [::sovita::spice::readRaw $path]
+    set volts [::sovita::spice::vector $raw v(v-sweep)]
+    set amps [::sovita::spice::vector $raw i($source)]
+    set step $::sovita::plan::sweepStep
+    set table [dict create]
+    foreach volt $volts amp $amps {
+        set index [expr {round($volt / $step)}]
+        if {abs($index * $step - $volt) > 1e-6} {
+            error "$path: sweep point $volt V is off the 10 mV lattice"
+        }
+        # ngspice gives the current through the source, so the current into the pad is its negative
+        dict set table $index [expr {-$amp}]
+    }
+    return $table
+}
+
+proc ::sovita::extract::at {sweep volt what} {
+    set index [expr {round($volt / $::sovita::plan::sweepStep)}]
+    if {![dict exists $sweep $index]} {
+        error "the $what sweep has no point at [format %.2f $volt] V"
+    }
+    return [dict get $sweep $index]
+}
+
+# Four I-V tables on the grid, from the three state sweeps
+proc ::sovita::extract::ivTables {folder vddio grid zsource} {
+    set low [sweep [file join $folder low.raw] vpad]
+    set high [sweep [file join $folder high.raw] vpad]
+    set off [sweep [file join $folder z.raw] $zsource]
+
+    set tables [dict create grid $grid pulldown {} pullup {} gnd {} power {}]
+    set half [expr {$vddio / 2.0}]
+    foreach volt $grid {
+        set mirror [expr {$vddio - $volt}]
+        set offHere [at $off $volt Z]
+        set offMirror [at $off $mirror Z]
+        dict lappend tables pulldown [expr {[at $low $volt LOW] - $offHere}]
+        dict lappend tables pullup [expr {[at $high $mirror HIGH] - $offMirror}]
+        dict lappend tables gnd [expr {$volt < $half - 1e-9 ? $offHere : 0.0}]
+        dict lappend tables power [expr {$mirror >= $half - 1e-9 ? $offMirror : 0.0}]
+    }
+    dict set tables sweeps [dict create low $low high $high z $off]
+    return $tables
+}
+
+# Value of a piecewise-linear curve at x
+proc ::sovita::extract::interpolate {xs ys x} {
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} {
+        error "a curve needs two points or more and as many values ($count and [llength $ys])"
+    }
+    if {$x <= [lindex $xs 0]} {
+        return [lindex $ys 0]
+    }
+    if {$x >= [lindex $xs end]} {
+        return [lindex $ys end]
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $xs $middle] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set x0 [lindex $xs $low]
+    set x1 [lindex $xs $high]
+    set y0 [lindex $ys $low]
+    set y1 [lindex $ys $high]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
+}
+
+# First time a curve crosses a level, between its samples
+proc ::sovita::extract::crossing {times volts level} {
+    set previousTime [lindex $times 0]
+    set previous [lindex $volts 0]
+    foreach time [lrange $times 1 end] volt [lrange $volts 1 end] {
+        if {($previous - $level) * ($volt - $level) <= 0 && $volt != $previous} {
+            return [expr {$previousTime + ($time - $previousTime) * ($level - $previous) / double($volt - $previous)}]
+        }
+        set previousTime $time
+        set previous $volt
+    }
+    error "the waveform never crosses [format %.4g $level] V"
+}
+
+# One edge into one fixture, from the stimulus crossing on
+proc ::sovita::extract::waveform {path stimulusCross runEnd} {
+    set raw [::sovita::spice::readRaw $path]
+    set times [::sovita::spice::vector $raw time]
+    set volts [::sovita::spice::vector $raw v(pad)]
+
+    set startValue [interpolate $times $volts $stimulusCross]
+    set endValue [lindex $volts end]
+    set swing [expr {abs($endValue - $startValue)}]
+    if {$swing < 1e-3} {
+        error "$path: the pad moved by [format %.3g $swing] V, so the edge never came"
+    }
+
+    # Settling time: the last sample more than 0.1% of the swing from the end value
+    set band [expr {1e-3 * $swing}]
+    set settle $stimulusCross
+    foreach time $times volt $volts {
+        if {abs($volt - $endValue) > $band} {
+            set settle $time
+        }
+    }
+    if {$settle > $runEnd - 2e-9} {
+        error "$path: the pad was still moving at [format %.4g $settle] s, too close to the end of the run to call it settled"
+    }
+
+    set shifted {}
+    set kept {}
+    foreach time $times volt $volts {
+        if {$time >= $stimulusCross} {
+            lappend shifted [expr {$time - $stimulusCross}]
+            lappend kept $volt
+        }
+    }
+    return [dict create times $shifted volts $kept start $startValue end $endValue \
+        settle [expr {$settle - $stimulusCross}]]
+}
+
+# 20% to 80% slew of an edge, as a voltage step and a time
+proc ::sovita::extract::ramp {wave} {
+    set start [dict get $wave start]
+    set end [dict get $wave end]
+    set times [dict get $wave times]
+    set volts [dict get $wave volts]
+    set low [expr {$start + 0.2 * ($end - $start)}]
+    set high [expr {$start + 0.8 * ($end - $start)}]
+    set duration [expr {[crossing $times $volts $high] - [crossing $times $volts $low]}]
+    if {$duration <= 0} {
+        error "the edge reaches 80% before 20%"
+    }
+    return [list [expr {abs($high - $low)}] $duration]
+}
+
+# C_comp from the pad admittance of the AC run
+proc ::sovita::extract::ccomp {path frequency} {
+    set raw [::sovita::spice::readRaw $path]
+    if {![dict get $raw _complex]} {
+        error "$path holds no complex data, so it is no AC run"
+    }
+    lassign [lindex [::sovita::spice::vector $raw i(vpad)] 0] real imaginary
+    set capacitance [expr {-$imaginary / (2 * acos(-1) * $frequency)}]
+    if {$capacitance <= 0} {
+        error "$path: the pad admittance is not capacitive ([format %.4g $capacitance] F)"
+    }
+    return $capacitance
+}
+
+package provide sovita::extract 0.1

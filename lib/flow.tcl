@@ -1,0 +1,179 @@
+# Stages of sovita in order
+
+package require Tcl 8.6
+package require sovita::spice
+package require sovita::netlist
+package require sovita::plan
+package require sovita::pool
+package require sovita::extract
+package require sovita::ibis
+
+namespace eval ::sovita::flow {}
+
+# CPU seconds of this process and its finished children
+proc ::sovita::flow::cpuSeconds {} {
+    set stream [open /proc/self/stat r]
+    set fields [split [lindex [split [read $stream] )] end]]
+    close $stream
+    set ticks 0
+    foreach index {12 13 14 15} {
+        incr ticks [lindex $fields $index]
+    }
+    return [expr {$ticks / 100.0}]
+}
+
+proc ::sovita::flow::say {text} {
+    puts "sovita: $text"
+    flush stdout
+}
+
+# Netlist copy and diode copy under build
+proc ::sovita::flow::netlists {build} {
+    set kit [::sovita::spice::kit]
+    set outputs [lsearch -all -inline -glob $::sovita::plan::pads sg13g2_IOPadOut*]
+    set netlist [file join $build netlist sg13g2_io.spi]
+    set diodes [file join $build netlist diodes.lib]
+    ::sovita::netlist::copy [dict get $kit netlist] $netlist $outputs
+    set changed [::sovita::netlist::diodeCopy [file join [dict get $kit models] diodes.lib] $diodes]
+    say "netlist: copied the kit's sg13g2_io.spi with [llength $outputs] driver-off variants, diode copy with $changed transit times set to zero"
+    return [dict create netlist [file normalize $netlist] diodes [file normalize $diodes]]
+}
+
+# Tables of one pad and column from its finished runs
+proc ::sovita::flow::extractColumn {pad column results grid} {
+    set corner [::sovita::plan::column $column]
+    set folder [dict get $results $pad.$column.iv folder]
+    set zsource [expr {[::sovita::plan::kind $pad] eq "output" ? "vpadoff" : "vpad"}]
+    set data [dict create iv [::sovita::extract::ivTables $folder [dict get $corner vddio] $grid $zsource]]
+    foreach edge {rise fall} {
+        foreach fixture {gnd vddio} {
+            set path [file join [dict get $results $pad.$column.$edge.$fixture folder] vt.raw]
+            dict set data wave $edge.$fixture [::sovita::extract::waveform $path \
+                [::sovita::plan::stimulusCross] [::sovita::plan::runEnd]]
+        }
+    }
+    dict set data ramp rise [::sovita::extract::ramp [dict get $data wave rise.gnd]]
+    dict set data ramp fall [::sovita::extract::ramp [dict get $data wave fall.vddio]]
+    dict set data ccomp [::sovita::extract::ccomp \
+        [file join [dict get $results $pad.$column.ccomp folder] ccomp.raw] $::sovita::plan::ccompFrequency]
+    return $data
+}
+
+# Whole flow: netlist, plan, pool, extract, writer
+proc ::sovita::flow::ibis {args} {
+    array set options [list -pads $::sovita::plan::pads -columns $::sovita::plan::columns \
+        -build build -jobs 2 -launch {} -out {}]
+    foreach {key value} $args {
+        if {![info exists options($key)]} {
+            error "unknown option $key (known: [join [lsort [array names options]] {, }])"
+        }
+        set options($key) $value
+    }
+    set build [file normalize $options(-build)]
+    set out [expr {$options(-out) eq "" ? [file join $build ibis sg13g2_io.ibs] : $options(-out)}]
+    foreach pad $options(-pads) {
+        ::sovita::plan::kind $pad
+    }
+    if {[lsort $options(-columns)] ne [lsort $::sovita::plan::columns]} {
+        error "an IBIS file needs the columns typ, min and max (given: $options(-columns))"
+    }
+    set corners [dict create]
+    foreach column $options(-columns) {
+        dict set corners $column [::sovita::plan::column $column]
+    }
+
+    set cpu [cpuSeconds]
+    set paths [netlists $build]
+    set stages [dict create netlist [expr {[cpuSeconds] - $cpu}]]
+
+    set cpu [cpuSeconds]
+    set jobs [::sovita::plan::jobs $options(-pads) $options(-columns) $paths]
+    say "plan: [llength $jobs] runs for [llength $options(-pads)] pads at [join $options(-columns) {, }]"
+    lassign [::sovita::pool::run $build $jobs -jobs $options(-jobs) -launch $options(-launch)] results counts
+    dict set stages pool [expr {[cpuSeconds] - $cpu}]
+
+    set cpu [cpuSeconds]
+    set vddioList {}
+    foreach column $options(-columns) {
+        lappend vddioList [dict get $corners $column vddio]
+    }
+    set grid [::sovita::plan::grid $vddioList]
+    set data [dict create]
+    set leftOut [dict create]
+    foreach pad $options(-pads) {
+        set failed {}
+        dict for {id result} $results {
+            if {[string match $pad.* $id] && [dict get $result status] ne "ok"} {
+                lappend failed "$id: [dict get $result message]"
+            }
+        }
+        if {$failed ne ""} {
+            dict set leftOut $pad [join $failed "; "]
+            continue
+        }
+        try {
+            foreach column $options(-columns) {
+                dict set data $pad $column [extractColumn $pad $column $results $grid]
+            }
+        } on error {message} {
+            dict set leftOut $pad $message
+            dict unset data $pad
+        }
+    }
+    dict set stages extract [expr {[cpuSeconds] - $cpu}]
+
+    set cpu [cpuSeconds]
+    set written [lmap pad $options(-pads) {expr {[dict exists $data $pad] ? $pad : [continue]}}]
+    dict for {pad reason} $leftOut {
+        say "left out $pad: $reason"
+    }
+    if {$written eq ""} {
+        error "no pad could be modelled, so no IBIS file was written"
+    }
+    set notes [list \
+        "The transient runs load a copy of the kit's diodes.lib in which the transit time of the dantenna and dpantenna model cards is zero. With the kit's value ngspice 45 stops the pad transients with a time step too small. The pads stay within their rails into every fixture, so the diodes store no diffusion charge there." \
+        "I-V tables are taken from 10 mV DC sweeps at exact grid points, clamps measured with the driver off and subtracted. The tables are not yet made monotonic per state, and the load-line end points are not yet checked." \
+        "\[Package\] is zero: the models are of the bare die."]
+    ::sovita::netlist::writeText $out [::sovita::ibis::document [file tail $out] $written $data $corners $notes]
+    say "writer: [file tail $out] holds [llength $written] of [llength $options(-pads)] pads"
+    dict set stages writer [expr {[cpuSeconds] - $cpu}]
+
+    report $build $written $leftOut $results $counts $stages $data
+    return [dict create written $written leftOut $leftOut file $out stages $stages counts $counts]
+}
+
+# Short text report of the call
+proc ::sovita::flow::report {build written leftOut results counts stages data} {
+    set lines [list "sovita ibis report" "" "runs started: [dict get $counts started], failed for good: [dict get $counts failed]"]
+    dict for {id result} $results {
+        if {[dict get $result status] eq "ok" && [dict get $result attempt] > 0} {
+            lappend lines "$id passed on attempt [expr {[dict get $result attempt] + 1}] with [dict get $result options]"
+        }
+        foreach note [dict get $result notes] {
+            lappend lines "  $id $note"
+        }
+    }
+    lappend lines "" "CPU seconds per stage:"
+    dict for {stage seconds} $stages {
+        lappend lines [format "  %-8s %8.1f" $stage $seconds]
+    }
+    lappend lines "" "C_comp of the netlist (pF), typ min max:"
+    foreach pad $written {
+        set row [format "  %-24s" $pad]
+        foreach column {typ min max} {
+            append row [format " %7.4f" [expr {[dict get $data $pad $column ccomp] * 1e12}]]
+        }
+        lappend lines $row
+    }
+    if {[dict size $leftOut] > 0} {
+        lappend lines "" "Pads left out of the file:"
+        dict for {pad reason} $leftOut {
+            lappend lines "  $pad: $reason"
+        }
+    }
+    set path [file join $build reports sovita.txt]
+    ::sovita::netlist::writeText $path "[join $lines \n]\n"
+    say "report: $path"
+}
+
+package provide sovita::flow 0.1

@@ -1,0 +1,142 @@
+# Netlist copy and driver-off variants
+
+package require Tcl 8.6
+
+namespace eval ::sovita::netlist {
+    variable predriver sg13g2_GateLevelUpInv
+    variable antennaDiodes {dantenna dpantenna}
+}
+
+proc ::sovita::netlist::readText {path} {
+    if {![file readable $path]} {
+        error "can't read $path"
+    }
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+proc ::sovita::netlist::writeText {path text} {
+    file mkdir [file dirname $path]
+    set stream [open $path.tmp w]
+    puts -nonewline $stream $text
+    close $stream
+    file rename -force $path.tmp $path
+}
+
+# Body lines of one .subckt, with its port list first
+proc ::sovita::netlist::subckt {text name} {
+    set lines [split [string map {"\n+" " "} $text] \n]
+    set inside 0
+    set found {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {!$inside && $first eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
+            set inside 1
+            lappend found [lrange $words 2 end]
+            continue
+        }
+        if {$inside && $first eq ".ends"} {
+            return $found
+        }
+        if {$inside && $line ne "" && ![string match {\**} [string trim $line]]} {
+            lappend found $line
+        }
+    }
+    if {$inside} {
+        error "subcircuit $name has no .ends"
+    }
+    error "the netlist has no subcircuit $name"
+}
+
+proc ::sovita::netlist::ports {text name} {
+    return [lindex [subckt $text $name] 0]
+}
+
+# Driver-off variant of an output pad
+proc ::sovita::netlist::offVariant {text pad} {
+    variable predriver
+    set body [subckt $text $pad]
+    set ports [lindex $body 0]
+    set gatePorts [ports $text $predriver]
+    set ngateAt [lsearch -exact $gatePorts ngate]
+    set pgateAt [lsearch -exact $gatePorts pgate]
+    if {$ngateAt < 0 || $pgateAt < 0} {
+        error "$predriver has no ngate or pgate port (its ports: $gatePorts)"
+    }
+
+    set lines [list ".subckt ${pad}_off $ports"]
+    set replaced 0
+    foreach line [lrange $body 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words end] $predriver]} {
+            set nodes [lrange $words 1 end-1]
+            set ngate [lindex $nodes $ngateAt]
+            set pgate [lindex $nodes $pgateAt]
+            lappend lines "* $predriver left out, output gates held off"
+            lappend lines "Vngate_off $ngate iovss 0"
+            lappend lines "Vpgate_off $pgate iovdd 0"
+            incr replaced
+            continue
+        }
+        lappend lines $line
+    }
+    if {$replaced != 1} {
+        error "$pad holds $replaced instances of $predriver, so its driver can't be turned off"
+    }
+    lappend lines ".ends ${pad}_off"
+    return [join $lines \n]
+}
+
+# Netlist copy with the variants appended
+proc ::sovita::netlist::copy {source target outputPads} {
+    set text [readText $source]
+    set variants {}
+    foreach pad $outputPads {
+        lappend variants [offVariant $text $pad]
+    }
+    set added [join [list "" "* Driver-off variants added by sovita" {*}$variants ""] \n]
+    writeText $target $text$added
+    return $target
+}
+
+# Kit diodes with zero transit time
+proc ::sovita::netlist::diodeCopy {source target} {
+    variable antennaDiodes
+    set text [readText $source]
+
+    set models {}
+    foreach diode $antennaDiodes {
+        foreach line [lrange [subckt $text $diode] 1 end] {
+            set words [regexp -all -inline {\S+} $line]
+            if {[string match -nocase d* [lindex $words 0]]} {
+                lappend models [string tolower [lindex $words 3]]
+            }
+        }
+    }
+    if {$models eq ""} {
+        error "$source holds no diode model under [join $antennaDiodes { or }]"
+    }
+
+    set changed 0
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.model\s+(\S+)\s} $line -> model]
+                && [string tolower $model] in $models
+                && [regexp -nocase {\mtt\s*=\s*[-+0-9.eE]+} $line]} {
+            regsub -nocase {\mtt\s*=\s*[-+0-9.eE]+} $line {tt=0} line
+            incr changed
+        }
+        lappend lines $line
+    }
+    if {$changed == 0} {
+        error "$source sets no transit time on [join $models {, }]; the kit has changed"
+    }
+    set head "* Copy of the kit's diodes.lib made by sovita: transit time set to zero on [join $models {, }]"
+    writeText $target "$head\n[join $lines \n]"
+    return $changed
+}
+
+package provide sovita::netlist 0.1

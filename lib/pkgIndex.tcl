@@ -1,0 +1,12 @@
+# Package index of the sovita stages
+foreach {name file} {
+    sovita::spice spice.tcl
+    sovita::netlist netlist.tcl
+    sovita::plan plan.tcl
+    sovita::pool pool.tcl
+    sovita::extract extract.tcl
+    sovita::ibis ibis.tcl
+    sovita::flow flow.tcl
+} {
+    package ifneeded $name 0.1 [list source [file join $dir $file]]
+}

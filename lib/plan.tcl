@@ -1,0 +1,294 @@
+# Pads, corners and the runs they need
+
+package require Tcl 8.6
+package require sovita::spice
+
+namespace eval ::sovita::plan {
+    variable home [file dirname [file dirname [file normalize [info script]]]]
+
+    variable pads {
+        sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA
+        sg13g2_IOPadTriOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadTriOut30mA
+        sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA
+    }
+    variable columns {typ min max}
+
+    # Sweep and grid, in volts
+    variable sweepStart -4.2
+    variable sweepStop 7.2
+    variable sweepStep 0.01
+    variable gridLow -3.6
+    variable gridHigh 7.2
+
+    # Transient, in seconds
+    variable edgeStart 1e-9
+    variable edgeTime 100e-12
+    variable settleWindow 10e-9
+    variable timeStep 5e-12
+    variable timeMax 20e-12
+    variable stallChunk 500
+    variable stallRounds 60
+
+    variable ccompFrequency 10e6
+}
+
+# Kind of a pad, from its name
+proc ::sovita::plan::kind {pad} {
+    variable pads
+    if {$pad ni $pads} {
+        error "unknown pad '$pad' (known: [join $pads {, }])"
+    }
+    switch -glob -- $pad {
+        sg13g2_IOPadOut* {return output}
+        sg13g2_IOPadTriOut* {return 3-state}
+        sg13g2_IOPadInOut* {return io}
+    }
+}
+
+proc ::sovita::plan::ratedDrive {pad} {
+    regexp {(\d+)mA$} $pad -> milliamps
+    return [expr {$milliamps * 1e-3}]
+}
+
+# Corners of the locked specification file
+proc ::sovita::plan::corners {{path {}}} {
+    variable home
+    if {$path eq ""} {
+        set path [file join $home signoff sg13g2_io.limits.toml]
+    }
+    if {![file readable $path]} {
+        error "can't read the corner table $path"
+    }
+    set stream [open $path r]
+    set lines [split [read $stream] \n]
+    close $stream
+
+    set found [dict create]
+    set blocks 0
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "\[\[corner\]\]"} {
+            set count [incr blocks]
+            set entries($count) {}
+            continue
+        }
+        if {![info exists count] || $line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[string index $line 0] eq "\["} {
+            unset count
+            continue
+        }
+        if {[regexp {^(\w+)\s*=\s*"([^"]*)"$} $line -> key value]} {
+            lappend entries($count) $key $value
+        } elseif {[regexp {^params\s*=\s*\{\s*vddio\s*=\s*([-+0-9.eE]+)\s*\}$} $line -> value]} {
+            lappend entries($count) vddio $value
+        } elseif {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)$} $line -> key value]} {
+            lappend entries($count) $key $value
+        } else {
+            error "$path: can't read the corner line '$line'"
+        }
+    }
+    foreach index [lsort -integer [array names entries]] {
+        set entry $entries($index)
+        foreach key {name process vdd temp vddio} {
+            if {![dict exists $entry $key]} {
+                error "$path: corner [expr {[dict exists $entry name] ? [dict get $entry name] : $index}] has no $key"
+            }
+        }
+        set temp [dict get $entry temp]
+        if {$temp < -40 || $temp > 125} {
+            error "$path: corner [dict get $entry name] lies at $temp C, outside -40 C to 125 C"
+        }
+        dict set found [dict get $entry name] [dict remove $entry name]
+    }
+    if {[dict size $found] == 0} {
+        error "$path holds no corner"
+    }
+    return $found
+}
+
+# Corner of one IBIS column
+proc ::sovita::plan::column {name {path {}}} {
+    variable columns
+    if {$name ni $columns} {
+        error "unknown column '$name' (one of [join $columns {, }])"
+    }
+    set table [corners $path]
+    if {![dict exists $table $name]} {
+        error "the corner table has no corner $name"
+    }
+    return [dict get $table $name]
+}
+
+# Voltage grid shared by every I-V table
+proc ::sovita::plan::grid {vddioList} {
+    variable gridLow
+    variable gridHigh
+    set steps {}
+    set bends [list 0]
+    foreach vddio $vddioList {
+        lappend bends [expr {round($vddio * 100)}]
+    }
+
+    # Coarse points every 300 mV, counted in 10 mV steps
+    for {set at [expr {round($gridLow * 100)}]} {$at <= round($gridHigh * 100)} {incr at 30} {
+        lappend steps $at
+    }
+
+    # Fine points every 100 mV within 1 V of each bend
+    foreach bend $bends {
+        for {set at [expr {$bend - 100}]} {$at <= $bend + 100} {incr at 10} {
+            lappend steps $at
+        }
+    }
+
+    set points {}
+    foreach at [lsort -integer -unique $steps] {
+        if {$at >= round($gridLow * 100) && $at <= round($gridHigh * 100)} {
+            lappend points [format %.2f [expr {$at / 100.0}]]
+        }
+    }
+    if {[llength $points] > 100} {
+        error "the voltage grid has [llength $points] points, more than the 100 that an IBIS table holds"
+    }
+    return $points
+}
+
+# Instance lines of the pad under test
+proc ::sovita::plan::device {pad {state on} {name Xdut} {node pad}} {
+    set kind [kind $pad]
+    set ports [dict get {
+        output {vss vdd iovss iovdd c2p pad}
+        3-state {vss vdd iovss iovdd c2p c2p_en pad}
+        io {vss vdd iovss iovdd p2c c2p c2p_en pad}
+    } $kind]
+    set cell $pad
+    if {$state eq "off" && $kind eq "output"} {
+        set cell ${pad}_off
+    }
+    return "$name [lreplace $ports end end $node] $cell"
+}
+
+proc ::sovita::plan::common {pad column paths attempt} {
+    set corner [::sovita::plan::column $column]
+    return [dict create \
+        libraries [::sovita::spice::libraries [dict get $corner process]] \
+        netlist [dict get $paths netlist] \
+        options [::sovita::spice::options $attempt] \
+        temp [dict get $corner temp] \
+        vdd [dict get $corner vdd] \
+        vddio [dict get $corner vddio]]
+}
+
+# DC deck of the three states
+proc ::sovita::plan::ivDeck {pad column paths attempt} {
+    variable sweepStart
+    variable sweepStop
+    variable sweepStep
+    set fields [common $pad $column $paths $attempt]
+    set sweep "$sweepStart $sweepStop $sweepStep"
+    if {[kind $pad] eq "output"} {
+        set device "[device $pad]\nVpadoff padoff 0 0\n[device $pad off Xoff padoff]"
+        set zsweep "dc Vpadoff $sweep"
+        set zsource Vpadoff
+    } else {
+        set device [device $pad]
+        set zsweep "alter Ven dc=0\ndc Vpad $sweep"
+        set zsource Vpad
+    }
+    dict set fields title "$pad $column: LOW, HIGH and Z sweeps of the pad"
+    dict set fields device $device
+    dict set fields zsweep $zsweep
+    dict set fields zsource $zsource
+    dict set fields vstart $sweepStart
+    dict set fields vstop $sweepStop
+    dict set fields vstep $sweepStep
+    return [::sovita::spice::fill [::sovita::spice::template iv] $fields]
+}
+
+# Transient deck of one edge into one fixture
+proc ::sovita::plan::vtDeck {pad column edge fixture paths attempt} {
+    variable edgeStart
+    variable edgeTime
+    variable settleWindow
+    variable timeStep
+    variable timeMax
+    variable stallChunk
+    variable stallRounds
+    set fields [common $pad $column $paths $attempt]
+    set vdd [dict get $fields vdd]
+    lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
+    dict set fields title "$pad $column: [expr {$edge eq "rise" ? "rising" : "falling"}] edge into 50 ohm to [expr {$fixture eq "gnd" ? "ground" : "VDDIO"}]"
+    dict set fields diodes ".include [dict get $paths diodes]"
+    dict set fields device [device $pad]
+    dict set fields from $from
+    dict set fields to $to
+    dict set fields start [format %g $edgeStart]
+    dict set fields end [format %g [expr {$edgeStart + $edgeTime}]]
+    dict set fields fixture [expr {$fixture eq "gnd" ? 0 : "iovdd"}]
+    dict set fields tstep [format %g $timeStep]
+    dict set fields tmax [format %g $timeMax]
+    dict set fields tstop [format %g [runEnd]]
+    dict set fields chunk $stallChunk
+    dict set fields rounds $stallRounds
+    return [::sovita::spice::fill [::sovita::spice::template vt] $fields]
+}
+
+proc ::sovita::plan::runEnd {} {
+    variable edgeStart
+    variable edgeTime
+    variable settleWindow
+    return [expr {$edgeStart + $edgeTime + $settleWindow}]
+}
+
+# Instant the stimulus crosses VDD/2
+proc ::sovita::plan::stimulusCross {} {
+    variable edgeStart
+    variable edgeTime
+    return [expr {$edgeStart + $edgeTime / 2.0}]
+}
+
+# AC deck for C_comp, driver off
+proc ::sovita::plan::ccompDeck {pad column paths attempt} {
+    variable ccompFrequency
+    set fields [common $pad $column $paths $attempt]
+    dict set fields title "$pad $column: pad admittance with the driver off"
+    dict set fields device [device $pad off]
+    dict set fields bias [expr {[dict get $fields vddio] / 2.0}]
+    dict set fields frequency [format %g $ccompFrequency]
+    return [::sovita::spice::fill [::sovita::spice::template ccomp] $fields]
+}
+
+# Every run of the given pads and columns
+proc ::sovita::plan::jobs {pads columns paths} {
+    variable sweepStart
+    variable sweepStop
+    variable sweepStep
+    set count [expr {round(($sweepStop - $sweepStart) / $sweepStep) + 1}]
+    set jobs {}
+    foreach pad $pads {
+        kind $pad
+        foreach column $columns {
+            column $column
+            lappend jobs [dict create id $pad.$column.iv \
+                deck [list ::sovita::plan::ivDeck $pad $column $paths] \
+                outputs [dict create low.raw [list ::sovita::pool::points $count] \
+                    high.raw [list ::sovita::pool::points $count] \
+                    z.raw [list ::sovita::pool::points $count]]]
+            foreach edge {rise fall} {
+                foreach fixture {gnd vddio} {
+                    lappend jobs [dict create id $pad.$column.$edge.$fixture \
+                        deck [list ::sovita::plan::vtDeck $pad $column $edge $fixture $paths] \
+                        outputs [dict create vt.raw [list ::sovita::pool::reaches [runEnd]]]]
+                }
+            }
+            lappend jobs [dict create id $pad.$column.ccomp \
+                deck [list ::sovita::plan::ccompDeck $pad $column $paths] \
+                outputs [dict create ccomp.raw [list ::sovita::pool::points 1]]]
+        }
+    }
+    return $jobs
+}
+
+package provide sovita::plan 0.1

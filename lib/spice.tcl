@@ -1,0 +1,175 @@
+# ngspice decks and raw files
+
+package require Tcl 8.6
+package require sha256
+
+namespace eval ::sovita::spice {
+    variable home [file dirname [file dirname [file normalize [info script]]]]
+
+    # Retry list, tried in order when a run fails
+    variable retries {
+        {}
+        {method=gear}
+        {method=gear itl1=500 itl2=200 itl4=50 gminsteps=20 srcsteps=20}
+    }
+
+    # Lines of an ngspice log that void its results
+    variable errorPattern {(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|unable to open|no such command|could not find|unknown subckt|too (few|many) parameters for subcircuit|^sovita: }
+}
+
+# Kit locations
+proc ::sovita::spice::kit {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, so the kit can't be found"
+    }
+    set root [file join $::env(PDK_ROOT) ihp-sg13g2]
+    if {![file isdirectory $root]} {
+        error "no ihp-sg13g2 kit under PDK_ROOT ($::env(PDK_ROOT))"
+    }
+    return [dict create \
+        root $root \
+        models [file join $root libs.tech ngspice models] \
+        spiceinit [file join $root libs.tech ngspice .spiceinit] \
+        netlist [file join $root libs.ref sg13g2_io spice sg13g2_io.spi] \
+        liberty [file join $root libs.ref sg13g2_io lib]]
+}
+
+# Template text with every {name} field filled
+proc ::sovita::spice::fill {template fields} {
+    set text $template
+    dict for {name value} $fields {
+        set text [string map [list "\{$name\}" $value] $text]
+    }
+    if {[regexp {\{([a-z_]+)\}} $text -> left]} {
+        error "deck template has no value for the field {$left}"
+    }
+    return $text
+}
+
+proc ::sovita::spice::template {name} {
+    variable home
+    set path [file join $home decks $name.sp]
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+# Model library lines of a corner
+proc ::sovita::spice::libraries {process} {
+    set models [dict get [kit] models]
+    switch -- $process {
+        ss - ff {set diode dio_$process}
+        tt - sf - fs {set diode dio_tt}
+        default {error "unknown process '$process' (one of tt ss ff sf fs)"}
+    }
+    return [join [list \
+        ".lib $models/cornerMOSlv.lib mos_$process" \
+        ".lib $models/cornerMOShv.lib mos_$process" \
+        ".lib $models/cornerDIO.lib $diode" \
+        ".lib $models/cornerRES.lib res_typ"] \n]
+}
+
+# Options line of one retry
+proc ::sovita::spice::options {attempt} {
+    variable retries
+    set entry [lindex $retries $attempt]
+    if {$entry eq ""} {
+        return "* first attempt, default options"
+    }
+    return ".options $entry"
+}
+
+# Binary raw file as a dict of vectors
+proc ::sovita::spice::readRaw {path} {
+    if {![file exists $path]} {
+        error "raw file $path does not exist"
+    }
+    set stream [open $path rb]
+    set data [read $stream]
+    close $stream
+
+    set marker [string first "Binary:\n" $data]
+    if {$marker < 0} {
+        error "raw file $path has no binary section (garbled or written as text)"
+    }
+    set header [encoding convertfrom iso8859-1 [string range $data 0 [expr {$marker - 1}]]]
+    set body [string range $data [expr {$marker + 8}] end]
+
+    set count -1
+    set points -1
+    set complex 0
+    set names {}
+    set inVariables 0
+    foreach line [split $header \n] {
+        if {$inVariables} {
+            if {[regexp {^\s+(\d+)\s+(\S+)\s+\S+} $line -> index name]} {
+                lappend names [string tolower $name]
+                continue
+            }
+            set inVariables 0
+        }
+        switch -regexp -matchvar match -- $line {
+            {^No\. Variables:\s*(\d+)} {set count [lindex $match 1]}
+            {^No\. Points:\s*(\d+)} {set points [lindex $match 1]}
+            {^Flags:.*complex} {set complex 1}
+            {^Variables:} {set inVariables 1}
+        }
+    }
+    if {$count < 1 || $points < 1 || [llength $names] != $count} {
+        error "raw file $path has a garbled header ($count variables, $points points, [llength $names] names)"
+    }
+
+    # Check the size before scanning, because binary scan stops silently at a short end
+    set width [expr {$complex ? 2 : 1}]
+    set expected [expr {8 * $count * $points * $width}]
+    if {[string length $body] != $expected} {
+        error "raw file $path holds [string length $body] bytes of data where $points points need $expected (truncated)"
+    }
+    binary scan $body q* numbers
+
+    set vectors [dict create _points $points _complex $complex]
+    foreach name $names {
+        dict set vectors $name {}
+    }
+    set stride [expr {$count * $width}]
+    for {set point 0} {$point < $points} {incr point} {
+        set base [expr {$point * $stride}]
+        for {set index 0} {$index < $count} {incr index} {
+            set at [expr {$base + $index * $width}]
+            if {$complex} {
+                dict lappend vectors [lindex $names $index] [lrange $numbers $at [expr {$at + 1}]]
+            } else {
+                dict lappend vectors [lindex $names $index] [lindex $numbers $at]
+            }
+        }
+    }
+    return $vectors
+}
+
+# Vector of a raw dict, by name
+proc ::sovita::spice::vector {raw name} {
+    set name [string tolower $name]
+    if {![dict exists $raw $name]} {
+        error "raw data holds no vector $name (it holds [join [dict keys $raw] {, }])"
+    }
+    return [dict get $raw $name]
+}
+
+# Error lines of an ngspice log
+proc ::sovita::spice::logErrors {text} {
+    variable errorPattern
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp $errorPattern $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+proc ::sovita::spice::digest {text} {
+    return [::sha2::sha256 -hex $text]
+}
+
+package provide sovita::spice 0.1
