@@ -32,12 +32,13 @@ proc ::sovita::extract::at {sweep volt what} {
     return [dict get $sweep $index]
 }
 
-# Four I-V tables on the grid, from the three state sweeps
-proc ::sovita::extract::ivTables {folder vddio grid zsource} {
-    set low [sweep [file join $folder low.raw] vpad]
-    set high [sweep [file join $folder high.raw] vpad]
-    set off [sweep [file join $folder z.raw] $zsource]
+# Four I-V tables on the grid, from the raw files of the three state sweeps
+proc ::sovita::extract::ivFolder {folder vddio grid zsource} {
+    return [ivTables [sweep [file join $folder low.raw] vpad] [sweep [file join $folder high.raw] vpad] \
+        [sweep [file join $folder z.raw] $zsource] $vddio $grid]
+}
 
+proc ::sovita::extract::ivTables {low high off vddio grid} {
     set tables [dict create grid $grid pulldown {} pullup {} gnd {} power {}]
     set half [expr {$vddio / 2.0}]
     foreach volt $grid {
@@ -99,32 +100,40 @@ proc ::sovita::extract::crossing {times volts level} {
 # One edge into one fixture, from the stimulus crossing on
 proc ::sovita::extract::waveform {path stimulusCross runEnd} {
     set raw [::sovita::spice::readRaw $path]
-    set times [::sovita::spice::vector $raw time]
-    set volts [::sovita::spice::vector $raw v(pad)]
+    try {
+        return [edge [::sovita::spice::vector $raw time] [::sovita::spice::vector $raw v(pad)] $stimulusCross $runEnd]
+    } on error {message} {
+        error "$path: $message"
+    }
+}
 
+proc ::sovita::extract::edge {times volts stimulusCross runEnd} {
     set startValue [interpolate $times $volts $stimulusCross]
     set endValue [lindex $volts end]
     set swing [expr {abs($endValue - $startValue)}]
     if {$swing < 1e-3} {
-        error "$path: the pad moved by [format %.3g $swing] V, so the edge never came"
+        error "the pad moved by [format %.3g $swing] V, so the edge never came"
     }
 
-    # Settling time: the last sample more than 0.1% of the swing from the end value
+    # Settling time: the first sample after the last one outside 0.1% of the swing
     set band [expr {1e-3 * $swing}]
-    set settle $stimulusCross
-    foreach time $times volt $volts {
+    set outside -1
+    set index 0
+    foreach volt $volts {
         if {abs($volt - $endValue) > $band} {
-            set settle $time
+            set outside $index
         }
+        incr index
     }
+    set settle [lindex $times [expr {min($outside + 1, [llength $times] - 1)}]]
     if {$settle > $runEnd - 2e-9} {
-        error "$path: the pad was still moving at [format %.4g $settle] s, too close to the end of the run to call it settled"
+        error "the pad was still moving at [format %.4g $settle] s, too close to the end of the run to call it settled"
     }
 
-    set shifted {}
-    set kept {}
+    set shifted [list 0.0]
+    set kept [list $startValue]
     foreach time $times volt $volts {
-        if {$time >= $stimulusCross} {
+        if {$time > $stimulusCross} {
             lappend shifted [expr {$time - $stimulusCross}]
             lappend kept $volt
         }

@@ -116,6 +116,7 @@ proc ::sovita::netlist::diodeCopy {source target} {
             }
         }
     }
+    set models [lsort -unique $models]
     if {$models eq ""} {
         error "$source holds no diode model under [join $antennaDiodes { or }]"
     }

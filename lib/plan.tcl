@@ -27,7 +27,7 @@ namespace eval ::sovita::plan {
     variable timeStep 5e-12
     variable timeMax 20e-12
     variable stallChunk 500
-    variable stallRounds 60
+    variable stallRounds 6
 
     variable ccompFrequency 10e6
 }
@@ -220,7 +220,11 @@ proc ::sovita::plan::vtDeck {pad column edge fixture paths attempt} {
     set vdd [dict get $fields vdd]
     lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
     dict set fields title "$pad $column: [expr {$edge eq "rise" ? "rising" : "falling"}] edge into 50 ohm to [expr {$fixture eq "gnd" ? "ground" : "VDDIO"}]"
-    dict set fields diodes ".include [dict get $paths diodes]"
+    if {[dict get $paths diodes] eq ""} {
+        dict set fields diodes "* kit diodes unchanged"
+    } else {
+        dict set fields diodes ".include [dict get $paths diodes]"
+    }
     dict set fields device [device $pad]
     dict set fields from $from
     dict set fields to $to

@@ -14,7 +14,7 @@ namespace eval ::sovita::spice {
     }
 
     # Lines of an ngspice log that void its results
-    variable errorPattern {(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|unable to open|no such command|could not find|unknown subckt|too (few|many) parameters for subcircuit|^sovita: }
+    variable errorPattern {(?i)^\s*(error|fatal)\M|simulation\(s\) aborted|interrupted due to error|timestep too small|unable to open|no such command|could not find|unknown subckt|too (few|many) parameters for subcircuit|^sovita: }
 }
 
 # Kit locations

@@ -1,0 +1,28 @@
+* {title}
+{libraries}
+.include {netlist}
+{options}
+.temp {temp}
+
+* supplies
+Vvss vss 0 0
+Viovss iovss 0 0
+Vvdd vdd 0 {vdd}
+Viovdd iovdd 0 {vddio}
+
+* driver off
+Vc2p c2p 0 0
+Ven c2p_en 0 0
+
+* pad under test, a slow triangle about half the I/O supply
+Vpad pad 0 pwl(0 {low} {peak} {high} {stop} {low})
+{device}
+
+.control
+set num_threads=1
+set filetype=binary
+tran {tstep} {stop}
+write ramp.raw i(Vpad)
+quit 0
+.endc
+.end

@@ -1,0 +1,5 @@
+[[corner]]
+name = "typ"
+process = "tt"
+vdd = 1.2
+temp = 25

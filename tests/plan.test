@@ -1,0 +1,130 @@
+# Pads, corners, grid and decks
+source [file join [file dirname [info script]] common.tcl]
+
+set cases [file join $::home tests cases corners]
+
+test corners-locked {the locked file gives the three columns and five unseen corners} -body {
+    set table [::sovita::plan::corners]
+    list [dict keys $table] [dict get $table min]
+} -result {{typ min max unseen_tt_hot unseen_ss_cold unseen_ff_warm unseen_sf unseen_fs} {process ss vdd 1.08 temp 125 vddio 3.0}}
+
+test corners-range-edges {corners at 125 C and -40 C are taken} -body {
+    dict keys [::sovita::plan::corners [file join $cases edge.toml]]
+} -result {hot cold}
+
+test corners-hot {a corner at 126 C fails} -body {
+    ::sovita::plan::corners [file join $cases hot.toml]
+} -returnCodes error -match glob -result {*lies at 126 C, outside -40 C to 125 C}
+
+test corners-cold {a corner at -41 C fails} -body {
+    ::sovita::plan::corners [file join $cases cold.toml]
+} -returnCodes error -match glob -result {*lies at -41 C, outside -40 C to 125 C}
+
+test corners-incomplete {a corner with no I/O supply fails} -body {
+    ::sovita::plan::corners [file join $cases no_vddio.toml]
+} -returnCodes error -match glob -result {*corner typ has no vddio}
+
+test corners-garbled {a line that can't be read fails} -body {
+    ::sovita::plan::corners [file join $cases garbled.toml]
+} -returnCodes error -match glob -result {*can't read the corner line 'vdd == 1.2'}
+
+test corners-missing {a missing corner table fails} -body {
+    ::sovita::plan::corners [file join $cases nokit.toml]
+} -returnCodes error -match glob -result {can't read the corner table*}
+
+test column-unknown {an unknown column fails} -body {
+    ::sovita::plan::column typical
+} -returnCodes error -result {unknown column 'typical' (one of typ, min, max)}
+
+test pad-unknown {an unknown pad name fails and lists the known ones} -body {
+    ::sovita::plan::kind sg13g2_IOPadOut8mA
+} -returnCodes error -match glob -result {unknown pad 'sg13g2_IOPadOut8mA' (known: sg13g2_IOPadOut4mA, *)}
+
+test pad-kinds {each family of pads has its kind} -body {
+    lmap pad {sg13g2_IOPadOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut30mA} {::sovita::plan::kind $pad}
+} -result {output 3-state io}
+
+test rated-drive {rated drive from the pad name} -body {
+    ::sovita::plan::ratedDrive sg13g2_IOPadTriOut16mA
+} -result 0.016
+
+test grid-bounds {the grid spans -3.6 V to 7.2 V on the 10 mV lattice in 100 points or fewer} -body {
+    set grid [::sovita::plan::grid {3.3 3.0 3.6}]
+    set offLattice [lmap volt $grid {expr {abs(round($volt * 100) - $volt * 100) > 1e-6 ? $volt : [continue]}}]
+    list [lindex $grid 0] [lindex $grid end] [expr {[llength $grid] <= 100}] $offLattice
+} -result {-3.60 7.20 1 {}}
+
+test grid-dense {the grid is denser within 1 V of 0 V and of each VDDIO than elsewhere} -body {
+    set grid [::sovita::plan::grid {3.3 3.0 3.6}]
+    proc steps {grid low high} {
+        set inside [lmap volt $grid {expr {$volt >= $low && $volt <= $high ? $volt : [continue]}}]
+        set widest 0
+        foreach a [lrange $inside 0 end-1] b [lrange $inside 1 end] {
+            set widest [expr {max($widest, $b - $a)}]
+        }
+        return [format %.2f $widest]
+    }
+    list [steps $grid -1 1] [steps $grid 2.0 4.6] [steps $grid -3.6 -1.2] [steps $grid 4.8 7.2]
+} -result {0.10 0.10 0.30 0.30}
+
+test grid-mirror {every mirrored point VDDIO - v of every column lies on the sweep lattice} -body {
+    set off {}
+    foreach vddio {3.3 3.0 3.6} {
+        foreach volt [::sovita::plan::grid {3.3 3.0 3.6}] {
+            set mirror [expr {($vddio - $volt) * 100}]
+            if {abs($mirror - round($mirror)) > 1e-6 || $mirror < -420 || $mirror > 720} {
+                lappend off $vddio/$volt
+            }
+        }
+    }
+    set off
+} -result {}
+
+test grid-too-many {a grid that would need more than 100 rows fails} -body {
+    ::sovita::plan::grid {-2.4 2.2 4.4 6.6}
+} -returnCodes error -match glob -result {the voltage grid has * points, more than the 100 that an IBIS table holds}
+
+set paths {netlist /nowhere/sg13g2_io.spi diodes /nowhere/diodes.lib}
+
+test deck-iv-output {the DC deck of an output pad sweeps its driver-off variant for Z} -body {
+    set deck [::sovita::plan::ivDeck sg13g2_IOPadOut16mA typ $paths 0]
+    list [string match "* sg13g2_IOPadOut16mA typ:*" [lindex [split $deck \n] 0]] \
+        [regexp {Xoff vss vdd iovss iovdd c2p padoff sg13g2_IOPadOut16mA_off} $deck] \
+        [regexp {dc Vpadoff -4.2 7.2 0.01} $deck] [regexp {set num_threads=1} $deck] \
+        [regexp {mos_tt} $deck] [regexp {\.temp 25\M} $deck]
+} -result {1 1 1 1 1 1}
+
+test deck-iv-tristate {the DC deck of a 3-state pad turns its enable low for Z} -body {
+    set deck [::sovita::plan::ivDeck sg13g2_IOPadTriOut16mA min $paths 0]
+    list [regexp {alter Ven dc=0\ndc Vpad -4.2 7.2 0.01\nwrite z.raw i\(Vpad\)} $deck] [regexp {mos_ss} $deck] \
+        [regexp {Viovdd iovdd 0 3.0} $deck] [regexp {Vvdd vdd 0 1.08} $deck]
+} -result {1 1 1 1}
+
+test deck-vt {a transient deck loads the diode copy ahead of the kit's libraries and bounds its steps} -body {
+    set deck [::sovita::plan::vtDeck sg13g2_IOPadOut16mA max fall vddio $paths 1]
+    set lines [split $deck \n]
+    list [lindex $lines 1] [string match ".lib *cornerMOSlv.lib mos_ff" [lindex $lines 2]] \
+        [regexp {Rfixture pad iovdd 50} $deck] [regexp {pwl\(0 1.32 1e-09 1.32 1.1e-09 0\)} $deck] \
+        [regexp {\.options method=gear} $deck] [regexp {stop after 500} $deck] [regexp {while rounds < 6} $deck]
+} -result {{.include /nowhere/diodes.lib} 1 1 1 1 1 1}
+
+test deck-vt-kit-diodes {with no diode copy the deck says so and loads the kit's} -body {
+    set deck [::sovita::plan::vtDeck sg13g2_IOPadOut16mA typ rise gnd {netlist /nowhere/a.spi diodes {}} 0]
+    lindex [split $deck \n] 1
+} -result {* kit diodes unchanged}
+
+test deck-ccomp {the AC deck holds the pad at half of VDDIO with the driver off} -body {
+    set deck [::sovita::plan::ccompDeck sg13g2_IOPadOut16mA typ $paths 0]
+    list [regexp {Vpad pad 0 dc 1.65 ac 1} $deck] [regexp {sg13g2_IOPadOut16mA_off} $deck] [regexp {ac lin 1 1e\+07 1e\+07} $deck]
+} -result {1 1 1}
+
+test jobs-count {each pad and column has one DC, four transient and one AC run} -body {
+    set jobs [::sovita::plan::jobs {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut16mA} {typ min max} $paths]
+    list [llength $jobs] [lsort -unique [lmap job $jobs {lindex [split [dict get $job id] .] end}]]
+} -result {36 {ccomp gnd iv vddio}}
+
+test jobs-bad-pad {planning an unknown pad fails before any run} -body {
+    ::sovita::plan::jobs {sg13g2_IOPadOut16mA nokit_pad} {typ} $paths
+} -returnCodes error -match glob -result {unknown pad 'nokit_pad'*}
+
+cleanupTests

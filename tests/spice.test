@@ -1,0 +1,100 @@
+# Deck templates and raw files
+source [file join [file dirname [info script]] common.tcl]
+
+set folder [scratch spice]
+progress "making raw files from a resistor and a capacitor"
+runDeck $folder plain {* resistor and capacitor for the raw reader
+V1 a 0 dc 0 ac 1
+R1 a b 1k
+R2 b 0 1k
+C1 b 0 1p
+.control
+set num_threads=1
+set filetype=binary
+dc V1 0 1 0.25
+write dc.raw i(V1) v(b)
+ac lin 1 1meg 1meg
+write ac.raw i(V1)
+quit 0
+.endc
+.end
+}
+
+test raw-dc {DC sweep read as doubles, every point in place} -body {
+    set raw [::sovita::spice::readRaw [file join $folder dc.raw]]
+    list [dict get $raw _points] [::sovita::spice::vector $raw v(v-sweep)] \
+        [lmap value [::sovita::spice::vector $raw i(v1)] {format %.6g [expr {$value * 1e3}]}]
+} -result {5 {0.0 0.25 0.5 0.75 1.0} {0 -0.125 -0.25 -0.375 -0.5}}
+
+test raw-ac {AC run read as complex pairs} -body {
+    set raw [::sovita::spice::readRaw [file join $folder ac.raw]]
+    list [dict get $raw _complex] [llength [lindex [::sovita::spice::vector $raw i(v1)] 0]]
+} -result {1 2}
+
+test raw-truncated {a raw file cut short fails and names the cause} -body {
+    set stream [open [file join $folder dc.raw] rb]
+    set data [read $stream]
+    close $stream
+    set cut [open [file join $folder cut.raw] wb]
+    puts -nonewline $cut [string range $data 0 end-12]
+    close $cut
+    ::sovita::spice::readRaw [file join $folder cut.raw]
+} -returnCodes error -match glob -result {*truncated*}
+
+test raw-garbled-header {a raw file with a broken header fails} -body {
+    set stream [open [file join $folder dc.raw] rb]
+    set data [read $stream]
+    close $stream
+    set bad [open [file join $folder garbled.raw] wb]
+    puts -nonewline $bad [string map {"No. Points:" "No. Pints:"} $data]
+    close $bad
+    ::sovita::spice::readRaw [file join $folder garbled.raw]
+} -returnCodes error -match glob -result {*garbled header*}
+
+test raw-text {a raw file written as text fails} -body {
+    writeFile [file join $folder text.raw] "Title: x\nNo. Variables: 1\nNo. Points: 1\nValues:\n0 1\n"
+    ::sovita::spice::readRaw [file join $folder text.raw]
+} -returnCodes error -match glob -result {*no binary section*}
+
+test raw-missing {a missing raw file fails} -body {
+    ::sovita::spice::readRaw [file join $folder none.raw]
+} -returnCodes error -match glob -result {*does not exist*}
+
+test raw-vector-missing {asking for a vector that is not there fails} -body {
+    ::sovita::spice::vector [::sovita::spice::readRaw [file join $folder dc.raw]] i(vnone)
+} -returnCodes error -match glob -result {*no vector i(vnone)*}
+
+test fill-fields {every field of a template is filled} -body {
+    ::sovita::spice::fill "* {title}\nR1 a 0 {ohms}" {title test ohms 50}
+} -result "* test\nR1 a 0 50"
+
+test fill-missing {a field left empty fails} -body {
+    ::sovita::spice::fill "* {title}\nR1 a 0 {ohms}" {title test}
+} -returnCodes error -result {deck template has no value for the field {ohms}}
+
+test libraries-skew {a skewed process loads the typical diodes} -body {
+    lmap line [split [::sovita::spice::libraries sf] \n] {lindex $line end}
+} -result {mos_sf mos_sf dio_tt res_typ}
+
+test libraries-unknown {an unknown process fails} -body {
+    ::sovita::spice::libraries xx
+} -returnCodes error -match glob -result {unknown process 'xx'*}
+
+test kit-missing {a kit root that does not exist fails clearly} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) /nokit
+} -body {
+    ::sovita::spice::kit
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -result {no ihp-sg13g2 kit under PDK_ROOT (/nokit)}
+
+test log-errors {error lines of a log are found, notes are not} -body {
+    ::sovita::spice::logErrors "Note: No compatibility mode selected!\nError: no such vector x\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\nWarning: redefinition of .subckt dantenna, ignored"
+} -result {{Error: no such vector x} {doAnalyses: TRAN:  Timestep too small; time = 1e-9}}
+
+test options-retries {each retry has its own options line in the deck} -body {
+    list [::sovita::spice::options 0] [::sovita::spice::options 1]
+} -result {{* first attempt, default options} {.options method=gear}}
+
+cleanupTests
