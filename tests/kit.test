@@ -1,0 +1,126 @@
+# Claims about the kit's pads, each shown by its own ngspice runs
+source [file join [file dirname [info script]] common.tcl]
+
+set build [scratch kit]
+set paths [::sovita::flow::netlists $build]
+
+# Netlist copy with the gate antenna diodes of the output clamps removed
+set text [readFile [dict get $paths netlist]]
+set kept [lmap line [split $text \n] {expr {[regexp -nocase {^XDGATE\s} $line] ? [continue] : $line}}]
+set bare [writeFile [file join $build bare.spi] [join $kept \n]]
+set removed [expr {[llength [split $text \n]] - [llength $kept]}]
+set reference [dict create netlist $bare diodes {}]
+
+proc vtJob {id pad column paths} {
+    return [dict create id $id deck [list ::sovita::plan::vtDeck $pad $column rise gnd $paths] \
+        outputs [dict create vt.raw [list ::sovita::pool::points_any]]]
+}
+proc ::sovita::pool::points_any {raw} {
+    return ""
+}
+
+# Transit-time pairs, the ramp for C_comp, the DR4 sweep and the stall, in one pool call
+set pad sg13g2_IOPadTriOut16mA
+set ramp [dict create pad $pad low 1.55 high 1.75 peak 100e-9 stop 200e-9]
+proc rampDeck {pad paths attempt} {
+    set fields [::sovita::plan::common $pad typ $paths $attempt]
+    dict set fields title "$pad typ: slow triangle on the pad with the driver off"
+    dict set fields device [::sovita::plan::device $pad off]
+    dict set fields low 1.55
+    dict set fields high 1.75
+    dict set fields peak 100e-9
+    dict set fields stop 200e-9
+    dict set fields tstep 0.5e-9
+    return [::sovita::spice::fill [::sovita::spice::template ccomp_ramp] $fields]
+}
+set jobs [list \
+    [vtJob copy.typ $pad typ $paths] [vtJob bare.typ $pad typ $reference] \
+    [vtJob copy.max $pad max $paths] [vtJob bare.max $pad max $reference] \
+    [dict create id ac deck [list ::sovita::plan::ccompDeck $pad typ $paths] outputs [dict create ccomp.raw {::sovita::pool::points 1}]] \
+    [dict create id ramp deck [list rampDeck $pad $paths] outputs [dict create ramp.raw {::sovita::pool::reaches 200e-9}]] \
+    [dict create id dr4 deck [list ::sovita::plan::ivDeck sg13g2_IOPadOut16mA min $paths] \
+        outputs [dict create low.raw {::sovita::pool::points 1141} high.raw {::sovita::pool::points 1141} z.raw {::sovita::pool::points 1141}]] \
+    [dict create id stall deck [list ::sovita::plan::vtDeck $pad min rise gnd $reference] \
+        outputs [dict create vt.raw [list ::sovita::pool::reaches [::sovita::plan::runEnd]]]]]
+progress "running [llength $jobs] kit decks, the stalled one takes about 40 s"
+lassign [::sovita::pool::run $build $jobs -quiet 1] results counts
+
+proc padVolts {result} {
+    set raw [::sovita::spice::readRaw [file join [dict get $result folder] vt.raw]]
+    return [list [::sovita::spice::vector $raw time] [::sovita::spice::vector $raw v(pad)]]
+}
+proc worstDifference {first second} {
+    lassign [padVolts $first] times volts
+    lassign [padVolts $second] otherTimes otherVolts
+    set worst 0
+    for {set step 0} {$step <= 1100} {incr step} {
+        set time [expr {$step * 1e-11}]
+        set difference [expr {abs([::sovita::extract::interpolate $times $volts $time] - [::sovita::extract::interpolate $otherTimes $otherVolts $time])}]
+        set worst [expr {max($worst, $difference)}]
+    }
+    return $worst
+}
+
+test transit-gate-diodes {the reference leaves out the gate antenna diodes of the six output clamps and of the supply clamp} -body {
+    set removed
+} -result 7
+
+foreach column {typ max} {
+    test transit-$column "with the diode copy the rising edge into 50 ohm to ground at $column is within 1 mV of the kit's diodes without gate antenna diodes" -body {
+        set worst [worstDifference [dict get $results copy.$column] [dict get $results bare.$column]]
+        progress "worst difference at $column: [format %.3g [expr {$worst * 1e3}]] mV"
+        expr {$worst < 1e-3}
+    } -result 1
+}
+
+test cpu-one-thread {one short deck uses no more CPU time than 1.2 times its wall time} -body {
+    set folder [file join $build cpu]
+    file mkdir $folder
+    file copy -force [dict get [::sovita::spice::kit] spiceinit] $folder
+    writeFile [file join $folder deck.sp] [::sovita::plan::ivDeck sg13g2_IOPadOut16mA typ $paths 0]
+    set cpu [::sovita::flow::cpuSeconds]
+    set wall [clock milliseconds]
+    set here [pwd]
+    cd $folder
+    try {
+        exec env PDK=ihp-sg13g2 ngspice -b deck.sp > deck.out 2>@1
+    } finally {
+        cd $here
+    }
+    set wall [expr {([clock milliseconds] - $wall) / 1000.0}]
+    set cpu [expr {[::sovita::flow::cpuSeconds] - $cpu}]
+    progress "short deck: [format %.2f $cpu] s CPU in [format %.2f $wall] s"
+    expr {$cpu <= 1.2 * $wall}
+} -result 1
+
+test dr4-pullup-top-row {the min column's [Pullup] row at 7.2 V is taken from a swept point at -4.2 V} -body {
+    set folder [dict get $results dr4 folder]
+    set high [::sovita::extract::sweep [file join $folder high.raw] vpad]
+    set off [::sovita::extract::sweep [file join $folder z.raw] vpadoff]
+    set grid [::sovita::plan::grid {3.3 3.0 3.6}]
+    set tables [::sovita::extract::ivFolder $folder 3.0 $grid vpadoff]
+    set row [lsearch $grid 7.20]
+    list [lindex $grid end] [dict exists $high -420] \
+        [expr {[lindex [dict get $tables pullup] $row] == [dict get $high -420] - [dict get $off -420]}]
+} -result {7.20 1 1}
+
+test ccomp-ramp {C_comp from the AC run agrees with a slow ramp within 2%} -body {
+    set ac [::sovita::extract::ccomp [file join [dict get $results ac folder] ccomp.raw] $::sovita::plan::ccompFrequency]
+    set raw [::sovita::spice::readRaw [file join [dict get $results ramp folder] ramp.raw]]
+    set times [::sovita::spice::vector $raw time]
+    set amps [::sovita::spice::vector $raw i(vpad)]
+    set up [expr {-[::sovita::extract::interpolate $times $amps 50e-9]}]
+    set down [expr {-[::sovita::extract::interpolate $times $amps 150e-9]}]
+    set slope [expr {0.2 / 100e-9}]
+    set ramp [expr {($up - $down) / (2 * $slope)}]
+    progress "C_comp: AC [format %.4f [expr {$ac * 1e12}]] pF, ramp [format %.4f [expr {$ramp * 1e12}]] pF"
+    expr {abs($ac - $ramp) / $ramp < 0.02}
+} -result 1
+
+test stall-kit-diodes {a transient with the kit's diodes at 125 C fails by its step budget and leaves no table} -body {
+    set result [dict get $results stall]
+    list [dict get $result status] [string match "*step budget of 6 x 500 points*" [dict get $result message]] \
+        [file exists [file join $build out stall]]
+} -result {failed 1 0}
+
+cleanupTests
