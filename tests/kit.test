@@ -33,6 +33,12 @@ proc rampDeck {pad paths attempt} {
     dict set fields tstep 0.5e-9
     return [::sovita::spice::fill [::sovita::spice::template ccomp_ramp] $fields]
 }
+# Rising edge at fs and 25 C with VDD lowered from 1.2 V to 1.1 V, for the second review's first case
+proc vddDeck {pad vdd paths attempt} {
+    set deck [string map {mos_tt mos_fs} [::sovita::plan::vtDeck $pad typ rise gnd $paths $attempt]]
+    return [string map [list "Vvdd vdd 0 1.2" "Vvdd vdd 0 $vdd" "Ven c2p_en 0 1.2" "Ven c2p_en 0 $vdd" "1.1e-09 1.2)" "1.1e-09 $vdd)"] $deck]
+}
+
 set jobs [list \
     [vtJob copy.typ $pad typ $paths] [vtJob bare.typ $pad typ $reference] \
     [vtJob copy.max $pad max $paths] [vtJob bare.max $pad max $reference] \
@@ -40,9 +46,13 @@ set jobs [list \
     [dict create id ramp deck [list rampDeck $pad $paths] outputs [dict create ramp.raw {::sovita::pool::reaches 200e-9}]] \
     [dict create id dr4 deck [list ::sovita::plan::ivDeck sg13g2_IOPadOut16mA min $paths] \
         outputs [dict create low.raw {::sovita::pool::points 1141} high.raw {::sovita::pool::points 1141} z.raw {::sovita::pool::points 1141}]] \
+    [dict create id vdd1.2 deck [list vddDeck $pad 1.2 $paths] outputs [dict create vt.raw [list ::sovita::pool::reaches [::sovita::plan::runEnd]]]] \
+    [dict create id vdd1.1 deck [list vddDeck $pad 1.1 $paths] outputs [dict create vt.raw [list ::sovita::pool::reaches [::sovita::plan::runEnd]]]] \
+    [dict create id z.typ deck [list ::sovita::plan::ivDeck $pad typ $paths] \
+        outputs [dict create low.raw {::sovita::pool::points 1141} high.raw {::sovita::pool::points 1141} z.raw {::sovita::pool::points 1141}]] \
     [dict create id stall deck [list ::sovita::plan::vtDeck $pad min rise gnd $reference] \
         outputs [dict create vt.raw [list ::sovita::pool::reaches [::sovita::plan::runEnd]]]]]
-progress "running [llength $jobs] kit decks, the stalled one takes about 40 s"
+progress "running [llength $jobs] kit decks, the stalled one takes about 40 s on each of its three attempts"
 lassign [::sovita::pool::run $build $jobs -quiet 1] results counts
 
 proc padVolts {result} {
@@ -122,5 +132,24 @@ test stall-kit-diodes {a transient with the kit's diodes at 125 C fails by its s
     list [dict get $result status] [string match "*step budget of 6 x 500 points*" [dict get $result message]] \
         [file exists [file join $build out stall]]
 } -result {failed 1 0}
+
+test review-case1-vdd-delay {lowering VDD from 1.2 V to 1.1 V at fs moves the rising delay by more than 42 ps} -body {
+    set delays {}
+    foreach vdd {1.2 1.1} {
+        lassign [padVolts [dict get $results vdd$vdd]] times volts
+        set half [expr {[lindex $volts end] / 2.0}]
+        lappend delays [expr {[::sovita::extract::crossing $times $volts $half] - [::sovita::plan::stimulusCross]}]
+    }
+    set shift [expr {[lindex $delays 1] - [lindex $delays 0]}]
+    progress "50% delay at fs, 25 C: [format %.0f [expr {[lindex $delays 0] * 1e12}]] ps at VDD 1.2 V, [format %.0f [expr {[lindex $delays 1] * 1e12}]] ps at 1.1 V"
+    expr {$shift > 42e-12}
+} -result 1
+
+test review-case4-clamp-end {holding the Z current of 6.66 V for 7.2 V is more than 5% low} -body {
+    set off [::sovita::extract::sweep [file join [dict get $results z.typ folder] z.raw] vpad]
+    set low [expr {1 - [dict get $off 666] / [dict get $off 720]}]
+    progress "Z current at typ: [format %.2f [expr {[dict get $off 666] * 1e3}]] mA at 6.66 V, [format %.2f [expr {[dict get $off 720] * 1e3}]] mA at 7.2 V, [format %.1f [expr {$low * 100}]]% low"
+    expr {$low > 0.05}
+} -result 1
 
 cleanupTests

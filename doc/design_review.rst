@@ -1,0 +1,26 @@
+Second review of the plan
+=========================
+
+These cases came from a second reading of the plan and its specification. Each was tried with the shortest run that shows it, and each held for the plan. The table gives where the case stands now.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - what was run
+     - status
+   * - 1. Waveform trends are fitted without VDD as an axis
+     - ``kit.test`` review-case1-vdd-delay: sg13g2_IOPadTriOut16mA at fs, 25 C, VDDIO 3.3 V, rising edge into 50 ohm to ground, with VDD at 1.2 V and at 1.1 V. The 50% point moved from 1300 ps to 1373 ps after the stimulus crossing.
+     - Not built yet. The rule is in the pending row ``sovita:unbuilt:surrogate/vdd-transients``.
+   * - 2. Two calls in one tree share run folders
+     - ``pool.test`` pool-two-calls runs two pools at once in one build folder, each with its own resistor value, and reads back only its own currents.
+     - Fixed. A run folder is named by process and worker (``build/run/<pid>-<worker>/``). The cache is not built yet, and its rule stands in ``sovita:unbuilt:cache``.
+   * - 3. A pad dropped from the predictions passes its presence figure
+     - Read from the plan; nothing to simulate until the unseen bench exists.
+     - Not built yet. The rule is in ``sovita:unbuilt:bench/unseen``.
+   * - 4. Anchor sweeps stop short of the ends of tables at lower VDDIO
+     - ``kit.test`` review-case4-clamp-end: the Z sweep of sg13g2_IOPadTriOut16mA at typ, read at 6.66 V and 7.2 V. Holding the 6.66 V current (85.5 mA) for 7.2 V (105.7 mA) is 19% low. The same reading of the max sweep of ``make ibis`` gives 21%.
+     - Not built yet. The rule is in ``sovita:unbuilt:surrogate/sweep-ends``.
+   * - 5. Correcting the Z state alone can make HIGH or LOW fall
+     - The three-point example of the case, computed from its own numbers: the written HIGH sum becomes 0.5, 1.6, 1.2.
+     - Not built yet. The rule is in ``sovita:unbuilt:checks/monotonic``.

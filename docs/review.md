@@ -1,0 +1,22 @@
+# Review table
+
+Each finding of the design review of the pad model flow is listed here with the test or run that closes it. A finding whose part is not built yet says so, and its part stands in `signoff/pending` under `sovita:unbuilt`.
+
+| id | finding | status | closed by |
+|---|---|---|---|
+| DR1 | skewed processes predicted from the wrong devices | not built yet | the surrogate is not built (`sovita:unbuilt:surrogate`) |
+| DR2 | a pad that drops out of the file fails nothing | closed for the tables bench | the tables bench takes the expected pads from `signoff/sg13g2_io.toml`, prints `present` for each, and fails on a file with no model (tests in `tests/bench/`). The playback and unseen benches are not built yet |
+| DR3 | the gating bench reads the file with the writer's own reader | closed for the tables bench | `benches/tables.py` reads the file through ecdtools and applies the IBIS conventions in its own code (tests in `tests/bench/`). The pybis2spice playback and the sixth planted fault are not built yet |
+| DR4 | the DC sweep does not reach the supply-referenced rows | closed | every corner is swept from -4.2 V to 7.2 V; `kit.test` dr4-pullup-top-row shows that the min column's [Pullup] row at 7.2 V is the swept point at -4.2 V |
+| DR5 | an unseen corner sits on training values | not built yet | the corners are read from the locked `signoff/sg13g2_io.limits.toml` (`plan.test` corners-locked); the disjointness test comes with the training set of the surrogate |
+| DR6 | the playback cannot catch currents written in mA | not built yet | the planted faults are not written (`sovita:unbuilt:fault/*`) |
+| DR7 | a killed or failed run poisons the cache | closed in part | a run is checked in its worker folder and moved only when it passes (`pool.test` pool-short-output, pool-failure-isolated), and a cut raw file is refused (`spice.test` raw-truncated). The hashed cache and its key are not built yet (`sovita:unbuilt:cache`) |
+| DR8 | a stalled run hangs the flow | closed | limits are counts in the transient deck: the stall rule and a budget of 6 x 500 accepted points; DC and AC runs must hold every point (`kit.test` stall-kit-diodes, `pool.test` pool-short-output) |
+| DR9 | every ngspice run takes two threads | closed | every deck sets `set num_threads=1`; `kit.test` cpu-one-thread holds a DC deck's CPU time to 1.2 times its wall time |
+| DR10 | the budget was counted from two-thread times | closed in part | `build/reports/sovita.txt` gives the one-thread CPU seconds of each stage of every call; `make bench` is not built yet |
+| DR11 | the netlist fault retrains the whole surrogate | not built yet | the planted faults are not written |
+| DR12 | a sparse corner with transients costs as much as a full one | not built yet | the surrogate is not built |
+
+## Stall rule and step budget
+
+The stall rule of DR8 stops a transient whose last 500 accepted points moved the time by less than 1 ps. It is checked in the control block of `decks/vt.sp`, which pauses the run every 500 points, so it counts points and never seconds. The crawl that DR8 describes was run here (sg13g2_IOPadTriOut16mA, min column, rising edge into 50 ohm to ground, the kit's diodes): it advanced about 16 ps every 500 points, so the 1 ps rule alone does not stop it. The step budget does. A healthy transient of this flow takes about 570 points, and the budget is 6 x 500 points, which stopped the crawl after 39 s of CPU time (`kit.test` stall-kit-diodes).
