@@ -1,0 +1,78 @@
+"""Shared setup of the bench tests"""
+
+import importlib.util
+import os
+import subprocess
+import sys
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+BENCH = os.path.join(ROOT, "benches", "tables.py")
+CASES = os.path.join(ROOT, "tests", "cases", "ibis")
+KIT_NETLIST = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi"
+KIT_MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+
+CORNERS = {
+    "typ": {"process": "tt", "dio": "dio_tt", "temp": "25", "vdd": "1.2", "vddio": "3.3"},
+    "min": {"process": "ss", "dio": "dio_ss", "temp": "125", "vdd": "1.08", "vddio": "3.0"},
+    "max": {"process": "ff", "dio": "dio_ff", "temp": "-40", "vdd": "1.32", "vddio": "3.6"},
+}
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("tables_bench", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def progress(text):
+    print(f"    {text}", file=sys.stderr, flush=True)
+
+
+def write_corner_files(folder, corner):
+    values = CORNERS[corner]
+    header = os.path.join(folder, "header.spi")
+    with open(header, "w") as handle:
+        handle.write(
+            f".lib {KIT_MODELS}/cornerMOSlv.lib mos_{values['process']}\n"
+            f".lib {KIT_MODELS}/cornerMOShv.lib mos_{values['process']}\n"
+            f".lib {KIT_MODELS}/cornerRES.lib res_typ\n"
+            f".lib {KIT_MODELS}/cornerDIO.lib {values['dio']}\n"
+            f".temp {values['temp']}\n"
+            f".param vdd={values['vdd']}\n"
+            f".param vddio={values['vddio']}\n")
+    netlist = os.path.join(folder, "netlist.spi")
+    with open(netlist, "w") as handle:
+        handle.write(f".include \"{KIT_NETLIST}\"\n")
+    return header, netlist
+
+
+def signoff_environment(folder, corner="typ"):
+    header, netlist = write_corner_files(folder, corner)
+    values = CORNERS[corner]
+    environment = {name: value for name, value in os.environ.items()
+                   if not name.startswith("SIGNOFF_") and name != "SPICE_USERINIT_DIR"}
+    environment.update({
+        "SIGNOFF_CORNER": corner,
+        "SIGNOFF_PROCESS": values["process"],
+        "SIGNOFF_VDD": values["vdd"],
+        "SIGNOFF_TEMP": values["temp"],
+        "SIGNOFF_VDDIO": values["vddio"],
+        "SIGNOFF_DIR": os.path.join(folder, "run"),
+        "SIGNOFF_HEADER": header,
+        "SIGNOFF_NETLIST": netlist,
+        "PDK": "ihp-sg13g2",
+    })
+    return environment
+
+
+def run_bench(ibis, pads, environment):
+    result = subprocess.run(
+        [sys.executable, BENCH, "--ibis", ibis, "--pads", pads],
+        cwd=ROOT, env=environment, capture_output=True, text=True)
+    return result
+
