@@ -232,8 +232,9 @@ def kit_subckt(netlist, pad):
 
 
 def refuse_build_files(netlist, project_root):
+    # The netlist file itself lies in signoff's folder under build, so only what it includes is judged
     build = os.path.join(os.path.abspath(project_root), "build") + os.sep
-    for path in included_files(netlist):
+    for path in included_files(netlist)[1:]:
         if os.path.abspath(path).startswith(build):
             raise BenchError(f"the reference netlist includes {path}, a file the flow writes")
 

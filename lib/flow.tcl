@@ -133,7 +133,7 @@ proc ::sovita::flow::ibis {args} {
     set notes [list \
         "The transient runs load a copy of the kit's diodes.lib in which the transit time of the dantenna and dpantenna model cards is zero. With the kit's value ngspice 45 stops the pad transients with a time step too small. The pads stay within their rails into every fixture, so the diodes store no diffusion charge there." \
         "I-V tables are taken from 10 mV DC sweeps at exact grid points, clamps measured with the driver off and subtracted. The tables are not yet made monotonic per state, and the load-line end points are not yet checked." \
-        "\[Package\] is zero: the models are of the bare die."]
+        "The package is written as zero, because the models are of the bare die."]
     ::sovita::netlist::writeText $out [::sovita::ibis::document [file tail $out] $written $data $corners $notes]
     say "writer: [file tail $out] holds [llength $written] of [llength $options(-pads)] pads"
     dict set stages writer [expr {[cpuSeconds] - $cpu}]

@@ -105,6 +105,13 @@ class Deck(unittest.TestCase):
                 handle.write(f'.include "{bench_support.KIT_NETLIST}"\n')
             tables.refuse_build_files(netlist, root)
 
+            # signoff writes its own netlist file under build, which only includes the kit's
+            own = os.path.join(root, "build", "signoff", "cells.spice")
+            os.makedirs(os.path.dirname(own))
+            with open(own, "w") as handle:
+                handle.write(f'.include "{bench_support.KIT_NETLIST}"\n')
+            tables.refuse_build_files(own, root)
+
 
 if __name__ == "__main__":
     unittest.main()
