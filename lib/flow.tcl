@@ -142,6 +142,37 @@ proc ::sovita::flow::ibis {args} {
     return [dict create written $written leftOut $leftOut file $out stages $stages counts $counts]
 }
 
+# Pad capacitance of the kit's shipped Liberty view of a column, in farads
+proc ::sovita::flow::libertyCapacitance {pad column {folder {}}} {
+    set corner [::sovita::plan::column $column]
+    set speed [dict get {tt typ ss slow ff fast} [dict get $corner process]]
+    set name [format "sg13g2_io_%s_%sV_%sV_%sC.lib" $speed \
+        [string map {. p} [format %g [dict get $corner vdd]]] \
+        [string map {. p} [format %.1f [dict get $corner vddio]]] \
+        [string map {- m} [format %g [dict get $corner temp]]]]
+    if {$folder eq ""} {
+        set folder [dict get [::sovita::spice::kit] liberty]
+    }
+    set path [file join $folder $name]
+    set text [::sovita::netlist::readText $path]
+    set cell [string first "cell ($pad)" $text]
+    if {$cell < 0} {
+        error "$name has no cell $pad"
+    }
+    set pin [string first "pin (pad)" $text $cell]
+    if {$pin < 0 || ([regexp -indices -start [expr {$cell + 1}] {\n\s*cell \(} $text next] && $pin > [lindex $next 0])} {
+        error "$name has no pin pad in cell $pad"
+    }
+    set block [string range $text $pin end]
+    if {[regexp -indices -start 1 {\n\s*(pg_)?pin \(} $block end]} {
+        set block [string range $block 0 [lindex $end 0]]
+    }
+    if {![regexp {\n\s*capacitance\s*:\s*([0-9.eE+-]+)\s*;} $block -> picofarads]} {
+        error "$name gives no capacitance of pin pad of $pad"
+    }
+    return [expr {$picofarads * 1e-12}]
+}
+
 # Short text report of the call
 proc ::sovita::flow::report {build written leftOut results counts stages data} {
     set lines [list "sovita ibis report" "" "runs started: [dict get $counts started], failed for good: [dict get $counts failed]"]
@@ -157,14 +188,17 @@ proc ::sovita::flow::report {build written leftOut results counts stages data} {
     dict for {stage seconds} $stages {
         lappend lines [format "  %-8s %8.1f" $stage $seconds]
     }
-    lappend lines "" "C_comp of the netlist (pF), typ min max:"
+    lappend lines "" "C_comp of the netlist beside the pad capacitance of the kit's Liberty view (pF), a finding:" \
+        [format "  %-24s %-6s %8s %8s" pad column netlist Liberty]
     foreach pad $written {
-        set row [format "  %-24s" $pad]
         foreach column {typ min max} {
-            append row [format " %7.4f" [expr {[dict get $data $pad $column ccomp] * 1e12}]]
+            if {[catch {format %8.4f [expr {[libertyCapacitance $pad $column] * 1e12}]} kit]} {
+                set kit "not read: $kit"
+            }
+            lappend lines [format "  %-24s %-6s %8.4f %s" $pad $column [expr {[dict get $data $pad $column ccomp] * 1e12}] $kit]
         }
-        lappend lines $row
     }
+    lappend lines "  The kit's pad netlists hold no wiring and no bond pad, so their C_comp is expected to lie below the Liberty figure."
     if {[dict size $leftOut] > 0} {
         lappend lines "" "Pads left out of the file:"
         dict for {pad reason} $leftOut {
