@@ -1,7 +1,7 @@
-Second review of the plan
-=========================
+Second review of the architecture
+=================================
 
-These cases came from a second reading of the plan and its specification. Each was tried with the shortest run that shows it, and each held for the plan. The table gives where the case stands now.
+These cases came from a second reading of the architecture and its specification. Each was tried with the shortest run that shows it, and each held for the architecture as it was written. The table gives where the case stands now.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ These cases came from a second reading of the plan and its specification. Each w
      - ``pool.test`` pool-two-calls runs two pools at once in one build folder, each with its own resistor value, and reads back only its own currents.
      - Fixed. A run folder is named by process and worker (``build/run/<pid>-<worker>/``). The cache is not built yet, and its rule stands in ``sovita:unbuilt:cache``.
    * - 3. A pad dropped from the predictions passes its presence figure
-     - Read from the plan; nothing to simulate until the unseen bench exists.
+     - Read from the architecture. There is nothing to simulate until the unseen bench exists.
      - Not built yet. The rule is in ``sovita:unbuilt:bench/unseen``.
    * - 4. Anchor sweeps stop short of the ends of tables at lower VDDIO
      - ``kit.test`` review-case4-clamp-end: the Z sweep of sg13g2_IOPadTriOut16mA at typ, read at 6.66 V and 7.2 V. Holding the 6.66 V current (85.5 mA) for 7.2 V (105.7 mA) is 19% low. The same reading of the max sweep of ``make ibis`` gives 21%.

@@ -1,7 +1,7 @@
 [IBIS Ver]      5.1
 [File Name]     five_point.ibs
 [File Rev]      1.0
-[Source]        Written by hand as a test input of the tables bench.
+[Source]        Written here as a test input of the tables bench.
 [Notes]         Unevenly spaced rows with unequal slopes, for the interpolation.
                 [Pullup] is written from the highest voltage down.
 [Component]     five_point

@@ -1,7 +1,7 @@
 [IBIS Ver]      5.1
 [File Name]     missing_table.ibs
 [File Rev]      1.0
-[Source]        Written by hand as a test input of the tables bench.
+[Source]        Written here as a test input of the tables bench.
 [Notes]         The model has no [POWER Clamp].
 [Component]     missing_table
 [Manufacturer]  none

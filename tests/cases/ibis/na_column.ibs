@@ -1,7 +1,7 @@
 [IBIS Ver]      5.1
 [File Name]     na_column.ibs
 [File Rev]      1.0
-[Source]        Written by hand as a test input of the tables bench.
+[Source]        Written here as a test input of the tables bench.
 [Notes]         The min column of [Pullup] is NA.
 [Component]     na_column
 [Manufacturer]  none

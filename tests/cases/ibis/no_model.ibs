@@ -1,7 +1,7 @@
 [IBIS Ver]      5.1
 [File Name]     no_model.ibs
 [File Rev]      1.0
-[Source]        Written by hand as a test input of the tables bench.
+[Source]        Written here as a test input of the tables bench.
 [Notes]         A component and its pin, but no [Model].
 [Component]     no_model
 [Manufacturer]  none

@@ -1,9 +1,9 @@
 [IBIS Ver]      5.1
 [File Name]     two_point.ibs
 [File Rev]      1.0
-[Source]        Written by hand as a test input of the tables bench.
-[Notes]         Every table has two rows, so each state sum can be worked out
-                by hand at any pad voltage.
+[Source]        Written here as a test input of the tables bench.
+[Notes]         Every table has two rows, so each state sum is a straight line
+                that a test can compute at any pad voltage.
 [Component]     two_point
 [Manufacturer]  none
 [Package]

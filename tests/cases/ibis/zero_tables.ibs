@@ -1,7 +1,7 @@
 [IBIS Ver]      5.1
 [File Name]     zero_tables.ibs
 [File Rev]      1.0
-[Source]        Written by hand as a test input of the tables bench.
+[Source]        Written here as a test input of the tables bench.
 [Notes]         A model of sg13g2_IOPadOut16mA whose tables hold no current.
                 Wherever the pad carries 10 mA or more, the current ratio
                 against the kit netlist is 1 / 0.05 = 20.
