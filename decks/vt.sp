@@ -52,7 +52,9 @@ while rounds < {rounds}
   resume
   let rounds = rounds + 1
 end
-if rounds >= {rounds}
+let points = length(time)
+let reached = time[points - 1]
+if reached < {tstop} * 0.999999
   echo "sovita: step budget of {rounds} x {chunk} points spent at $&reached s"
   quit 4
 end

@@ -140,6 +140,7 @@ proc ::sovita::pool::Finish {worker status} {
         foreach entry [glob -nocomplain -directory $folder *] {
             file rename $entry [file join $target.tmp [file tail $entry]]
         }
+        file copy [file join $folder .spiceinit] $target.tmp
         file rename $target.tmp $target
         dict set state(results) $id [dict create status ok folder $target attempt $attempt \
             options [::sovita::spice::options $attempt] notes [dict get $job notes]]

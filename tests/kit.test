@@ -39,6 +39,11 @@ proc vddDeck {pad vdd paths attempt} {
     return [string map [list "Vvdd vdd 0 1.2" "Vvdd vdd 0 $vdd" "Ven c2p_en 0 1.2" "Ven c2p_en 0 $vdd" "1.1e-09 1.2)" "1.1e-09 $vdd)"] $deck]
 }
 
+# Rising edge with the time step held just under and just over 1 ps per 500 points
+proc crawlDeck {tmax paths attempt} {
+    return [string map [list " 0 2e-11\n" " 0 $tmax\n"] [::sovita::plan::vtDeck sg13g2_IOPadOut16mA typ rise gnd $paths $attempt]]
+}
+
 set jobs [list \
     [vtJob copy.typ $pad typ $paths] [vtJob bare.typ $pad typ $reference] \
     [vtJob copy.max $pad max $paths] [vtJob bare.max $pad max $reference] \
@@ -50,6 +55,8 @@ set jobs [list \
     [dict create id vdd1.1 deck [list vddDeck $pad 1.1 $paths] outputs [dict create vt.raw [list ::sovita::pool::reaches [::sovita::plan::runEnd]]]] \
     [dict create id z.typ deck [list ::sovita::plan::ivDeck $pad typ $paths] \
         outputs [dict create low.raw {::sovita::pool::points 1141} high.raw {::sovita::pool::points 1141} z.raw {::sovita::pool::points 1141}]] \
+    [dict create id crawl1.9 deck [list crawlDeck 1.9e-15 $paths] outputs [dict create vt.raw [list ::sovita::pool::reaches [::sovita::plan::runEnd]]]] \
+    [dict create id crawl2.1 deck [list crawlDeck 2.1e-15 $paths] outputs [dict create vt.raw [list ::sovita::pool::reaches [::sovita::plan::runEnd]]]] \
     [dict create id stall deck [list ::sovita::plan::vtDeck $pad min rise gnd $reference] \
         outputs [dict create vt.raw [list ::sovita::pool::reaches [::sovita::plan::runEnd]]]]]
 progress "running [llength $jobs] kit decks, the stalled one takes about 40 s on each of its three attempts"
@@ -132,6 +139,16 @@ test stall-kit-diodes {a transient with the kit's diodes at 125 C fails by its s
     list [dict get $result status] [string match "*step budget of 6 x 500 points*" [dict get $result message]] \
         [file exists [file join $build out stall]]
 } -result {failed 1 0}
+
+test stall-rule-past {500 steps of 1.9 fs, 0.95 ps in all, stop the run by the stall rule} -body {
+    set result [dict get $results crawl1.9]
+    list [dict get $result status] [string match "*stalled at * less than 1 ps in the last 500 points*" [dict get $result message]]
+} -result {failed 1}
+
+test stall-rule-inside {500 steps of 2.1 fs, 1.05 ps in all, pass the stall rule and end on the step budget} -body {
+    set result [dict get $results crawl2.1]
+    list [dict get $result status] [string match "*step budget of 6 x 500 points*" [dict get $result message]]
+} -result {failed 1}
 
 test review-case1-vdd-delay {lowering VDD from 1.2 V to 1.1 V at fs moves the rising delay by more than 42 ps} -body {
     set delays {}

@@ -11,7 +11,7 @@ Each finding of the design review of the pad model flow is listed here with the 
 | DR5 | an unseen corner sits on training values | not built yet | the corners are read from the locked `signoff/sg13g2_io.limits.toml` (`plan.test` corners-locked); the disjointness test comes with the training set of the surrogate |
 | DR6 | the playback cannot catch currents written in mA | not built yet | the planted faults are not written (`sovita:unbuilt:fault/*`) |
 | DR7 | a killed or failed run poisons the cache | closed in part | a run is checked in its worker folder and moved only when it passes (`pool.test` pool-short-output, pool-failure-isolated), and a cut raw file is refused (`spice.test` raw-truncated). The hashed cache and its key are not built yet (`sovita:unbuilt:cache`) |
-| DR8 | a stalled run hangs the flow | closed | limits are counts in the transient deck: the stall rule and a budget of 6 x 500 accepted points; DC and AC runs must hold every point (`kit.test` stall-kit-diodes, `pool.test` pool-short-output) |
+| DR8 | a stalled run hangs the flow | closed | limits are counts in the transient deck: the stall rule and a budget of 6 x 500 accepted points; DC and AC runs must hold every point (`kit.test` stall-rule-past, stall-rule-inside and stall-kit-diodes, `pool.test` pool-short-output) |
 | DR9 | every ngspice run takes two threads | closed | every deck sets `set num_threads=1`; `kit.test` cpu-one-thread holds a DC deck's CPU time to 1.2 times its wall time |
 | DR10 | the budget was counted from two-thread times | closed in part | `build/reports/sovita.txt` gives the one-thread CPU seconds of each stage of every call; `make bench` is not built yet |
 | DR11 | the netlist fault retrains the whole surrogate | not built yet | the planted faults are not written |
@@ -19,4 +19,4 @@ Each finding of the design review of the pad model flow is listed here with the 
 
 ## Stall rule and step budget
 
-The stall rule of DR8 stops a transient whose last 500 accepted points moved the time by less than 1 ps. It is checked in the control block of `decks/vt.sp`, which pauses the run every 500 points, so it counts points and never seconds. The crawl that DR8 describes was run here (sg13g2_IOPadTriOut16mA, min column, rising edge into 50 ohm to ground, the kit's diodes): it advanced about 16 ps every 500 points, so the 1 ps rule alone does not stop it. The step budget does. A healthy transient of this flow takes about 570 points, and the budget is 6 x 500 points, which stopped the crawl after 39 s of CPU time (`kit.test` stall-kit-diodes).
+The stall rule of DR8 stops a transient whose last 500 accepted points moved the time by less than 1 ps. It is checked in the control block of `decks/vt.sp`, which pauses the run every 500 points, so it counts points and never seconds. The crawl that DR8 describes was run here (sg13g2_IOPadTriOut16mA, min column, rising edge into 50 ohm to ground, the kit's diodes): it advanced about 16 ps every 500 points, so the 1 ps rule alone does not stop it. The step budget does. `kit.test` holds the rule itself at its limit: 500 steps of 1.9 fs (0.95 ps in all) stop the run as stalled, and 500 steps of 2.1 fs (1.05 ps) do not. A healthy transient of this flow takes about 570 points, and the budget is 6 x 500 points, which stopped the crawl after 39 s of CPU time (`kit.test` stall-kit-diodes).
