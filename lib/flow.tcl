@@ -134,7 +134,7 @@ proc ::sovita::flow::ibis {args} {
         "The transient runs load a copy of the kit's diodes.lib in which the transit time of the dantenna and dpantenna model cards is zero. With the kit's value ngspice 45 stops the pad transients with a time step too small. The pads stay within their rails into every fixture, so the diodes store no diffusion charge there." \
         "I-V tables are taken from 10 mV DC sweeps at exact grid points, clamps measured with the driver off and subtracted. The tables are not yet made monotonic per state, and the load-line end points are not yet checked." \
         "The package is written as zero, because the models are of the bare die."]
-    ::sovita::netlist::writeText $out [::sovita::ibis::document [file tail $out] $written $data $corners $notes]
+    ::sovita::spice::writeText $out [::sovita::ibis::document [file tail $out] $written $data $corners $notes]
     say "writer: [file tail $out] holds [llength $written] of [llength $options(-pads)] pads"
     dict set stages writer [expr {[cpuSeconds] - $cpu}]
 
@@ -154,7 +154,7 @@ proc ::sovita::flow::libertyCapacitance {pad column {folder {}}} {
         set folder [dict get [::sovita::spice::kit] liberty]
     }
     set path [file join $folder $name]
-    set text [::sovita::netlist::readText $path]
+    set text [::sovita::spice::readText $path]
     set cell [string first "cell ($pad)" $text]
     if {$cell < 0} {
         error "$name has no cell $pad"
@@ -206,7 +206,7 @@ proc ::sovita::flow::report {build written leftOut results counts stages data} {
         }
     }
     set path [file join $build reports sovita.txt]
-    ::sovita::netlist::writeText $path "[join $lines \n]\n"
+    ::sovita::spice::writeText $path "[join $lines \n]\n"
     say "report: $path"
 }
 

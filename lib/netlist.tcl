@@ -1,28 +1,11 @@
 # Netlist copy and driver-off variants
 
 package require Tcl 8.6
+package require sovita::spice
 
 namespace eval ::sovita::netlist {
     variable predriver sg13g2_GateLevelUpInv
     variable antennaDiodes {dantenna dpantenna}
-}
-
-proc ::sovita::netlist::readText {path} {
-    if {![file readable $path]} {
-        error "can't read $path"
-    }
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
-    return $text
-}
-
-proc ::sovita::netlist::writeText {path text} {
-    file mkdir [file dirname $path]
-    set stream [open $path.tmp w]
-    puts -nonewline $stream $text
-    close $stream
-    file rename -force $path.tmp $path
 }
 
 # Body lines of one .subckt, with its port list first
@@ -92,20 +75,20 @@ proc ::sovita::netlist::offVariant {text pad} {
 
 # Netlist copy with the variants appended
 proc ::sovita::netlist::copy {source target outputPads} {
-    set text [readText $source]
+    set text [::sovita::spice::readText $source]
     set variants {}
     foreach pad $outputPads {
         lappend variants [offVariant $text $pad]
     }
     set added [join [list "" "* Driver-off variants added by sovita" {*}$variants ""] \n]
-    writeText $target $text$added
+    ::sovita::spice::writeText $target $text$added
     return $target
 }
 
 # Kit diodes with zero transit time
 proc ::sovita::netlist::diodeCopy {source target} {
     variable antennaDiodes
-    set text [readText $source]
+    set text [::sovita::spice::readText $source]
 
     set models {}
     foreach diode $antennaDiodes {
@@ -136,7 +119,7 @@ proc ::sovita::netlist::diodeCopy {source target} {
         error "$source sets no transit time on [join $models {, }]; the kit has changed"
     }
     set head "* Copy of the kit's diodes.lib made by sovita: transit time set to zero on [join $models {, }]"
-    writeText $target "$head\n[join $lines \n]"
+    ::sovita::spice::writeText $target "$head\n[join $lines \n]"
     return $changed
 }
 

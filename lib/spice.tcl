@@ -48,11 +48,26 @@ proc ::sovita::spice::fill {template fields} {
 
 proc ::sovita::spice::template {name} {
     variable home
-    set path [file join $home decks $name.sp]
+    return [readText [file join $home decks $name.sp]]
+}
+
+# Whole text files, written through a temporary name
+proc ::sovita::spice::readText {path} {
+    if {![file readable $path]} {
+        error "can't read $path"
+    }
     set stream [open $path r]
     set text [read $stream]
     close $stream
     return $text
+}
+
+proc ::sovita::spice::writeText {path text} {
+    file mkdir [file dirname $path]
+    set stream [open $path.tmp w]
+    puts -nonewline $stream $text
+    close $stream
+    file rename -force $path.tmp $path
 }
 
 # Model library lines of a corner
