@@ -43,8 +43,8 @@ proc ::sovita::flow::netlists {build} {
 proc ::sovita::flow::extractColumn {pad column results grid} {
     set corner [::sovita::plan::column $column]
     set folder [dict get $results $pad.$column.iv folder]
-    set zsource [expr {[::sovita::plan::kind $pad] eq "output" ? "vpadoff" : "vpad"}]
-    set data [dict create iv [::sovita::extract::ivFolder $folder [dict get $corner vddio] $grid $zsource]]
+    set data [dict create iv [::sovita::extract::ivFolder $folder [dict get $corner vddio] $grid \
+        [::sovita::plan::zSource $pad]]]
     foreach edge {rise fall} {
         foreach fixture {gnd vddio} {
             set path [file join [dict get $results $pad.$column.$edge.$fixture folder] vt.raw]

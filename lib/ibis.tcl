@@ -82,7 +82,7 @@ proc ::sovita::ibis::timeGrid {waves} {
 }
 
 # One V-t table, typ min max
-proc ::sovita::ibis::waveform {keyword fixture pad columns corners} {
+proc ::sovita::ibis::waveform {keyword fixture columns corners} {
     set waves {}
     foreach column {typ min max} {
         lappend waves [dict get $columns $column]
@@ -154,7 +154,7 @@ proc ::sovita::ibis::model {pad data corners} {
             foreach column {typ min max} {
                 dict set columns $column [dict get $data $column wave $edge.$fixture]
             }
-            lappend lines "" {*}[waveform $keyword $fixture $pad $columns $corners]
+            lappend lines "" {*}[waveform $keyword $fixture $columns $corners]
         }
     }
     return $lines

@@ -181,6 +181,11 @@ proc ::sovita::plan::common {pad column paths attempt} {
         vddio [dict get $corner vddio]]
 }
 
+# Source whose current is the Z sweep
+proc ::sovita::plan::zSource {pad} {
+    return [expr {[kind $pad] eq "output" ? "Vpadoff" : "Vpad"}]
+}
+
 # DC deck of the three states
 proc ::sovita::plan::ivDeck {pad column paths attempt} {
     variable sweepStart
@@ -191,16 +196,14 @@ proc ::sovita::plan::ivDeck {pad column paths attempt} {
     if {[kind $pad] eq "output"} {
         set device "[device $pad]\nVpadoff padoff 0 0\n[device $pad off Xoff padoff]"
         set zsweep "dc Vpadoff $sweep"
-        set zsource Vpadoff
     } else {
         set device [device $pad]
         set zsweep "alter Ven dc=0\ndc Vpad $sweep"
-        set zsource Vpad
     }
     dict set fields title "$pad $column: LOW, HIGH and Z sweeps of the pad"
     dict set fields device $device
     dict set fields zsweep $zsweep
-    dict set fields zsource $zsource
+    dict set fields zsource [zSource $pad]
     dict set fields vstart $sweepStart
     dict set fields vstop $sweepStop
     dict set fields vstep $sweepStep

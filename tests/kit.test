@@ -13,10 +13,7 @@ set reference [dict create netlist $bare diodes {}]
 
 proc vtJob {id pad column paths} {
     return [dict create id $id deck [list ::sovita::plan::vtDeck $pad $column rise gnd $paths] \
-        outputs [dict create vt.raw [list ::sovita::pool::points_any]]]
-}
-proc ::sovita::pool::points_any {raw} {
-    return ""
+        outputs [dict create vt.raw [list ::sovita::pool::reaches [::sovita::plan::runEnd]]]]
 }
 
 # Transit-time pairs, the ramp for C_comp, the DR4 sweep and the stall, in one pool call
