@@ -56,29 +56,128 @@ proc ::sovita::flow::extractColumn {pad column results grid} {
     dict set data ramp fall [::sovita::extract::ramp [dict get $data wave fall.vddio]]
     dict set data ccomp [::sovita::extract::ccomp \
         [file join [dict get $results $pad.$column.ccomp folder] ccomp.raw] $::sovita::plan::ccompFrequency]
+    if {[::sovita::plan::kind $pad] eq "io"} {
+        dict set data input [::sovita::extract::inputThresholds [file join $folder z.raw]]
+    }
     return $data
 }
 
-# Whole flow: netlist, plan, pool, extract, writer
-proc ::sovita::flow::ibis {args} {
+# Options of a call, each checked before the first run
+proc ::sovita::flow::options {arguments} {
     array set options [list -pads $::sovita::plan::pads -columns $::sovita::plan::columns \
-        -build build -jobs 2 -launch {} -out {}]
-    foreach {key value} $args {
+        -build build -jobs 2 -launch {} -out {} -corners {}]
+    if {[llength $arguments] % 2 != 0} {
+        error "options come in pairs of a name and a value"
+    }
+    foreach {key value} $arguments {
         if {![info exists options($key)]} {
             error "unknown option $key (known: [join [lsort [array names options]] {, }])"
         }
         set options($key) $value
     }
-    set build [file normalize $options(-build)]
-    set out [expr {$options(-out) eq "" ? [file join $build ibis sg13g2_io.ibs] : $options(-out)}]
+
+    # Pads and columns
+    if {[catch {llength $options(-pads)}] || [llength $options(-pads)] == 0} {
+        error "-pads needs one pad name or more"
+    }
+    set seen {}
     foreach pad $options(-pads) {
         ::sovita::plan::kind $pad
+        if {$pad in $seen} {
+            error "$pad is named twice in -pads"
+        }
+        lappend seen $pad
     }
-    if {[lsort $options(-columns)] ne [lsort $::sovita::plan::columns]} {
+    if {[catch {lsort -unique $options(-columns)} unique] || [llength $unique] != [llength $options(-columns)]
+            || $unique ne [lsort $::sovita::plan::columns]} {
         error "an IBIS file needs the columns typ, min and max (given: $options(-columns))"
     }
-    set corners [dict create]
+    ::sovita::pool::checkJobs $options(-jobs)
+    ::sovita::pool::checkLaunch $options(-launch)
+
+    # Kit and corners
+    ::sovita::spice::kit
+    if {$options(-corners) ne ""} {
+        set ::sovita::plan::cornerFile [file normalize $options(-corners)]
+    }
     foreach column $options(-columns) {
+        ::sovita::plan::column $column
+    }
+
+    # Folders that will be written
+    set build [file normalize $options(-build)]
+    set default [file join $build ibis sg13g2_io.ibs]
+    set out [expr {$options(-out) eq "" ? $default : [file normalize $options(-out)]}]
+    ::sovita::ibis::checkFileName [file tail $out]
+    if {$out eq $default} {
+        set report [file join $build reports sovita.txt]
+    } else {
+        set report "[file rootname $out].txt"
+    }
+    foreach folder [list $build [file dirname $out] [file dirname $report]] {
+        writable $folder
+    }
+    return [dict create pads $options(-pads) columns $options(-columns) workers $options(-jobs) \
+        launch $options(-launch) build $build out $out report $report]
+}
+
+# A folder that can be made and written, or an error
+proc ::sovita::flow::writable {folder} {
+    if {[catch {file mkdir $folder} message]} {
+        error "can't make the folder $folder: $message"
+    }
+    set probe [file join $folder .sovita-probe-[pid]]
+    if {[catch {close [open $probe w]; file delete $probe} message]} {
+        error "can't write in the folder $folder: $message"
+    }
+}
+
+# Start time of a process, which tells a live owner from a reused process id
+proc ::sovita::flow::started {process} {
+    if {[catch {open /proc/$process/stat r} stream]} {
+        return ""
+    }
+    set text [read $stream]
+    close $stream
+    return [lindex [split [lindex [split $text )] end]] 20]
+}
+
+# One call at a time in a build folder
+proc ::sovita::flow::lock {build command} {
+    set path [file join $build sovita.lock]
+    for {set tries 0} {$tries < 2} {incr tries} {
+        if {![catch {open $path {WRONLY CREAT EXCL}} stream]} {
+            puts $stream [list [pid] [started [pid]] [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}] $command]
+            close $stream
+            return $path
+        }
+        if {[catch {::sovita::spice::readText $path} text] || [catch {lassign $text owner start time ownerCommand}]} {
+            error "can't read the lock $path of another call: remove it if no sovita call runs in $build"
+        }
+        if {$owner ne "" && $start ne "" && [started $owner] eq $start} {
+            error "another sovita call runs in $build (process $owner, since $time: $ownerCommand); wait for it to end or give another -build folder"
+        }
+        file delete $path
+    }
+    error "can't take the lock $path"
+}
+
+# Whole flow: netlist, plan, pool, extract, writer
+proc ::sovita::flow::ibis {args} {
+    set options [options $args]
+    set build [dict get $options build]
+    set lock [lock $build "sovita ibis $args"]
+    try {
+        return [Run $options]
+    } finally {
+        file delete $lock
+    }
+}
+
+proc ::sovita::flow::Run {options} {
+    dict with options {}
+    set corners [dict create]
+    foreach column $columns {
         dict set corners $column [::sovita::plan::column $column]
     }
 
@@ -87,20 +186,20 @@ proc ::sovita::flow::ibis {args} {
     set stages [dict create netlist [expr {[cpuSeconds] - $cpu}]]
 
     set cpu [cpuSeconds]
-    set jobs [::sovita::plan::jobs $options(-pads) $options(-columns) $paths]
-    say "plan: [llength $jobs] runs for [llength $options(-pads)] pads at [join $options(-columns) {, }]"
-    lassign [::sovita::pool::run $build $jobs -jobs $options(-jobs) -launch $options(-launch)] results counts
+    set jobs [::sovita::plan::jobs $pads $columns $paths]
+    say "plan: [llength $jobs] runs for [llength $pads] pads at [join $columns {, }]"
+    lassign [::sovita::pool::run $build $jobs -jobs $workers -launch $launch] results counts
     dict set stages pool [expr {[cpuSeconds] - $cpu}]
 
     set cpu [cpuSeconds]
     set vddioList {}
-    foreach column $options(-columns) {
+    foreach column $columns {
         lappend vddioList [dict get $corners $column vddio]
     }
     set grid [::sovita::plan::grid $vddioList]
     set data [dict create]
     set leftOut [dict create]
-    foreach pad $options(-pads) {
+    foreach pad $pads {
         set failed {}
         dict for {id result} $results {
             if {[string match $pad.* $id] && [dict get $result status] ne "ok"} {
@@ -112,20 +211,21 @@ proc ::sovita::flow::ibis {args} {
             continue
         }
         try {
-            foreach column $options(-columns) {
+            foreach column $columns {
                 dict set data $pad $column [extractColumn $pad $column $results $grid]
             }
         } on error {message} {
-            dict set leftOut $pad $message
+            dict set leftOut $pad "its tables can't be taken: $message"
             dict unset data $pad
         }
     }
     dict set stages extract [expr {[cpuSeconds] - $cpu}]
 
+    # Name every pad left out on standard error as well as in the report
     set cpu [cpuSeconds]
-    set written [lmap pad $options(-pads) {expr {[dict exists $data $pad] ? $pad : [continue]}}]
+    set written [lmap pad $pads {expr {[dict exists $data $pad] ? $pad : [continue]}}]
     dict for {pad reason} $leftOut {
-        say "left out $pad: $reason"
+        puts stderr "sovita: left out $pad: $reason"
     }
     if {$written eq ""} {
         error "no pad could be modelled, so no IBIS file was written"
@@ -134,14 +234,30 @@ proc ::sovita::flow::ibis {args} {
         "The transient runs load a copy of the kit's diodes.lib in which the transit time of the dantenna and dpantenna model cards is zero. With the kit's value ngspice 45 stops the pad transients with a time step too small. The pads stay within their rails into every fixture, so the diodes store no diffusion charge there." \
         "I-V tables are taken from 10 mV DC sweeps at exact grid points, clamps measured with the driver off and subtracted. The tables are not yet made monotonic per state, and the load-line end points are not yet checked." \
         "The package is written as zero, because the models are of the bare die."]
-    ::sovita::spice::writeText $out [::sovita::ibis::document [file tail $out] $written $data $corners $notes]
-    say "writer: [file tail $out] holds [llength $written] of [llength $options(-pads)] pads"
+    set versions [versions]
+    ::sovita::spice::writeText $out [::sovita::ibis::document [file tail $out] $written $data $corners $notes $versions]
+    say "writer: [file tail $out] holds [llength $written] of [llength $pads] pads"
     dict set stages writer [expr {[cpuSeconds] - $cpu}]
 
-    report $build $written $leftOut $results $counts $stages $data
-    return [dict create written $written leftOut $leftOut file $out stages $stages counts $counts]
+    report $report $out $versions $written $leftOut $results $counts $stages $data
+    return [dict create written $written leftOut $leftOut file $out report $report stages $stages counts $counts]
 }
 
+# Versions of the kit, ngspice and sovita that made a file
+proc ::sovita::flow::versions {} {
+    set kit [::sovita::spice::kit]
+    set digest [string range [lindex [exec sha256sum -- [dict get $kit netlist]] 0] 0 15]
+    if {[catch {exec git -C $::sovita::plan::home rev-parse --short=12 HEAD 2>@1} commit]} {
+        set commit "unknown, not a git checkout"
+    } elseif {![catch {exec git -C $::sovita::plan::home status --porcelain --untracked-files=no} changes]
+            && $changes ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return [dict create \
+        kit "ihp-sg13g2 under $::env(PDK_ROOT), sg13g2_io.spi sha256 $digest" \
+        ngspice [::sovita::cache::ngspiceVersion] \
+        sovita $commit]
+}
 # Pad capacitance of the kit's shipped Liberty view of a column, in farads
 proc ::sovita::flow::libertyCapacitance {pad column {folder {}}} {
     set corner [::sovita::plan::column $column]
@@ -174,8 +290,20 @@ proc ::sovita::flow::libertyCapacitance {pad column {folder {}}} {
 }
 
 # Short text report of the call
-proc ::sovita::flow::report {build written leftOut results counts stages data} {
-    set lines [list "sovita ibis report" "" "runs started: [dict get $counts started], failed for good: [dict get $counts failed]"]
+proc ::sovita::flow::report {path out versions written leftOut results counts stages data} {
+    set lines [list "sovita ibis report for [file tail $out]" ""]
+    dict for {name version} $versions {
+        lappend lines [format "%-8s %s" $name $version]
+    }
+    set failed [llength [lmap result [dict values $results] {
+        expr {[dict get $result status] eq "ok" ? [continue] : 1}}]]
+    lappend lines "" "runs: [dict get $counts total], started: [dict get $counts started],\
+        found in the cache: [dict get $counts cached], failed for good: $failed" \
+        "pool wakes: [dict get $counts events], bounded by the runs started" \
+        "pads written: [llength $written], left out: [dict size $leftOut]"
+    foreach removed [dict get $counts removed] {
+        lappend lines "  cache entry removed and run again, $removed"
+    }
     dict for {id result} $results {
         if {[dict get $result status] eq "ok" && [dict get $result attempt] > 0} {
             lappend lines "$id passed on attempt [expr {[dict get $result attempt] + 1}] with [dict get $result options]"
@@ -184,10 +312,18 @@ proc ::sovita::flow::report {build written leftOut results counts stages data} {
             lappend lines "  $id $note"
         }
     }
+    if {[dict size $leftOut] > 0} {
+        lappend lines "" "Pads left out of the file:"
+        dict for {pad reason} $leftOut {
+            lappend lines "  $pad: $reason"
+        }
+    }
+
     lappend lines "" "CPU seconds per stage:"
     dict for {stage seconds} $stages {
         lappend lines [format "  %-8s %8.1f" $stage $seconds]
     }
+
     lappend lines "" "C_comp of the netlist beside the pad capacitance of the kit's Liberty view (pF), a finding:" \
         [format "  %-24s %-6s %8s %8s" pad column netlist Liberty]
     foreach pad $written {
@@ -199,13 +335,26 @@ proc ::sovita::flow::report {build written leftOut results counts stages data} {
         }
     }
     lappend lines "  The kit's pad netlists hold no wiring and no bond pad, so their C_comp is expected to lie below the Liberty figure."
-    if {[dict size $leftOut] > 0} {
-        lappend lines "" "Pads left out of the file:"
-        dict for {pad reason} $leftOut {
-            lappend lines "  $pad: $reason"
+
+    set inputs [lmap pad $written {expr {[::sovita::plan::kind $pad] eq "io" ? $pad : [continue]}}]
+    if {$inputs ne ""} {
+        lappend lines "" "Input thresholds (V): the pad voltages of the Z sweep at which p2c has moved 10% and 90% of its swing." \
+            "Vinl is the lower 10% point of the min and max columns, and Vinh the higher 90% point." \
+            [format "  %-24s %-6s %8s %8s" pad column 10% 90%]
+        foreach pad $inputs {
+            foreach column {typ min max} {
+                lappend lines [format "  %-24s %-6s %8.4f %8.4f" $pad $column \
+                    [dict get $data $pad $column input low] [dict get $data $pad $column input high]]
+            }
         }
     }
-    set path [file join $build reports sovita.txt]
+
+    lappend lines "" "Cache folder of each run (deck.sp, .spiceinit, ngspice.log and raw files):"
+    foreach id [lsort -dictionary [dict keys $results]] {
+        if {[dict get $results $id status] eq "ok"} {
+            lappend lines "  $id [dict get $results $id folder]"
+        }
+    }
     ::sovita::spice::writeText $path "[join $lines \n]\n"
     say "report: $path"
 }

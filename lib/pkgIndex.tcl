@@ -3,6 +3,7 @@ foreach {name file} {
     sovita::spice spice.tcl
     sovita::netlist netlist.tcl
     sovita::plan plan.tcl
+    sovita::cache cache.tcl
     sovita::pool pool.tcl
     sovita::extract extract.tcl
     sovita::ibis ibis.tcl

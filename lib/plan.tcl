@@ -12,6 +12,7 @@ namespace eval ::sovita::plan {
         sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA
     }
     variable columns {typ min max}
+    variable cornerFile [file join $home signoff sg13g2_io.limits.toml]
 
     # Sweep and grid, in volts
     variable sweepStart -4.2
@@ -52,9 +53,9 @@ proc ::sovita::plan::ratedDrive {pad} {
 
 # Corners of the locked specification file
 proc ::sovita::plan::corners {{path {}}} {
-    variable home
+    variable cornerFile
     if {$path eq ""} {
-        set path [file join $home signoff sg13g2_io.limits.toml]
+        set path $cornerFile
     }
     if {![file readable $path]} {
         error "can't read the corner table $path"

@@ -2,6 +2,7 @@
 
 package require Tcl 8.6
 package require sovita::spice
+package require sovita::cache
 
 namespace eval ::sovita::pool {
     variable state
@@ -16,50 +17,193 @@ proc ::sovita::pool::folder {build worker} {
     return $path
 }
 
-# Run every job; each job is a dict with id, deck (a command prefix taking the attempt), outputs and check
+# Remove the run folders of calls whose process has ended
+proc ::sovita::pool::removeStale {build} {
+    set removed {}
+    foreach path [glob -nocomplain -types d -directory [file join $build run] *] {
+        if {![regexp {^(\d+)-} [file tail $path] -> owner]} {
+            continue
+        }
+        if {$owner == [pid] || [file exists /proc/$owner]} {
+            continue
+        }
+        file delete -force $path
+        lappend removed [file tail $path]
+    }
+    return $removed
+}
+
+# Options of a call, refused before anything runs
+proc ::sovita::pool::checkJobs {jobs} {
+    if {![regexp {^[1-9][0-9]{0,2}$} $jobs]} {
+        error "-jobs takes a whole number from 1 to 999, not '$jobs'"
+    }
+}
+
+proc ::sovita::pool::checkLaunch {launch} {
+    if {[catch {llength $launch}]} {
+        error "-launch '$launch' is not a list of words"
+    }
+    if {[llength $launch] > 0 && [auto_execok [lindex $launch 0]] eq ""} {
+        error "-launch names '[lindex $launch 0]', which is not a command on the PATH"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on the PATH"
+    }
+}
+
+# Run every job; each job is a dict with id, deck (a command prefix taking the attempt) and outputs
 proc ::sovita::pool::run {build jobs args} {
     variable state
     array set options {-jobs 2 -launch {} -quiet 0}
-    array set options $args
-    if {![string is integer -strict $options(-jobs)] || $options(-jobs) < 1} {
-        error "-jobs takes a whole number of 1 or more, not '$options(-jobs)'"
+    foreach {key value} $args {
+        if {![info exists options($key)]} {
+            error "unknown pool option $key"
+        }
+        set options($key) $value
     }
+    checkJobs $options(-jobs)
+    checkLaunch $options(-launch)
 
     array unset state
-    set state(queue) {}
-    foreach job $jobs {
-        lappend state(queue) [dict merge {attempt 0 notes {}} $job]
-    }
-    set state(total) [llength $jobs]
-    set state(running) 0
-    set state(done) 0
-    set state(failed) 0
-    set state(started) 0
-    set state(results) [dict create]
     set state(build) $build
+    set state(cache) [file join $build cache]
     set state(launch) $options(-launch)
     set state(quiet) $options(-quiet)
+    set state(total) [llength $jobs]
+    foreach name {running done failed started cached events peak} {
+        set state($name) 0
+    }
+    set state(error) ""
+    set state(queue) {}
+    set state(results) [dict create]
+    set state(removed) {}
+
+    set stale [removeStale $build]
+    if {$stale ne ""} {
+        Report "removed the run folders of ended calls: [join $stale {, }]"
+    }
+
+    # Key every attempt of every job, then take what the cache holds
+    ::sovita::cache::begin
+    set prepared [Prepare $jobs]
+    foreach job $prepared {
+        if {[dict exists $job problem]} {
+            Fail $job [dict get $job problem]
+        } elseif {![Cached $job]} {
+            lappend state(queue) $job
+        }
+    }
+
     set state(idle) {}
     for {set worker 1} {$worker <= $options(-jobs)} {incr worker} {
         set state(folder,$worker) [folder $build $worker]
         lappend state(idle) $worker
     }
 
+    # Every wake is a finished run or an error, so the starts bound them
+    set bound [expr {[llength $jobs] * [llength $::sovita::spice::retries] + 1}]
     set saved [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]
     set ::env(PDK) ihp-sg13g2
     try {
         Fill
         while {$state(running) > 0} {
             vwait ::sovita::pool::state(wake)
+            if {[incr state(events)] > $bound && $state(error) eq ""} {
+                set state(error) "the pool woke $state(events) times, more than its $bound runs can cause"
+            }
+            if {$state(error) ne ""} {
+                error $state(error)
+            }
             Fill
         }
+    } on error {message details} {
+        Stop
+        return -code error "pool: $message"
     } finally {
         set ::env(PDK) $saved
         for {set worker 1} {$worker <= $options(-jobs)} {incr worker} {
-            file delete -force $state(folder,$worker)
+            catch {file delete -force $state(folder,$worker)}
         }
     }
-    return [list $state(results) [dict create started $state(started) total $state(total) failed $state(failed)]]
+    return [list $state(results) [dict create started $state(started) cached $state(cached) \
+        total $state(total) failed $state(failed) events $state(events) peak $state(peak) \
+        removed $state(removed) stale $stale]]
+}
+
+# Deck text and cache key of each attempt
+proc ::sovita::pool::Prepare {jobs} {
+    variable state
+    set attempts [llength $::sovita::spice::retries]
+    set seen {}
+    set prepared {}
+    set texts {}
+    foreach job $jobs {
+        set id [dict get $job id]
+        if {$id in $seen} {
+            error "the pool was given the run $id twice"
+        }
+        lappend seen $id
+        set job [dict merge {attempt 0 notes {}} $job]
+        set decks {}
+        set manifests {}
+        try {
+            for {set attempt 0} {$attempt < $attempts} {incr attempt} {
+                set deck [{*}[dict get $job deck] $attempt]
+                lappend decks $deck
+                lappend manifests [::sovita::cache::manifest $deck]
+            }
+        } on error {message} {
+            dict set job problem "its deck can't be made: $message"
+            lappend prepared $job
+            continue
+        }
+        dict set job decks $decks
+        dict set job manifests $manifests
+        foreach deck $decks manifest $manifests {
+            lappend texts "$manifest\n\n$deck"
+        }
+        lappend prepared $job
+    }
+
+    set hashes [::sovita::cache::hashes [file join $state(build) run "[pid]-keys"] $texts]
+    set index 0
+    set keyed {}
+    foreach job $prepared {
+        if {![dict exists $job problem]} {
+            set keys {}
+            foreach manifest [dict get $job manifests] {
+                lappend keys [dict create hash [lindex $hashes $index] manifest $manifest]
+                incr index
+            }
+            dict set job keys $keys
+            dict unset job manifests
+        }
+        lappend keyed $job
+    }
+    return $keyed
+}
+
+# Result from the cache, if an attempt's entry is there and passes the checks
+proc ::sovita::pool::Cached {job} {
+    variable state
+    set id [dict get $job id]
+    foreach key [dict get $job keys] deck [dict get $job decks] {
+        lassign [::sovita::cache::lookup $state(cache) $key $deck [list ::sovita::pool::Check $job]] entry problem
+        if {$problem ne ""} {
+            lappend state(removed) "$id: [dict get $key hash] $problem"
+            Report "cache entry of $id removed, because $problem"
+        }
+        if {$entry ne ""} {
+            set meta [::sovita::spice::readText [file join $entry meta.txt]]
+            dict set state(results) $id [dict create status ok folder $entry cached 1 \
+                attempt [dict get $meta attempt] options [dict get $meta options] notes [dict get $meta notes]]
+            incr state(cached)
+            Report "cached $id"
+            return 1
+        }
+    }
+    return 0
 }
 
 proc ::sovita::pool::Fill {} {
@@ -79,10 +223,8 @@ proc ::sovita::pool::Start {worker job} {
     foreach entry [glob -nocomplain -directory $folder *] {
         file delete -force $entry
     }
-    set text [{*}[dict get $job deck] [dict get $job attempt]]
-    set stream [open [file join $folder deck.sp] w]
-    puts -nonewline $stream $text
-    close $stream
+    set attempt [dict get $job attempt]
+    ::sovita::spice::writeText [file join $folder deck.sp] [lindex [dict get $job decks] $attempt]
 
     set here [pwd]
     cd $folder
@@ -94,29 +236,37 @@ proc ::sovita::pool::Start {worker job} {
     fconfigure $pipe -blocking 0 -translation binary
     set state(log,$worker) ""
     set state(job,$worker) $job
+    set state(pipe,$worker) $pipe
     incr state(running)
     incr state(started)
+    set state(peak) [expr {max($state(peak), $state(running))}]
     fileevent $pipe readable [list ::sovita::pool::Read $worker $pipe]
 }
 
+# An error here would leave the run for ever unfinished, so it ends the call instead
 proc ::sovita::pool::Read {worker pipe} {
     variable state
-    append state(log,$worker) [read $pipe]
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set status 0
     try {
-        close $pipe
-    } trap CHILDSTATUS {message details} {
-        set status [lindex [dict get $details -errorcode] 2]
+        append state(log,$worker) [read $pipe]
+        if {![eof $pipe]} {
+            return
+        }
+        fconfigure $pipe -blocking 1
+        set status 0
+        try {
+            close $pipe
+        } trap CHILDSTATUS {message details} {
+            set status [lindex [dict get $details -errorcode] 2]
+        } on error {message} {
+            set status "error: $message"
+        }
+        unset state(pipe,$worker)
+        incr state(running) -1
+        Finish $worker $status
+        lappend state(idle) $worker
     } on error {message} {
-        set status "error: $message"
+        set state(error) "run [dict get $state(job,$worker) id] in [file tail $state(folder,$worker)]: $message"
     }
-    incr state(running) -1
-    Finish $worker $status
-    lappend state(idle) $worker
     set state(wake) 1
 }
 
@@ -126,45 +276,56 @@ proc ::sovita::pool::Finish {worker status} {
     set id [dict get $job id]
     set folder $state(folder,$worker)
     set log [encoding convertfrom iso8859-1 $state(log,$worker)]
-    set stream [open [file join $folder ngspice.log] w]
-    puts -nonewline $stream $log
-    close $stream
+    ::sovita::spice::writeText [file join $folder ngspice.log] $log
 
-    set problem [Check $folder $job $status $log]
     set attempt [dict get $job attempt]
+    set problem [Check $job $folder $status $log]
     if {$problem eq ""} {
-        set target [file join $state(build) out $id]
-        file delete -force $target
-        file mkdir [file dirname $target]
-        file mkdir $target.tmp
-        foreach entry [glob -nocomplain -directory $folder *] {
-            file rename $entry [file join $target.tmp [file tail $entry]]
-        }
-        file copy [file join $folder .spiceinit] $target.tmp
-        file rename $target.tmp $target
-        dict set state(results) $id [dict create status ok folder $target attempt $attempt \
-            options [::sovita::spice::options $attempt] notes [dict get $job notes]]
+        set options [::sovita::spice::options $attempt]
+        ::sovita::spice::writeText [file join $folder meta.txt] \
+            [dict create id $id status $status attempt $attempt options $options notes [dict get $job notes]]
+        lassign [::sovita::cache::store $state(cache) $folder [lindex [dict get $job keys] $attempt]] entry moved
+        set state(folder,$worker) [folder $state(build) $worker]
+        dict set state(results) $id [dict create status ok folder $entry cached 0 attempt $attempt \
+            options $options notes [dict get $job notes]]
         incr state(done)
-        Report "done $id[expr {$attempt ? " (attempt [expr {$attempt + 1}])" : ""}]"
+        Report "done $id[expr {$attempt ? " (attempt [expr {$attempt + 1}])" : ""}][expr {$moved ? "" : ", another call had filed it"}]"
         return
     }
 
     set notes [dict get $job notes]
     lappend notes "attempt [expr {$attempt + 1}]: $problem"
+    dict set job notes $notes
     if {$attempt + 1 < [llength $::sovita::spice::retries]} {
         dict set job attempt [expr {$attempt + 1}]
-        dict set job notes $notes
         set state(queue) [linsert $state(queue) 0 $job]
         Report "retry $id: $problem"
         return
     }
-    dict set state(results) $id [dict create status failed message $problem notes $notes]
+    Fail $job $problem
+}
+
+proc ::sovita::pool::Fail {job problem} {
+    variable state
+    set id [dict get $job id]
+    dict set state(results) $id [dict create status failed message $problem notes [dict get $job notes]]
     incr state(failed)
     Report "FAILED $id: $problem"
 }
 
+# End the runs still going
+proc ::sovita::pool::Stop {} {
+    variable state
+    foreach name [array names state pipe,*] {
+        set pipe $state($name)
+        catch {exec kill {*}[pid $pipe]}
+        catch {close $pipe}
+        unset state($name)
+    }
+}
+
 # Reasons a finished run can't be used, or ""
-proc ::sovita::pool::Check {folder job status log} {
+proc ::sovita::pool::Check {job folder status log} {
     if {$status ne "0"} {
         set said [lsearch -all -inline -regexp [split $log \n] {^sovita: }]
         set errors [::sovita::spice::logErrors $log]
@@ -193,7 +354,8 @@ proc ::sovita::pool::Report {text} {
     if {$state(quiet)} {
         return
     }
-    puts "pool: $text ([expr {$state(done)}] done, $state(running) running, [llength $state(queue)] waiting, $state(failed) failed of $state(total))"
+    puts "pool: $text ($state(done) done, $state(cached) cached, $state(running) running,\
+        [llength $state(queue)] waiting, $state(failed) failed of $state(total))"
     flush stdout
 }
 

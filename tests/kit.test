@@ -131,10 +131,10 @@ test ccomp-ramp {C_comp from the AC run agrees with a slow ramp within 2%} -body
     expr {abs($ac - $ramp) / $ramp < 0.02}
 } -result 1
 
-test stall-kit-diodes {a transient with the kit's diodes at 125 C fails by its step budget and leaves no table} -body {
+test stall-kit-diodes {a transient with the kit's diodes at 125 C fails by its step budget and is never filed} -body {
     set result [dict get $results stall]
     list [dict get $result status] [string match "*step budget of 6 x 500 points*" [dict get $result message]] \
-        [file exists [file join $build out stall]]
+        [dict exists $result folder]
 } -result {failed 1 0}
 
 test stall-rule-past {500 steps of 1.9 fs, 0.95 ps in all, stop the run by the stall rule} -body {
