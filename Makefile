@@ -1,10 +1,14 @@
 # Sovita pad models
 
-PADS ?= sg13g2_IOPadOut16mA sg13g2_IOPadTriOut16mA
+ALL := sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA \
+	sg13g2_IOPadTriOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadTriOut30mA \
+	sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA
+SAMPLE := sg13g2_IOPadOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut30mA
+PADS ?= $(ALL)
 JOBS ?= 2
 PYTHON := build/venv/bin/python
 
-.PHONY: ibis test unit venv signoff clean
+.PHONY: ibis test unit venv signoff release bench clean
 
 ibis:
 	tclsh bin/sovita ibis -pads "$(PADS)" -jobs $(JOBS)
@@ -21,10 +25,20 @@ unit: venv
 	tclsh tests/all.tcl
 	$(PYTHON) -m unittest discover -s tests/bench -v
 
-signoff: venv ibis
+# CI sample, written afresh and signed off
+signoff: venv
+	tclsh bin/sovita ibis -pads "$(SAMPLE)" -jobs $(JOBS)
 	signoff run signoff/sg13g2_io.toml
 
+# All nine pads, judged as a variant of the same configuration
+release: venv
+	tclsh bin/sovita ibis -pads "$(ALL)" -jobs $(JOBS)
+	signoff run signoff/sg13g2_io.toml -D pads="$(ALL)"
+
 test: unit signoff
+
+bench:
+	tclsh tests/benchmark.tcl -pads "$(ALL)"
 
 clean:
 	rm -rf build

@@ -1,0 +1,72 @@
+# Benchmark of the pool and cache
+set home [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $home lib]
+package require sovita::flow
+
+set pads $::sovita::plan::pads
+if {[lindex $argv 0] eq "-pads"} {
+    set pads [lindex $argv 1]
+}
+set folder [file join $home build bench]
+file mkdir $folder
+
+# One call of sovita ibis, with its runs, CPU seconds and wall time
+proc call {build workers} {
+    global home pads
+    set cpu [::sovita::flow::cpuSeconds]
+    set wall [clock milliseconds]
+    set code [catch {exec tclsh [file join $home bin sovita] ibis -pads $pads -build $build -jobs $workers \
+        > [file join [file dirname $build] [file tail $build].out] 2>@1} message]
+    set wall [expr {([clock milliseconds] - $wall) / 1000.0}]
+    set cpu [expr {[::sovita::flow::cpuSeconds] - $cpu}]
+    if {$code} {
+        error "sovita ibis in $build failed: $message"
+    }
+    set report [::sovita::spice::readText [file join $build reports sovita.txt]]
+    if {![regexp {runs: (\d+), started: (\d+), found in the cache: (\d+), failed for good: (\d+)} $report -> total started cached failed]} {
+        error "the report of $build has no line of run counts"
+    }
+    return [dict create total $total started $started cached $cached failed $failed cpu $cpu wall $wall]
+}
+
+proc say {text} {
+    puts "bench: $text"
+    flush stdout
+}
+
+# Cold calls with two workers and one, then a repeat
+set results [dict create]
+foreach {name workers fresh} {cold2 2 1 repeat2 2 0 cold1 1 1} {
+    set build [file join $folder jobs$workers]
+    if {$fresh} {
+        file delete -force $build
+    }
+    say "$name: sovita ibis of [llength $pads] pads with $workers workers in $build"
+    dict set results $name [call $build $workers]
+    say "$name: [dict get $results $name]"
+}
+
+set lines [list "sovita pool and cache benchmark of [llength $pads] pads" \
+    [format "%-8s %8s %8s %8s %8s %10s %8s" call workers runs started cached "CPU s" "wall s"]]
+foreach {name workers} {cold2 2 repeat2 2 cold1 1} {
+    set row [dict get $results $name]
+    lappend lines [format "%-8s %8d %8d %8d %8d %10.1f %8.1f" $name $workers [dict get $row total] \
+        [dict get $row started] [dict get $row cached] [dict get $row cpu] [dict get $row wall]]
+}
+dict for {tool version} [::sovita::flow::versions] {
+    lappend lines "$tool $version"
+}
+::sovita::spice::writeText [file join $home build reports bench.txt] "[join $lines \n]\n"
+puts [join $lines \n]
+
+# A repeated call that starts a run, or any failed run, fails the benchmark
+if {[dict get $results repeat2 started] != 0} {
+    puts stderr "bench: the repeated call started [dict get $results repeat2 started] runs, where it must start none"
+    exit 1
+}
+foreach name {cold2 repeat2 cold1} {
+    if {[dict get $results $name failed] != 0} {
+        puts stderr "bench: $name had [dict get $results $name failed] runs that failed for good"
+        exit 1
+    }
+}
