@@ -227,14 +227,16 @@ proc ::sovita::flow::Run {options} {
     dict for {pad reason} $leftOut {
         puts stderr "sovita: left out $pad: $reason"
     }
+    set versions [versions]
     if {$written eq ""} {
-        error "no pad could be modelled, so no IBIS file was written"
+        report $report $out $versions {} $leftOut $results $counts $stages $data
+        file delete $out
+        error "no pad could be modelled, so no IBIS file was written and [file tail $out] was removed"
     }
     set notes [list \
         "The transient runs load a copy of the kit's diodes.lib in which the transit time of the dantenna and dpantenna model cards is zero. With the kit's value ngspice 45 stops the pad transients with a time step too small. The pads stay within their rails into every fixture, so the diodes store no diffusion charge there." \
         "I-V tables are taken from 10 mV DC sweeps at exact grid points, clamps measured with the driver off and subtracted. The tables are not yet made monotonic per state, and the load-line end points are not yet checked." \
         "The package is written as zero, because the models are of the bare die."]
-    set versions [versions]
     ::sovita::spice::writeText $out [::sovita::ibis::document [file tail $out] $written $data $corners $notes $versions]
     say "writer: [file tail $out] holds [llength $written] of [llength $pads] pads"
     dict set stages writer [expr {[cpuSeconds] - $cpu}]

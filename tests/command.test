@@ -96,8 +96,10 @@ test command-first-run {one pad at three columns starts 18 runs and writes its m
     progress "writing $pad from 18 runs"
     set said [sovita ibis -pads $pad -build $runs]
     set report [file join $runs reports sovita.txt]
-    list $said [reportLine $report runs:*] [models [file join $runs ibis sg13g2_io.ibs] $pad]
-} -match glob -result [list {0 {sovita: report: */reports/sovita.txt}} {runs: 18, started: 18, found in the cache: 0, failed for good: 0} 1]
+    list $said [reportLine $report runs:*] [models [file join $runs ibis sg13g2_io.ibs] $pad] \
+        [reportLine $report "ngspice *"] [reportLine [file join $runs ibis sg13g2_io.ibs] "| ngspice *"]
+} -match glob -result [list {0 {sovita: report: */reports/sovita.txt}} {runs: 18, started: 18, found in the cache: 0, failed for good: 0} 1 \
+    {ngspice  45} {| ngspice 45}]
 
 test command-repeat {a repeated call starts no run} -body {
     sovita ibis -pads $pad -build $runs
@@ -184,6 +186,15 @@ test command-stale-lock {a lock left by a call that has ended is taken over} -bo
     writeFile [file join $runs sovita.lock] [list $dead 12345 "2026-01-01 00:00:00" "sovita ibis"]\n
     list [lindex [sovita ibis -pads $pad -build $runs] 0] [file exists [file join $runs sovita.lock]]
 } -result {0 0}
+
+test command-left-out {a pad whose run fails every retry is left out, named on standard error and in the report} -body {
+    file delete -force [entryOf typ.rise.gnd]
+    set said [sovita ibis -pads $pad -build $runs -launch {sh -c {exit 3} sh}]
+    set code [catch {exec tclsh [file join $::home bin sovita] ibis -pads $pad -build $runs -launch {sh -c {exit 3} sh} 2>@1} output]
+    set report [file join $runs reports sovita.txt]
+    list $said [lsearch -inline -glob [split $output \n] "sovita: left out*"] [reportLine $report runs:*] \
+        [reportLine $report "  $pad: *"] [file exists [file join $runs ibis sg13g2_io.ibs]]
+} -result {{1 {sovita: no pad could be modelled, so no IBIS file was written and sg13g2_io.ibs was removed}} {sovita: left out sg13g2_IOPadOut4mA: sg13g2_IOPadOut4mA.typ.rise.gnd: ngspice exited with status 3} {runs: 18, started: 3, found in the cache: 17, failed for good: 1} {  sg13g2_IOPadOut4mA: sg13g2_IOPadOut4mA.typ.rise.gnd: ngspice exited with status 3} 0}
 
 test command-callback-error {an error raised inside a pool callback ends the call with exit 1 and names the run} -body {
     file delete -force [entryOf typ.ccomp]
