@@ -2,7 +2,7 @@
 
 Sovita writes IBIS models of the output and three-state pads of sg13g2_io, with typ, min and max columns taken from its own ngspice runs of the kit's transistor netlist. Each pad and column is swept in DC in its LOW, HIGH and Z states, switched into the two 50 ohm fixtures on both edges, and measured in AC for C_comp. The tables are written into one IBIS 5.1 file, which the sign-off then reads with an independent parser and compares with fresh sweeps of the kit's netlist.
 
-The tool is written in Tcl 8.6 with tcllib and runs ngspice 45 against the ihp-sg13g2 kit under `$PDK_ROOT`. The design is described in the architecture document of the project, and the findings of its design review are tracked in `docs/review.md`.
+The tool is written in Tcl 8.6 with tcllib and runs ngspice 45 against the ihp-sg13g2 kit under `$PDK_ROOT`. The design is described in the architecture document of the project, and the findings of its design review are tracked in `doc/review.md`.
 
 ## Commands
 
