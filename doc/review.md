@@ -1,6 +1,6 @@
 # Review table
 
-Each finding of the design review of the pad model flow is listed here with the test or run that closes it. A finding whose part is not built yet says so, and its part stands in `signoff/pending` under `sovita:unbuilt`.
+Each finding of the design review of the pad model flow is listed here with the test or run that closes it. A finding whose part is not built yet says so and names the row of `signoff/pending`, under `sovita:unbuilt`, where that part stands. Where the part has no row there yet, the finding says so.
 
 | id | finding | status | closed by |
 |---|---|---|---|
@@ -10,12 +10,17 @@ Each finding of the design review of the pad model flow is listed here with the 
 | DR4 | the DC sweep does not reach the supply-referenced rows | closed | every corner is swept from -4.2 V to 7.2 V; `kit.test` dr4-pullup-top-row shows that the min column's [Pullup] row at 7.2 V is the swept point at -4.2 V |
 | DR5 | an unseen corner sits on training values | not built yet | the corners are read from the locked `signoff/sg13g2_io.limits.toml` (`plan.test` corners-locked); the disjointness test comes with the training set of the surrogate |
 | DR6 | the playback cannot catch currents written in mA | not built yet | the planted faults are not written (`sovita:unbuilt:fault/*`) |
-| DR7 | a killed or failed run poisons the cache | closed in part | a run is checked in its worker folder and moved only when it passes (`pool.test` pool-short-output, pool-failure-isolated), and a cut raw file is refused (`spice.test` raw-truncated). The hashed cache and its key are not built yet (`sovita:unbuilt:cache`) |
-| DR8 | a stalled run hangs the flow | closed | limits are counts in the transient deck: the stall rule and a budget of 6 x 500 accepted points; DC and AC runs must hold every point (`kit.test` stall-rule-past, stall-rule-inside and stall-kit-diodes, `pool.test` pool-short-output) |
+| DR7 | a killed or failed run poisons the cache | closed | every run goes through the deck-hash cache. A run is checked in its worker folder and moved into `build/cache/<hash>/` with one rename, a failure is never filed, and an entry that fails the checks when it is read is removed and run again. The key holds the deck text, the digests of its includes and of the kit's OSDI files, the `.spiceinit` text, `PDK`, `PDK_ROOT` and the ngspice version, and a cut raw file is refused (`spice.test` raw-truncated). Tests in `pool.test`: cache-truncated, cache-stale-include, cache-other-pdk-key, cache-other-pdk-entry, cache-unreadable-entry, cache-failure-not-filed, cache-killed-run, cache-filed-meanwhile, cache-hit, cache-retry-hit. Tests in `command.test`: command-damaged-cache, command-repeat, command-bad-input-cache |
+| DR8 | a stalled run hangs the flow | closed | limits are counts in the transient deck: the stall rule and a budget of 6 x 500 accepted points; DC and AC runs must hold every point (`kit.test` stall-rule-past, stall-rule-inside and stall-kit-diodes, `pool.test` pool-short-output). The count bound of the DC and AC runs is being added, and DC and AC runs are bounded by counts as described in the row once that lands |
 | DR9 | every ngspice run takes two threads | closed | every deck sets `set num_threads=1`; `kit.test` cpu-one-thread holds a DC deck's CPU time to 1.2 times its wall time |
-| DR10 | the budget was counted from two-thread times | closed in part | `build/reports/sovita.txt` gives the one-thread CPU seconds of each stage of every call; `make bench` is not built yet |
+| DR10 | the budget was counted from two-thread times | closed in part | `build/reports/sovita.txt` gives the CPU seconds of each stage of every call. `make bench` is being added |
 | DR11 | the netlist fault retrains the whole surrogate | not built yet | the planted faults are not written |
 | DR12 | a sparse corner with transients costs as much as a full one | not built yet | the surrogate is not built |
+| DR13 | behavioural runs spend the step budget | not built yet | the behavioural model and its count limit are not built (`sovita:unbuilt:behave`) |
+| DR14 | the monotonic rule hid the unsubtracted clamps | not built yet | the per-state monotonic fit on the sums of the extracted tables is not built (`sovita:unbuilt:checks/monotonic`). The tables are written as extracted, with the clamps subtracted (`extract.test` iv-subtraction) |
+| DR15 | the line-delay check of the paths bench | not built yet | the paths bench is not built, and it does not stand in `signoff/pending` yet |
+| DR16 | a symmetric hand case cannot see a swapped edge | not built yet | the kit bench is not built, and it does not stand in `signoff/pending` yet |
+| DR17 | the review table moved away from its named place | closed | the project keeps one folder of documents, `doc/`, with `doc/design_review.rst` where it was and this table at `doc/review.md` |
 
 ## Stall rule and step budget
 
