@@ -1,0 +1,193 @@
+# Sovita user's guide
+
+Sovita turns the kit's transistor netlist of the sg13g2_io pads into one IBIS file. For every pad that you name, it runs ngspice 45 at the typ, min and max corners, takes the I-V tables, the V-t tables, [Ramp] and C_comp from those runs, and writes them as the three columns of the pad's [Model]. Every number in the file comes from the project's own ngspice runs of the ihp-sg13g2 kit under `$PDK_ROOT`.
+
+## The IBIS file
+
+The file follows IBIS version 5.1. It holds one [Component] (sg13g2_io) whose [Pin] list has one pin for each pad, and one [Model] for each pad, named after the pad. Its header comment gives the versions that made it: the kit with a digest of its `sg13g2_io.spi`, ngspice, and the sovita commit. The [Notes] state how the tables were taken and the change to the kit's diodes described below.
+
+| pads | Model_type | ports |
+|---|---|---|
+| sg13g2_IOPadOut4mA, Out16mA, Out30mA | Output | vss vdd iovss iovdd c2p pad |
+| sg13g2_IOPadTriOut4mA, TriOut16mA, TriOut30mA | 3-state | vss vdd iovss iovdd c2p c2p_en pad |
+| sg13g2_IOPadInOut4mA, InOut16mA, InOut30mA | I/O | vss vdd iovss iovdd p2c c2p c2p_en pad |
+
+Each [Model] contains C_comp, [Temperature Range], [Voltage Range] (VDDIO), [Pulldown], [Pullup], [GND Clamp], [POWER Clamp], [Ramp] and four V-t tables, all with typ, min and max columns. The 3-state and I/O models are enabled high (`c2p_en`), and an I/O model also gives Vinl and Vinh.
+
+## Corners
+
+The columns are the kit's own corners, read from `signoff/sg13g2_io.limits.toml`. That file is locked (see Sign-off), and it also holds five unseen corners, which no bench uses yet.
+
+| column | process | VDDIO (V) | VDD (V) | temperature (C) |
+|---|---|---|---|---|
+| typ | tt | 3.3 | 1.2 | 25 |
+| min | ss | 3.0 | 1.08 | 125 |
+| max | ff | 3.6 | 1.32 | -40 |
+
+Every deck loads `cornerMOSlv.lib` and `cornerMOShv.lib` at `mos_<process>`, `cornerDIO.lib` at `dio_ss`, `dio_ff` or `dio_tt`, and `cornerRES.lib` at `res_typ`. Every deck also sets `set num_threads=1`, because ngspice 45 takes two threads a run otherwise and `OMP_NUM_THREADS` does not change that.
+
+## I-V tables
+
+Each pad and column has one DC run that sweeps the pad voltage three times, from -4.2 V to 7.2 V in 10 mV steps (1141 points each).
+
+| sweep | driver | gives |
+|---|---|---|
+| LOW | enabled, `c2p` low | I_low(V) |
+| HIGH | enabled, `c2p` high | I_high(V) |
+| Z | off | I_z(V) |
+
+The 3-state and I/O pads are turned off with `c2p_en` low. An output pad has no enable, so the flow's copy of the kit netlist (`build/netlist/sg13g2_io.spi`) gains a variant `<pad>_off` of each output pad. In it the predriver instance (`sg13g2_GateLevelUpInv`) is replaced by two 0 V sources that hold `ngate` at `iovss` and `pgate` at `iovdd`, and the output transistors, clamps and diodes are left as they are. The Z sweep of an output pad runs on that variant.
+
+The tables are formed from the three sweeps as follows, with current into the pad counted positive. The clamps are thus measured with the driver off and subtracted from the driver tables. I_z is split between the two clamp tables at VDDIO/2, where it is only leakage, so the two clamps add up to I_z at every pad voltage and nothing is counted twice.
+
+| table | voltage column v | current |
+|---|---|---|
+| [Pulldown] | pad voltage V = v | I_low(v) - I_z(v) |
+| [Pullup] | VDDIO - V = v | I_high(VDDIO - v) - I_z(VDDIO - v) |
+| [GND Clamp] | V = v | I_z(v) below VDDIO/2, else 0 |
+| [POWER Clamp] | VDDIO - V = v | I_z(VDDIO - v) at or above VDDIO/2, else 0 |
+
+All four tables of all three columns share one voltage grid from -3.6 V to 7.2 V, with a point every 300 mV and a point every 100 mV within 1 V of 0 V and of each column's VDDIO. The grid may hold at most 100 points. Every grid point and every mirrored point VDDIO - v lies on the 10 mV lattice of the sweep, so each table value is a swept point and no I-V value is interpolated. The sweep starts 7.2 V below the lowest VDDIO (min, 3.0 V), so the [Pullup] and [POWER Clamp] rows at 7.2 V are swept in every column. ngspice writes the sweeps as binary raw files of doubles, and values are rounded only when they are written, to six significant digits.
+
+The secondary protection of the I/O pads (`sg13g2_SecondaryProtection`) leaves the body net `sub!` of its rppd resistor connected to nothing. The sign-off's tables bench declares `.global sub!` and ties it to ground with a 0 V source, because its DC sweep of sg13g2_IOPadInOut30mA at typ ran for over 10 minutes with the net floating and was stopped, against about 5 s with it tied. The flow's own decks do not tie it yet (see Known limits).
+
+## V-t tables and ramp
+
+Each pad and column has four transient runs: the rising and the falling edge, each into 50 ohm to ground and into 50 ohm to VDDIO. The stimulus on `c2p` switches at 1 ns with a 100 ps edge, and the run ends 10 ns after the edge. Time zero of every table is the instant at which the stimulus crosses VDD/2. A table is written on a 10 ps step from there until the slowest of its three columns has settled within 0.1% of its swing, and a longer edge gets a wider step so that the table keeps within 1000 rows. A waveform that has not settled 2 ns before the end of its run can't be used, and its pad is left out.
+
+[Ramp] takes dV/dt_r from the 20% and 80% points of the rising edge into 50 ohm to ground, and dV/dt_f from the falling edge into 50 ohm to VDDIO, with R_load = 50.
+
+The transient deck limits its run by counts of points, never by seconds. It pauses every 500 accepted points. The run is ended as stalled when those 500 points moved the time by less than 1 ps, and as failed when it has not reached its end time after six resumes.
+
+The kit's `dantenna` diode carries a transit time of 0.7 us. With it, ngspice 45 stops the pad transients with a time step too small. The transient decks therefore include, ahead of the kit's corner libraries, a copy of the kit's `diodes.lib` (`build/netlist/diodes.lib`) in which every transit time on the model cards of `dantenna` and `dpantenna` is zero. The pads stay within their rails in every fixture, so these diodes store no diffusion charge there. The DC and AC runs load the kit's diodes unchanged, and the file states the change in its [Notes]. The kit tests transit-typ and transit-max hold the rising edge into 50 ohm to ground with the copy within 1 mV of the kit's diodes with the gate antenna diodes removed. In the run of `reports/first-cells.md` the difference was 0.697 mV at typ and 0.959 mV at max.
+
+## C_comp
+
+C_comp comes from an AC run at 10 MHz with the driver off and the pad biased at VDDIO/2. It is the imaginary part of the pad admittance divided by 2 pi f. The driver is turned off as for the Z sweep, and for an I/O pad the value includes the input stage. The kit test ccomp-ramp measures C_comp of sg13g2_IOPadTriOut16mA at typ again from the current of a slow ramp and requires agreement within 2%. In the run of `reports/first-cells.md` it gave 0.1547 pF by AC against 0.1548 pF by the ramp.
+
+## Input thresholds
+
+For an I/O pad, the 10% and 90% points are the pad voltages of the Z sweep at which `p2c` has moved 10% and 90% of its swing. Vinl is the lower of the two 10% points of the min and max columns, and Vinh the higher of the two 90% points. The report gives the points of all three columns.
+
+## Running the flow
+
+You write the file with `make ibis`, which calls `tclsh bin/sovita ibis -pads "$(PADS)" -jobs $(JOBS)`. `PADS` is sg13g2_IOPadOut16mA and sg13g2_IOPadTriOut16mA unless you set it, and `JOBS` is 2. To write one pad, call the command directly:
+
+```
+tclsh bin/sovita ibis -pads sg13g2_IOPadOut4mA
+```
+
+The command prints a line for each run as it finishes or is found in the cache. Without `-pads` it takes all nine pads, but see Known limits for the I/O pads.
+
+| option | default | meaning |
+|---|---|---|
+| `-pads` | all nine pads | pads to write, as a list |
+| `-build` | `build` | build folder, which holds the netlist copy, run folders, cache, lock and the default file |
+| `-jobs` | 2 | ngspice runs at once, a whole number from 1 to 999 |
+| `-launch` | none | command prefix put in front of every ngspice run (for example `nice -n 10`) |
+| `-out` | `<build>/ibis/sg13g2_io.ibs` | IBIS file to write |
+| `-corners` | `signoff/sg13g2_io.limits.toml` | corner table of the columns |
+| `-columns` | `typ min max` | columns, which must be exactly typ, min and max |
+
+A prefix given with `-launch` must run ngspice in the current folder and pass its output through, because each run is started in its own worker folder.
+
+The call checks its input before the first run, and stops with a message and a non-zero exit status when it finds:
+
+- an unknown option, or an option without a value
+- an unknown pad, or a pad named twice in `-pads`
+- a `-columns` value other than typ, min and max
+- a `-jobs` value that is not a plain whole number from 1 to 999
+- a `-launch` command that is not on the PATH, or no ngspice on the PATH
+- a missing kit (`PDK_ROOT` unset, or no `ihp-sg13g2` under it)
+- a corner table that can't be read, or a corner outside -40 C to 125 C
+- an IBIS file name that is not lower case with a base name of at most 40 characters and the extension `.ibs`, as the IBIS specification requires in its General Syntax Rules and Guidelines
+- a build folder, output folder or report folder that can't be made or written
+
+One call at a time may work in a build folder. The call holds `<build>/sovita.lock` while it runs, and a second call in the same folder is refused with a message that names the running call's process, start time and command. A lock left by a call that has ended is taken over. To run two calls at once, give them different `-build` folders.
+
+Each call replaces the file with only the pads that it was given. A pad whose runs fail every retry, or whose tables can't be taken, is left out of the file and named on standard error and in the report, and the call still exits 0. The sign-off's presence figure then fails for that pad if the configuration expects it. If no pad can be modelled, the call exits 1 and writes neither file nor report, so a file from an earlier call stays in place.
+
+## Report
+
+The report is `build/reports/sovita.txt` for the default file `build/ibis/sg13g2_io.ibs`. For any other `-out` file it is written beside the file, as `<name>.txt`. It contains:
+
+- the versions of the kit, ngspice and sovita
+- the number of runs, how many were started, found in the cache and failed for good
+- every run that passed on a retry, and every cache entry that was removed and run again
+- the pads left out, with their reasons
+- the CPU seconds of each stage (netlist, pool, extract, writer)
+- C_comp of the netlist beside the pad capacitance of the kit's Liberty view, as a finding
+- the input thresholds of the I/O pads
+- the cache folder of each run
+
+The C_comp finding compares every column with the Liberty view of the same corner (`sg13g2_io_typ_1p2V_3p3V_25C.lib`, `sg13g2_io_slow_1p08V_3p0V_125C.lib`, `sg13g2_io_fast_1p32V_3p6V_m40C.lib`). The kit's pad netlists hold no wiring and no bond pad, so the netlist's C_comp lacks their capacitance and lies below the Liberty figure. In the run of `reports/first-cells.md`, sg13g2_IOPadTriOut16mA gave 0.1547 pF at typ against 0.2411 pF in the Liberty view. The Liberty views of the output pads give no capacitance on their pad pin, so the report says so in their rows.
+
+## Run cache
+
+Every ngspice run goes through one job pool and a cache under `<build>/cache/`. The key of a run is the SHA-256 of its deck text together with the digests of every file that the deck includes (followed through their own includes), the digests of the OSDI files that the kit's `.spiceinit` loads, the `.spiceinit` text, `PDK`, `PDK_ROOT` and the ngspice version. The options line of a retry is part of the deck text, so each attempt has its own key.
+
+A run writes into its worker folder `build/run/<pid>-<worker>/`, which holds the kit's `.spiceinit`, and is checked there. It must exit with status 0, print no ngspice error line, and leave every raw file whole, with every DC and AC point and with the transient at its end time. Only then is the folder moved into `build/cache/<hash>/` with one rename. A failure is never cached. When a call reads an entry, it checks the entry again against its key, deck and results, and an entry that fails is removed and run again. A repeated call with nothing changed finds every run in the cache and starts no run. Where another call filed the same key in the meantime, its entry is used and the new run is dropped. When a call starts its runs, it removes the run folders of calls that have ended. The cache is never pruned, and `make clean` removes the whole build folder.
+
+The pool sets `PDK=ihp-sg13g2` for every run that it starts, whatever your shell sets.
+
+## Retries
+
+A run that fails is run again with the next entry of a fixed list of ngspice options.
+
+| attempt | options |
+|---|---|
+| 1 | ngspice defaults |
+| 2 | `method=gear` |
+| 3 | `method=gear itl1=500 itl2=200 itl4=50 gminsteps=20 srcsteps=20` |
+
+A run that passed on a retry shows in the report as `<run> passed on attempt 2 with .options method=gear`, followed by the reason that each earlier attempt failed. A run that fails all three leaves its pad out of the file, and no default value is put in its place.
+
+## Running a kept deck by hand
+
+The report names the cache folder of each run. The folder contains `deck.sp` and the kit's `.spiceinit`, next to `ngspice.log` and the raw files. To run a deck again, copy its folder and run ngspice in the copy:
+
+```
+cp -r build/cache/<hash> /tmp/rerun
+cd /tmp/rerun
+PDK=ihp-sg13g2 ngspice -b deck.sp
+```
+
+You must set `PDK`, because this machine sets `PDK=sky130A` by default, and with `PDK` unset the `.spiceinit` fails with `PDK: no such variable`. Don't run or edit a deck inside the cache folder itself. An edited deck no longer matches its key, so the next call removes the entry and runs it again, and a raw file that a run rewrites there is taken by the next call as the result.
+
+## Sign-off
+
+`signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. `make test` runs the tcltest suite (`tests/all.tcl`) and the bench tests, writes the file afresh with `make ibis`, and then runs `signoff run signoff/sg13g2_io.toml`. The benches run in a Python environment under `build/venv`, made with `/usr/bin/python3` (3.13) from `benches/requirements.txt`, so the first run needs python3-venv and network access to the Python package registry.
+
+`signoff/pending` lists the open items, and a run that fails only on those ends SIGNOFF OPEN. `signoff run` compares `signoff/sg13g2_io.limits.toml` with its master in the project's shared folder, so your clone needs `../shared` beside it. Without it, `signoff run` prints `N/A lock`.
+
+CI runs `.ci/run`, which installs the packages, prints the open items, fails when an accuracy row stands on the pending list, and calls `make test`. The CI sample is sg13g2_IOPadOut16mA and sg13g2_IOPadTriOut16mA today. The fixed sample of sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA stands in `signoff/pending` (`sovita:unbuilt:ci-sample`). The release run judges all nine pads:
+
+```
+signoff run signoff/sg13g2_io.toml -D pads="sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA sg13g2_IOPadTriOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadTriOut30mA sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA"
+```
+
+It judges `build/ibis/sg13g2_io.ibs`, so that file must hold all nine pads. The release run has not been run yet (`sovita:unbuilt:release-variant`).
+
+## Run times
+
+A call on several pads and `signoff run` take minutes, so run them in the background.
+
+| run | figure |
+|---|---|
+| `make ibis` of sg13g2_IOPadOut4mA alone, 4 workers, this machine, commit d5a12d4 | 18 runs, 21.7 CPU seconds in the pool, 7.6 s wall |
+| the same call repeated | no run started, 1.0 s wall |
+| `make ibis` of sg13g2_IOPadOut16mA and sg13g2_IOPadTriOut16mA, 2 workers, commit 984e615 (`reports/first-cells.md`) | 36 runs, 43.1 CPU seconds in the pool |
+| `make ibis` with its default pads from an empty build folder, 2 workers | RUNTIME-FIGURE |
+| all nine pads from an empty build folder, 2 workers | RUNTIME-FIGURE |
+| `make test` on a clean clone at the current commit | RUNTIME-FIGURE |
+| `.ci/run` on a clean clone of main, commit 984e615 (`reports/first-cells.md`) | 190 s wall, of which `make test` 187 s |
+| `.ci/run` on a clean clone at the current commit | RUNTIME-FIGURE |
+
+## Known limits
+
+- The kit's pad netlists are plain schematics without wiring or bond pad, so C_comp and the edges are those of the schematic.
+- [Package] is written as zero, because the models are of the bare die.
+- The tables are not yet made monotonic per state, and the load-line end points of the V-t tables are not yet checked. The file's [Notes] say so.
+- The I/O pads are not written yet. Their decks do not yet tie `sub!` to ground, and the extraction of their input thresholds is open, so they stand in `signoff/pending` (`sovita:unbuilt:pad/<pad>`).
+- A DC or AC run fails when its output lacks a point, but it has no count limit of its own yet, so a run that never ends is not stopped.
+- The surrogate, the behavioural model with its playback bench, and the kit and paths benches are not built yet. `signoff/pending` lists what is open.
