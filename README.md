@@ -1,32 +1,35 @@
 # Sovita pad models
 
-Sovita writes IBIS models of the output and three-state pads of sg13g2_io, with typ, min and max columns taken from its own ngspice runs of the kit's transistor netlist. Each pad and column is swept in DC in its LOW, HIGH and Z states, switched into the two 50 ohm fixtures on both edges, and measured in AC for C_comp. The tables are written into one IBIS 5.1 file, which the sign-off then reads with an independent parser and compares with fresh sweeps of the kit's netlist.
-
-The tool is written in Tcl 8.6 with tcllib and runs ngspice 45 against the ihp-sg13g2 kit under `$PDK_ROOT`. The design is described in the architecture document of the project, and the findings of its design review are tracked in `doc/review.md`.
+Sovita writes IBIS models of the output, 3-state and I/O pads of the ihp-sg13g2 kit's sg13g2_io library. The typ, min and max columns of every model come from the project's own ngspice runs of the kit's transistor netlist, and the tool is written in Tcl 8.6 with tcllib.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make ibis` | writes `build/ibis/sg13g2_io.ibs` with the machine's kit |
-| `make test` | runs the tcltest suite and the bench tests, writes the models afresh, then `signoff run signoff/sg13g2_io.toml` |
+| `make ibis` | writes `build/ibis/sg13g2_io.ibs` with the machine's kit, for the pads in `PADS` (sg13g2_IOPadOut16mA and sg13g2_IOPadTriOut16mA unless you set it) |
+| `make test` | runs the tcltest suite and the bench tests, then writes the file for the CI sample afresh and runs `signoff run signoff/sg13g2_io.toml` |
 
-`make ibis` takes the pads in `PADS` and runs two ngspice runs at once (`JOBS=2`). Today the file holds sg13g2_IOPadOut16mA and sg13g2_IOPadTriOut16mA. You can also call the command directly:
+`signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off.
 
-```
-tclsh bin/sovita ibis -pads "sg13g2_IOPadOut16mA sg13g2_IOPadTriOut16mA" -jobs 2
-```
+## Prerequisites
 
-It prints a line for every run that finishes, and writes a short report to `build/reports/sovita.txt` with the CPU seconds of each stage, the C_comp of each pad, and every run that needed a retry. A pad whose runs fail on every retry is left out of the file and named in the report with the ngspice message. With `-launch` you can put a command prefix in front of every ngspice run, for example a cluster scheduler's `srun -n1 -c1`.
+- ngspice 45
+- Tcl 8.6 with tcllib
+- the ihp-sg13g2 kit under `$PDK_ROOT`
+- python3-venv and `/usr/bin/python3` (3.13) for the benches' environment in `build/venv`, and network access to the Python package registry to fill it
+- the `signoff` command
+- the project's shared folder `../shared` beside your clone, for the lock check of `signoff run`
 
-## Sign-off
+## Run times
 
-The project needs the `signoff` command of the machine. It runs the project's own `tables` bench at the typ, min and max corners and holds its figures to the rows of `signoff/sg13g2_io.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows that stand in `signoff/pending`, the list of open items, which also names every part of the architecture that is not built yet.
+| run | figure |
+|---|---|
+| `make ibis` of sg13g2_IOPadOut4mA alone, 4 workers, this machine, commit d5a12d4 | 18 runs, 7.6 s wall |
+| the same call repeated | no run started, 1.0 s wall |
+| `make ibis` with its default pads from an empty build folder | RUNTIME-FIGURE |
+| `make test` in `.ci/run` on a clean clone of main, commit 984e615 (`reports/first-cells.md`) | 187 s wall |
+| `make test` on a clean clone at the current commit | RUNTIME-FIGURE |
 
-The limits and corners are in `signoff/sg13g2_io.limits.toml`, which is a locked copy that `signoff run` compares with its master.
+A call on several pads and `make test` take minutes, so run them in the background.
 
-## Running by hand
-
-Every deck is a template in `decks/` with `{name}` fields. The filled deck of each run is kept beside its results in `build/out/<pad>.<column>.<run>/deck.sp`, next to the kit's `.spiceinit`, so you can run it again with `PDK=ihp-sg13g2 ngspice -b deck.sp` in that folder. Note that this machine sets `PDK=sky130A` by default, and a run that inherits it loads the wrong OSDI files and fails.
-
-The transient decks load a copy of the kit's `diodes.lib` in which the transit time of the antenna diodes is zero, because with the kit's value ngspice 45 stops the pad transients with a time step too small. The IBIS file states this in its `[Notes]`.
+How to use the tool is described in the user's guide, [doc/guide.md](doc/guide.md), and the status of the design review's findings is kept in [doc/review.md](doc/review.md).
