@@ -6,8 +6,8 @@ Sovita writes IBIS models of the output, 3-state and I/O pads of the ihp-sg13g2 
 
 | command | what it does |
 |---|---|
-| `make ibis` | writes `build/ibis/sg13g2_io.ibs` with the machine's kit, for the pads in `PADS` (sg13g2_IOPadOut16mA and sg13g2_IOPadTriOut16mA unless you set it) |
-| `make test` | runs the tcltest suite and the bench tests, then writes the file for the CI sample afresh and runs `signoff run signoff/sg13g2_io.toml` |
+| `make ibis` | writes `build/ibis/sg13g2_io.ibs` for all nine pads with the machine's kit (set `PADS` for fewer) |
+| `make test` | runs the tcltest suite and the bench tests, then writes the file of the CI sample (sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut30mA) afresh and runs `signoff run signoff/sg13g2_io.toml` |
 
 `signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off.
 

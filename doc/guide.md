@@ -71,13 +71,13 @@ For an I/O pad, the 10% and 90% points are the pad voltages of the Z sweep at wh
 
 ## Running the flow
 
-You write the file with `make ibis`, which calls `tclsh bin/sovita ibis -pads "$(PADS)" -jobs $(JOBS)`. `PADS` is sg13g2_IOPadOut16mA and sg13g2_IOPadTriOut16mA unless you set it, and `JOBS` is 2. To write one pad, call the command directly:
+You write the file with `make ibis`, which calls `tclsh bin/sovita ibis -pads "$(PADS)" -jobs $(JOBS)`. `PADS` is all nine pads unless you set it, and `JOBS` is 2. To write one pad, call the command directly:
 
 ```
 tclsh bin/sovita ibis -pads sg13g2_IOPadOut4mA
 ```
 
-The command prints a line for each run as it finishes or is found in the cache. Without `-pads` it takes all nine pads, but see Known limits for the I/O pads.
+The command prints a line for each run as it finishes or is found in the cache. Without `-pads` it takes all nine pads.
 
 | option | default | meaning |
 |---|---|---|
@@ -105,7 +105,7 @@ The call checks its input before the first run, and stops with a message and a n
 
 One call at a time may work in a build folder. The call holds `<build>/sovita.lock` while it runs, and a second call in the same folder is refused with a message that names the running call's process, start time and command. A lock left by a call that has ended is taken over. To run two calls at once, give them different `-build` folders.
 
-Each call replaces the file with only the pads that it was given. A pad whose runs fail every retry, or whose tables can't be taken, is left out of the file and named on standard error and in the report, and the call still exits 0. The sign-off's presence figure then fails for that pad if the configuration expects it. If no pad can be modelled, the call exits 1 and writes neither file nor report, so a file from an earlier call stays in place.
+Each call replaces the file with only the pads that it was given. A pad whose runs fail every retry, or whose tables can't be taken, is left out of the file and named on standard error and in the report, and the call still exits 0. The sign-off's presence figure then fails for that pad if the configuration expects it. If no pad can be modelled, the call writes the report, removes the file of an earlier call so that no bench can judge it, and exits 1.
 
 ## Report
 
@@ -156,17 +156,16 @@ You must set `PDK`, because this machine sets `PDK=sky130A` by default, and with
 
 ## Sign-off
 
-`signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. `make test` runs the tcltest suite (`tests/all.tcl`) and the bench tests, writes the file afresh with `make ibis`, and then runs `signoff run signoff/sg13g2_io.toml`. The benches run in a Python environment under `build/venv`, made with `/usr/bin/python3` (3.13) from `benches/requirements.txt`, so the first run needs python3-venv and network access to the Python package registry.
+`signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. `make test` runs the tcltest suite (`tests/all.tcl`) and the bench tests, writes the file of the CI sample afresh, and then runs `signoff run signoff/sg13g2_io.toml`. The benches run in a Python environment under `build/venv`, made with `/usr/bin/python3` (3.13) from `benches/requirements.txt`, so the first run needs python3-venv and network access to the Python package registry.
 
 `signoff/pending` lists the open items, and a run that fails only on those ends SIGNOFF OPEN. `signoff run` compares `signoff/sg13g2_io.limits.toml` with its master in the project's shared folder, so your clone needs `../shared` beside it. Without it, `signoff run` prints `N/A lock`.
 
-CI runs `.ci/run`, which installs the packages, prints the open items, fails when an accuracy row stands on the pending list, and calls `make test`. The CI sample is sg13g2_IOPadOut16mA and sg13g2_IOPadTriOut16mA today. The fixed sample of sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA stands in `signoff/pending` (`sovita:unbuilt:ci-sample`). The release run judges all nine pads:
+CI runs `.ci/run`, which installs the packages, prints the open items, fails when an accuracy row stands on the pending list, and calls `make test`. The CI sample is sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA, the `pads` entry of `[vars]` in `signoff/sg13g2_io.toml`. `make release` writes all nine pads and judges them as a variant of the same configuration:
 
 ```
-signoff run signoff/sg13g2_io.toml -D pads="sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA sg13g2_IOPadTriOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadTriOut30mA sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA"
+signoff run signoff/sg13g2_io.toml -D pads="sg13g2_IOPadOut4mA ... sg13g2_IOPadInOut30mA"
 ```
 
-It judges `build/ibis/sg13g2_io.ibs`, so that file must hold all nine pads. The release run has not been run yet (`sovita:unbuilt:release-variant`).
 
 ## Run times
 
