@@ -4,6 +4,11 @@
 {options}
 .temp {temp}
 
+* The kit leaves sub!, the body of the rppd resistors in the I/O pads' input
+* protection, unconnected, and that floating node makes the DC matrix singular.
+.global sub!
+Vsub sub! 0 0
+
 * supplies
 Vvss vss 0 0
 Viovss iovss 0 0
