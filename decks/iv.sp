@@ -32,7 +32,7 @@ alter Vc2p dc={vdd}
 dc Vpad {vstart} {vstop} {vstep}
 write high.raw i(Vpad)
 {zsweep}
-write z.raw i({zsource})
+write z.raw {zvectors}
 quit 0
 .endc
 .end

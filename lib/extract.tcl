@@ -157,6 +157,55 @@ proc ::sovita::extract::ramp {wave} {
     return [list [expr {abs($high - $low)}] $duration]
 }
 
+# Input thresholds of an I/O pad from its Z sweep
+proc ::sovita::extract::inputThresholds {path vdd} {
+    set raw [::sovita::spice::readRaw $path]
+    try {
+        return [thresholds [::sovita::spice::vector $raw v(v-sweep)] [::sovita::spice::vector $raw v(p2c)] $vdd]
+    } on error {message} {
+        error "$path: $message"
+    }
+}
+
+# Pad voltages at which p2c has moved 10% and 90% of its swing, with the pad voltage rising
+proc ::sovita::extract::thresholds {volts outputs vdd} {
+    set count [llength $volts]
+    if {$count < 2 || $count != [llength $outputs]} {
+        error "the sweep has $count pad voltages and [llength $outputs] values of p2c"
+    }
+    foreach previous [lrange $volts 0 end-1] volt [lrange $volts 1 end] {
+        if {$volt <= $previous} {
+            error "the pad voltage does not rise from $previous V to $volt V"
+        }
+    }
+
+    set start [lindex $outputs 0]
+    set swing [expr {[lindex $outputs end] - $start}]
+    if {$swing < 0.9 * $vdd} {
+        error "p2c moved by [format %.4g $swing] V over the sweep, less than 90% of VDD ([format %.4g $vdd] V), so the input never switched"
+    }
+
+    set found [dict create]
+    foreach {key fraction} {low 0.1 high 0.9} {
+        set level [expr {$start + $fraction * $swing}]
+        set crossings {}
+        for {set index 1} {$index < $count} {incr index} {
+            set before [lindex $outputs [expr {$index - 1}]]
+            set after [lindex $outputs $index]
+            if {($before < $level) != ($after < $level)} {
+                set from [lindex $volts [expr {$index - 1}]]
+                set to [lindex $volts $index]
+                lappend crossings [expr {$from + ($to - $from) * ($level - $before) / double($after - $before)}]
+            }
+        }
+        if {[llength $crossings] != 1} {
+            error "p2c crosses its [expr {round($fraction * 100)}]% level [llength $crossings] times ([join [lmap volt $crossings {format %.4f $volt}] {, }] V), where one rising edge was expected"
+        }
+        dict set found $key [lindex $crossings 0]
+    }
+    return $found
+}
+
 # C_comp from the pad admittance of the AC run
 proc ::sovita::extract::ccomp {path frequency} {
     set raw [::sovita::spice::readRaw $path]

@@ -186,6 +186,11 @@ proc ::sovita::plan::zSource {pad} {
     return [expr {[kind $pad] eq "output" ? "Vpadoff" : "Vpad"}]
 }
 
+# Probes written beside the Z current
+proc ::sovita::plan::zProbes {pad} {
+    return [expr {[kind $pad] eq "io" ? {v(p2c)} : {}}]
+}
+
 # DC deck of the three states
 proc ::sovita::plan::ivDeck {pad column paths attempt} {
     variable sweepStart
@@ -203,7 +208,7 @@ proc ::sovita::plan::ivDeck {pad column paths attempt} {
     dict set fields title "$pad $column: LOW, HIGH and Z sweeps of the pad"
     dict set fields device $device
     dict set fields zsweep $zsweep
-    dict set fields zsource [zSource $pad]
+    dict set fields zvectors [join [list i([zSource $pad]) {*}[zProbes $pad]]]
     dict set fields vstart $sweepStart
     dict set fields vstop $sweepStop
     dict set fields vstep $sweepStep
@@ -280,9 +285,9 @@ proc ::sovita::plan::jobs {pads columns paths} {
             column $column
             lappend jobs [dict create id $pad.$column.iv \
                 deck [list ::sovita::plan::ivDeck $pad $column $paths] \
-                outputs [dict create low.raw [list ::sovita::pool::points $count] \
-                    high.raw [list ::sovita::pool::points $count] \
-                    z.raw [list ::sovita::pool::points $count]]]
+                outputs [dict create low.raw [list ::sovita::plan::sweepHolds $count {}] \
+                    high.raw [list ::sovita::plan::sweepHolds $count {}] \
+                    z.raw [list ::sovita::plan::sweepHolds $count [zProbes $pad]]]]
             foreach edge {rise fall} {
                 foreach fixture {gnd vddio} {
                     lappend jobs [dict create id $pad.$column.$edge.$fixture \
@@ -296,6 +301,20 @@ proc ::sovita::plan::jobs {pads columns paths} {
         }
     }
     return $jobs
+}
+
+# Output check of a DC sweep
+proc ::sovita::plan::sweepHolds {count vectors raw} {
+    set found [dict get $raw _points]
+    if {$found != $count} {
+        return "$found points where $count were asked for"
+    }
+    foreach name $vectors {
+        if {![dict exists $raw $name]} {
+            return "no vector $name among [join [lsearch -all -inline -not -glob [dict keys $raw] _*] {, }]"
+        }
+    }
+    return ""
 }
 
 package provide sovita::plan 0.1

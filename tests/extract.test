@@ -94,6 +94,84 @@ test crossing-none {a level the waveform never reaches fails} -body {
     ::sovita::extract::crossing {0 1 2} {0 0.5 0.6} 0.8
 } -returnCodes error -result {the waveform never crosses 0.8 V}
 
+# Write a small DC sweep as ngspice writes a binary raw file
+proc writeSweep {path names columns} {
+    set count [llength [lindex $columns 0]]
+    set header "Title: * synthetic sweep\nPlotname: DC transfer characteristic\nFlags: real\n"
+    append header "No. Variables: [llength $names]\nNo. Points: $count\nVariables:\n"
+    set index 0
+    foreach name $names {
+        append header "\t$index\t$name\tvoltage\n"
+        incr index
+    }
+    append header "Binary:\n"
+    set numbers {}
+    for {set point 0} {$point < $count} {incr point} {
+        foreach column $columns {
+            lappend numbers [lindex $column $point]
+        }
+    }
+    set stream [open $path wb]
+    puts -nonewline $stream [encoding convertto iso8859-1 $header][binary format q* $numbers]
+    close $stream
+    return $path
+}
+set pads {1.00 1.01 1.02 1.03 1.04 1.05 1.06}
+
+test thresholds-hand {10% and 90% points between lattice points, worked by hand} -body {
+    # The 10% level 0.12 V lies between 0.05 V and 0.4 V, at 1.02 + 0.01 * 0.07 / 0.35 V,
+    # and the 90% level 1.08 V between 0.9 V and 1.2 V, at 1.04 + 0.01 * 0.18 / 0.3 V.
+    set path [writeSweep [file join $folder hand.raw] {v(v-sweep) i(vpad) v(p2c)} \
+        [list $pads {0 0 0 0 0 0 0} {0 0 0.05 0.4 0.9 1.2 1.2}]]
+    set found [::sovita::extract::inputThresholds $path 1.2]
+    list [format %.6f [dict get $found low]] [format %.6f [dict get $found high]]
+} -result {1.022000 1.046000}
+
+test thresholds-offset {the swing is taken from where p2c starts, not from 0 V} -body {
+    set found [::sovita::extract::thresholds $pads {0.1 0.1 0.1 0.6 1.1 1.1 1.1} 1.0]
+    list [format %.6f [dict get $found low]] [format %.6f [dict get $found high]]
+} -result {1.022000 1.038000}
+
+test thresholds-flat {p2c that never moves fails} -body {
+    ::sovita::extract::inputThresholds [writeSweep [file join $folder flat.raw] {v(v-sweep) v(p2c)} \
+        [list $pads {0 0 0 0 0 0 0}]] 1.2
+} -returnCodes error -match glob -result {*flat.raw: p2c moved by 0 V over the sweep, less than 90% of VDD (1.2 V), so the input never switched}
+
+test thresholds-swing-inside {a swing of 90.1% of VDD is taken} -body {
+    dict keys [::sovita::extract::thresholds $pads {0 0 0 0.5 0.901 0.901 0.901} 1.0]
+} -result {low high}
+
+test thresholds-swing-past {a swing of 89.9% of VDD fails} -body {
+    ::sovita::extract::thresholds $pads {0 0 0 0.5 0.899 0.899 0.899} 1.0
+} -returnCodes error -match glob -result {p2c moved by 0.899 V over the sweep, less than 90% of VDD (1 V)*}
+
+test thresholds-twice {p2c that crosses its 10% level more than once fails} -body {
+    ::sovita::extract::thresholds $pads {0 0.5 0 0.5 1.2 1.2 1.2} 1.2
+} -returnCodes error -result {p2c crosses its 10% level 3 times (1.0024, 1.0176, 1.0224 V), where one rising edge was expected}
+
+test thresholds-missing {a Z sweep without p2c fails} -body {
+    ::sovita::extract::inputThresholds [writeSweep [file join $folder nop2c.raw] {v(v-sweep) i(vpad)} \
+        [list $pads {0 0 0 0 0 0 0}]] 1.2
+} -returnCodes error -match glob -result {*nop2c.raw: raw data holds no vector v(p2c)*}
+
+test thresholds-truncated {a Z sweep cut short fails} -body {
+    set stream [open [file join $folder hand.raw] rb]
+    set data [read $stream]
+    close $stream
+    set stream [open [file join $folder cut.raw] wb]
+    puts -nonewline $stream [string range $data 0 end-8]
+    close $stream
+    ::sovita::extract::inputThresholds [file join $folder cut.raw] 1.2
+} -returnCodes error -match glob -result {*truncated*}
+
+test thresholds-falling {a sweep whose pad voltage falls fails} -body {
+    ::sovita::extract::thresholds [lreverse $pads] {0 0 0.05 0.4 0.9 1.2 1.2} 1.2
+} -returnCodes error -result {the pad voltage does not rise from 1.06 V to 1.05 V}
+
+test thresholds-garbled {a sweep with fewer values of p2c than pad voltages fails} -body {
+    ::sovita::extract::thresholds $pads {0 0 0.05 0.4 0.9 1.2} 1.2
+} -returnCodes error -result {the sweep has 7 pad voltages and 6 values of p2c}
+
 progress "AC run of a 1 pF capacitor for the C_comp measurement"
 runDeck $folder cap {* one capacitor at the pad
 Vpad pad 0 dc 1.65 ac 1

@@ -100,6 +100,31 @@ test deck-iv-tristate {the DC deck of a 3-state pad turns its enable low for Z} 
         [regexp {Viovdd iovdd 0 3.0} $deck] [regexp {Vvdd vdd 0 1.08} $deck]
 } -result {1 1 1 1}
 
+test deck-iv-io {the DC deck of an I/O pad turns its enable low for Z and writes p2c beside the current} -body {
+    set deck [::sovita::plan::ivDeck sg13g2_IOPadInOut30mA max $paths 0]
+    list [regexp {Xdut vss vdd iovss iovdd p2c c2p c2p_en pad sg13g2_IOPadInOut30mA} $deck] \
+        [regexp {alter Ven dc=0\ndc Vpad -4.2 7.2 0.01\nwrite z.raw i\(Vpad\) v\(p2c\)\n} $deck] \
+        [regexp {write (low|high).raw i\(Vpad\)\n} $deck] [regexp {mos_ff} $deck]
+} -result {1 1 1 1}
+
+test deck-io-enable {the I/O pad's transient drives with the enable high, its AC run holds it low} -body {
+    set vt [::sovita::plan::vtDeck sg13g2_IOPadInOut4mA typ rise gnd $paths 0]
+    set ac [::sovita::plan::ccompDeck sg13g2_IOPadInOut4mA typ $paths 0]
+    list [regexp {Ven c2p_en 0 1.2\n} $vt] [regexp {Ven c2p_en 0 0\n} $ac] \
+        [regexp {Xdut vss vdd iovss iovdd p2c c2p c2p_en pad sg13g2_IOPadInOut4mA\n} $ac]
+} -result {1 1 1}
+
+test deck-sub-tie {every deck template holds sub! at ground} -body {
+    set loose {}
+    foreach path [lsort [glob -directory [file join $::home decks] *.sp]] {
+        set text [readFile $path]
+        if {![regexp {\n\.global sub!\n} $text] || ![regexp {\nVsub sub! 0 0\n} $text]} {
+            lappend loose [file tail $path]
+        }
+    }
+    set loose
+} -result {}
+
 test deck-vt {a transient deck loads the diode copy ahead of the kit's libraries and bounds its steps} -body {
     set deck [::sovita::plan::vtDeck sg13g2_IOPadOut16mA max fall vddio $paths 1]
     set lines [split $deck \n]
@@ -122,6 +147,22 @@ test jobs-count {each pad and column has one DC, four transient and one AC run} 
     set jobs [::sovita::plan::jobs {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut16mA} {typ min max} $paths]
     list [llength $jobs] [lsort -unique [lmap job $jobs {lindex [split [dict get $job id] .] end}]]
 } -result {36 {ccomp gnd iv vddio}}
+
+set sweep [dict create _points 1141 _complex 0 v(v-sweep) {} i(vpad) {} v(p2c) {}]
+proc zCheck {pad raw} {
+    set job [lindex [::sovita::plan::jobs [list $pad] {typ} $::paths] 0]
+    {*}[dict get $job outputs z.raw] $raw
+}
+
+test jobs-z-io {an I/O pad's Z sweep must hold p2c and every point} -body {
+    list [zCheck sg13g2_IOPadInOut16mA $sweep] \
+        [zCheck sg13g2_IOPadInOut16mA [dict remove $sweep v(p2c)]] \
+        [zCheck sg13g2_IOPadInOut16mA [dict replace $sweep _points 1140]]
+} -result {{} {no vector v(p2c) among v(v-sweep), i(vpad)} {1140 points where 1141 were asked for}}
+
+test jobs-z-output {an output pad's Z sweep needs no p2c} -body {
+    zCheck sg13g2_IOPadOut16mA [dict remove $sweep v(p2c)]
+} -result {}
 
 test jobs-bad-pad {planning an unknown pad fails before any run} -body {
     ::sovita::plan::jobs {sg13g2_IOPadOut16mA nokit_pad} {typ} $paths
