@@ -26,7 +26,16 @@ Vpad pad 0 dc {bias} ac 1
 .control
 set num_threads=1
 set filetype=binary
+* ngspice 45 falls back to a transient operating point (optran) when gmin and
+* source stepping fail. That transient has no count limit, so it is switched off.
+{optran}
 ac lin 1 {frequency} {frequency}
+let points = 0
+let points = length(frequency)
+if points < 1
+  echo "sovita: the AC run holds no point, so its operating point did not converge"
+  quit 6
+end
 write ccomp.raw i(Vpad)
 quit 0
 .endc

@@ -26,6 +26,9 @@ Vpad pad 0 pwl(0 {low} {peak} {high} {stop} {low})
 .control
 set num_threads=1
 set filetype=binary
+* ngspice 45 falls back to a transient operating point (optran) when gmin and
+* source stepping fail. That transient has no count limit, so it is switched off.
+{optran}
 tran {tstep} {stop}
 write ramp.raw i(Vpad)
 quit 0

@@ -31,6 +31,9 @@ Rfixture pad {fixture} 50
 .control
 set num_threads=1
 set filetype=binary
+* ngspice 45 falls back to a transient operating point (optran) when gmin and
+* source stepping fail. That transient has no count limit, so it is switched off.
+{optran}
 stop after {chunk}
 tran {tstep} {tstop} 0 {tmax}
 let last = 0

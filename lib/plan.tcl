@@ -176,6 +176,7 @@ proc ::sovita::plan::common {pad column paths attempt} {
         libraries [::sovita::spice::libraries [dict get $corner process]] \
         netlist [dict get $paths netlist] \
         options [::sovita::spice::options $attempt] \
+        optran [::sovita::spice::optran $attempt] \
         temp [dict get $corner temp] \
         vdd [dict get $corner vdd] \
         vddio [dict get $corner vddio]]
@@ -208,10 +209,12 @@ proc ::sovita::plan::ivDeck {pad column paths attempt} {
     dict set fields title "$pad $column: LOW, HIGH and Z sweeps of the pad"
     dict set fields device $device
     dict set fields zsweep $zsweep
+    dict set fields zsource [zSource $pad]
     dict set fields zvectors [join [list i([zSource $pad]) {*}[zProbes $pad]]]
     dict set fields vstart $sweepStart
     dict set fields vstop $sweepStop
     dict set fields vstep $sweepStep
+    dict set fields count [sweepCount]
     return [::sovita::spice::fill [::sovita::spice::template iv] $fields]
 }
 
@@ -272,12 +275,16 @@ proc ::sovita::plan::ccompDeck {pad column paths attempt} {
     return [::sovita::spice::fill [::sovita::spice::template ccomp] $fields]
 }
 
-# Every run of the given pads and columns
-proc ::sovita::plan::jobs {pads columns paths} {
+proc ::sovita::plan::sweepCount {} {
     variable sweepStart
     variable sweepStop
     variable sweepStep
-    set count [expr {round(($sweepStop - $sweepStart) / $sweepStep) + 1}]
+    return [expr {round(($sweepStop - $sweepStart) / $sweepStep) + 1}]
+}
+
+# Every run of the given pads and columns
+proc ::sovita::plan::jobs {pads columns paths} {
+    set count [sweepCount]
     set jobs {}
     foreach pad $pads {
         kind $pad

@@ -95,6 +95,23 @@ proc ::sovita::spice::options {attempt} {
     return ".options $entry"
 }
 
+# optran line of one retry, which switches the transient operating point off
+proc ::sovita::spice::optran {attempt} {
+    variable retries
+    if {$attempt < 0 || $attempt >= [llength $retries]} {
+        error "no retry $attempt (the list has [llength $retries])"
+    }
+    set entry [lindex $retries $attempt]
+
+    # Repeat the entry's own settings, because optran overrides noopiter, gminsteps and srcsteps
+    set iterate [expr {"noopiter" in $entry ? 0 : 1}]
+    set gminSteps 1
+    set sourceSteps 1
+    regexp {(?:^|\s)gminsteps=(\d+)} $entry -> gminSteps
+    regexp {(?:^|\s)srcsteps=(\d+)} $entry -> sourceSteps
+    return "optran $iterate $gminSteps $sourceSteps 0 10u 0"
+}
+
 # Binary raw file as a dict of vectors
 proc ::sovita::spice::readRaw {path} {
     if {![file exists $path]} {

@@ -96,14 +96,14 @@ test deck-iv-output {the DC deck of an output pad sweeps its driver-off variant 
 
 test deck-iv-tristate {the DC deck of a 3-state pad turns its enable low for Z} -body {
     set deck [::sovita::plan::ivDeck sg13g2_IOPadTriOut16mA min $paths 0]
-    list [regexp {alter Ven dc=0\ndc Vpad -4.2 7.2 0.01\nwrite z.raw i\(Vpad\)} $deck] [regexp {mos_ss} $deck] \
+    list [regexp {alter Ven dc=0\ndc Vpad -4.2 7.2 0.01\n.*\nwrite z.raw i\(Vpad\)\n} $deck] [regexp {mos_ss} $deck] \
         [regexp {Viovdd iovdd 0 3.0} $deck] [regexp {Vvdd vdd 0 1.08} $deck]
 } -result {1 1 1 1}
 
 test deck-iv-io {the DC deck of an I/O pad turns its enable low for Z and writes p2c beside the current} -body {
     set deck [::sovita::plan::ivDeck sg13g2_IOPadInOut30mA max $paths 0]
     list [regexp {Xdut vss vdd iovss iovdd p2c c2p c2p_en pad sg13g2_IOPadInOut30mA} $deck] \
-        [regexp {alter Ven dc=0\ndc Vpad -4.2 7.2 0.01\nwrite z.raw i\(Vpad\) v\(p2c\)\n} $deck] \
+        [regexp {alter Ven dc=0\ndc Vpad -4.2 7.2 0.01\n.*\nwrite z.raw i\(Vpad\) v\(p2c\)\n} $deck] \
         [regexp {write (low|high).raw i\(Vpad\)\n} $deck] [regexp {mos_ff} $deck]
 } -result {1 1 1 1}
 
@@ -123,6 +123,28 @@ test deck-sub-tie {every deck template holds sub! at ground} -body {
         }
     }
     set loose
+} -result {}
+
+test deck-iv-bound {the DC deck switches optran off and stops on a sweep that falls short of its points} -body {
+    set deck [::sovita::plan::ivDeck sg13g2_IOPadOut16mA typ $paths 2]
+    list [regexp {\noptran 1 20 20 0 10u 0\n} $deck] [llength [regexp -all -inline {if points < 1141\n} $deck]] \
+        [regexp {let points = length\(i\(Vpadoff\)\)\nif points < 1141\n  echo "sovita: the Z sweep stopped after \$&points of 1141 points"\n  quit 6\n} $deck] \
+        [llength [regexp -all -inline {\ndestroy all\n} $deck]]
+} -result {1 3 1 3}
+
+test deck-ccomp-bound {the AC deck switches optran off and stops when it holds no point} -body {
+    set deck [::sovita::plan::ccompDeck sg13g2_IOPadInOut16mA min $paths 0]
+    list [regexp {\noptran 1 1 1 0 10u 0\nac lin} $deck] [regexp {if points < 1\n  echo "sovita: the AC run holds no point} $deck]
+} -result {1 1}
+
+test deck-optran {every deck template switches optran off} -body {
+    set on {}
+    foreach path [lsort [glob -directory [file join $::home decks] *.sp]] {
+        if {![regexp {\n\{optran\}\n} [readFile $path]]} {
+            lappend on [file tail $path]
+        }
+    }
+    set on
 } -result {}
 
 test deck-vt {a transient deck loads the diode copy ahead of the kit's libraries and bounds its steps} -body {

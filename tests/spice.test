@@ -97,4 +97,31 @@ test options-retries {each retry has its own options line in the deck} -body {
     list [::sovita::spice::options 0] [::sovita::spice::options 1]
 } -result {{* first attempt, default options} {.options method=gear}}
 
+test optran-retries {every retry switches the transient operating point off and keeps its own stepping} -body {
+    lmap attempt {0 1 2} {::sovita::spice::optran $attempt}
+} -result {{optran 1 1 1 0 10u 0} {optran 1 1 1 0 10u 0} {optran 1 20 20 0 10u 0}}
+
+test optran-every-entry {no entry of the retry list leaves optran on} -body {
+    set on {}
+    for {set attempt 0} {$attempt < [llength $::sovita::spice::retries]} {incr attempt} {
+        if {![regexp {^optran [01] \d+ \d+ 0 10u 0$} [::sovita::spice::optran $attempt]]} {
+            lappend on $attempt
+        }
+    }
+    set on
+} -result {}
+
+test optran-noopiter {an entry that skips the first iteration says so to optran} -setup {
+    set saved $::sovita::spice::retries
+    set ::sovita::spice::retries [list {} {noopiter gminsteps=5}]
+} -body {
+    ::sovita::spice::optran 1
+} -cleanup {
+    set ::sovita::spice::retries $saved
+} -result {optran 0 5 1 0 10u 0}
+
+test optran-past {an attempt past the end of the retry list fails} -body {
+    ::sovita::spice::optran [llength $::sovita::spice::retries]
+} -returnCodes error -match glob -result {no retry 3 (the list has 3)}
+
 cleanupTests
