@@ -41,7 +41,38 @@ proc crawlDeck {tmax paths attempt} {
     return [string map [list " 0 2e-11\n" " 0 $tmax\n"] [::sovita::plan::vtDeck sg13g2_IOPadOut16mA typ rise gnd $paths $attempt]]
 }
 
+# Slow ramp on an I/O pad with the driver off, up and back down across the input threshold
+set ioPad sg13g2_IOPadInOut30mA
+set inputRamp [dict create low 0.5 high 0.7 peak 200e-6 stop 400e-6 tmax 200e-9]
+proc inputRampDeck {pad paths attempt} {
+    set fields [::sovita::plan::common $pad typ $paths $attempt]
+    dict set fields title "$pad typ: slow ramp on the pad with the driver off, p2c watched"
+    dict set fields diodes ".include [dict get $paths diodes]"
+    dict set fields device [::sovita::plan::device $pad]
+    dict for {name value} $::inputRamp {
+        dict set fields $name $value
+    }
+    dict set fields tstep [dict get $::inputRamp tmax]
+    dict set fields budget [expr {3 * round([dict get $::inputRamp stop] / [dict get $::inputRamp tmax])}]
+    return [::sovita::spice::fill [::sovita::spice::template input_ramp] $fields]
+}
+
+# DC deck of an I/O pad with sub! left floating
+proc floatingDeck {pad column paths attempt} {
+    set deck [::sovita::plan::ivDeck $pad $column $paths $attempt]
+    set loose [string map [list ".global sub!\nVsub sub! 0 0\n" ""] $deck]
+    if {$loose eq $deck} {
+        error "the DC deck holds no sub! tie to take out"
+    }
+    return $loose
+}
+set ivJob [lindex [::sovita::plan::jobs [list $ioPad] typ $paths] 0]
+
 set jobs [list \
+    [dict replace $ivJob id io.typ] \
+    [dict create id input.ramp deck [list inputRampDeck $ioPad $paths] \
+        outputs [dict create input.raw [list ::sovita::pool::reaches [dict get $inputRamp stop]]]] \
+    [dict replace $ivJob id floating.min deck [list floatingDeck sg13g2_IOPadInOut16mA min $paths]] \
     [vtJob copy.typ $pad typ $paths] [vtJob bare.typ $pad typ $reference] \
     [vtJob copy.max $pad max $paths] [vtJob bare.max $pad max $reference] \
     [dict create id ac deck [list ::sovita::plan::ccompDeck $pad typ $paths] outputs [dict create ccomp.raw {::sovita::pool::points 1}]] \
@@ -56,7 +87,7 @@ set jobs [list \
     [dict create id crawl2.1 deck [list crawlDeck 2.1e-15 $paths] outputs [dict create vt.raw [list ::sovita::pool::reaches [::sovita::plan::runEnd]]]] \
     [dict create id stall deck [list ::sovita::plan::vtDeck $pad min rise gnd $reference] \
         outputs [dict create vt.raw [list ::sovita::pool::reaches [::sovita::plan::runEnd]]]]]
-progress "running [llength $jobs] kit decks, the stalled one takes about 40 s on each of its three attempts"
+progress "running [llength $jobs] kit decks, the stalled one takes about 40 s on each of its three attempts, the input ramp about 6 s"
 lassign [::sovita::pool::run $build $jobs -quiet 1] results counts
 
 proc padVolts {result} {
@@ -146,6 +177,53 @@ test stall-rule-inside {500 steps of 2.1 fs, 1.05 ps in all, pass the stall rule
     set result [dict get $results crawl2.1]
     list [dict get $result status] [string match "*step budget of 6 x 500 points*" [dict get $result message]]
 } -result {failed 1}
+
+# Input thresholds of the rising and the falling half of the ramp
+proc rampThresholds {result vdd} {
+    set raw [::sovita::spice::readRaw [file join [dict get $result folder] input.raw]]
+    set times [::sovita::spice::vector $raw time]
+    set pads [::sovita::spice::vector $raw v(pad)]
+    set outputs [::sovita::spice::vector $raw v(p2c)]
+    set peak [lsearch -exact -real $pads [tcl::mathfunc::max {*}$pads]]
+    return [dict create \
+        rising [::sovita::extract::thresholds [lrange $pads 0 $peak] [lrange $outputs 0 $peak] $vdd] \
+        falling [::sovita::extract::thresholds [lreverse [lrange $pads $peak end]] [lreverse [lrange $outputs $peak end]] $vdd]]
+}
+proc millivolts {found} {
+    return "10% [format %.2f [expr {[dict get $found low] * 1e3}]] mV, 90% [format %.2f [expr {[dict get $found high] * 1e3}]] mV"
+}
+
+test input-thresholds-ramp {the 10% and 90% points of the DC sweep of an I/O pad at typ are within 1% of a slow ramp's} -body {
+    set vdd [dict get [::sovita::plan::column typ] vdd]
+    set swept [::sovita::extract::inputThresholds [file join [dict get $results io.typ folder] z.raw] $vdd]
+    set ramped [dict get [rampThresholds [dict get $results input.ramp] $vdd] rising]
+    progress "$ioPad typ: DC sweep [millivolts $swept], rising ramp [millivolts $ramped]"
+    lmap key {low high} {
+        set error [expr {([dict get $swept $key] - [dict get $ramped $key]) / [dict get $ramped $key]}]
+        progress "  $key point off by [format %+.2f [expr {$error * 100}]]%"
+        expr {abs($error) < 0.01}
+    }
+} -result {1 1}
+
+test input-no-hysteresis {the falling half of the ramp crosses 10% and 90% within 1% of the rising half} -body {
+    set found [rampThresholds [dict get $results input.ramp] [dict get [::sovita::plan::column typ] vdd]]
+    progress "$ioPad typ: rising ramp [millivolts [dict get $found rising]], falling ramp [millivolts [dict get $found falling]]"
+    lmap key {low high} {
+        expr {abs([dict get $found falling $key] - [dict get $found rising $key]) < 0.01 * [dict get $found rising $key]}
+    }
+} -result {1 1}
+
+# With sub! floating at 125 C, the first point ran in ngspice's transient operating point for over
+# 12 minutes of CPU. With optran off each attempt fails after about 100 iterations and 0.5 s of CPU.
+# The healthy sweeps took 2400 to 2800 iterations for 1141 points, and the bound allows 50 (itl2)
+# at each point before one operating point search by gmin and source stepping.
+test dc-floating-bound {a DC sweep with sub! floating at min fails on every retry within its count bound} -body {
+    set result [dict get $results floating.min]
+    set notes [dict get $result notes]
+    progress "floating sub!: [dict get $result message]"
+    list [dict get $result status] [llength $notes] \
+        [llength [lsearch -all -glob $notes "*sovita: the LOW sweep stopped after 0 of 1141 points"]]
+} -result {failed 3 3}
 
 test review-case1-vdd-delay {lowering VDD from 1.2 V to 1.1 V at fs moves the rising delay by more than 42 ps} -body {
     set delays {}
