@@ -167,7 +167,7 @@ proc ::sovita::extract::inputThresholds {path vdd} {
     }
 }
 
-# Pad voltages at which p2c has moved 10% and 90% of its swing, with the pad voltage rising
+# 10% and 90% points of p2c, pad voltage rising
 proc ::sovita::extract::thresholds {volts outputs vdd} {
     set count [llength $volts]
     if {$count < 2 || $count != [llength $outputs]} {

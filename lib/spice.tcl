@@ -95,7 +95,7 @@ proc ::sovita::spice::options {attempt} {
     return ".options $entry"
 }
 
-# optran line of one retry, which switches the transient operating point off
+# optran line of one retry
 proc ::sovita::spice::optran {attempt} {
     variable retries
     if {$attempt < 0 || $attempt >= [llength $retries]} {

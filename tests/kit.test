@@ -57,9 +57,9 @@ proc inputRampDeck {pad paths attempt} {
     return [::sovita::spice::fill [::sovita::spice::template input_ramp] $fields]
 }
 
-# DC deck of an I/O pad with sub! left floating
-proc floatingDeck {pad column paths attempt} {
-    set deck [::sovita::plan::ivDeck $pad $column $paths $attempt]
+# DC or AC deck of an I/O pad with sub! left floating
+proc floatingDeck {kind pad column paths attempt} {
+    set deck [::sovita::plan::${kind}Deck $pad $column $paths $attempt]
     set loose [string map [list ".global sub!\nVsub sub! 0 0\n" ""] $deck]
     if {$loose eq $deck} {
         error "the DC deck holds no sub! tie to take out"
@@ -72,7 +72,9 @@ set jobs [list \
     [dict replace $ivJob id io.typ] \
     [dict create id input.ramp deck [list inputRampDeck $ioPad $paths] \
         outputs [dict create input.raw [list ::sovita::pool::reaches [dict get $inputRamp stop]]]] \
-    [dict replace $ivJob id floating.min deck [list floatingDeck sg13g2_IOPadInOut16mA min $paths]] \
+    [dict replace $ivJob id floating.min deck [list floatingDeck iv sg13g2_IOPadInOut16mA min $paths]] \
+    [dict create id floating.ac deck [list floatingDeck ccomp sg13g2_IOPadInOut16mA min $paths] \
+        outputs [dict create ccomp.raw {::sovita::pool::points 1}]] \
     [vtJob copy.typ $pad typ $paths] [vtJob bare.typ $pad typ $reference] \
     [vtJob copy.max $pad max $paths] [vtJob bare.max $pad max $reference] \
     [dict create id ac deck [list ::sovita::plan::ccompDeck $pad typ $paths] outputs [dict create ccomp.raw {::sovita::pool::points 1}]] \
@@ -224,6 +226,12 @@ test dc-floating-bound {a DC sweep with sub! floating at min fails on every retr
     list [dict get $result status] [llength $notes] \
         [llength [lsearch -all -glob $notes "*sovita: the LOW sweep stopped after 0 of 1141 points"]]
 } -result {failed 3 3}
+
+test ac-floating-bound {an AC run with sub! floating at min fails on every retry when its operating point fails} -body {
+    set result [dict get $results floating.ac]
+    list [dict get $result status] \
+        [llength [lsearch -all -glob [dict get $result notes] "*sovita: the AC run holds no point, so its operating point did not converge"]]
+} -result {failed 3}
 
 test review-case1-vdd-delay {lowering VDD from 1.2 V to 1.1 V at fs moves the rising delay by more than 42 ps} -body {
     set delays {}
