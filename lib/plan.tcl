@@ -177,6 +177,7 @@ proc ::sovita::plan::common {pad column paths attempt} {
         libraries [::sovita::spice::libraries [dict get $corner process]] \
         netlist [dict get $paths netlist] \
         options [::sovita::spice::options $attempt] \
+        optran [::sovita::spice::optran $attempt] \
         temp [dict get $corner temp] \
         vdd [dict get $corner vdd] \
         vddio [dict get $corner vddio]]
@@ -185,6 +186,11 @@ proc ::sovita::plan::common {pad column paths attempt} {
 # Source whose current is the Z sweep
 proc ::sovita::plan::zSource {pad} {
     return [expr {[kind $pad] eq "output" ? "Vpadoff" : "Vpad"}]
+}
+
+# Probes written beside the Z current
+proc ::sovita::plan::zProbes {pad} {
+    return [expr {[kind $pad] eq "io" ? {v(p2c)} : {}}]
 }
 
 # DC deck of the three states
@@ -205,9 +211,11 @@ proc ::sovita::plan::ivDeck {pad column paths attempt} {
     dict set fields device $device
     dict set fields zsweep $zsweep
     dict set fields zsource [zSource $pad]
+    dict set fields zvectors [join [list i([zSource $pad]) {*}[zProbes $pad]]]
     dict set fields vstart $sweepStart
     dict set fields vstop $sweepStop
     dict set fields vstep $sweepStep
+    dict set fields count [sweepCount]
     return [::sovita::spice::fill [::sovita::spice::template iv] $fields]
 }
 
@@ -268,12 +276,16 @@ proc ::sovita::plan::ccompDeck {pad column paths attempt} {
     return [::sovita::spice::fill [::sovita::spice::template ccomp] $fields]
 }
 
-# Every run of the given pads and columns
-proc ::sovita::plan::jobs {pads columns paths} {
+proc ::sovita::plan::sweepCount {} {
     variable sweepStart
     variable sweepStop
     variable sweepStep
-    set count [expr {round(($sweepStop - $sweepStart) / $sweepStep) + 1}]
+    return [expr {round(($sweepStop - $sweepStart) / $sweepStep) + 1}]
+}
+
+# Every run of the given pads and columns
+proc ::sovita::plan::jobs {pads columns paths} {
+    set count [sweepCount]
     set jobs {}
     foreach pad $pads {
         kind $pad
@@ -281,9 +293,9 @@ proc ::sovita::plan::jobs {pads columns paths} {
             column $column
             lappend jobs [dict create id $pad.$column.iv \
                 deck [list ::sovita::plan::ivDeck $pad $column $paths] \
-                outputs [dict create low.raw [list ::sovita::pool::points $count] \
-                    high.raw [list ::sovita::pool::points $count] \
-                    z.raw [list ::sovita::pool::points $count]]]
+                outputs [dict create low.raw [list ::sovita::plan::sweepHolds $count {}] \
+                    high.raw [list ::sovita::plan::sweepHolds $count {}] \
+                    z.raw [list ::sovita::plan::sweepHolds $count [zProbes $pad]]]]
             foreach edge {rise fall} {
                 foreach fixture {gnd vddio} {
                     lappend jobs [dict create id $pad.$column.$edge.$fixture \
@@ -297,6 +309,20 @@ proc ::sovita::plan::jobs {pads columns paths} {
         }
     }
     return $jobs
+}
+
+# Output check of a DC sweep
+proc ::sovita::plan::sweepHolds {count vectors raw} {
+    set found [dict get $raw _points]
+    if {$found != $count} {
+        return "$found points where $count were asked for"
+    }
+    foreach name $vectors {
+        if {![dict exists $raw $name]} {
+            return "no vector $name among [join [lsearch -all -inline -not -glob [dict keys $raw] _*] {, }]"
+        }
+    }
+    return ""
 }
 
 package provide sovita::plan 0.1
