@@ -60,8 +60,10 @@ if points < {count}
   echo "sovita: the Z sweep stopped after $&points of {count} points"
   quit 6
 end
-write z.raw {zvectors}
+write z.raw i({zsource})
 destroy all
+
+{inputsweep}
 quit 0
 .endc
 .end

@@ -38,7 +38,7 @@ stop after {chunk}
 tran {tstep} {tstop} 0 {tmax}
 let last = 0
 let seen = 0
-let rounds = 0
+let rounds = 1
 while rounds < {rounds}
   let points = length(time)
   let reached = time[points - 1]

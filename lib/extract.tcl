@@ -157,7 +157,7 @@ proc ::sovita::extract::ramp {wave} {
     return [list [expr {abs($high - $low)}] $duration]
 }
 
-# Input thresholds of an I/O pad from its Z sweep
+# Input thresholds of an I/O pad from its input sweep
 proc ::sovita::extract::inputThresholds {path vdd} {
     set raw [::sovita::spice::readRaw $path]
     try {

@@ -57,7 +57,7 @@ proc ::sovita::flow::extractColumn {pad column results grid} {
     dict set data ccomp [::sovita::extract::ccomp \
         [file join [dict get $results $pad.$column.ccomp folder] ccomp.raw] $::sovita::plan::ccompFrequency]
     if {[::sovita::plan::kind $pad] eq "io"} {
-        dict set data input [::sovita::extract::inputThresholds [file join $folder z.raw]]
+        dict set data input [::sovita::extract::inputThresholds [file join $folder input.raw] [dict get $corner vdd]]
     }
     return $data
 }

@@ -21,6 +21,11 @@ namespace eval ::sovita::plan {
     variable gridLow -3.6
     variable gridHigh 7.2
 
+    # Fine sweep of the I/O pads' input path, in volts
+    variable inputStart 0.4
+    variable inputStop 0.8
+    variable inputStep 0.00025
+
     # Transient, in seconds
     variable edgeStart 1e-9
     variable edgeTime 100e-12
@@ -188,9 +193,33 @@ proc ::sovita::plan::zSource {pad} {
     return [expr {[kind $pad] eq "output" ? "Vpadoff" : "Vpad"}]
 }
 
-# Probes written beside the Z current
-proc ::sovita::plan::zProbes {pad} {
-    return [expr {[kind $pad] eq "io" ? {v(p2c)} : {}}]
+# Fine sweep of the input path, with the driver still off after the Z sweep
+proc ::sovita::plan::inputSweep {pad} {
+    variable inputStart
+    variable inputStop
+    variable inputStep
+    if {[kind $pad] ne "io"} {
+        return "* no input path"
+    }
+    set count [inputCount]
+    return [join [list \
+        "* input path in steps of [format %g [expr {$inputStep * 1e3}]] mV, because p2c makes its whole swing within 10 mV" \
+        "dc Vpad $inputStart $inputStop $inputStep" \
+        "let points = 0" \
+        "let points = length(v(p2c))" \
+        "if points < $count" \
+        "  echo \"sovita: the input sweep stopped after \$&points of $count points\"" \
+        "  quit 6" \
+        "end" \
+        "write input.raw v(p2c)" \
+        "destroy all"] \n]
+}
+
+proc ::sovita::plan::inputCount {} {
+    variable inputStart
+    variable inputStop
+    variable inputStep
+    return [expr {round(($inputStop - $inputStart) / $inputStep) + 1}]
 }
 
 # DC deck of the three states
@@ -211,7 +240,7 @@ proc ::sovita::plan::ivDeck {pad column paths attempt} {
     dict set fields device $device
     dict set fields zsweep $zsweep
     dict set fields zsource [zSource $pad]
-    dict set fields zvectors [join [list i([zSource $pad]) {*}[zProbes $pad]]]
+    dict set fields inputsweep [inputSweep $pad]
     dict set fields vstart $sweepStart
     dict set fields vstop $sweepStop
     dict set fields vstep $sweepStep
@@ -291,11 +320,14 @@ proc ::sovita::plan::jobs {pads columns paths} {
         kind $pad
         foreach column $columns {
             column $column
-            lappend jobs [dict create id $pad.$column.iv \
-                deck [list ::sovita::plan::ivDeck $pad $column $paths] \
-                outputs [dict create low.raw [list ::sovita::plan::sweepHolds $count {}] \
-                    high.raw [list ::sovita::plan::sweepHolds $count {}] \
-                    z.raw [list ::sovita::plan::sweepHolds $count [zProbes $pad]]]]
+            set outputs [dict create low.raw [list ::sovita::plan::sweepHolds $count {}] \
+                high.raw [list ::sovita::plan::sweepHolds $count {}] \
+                z.raw [list ::sovita::plan::sweepHolds $count {}]]
+            if {[kind $pad] eq "io"} {
+                dict set outputs input.raw [list ::sovita::plan::sweepHolds [inputCount] {v(p2c)}]
+            }
+            lappend jobs [dict create id $pad.$column.iv deck [list ::sovita::plan::ivDeck $pad $column $paths] \
+                outputs $outputs]
             foreach edge {rise fall} {
                 foreach fixture {gnd vddio} {
                     lappend jobs [dict create id $pad.$column.$edge.$fixture \

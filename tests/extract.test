@@ -149,12 +149,12 @@ test thresholds-twice {p2c that crosses its 10% level more than once fails} -bod
     ::sovita::extract::thresholds $pads {0 0.5 0 0.5 1.2 1.2 1.2} 1.2
 } -returnCodes error -result {p2c crosses its 10% level 3 times (1.0024, 1.0176, 1.0224 V), where one rising edge was expected}
 
-test thresholds-missing {a Z sweep without p2c fails} -body {
+test thresholds-missing {an input sweep without p2c fails} -body {
     ::sovita::extract::inputThresholds [writeSweep [file join $folder nop2c.raw] {v(v-sweep) i(vpad)} \
         [list $pads {0 0 0 0 0 0 0}]] 1.2
 } -returnCodes error -match glob -result {*nop2c.raw: raw data holds no vector v(p2c)*}
 
-test thresholds-truncated {a Z sweep cut short fails} -body {
+test thresholds-truncated {an input sweep cut short fails} -body {
     set stream [open [file join $folder hand.raw] rb]
     set data [read $stream]
     close $stream

@@ -195,9 +195,9 @@ proc millivolts {found} {
     return "10% [format %.2f [expr {[dict get $found low] * 1e3}]] mV, 90% [format %.2f [expr {[dict get $found high] * 1e3}]] mV"
 }
 
-test input-thresholds-ramp {the 10% and 90% points of the DC sweep of an I/O pad at typ are within 1% of a slow ramp's} -body {
+test input-thresholds-ramp {the 10% and 90% points of the input sweep of an I/O pad at typ are within 1% of a slow ramp's} -body {
     set vdd [dict get [::sovita::plan::column typ] vdd]
-    set swept [::sovita::extract::inputThresholds [file join [dict get $results io.typ folder] z.raw] $vdd]
+    set swept [::sovita::extract::inputThresholds [file join [dict get $results io.typ folder] input.raw] $vdd]
     set ramped [dict get [rampThresholds [dict get $results input.ramp] $vdd] rising]
     progress "$ioPad typ: DC sweep [millivolts $swept], rising ramp [millivolts $ramped]"
     lmap key {low high} {

@@ -100,12 +100,18 @@ test deck-iv-tristate {the DC deck of a 3-state pad turns its enable low for Z} 
         [regexp {Viovdd iovdd 0 3.0} $deck] [regexp {Vvdd vdd 0 1.08} $deck]
 } -result {1 1 1 1}
 
-test deck-iv-io {the DC deck of an I/O pad turns its enable low for Z and writes p2c beside the current} -body {
+test deck-iv-io {the DC deck of an I/O pad turns its enable low for Z, then sweeps the input path finely} -body {
     set deck [::sovita::plan::ivDeck sg13g2_IOPadInOut30mA max $paths 0]
     list [regexp {Xdut vss vdd iovss iovdd p2c c2p c2p_en pad sg13g2_IOPadInOut30mA} $deck] \
-        [regexp {alter Ven dc=0\ndc Vpad -4.2 7.2 0.01\n.*\nwrite z.raw i\(Vpad\) v\(p2c\)\n} $deck] \
+        [regexp {alter Ven dc=0\ndc Vpad -4.2 7.2 0.01\n.*\nwrite z.raw i\(Vpad\)\n} $deck] \
+        [regexp {\ndc Vpad 0.4 0.8 0.00025\n.*if points < 1601\n.*\nwrite input.raw v\(p2c\)\n} $deck] \
         [regexp {write (low|high).raw i\(Vpad\)\n} $deck] [regexp {mos_ff} $deck]
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
+
+test deck-iv-output-input {the DC deck of an output pad has no input sweep} -body {
+    set deck [::sovita::plan::ivDeck sg13g2_IOPadTriOut30mA typ $paths 0]
+    list [regexp {input} $deck] [regexp {\n\* no input path\n} $deck]
+} -result {1 1}
 
 test deck-io-enable {the I/O pad's transient drives with the enable high, its AC run holds it low} -body {
     set vt [::sovita::plan::vtDeck sg13g2_IOPadInOut4mA typ rise gnd $paths 0]
@@ -170,21 +176,21 @@ test jobs-count {each pad and column has one DC, four transient and one AC run} 
     list [llength $jobs] [lsort -unique [lmap job $jobs {lindex [split [dict get $job id] .] end}]]
 } -result {36 {ccomp gnd iv vddio}}
 
-set sweep [dict create _points 1141 _complex 0 v(v-sweep) {} i(vpad) {} v(p2c) {}]
-proc zCheck {pad raw} {
+set sweep [dict create _points 1601 _complex 0 v(v-sweep) {} v(p2c) {}]
+proc inputCheck {pad raw} {
     set job [lindex [::sovita::plan::jobs [list $pad] {typ} $::paths] 0]
-    {*}[dict get $job outputs z.raw] $raw
+    {*}[dict get $job outputs input.raw] $raw
 }
 
-test jobs-z-io {an I/O pad's Z sweep must hold p2c and every point} -body {
-    list [zCheck sg13g2_IOPadInOut16mA $sweep] \
-        [zCheck sg13g2_IOPadInOut16mA [dict remove $sweep v(p2c)]] \
-        [zCheck sg13g2_IOPadInOut16mA [dict replace $sweep _points 1140]]
-} -result {{} {no vector v(p2c) among v(v-sweep), i(vpad)} {1140 points where 1141 were asked for}}
+test jobs-input-io {an I/O pad's input sweep must hold p2c and every point} -body {
+    list [inputCheck sg13g2_IOPadInOut16mA $sweep] \
+        [inputCheck sg13g2_IOPadInOut16mA [dict remove $sweep v(p2c)]] \
+        [inputCheck sg13g2_IOPadInOut16mA [dict replace $sweep _points 1600]]
+} -result {{} {no vector v(p2c) among v(v-sweep)} {1600 points where 1601 were asked for}}
 
-test jobs-z-output {an output pad's Z sweep needs no p2c} -body {
-    zCheck sg13g2_IOPadOut16mA [dict remove $sweep v(p2c)]
-} -result {}
+test jobs-input-output {an output pad's DC run writes no input sweep} -body {
+    dict keys [dict get [lindex [::sovita::plan::jobs sg13g2_IOPadOut16mA {typ} $paths] 0] outputs]
+} -result {low.raw high.raw z.raw}
 
 test jobs-bad-pad {planning an unknown pad fails before any run} -body {
     ::sovita::plan::jobs {sg13g2_IOPadOut16mA nokit_pad} {typ} $paths
