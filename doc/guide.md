@@ -49,7 +49,9 @@ The tables are formed from the three sweeps as follows, with current into the pa
 
 All four tables of all three columns share one voltage grid from -3.6 V to 7.2 V, with a point every 300 mV and a point every 100 mV within 1 V of 0 V and of each column's VDDIO. The grid may hold at most 100 points. Every grid point and every mirrored point VDDIO - v lies on the 10 mV lattice of the sweep, so each table value is a swept point and no I-V value is interpolated. The sweep starts 7.2 V below the lowest VDDIO (min, 3.0 V), so the [Pullup] and [POWER Clamp] rows at 7.2 V are swept in every column. ngspice writes the sweeps as binary raw files of doubles, and values are rounded only when they are written, to six significant digits.
 
-The secondary protection of the I/O pads (`sg13g2_SecondaryProtection`) leaves the body net `sub!` of its rppd resistor connected to nothing. The sign-off's tables bench declares `.global sub!` and ties it to ground with a 0 V source, because its DC sweep of sg13g2_IOPadInOut30mA at typ ran for over 10 minutes with the net floating and was stopped, against about 5 s with it tied. The flow's own decks do not tie it yet (see Known limits).
+The secondary protection of the I/O pads (`sg13g2_SecondaryProtection`) leaves the body net `sub!` of its rppd resistor connected to nothing. Every deck of the flow and of the sign-off's tables bench declares `.global sub!` and ties it to ground with a 0 V source, because a DC sweep of sg13g2_IOPadInOut30mA at typ ran for over 10 minutes with the net floating and was stopped, against about 5 s with it tied. The output and 3-state pads do not use the net, and their raw files are the same with and without the tie.
+
+A DC run ends as failed when one of its sweeps falls short of its points, and it prints how far it got. Every deck switches off ngspice's transient operating point, the last fallback that ngspice 45 tries when gmin and source stepping fail, because that fallback has no count limit. With `sub!` floating it ran for over 12 minutes on the first point of one sweep, and with it switched off the same sweep fails after about 100 iterations.
 
 ## V-t tables and ramp
 
@@ -57,7 +59,7 @@ Each pad and column has four transient runs: the rising and the falling edge, ea
 
 [Ramp] takes dV/dt_r from the 20% and 80% points of the rising edge into 50 ohm to ground, and dV/dt_f from the falling edge into 50 ohm to VDDIO, with R_load = 50.
 
-The transient deck limits its run by counts of points, never by seconds. It pauses every 500 accepted points. The run is ended as stalled when those 500 points moved the time by less than 1 ps, and as failed when it has not reached its end time after six resumes.
+The transient deck limits its run by counts of points, never by seconds. It pauses every 500 accepted points. The run is ended as stalled when those 500 points moved the time by less than 1 ps, and as failed when it has not reached its end time after six rounds of 500 points.
 
 The kit's `dantenna` diode carries a transit time of 0.7 us. With it, ngspice 45 stops the pad transients with a time step too small. The transient decks therefore include, ahead of the kit's corner libraries, a copy of the kit's `diodes.lib` (`build/netlist/diodes.lib`) in which every transit time on the model cards of `dantenna` and `dpantenna` is zero. The pads stay within their rails in every fixture, so these diodes store no diffusion charge there. The DC and AC runs load the kit's diodes unchanged, and the file states the change in its [Notes]. The kit tests transit-typ and transit-max hold the rising edge into 50 ohm to ground with the copy within 1 mV of the kit's diodes with the gate antenna diodes removed. In the run of `reports/first-cells.md` the difference was 0.697 mV at typ and 0.959 mV at max.
 
@@ -67,7 +69,9 @@ C_comp comes from an AC run at 10 MHz with the driver off and the pad biased at 
 
 ## Input thresholds
 
-For an I/O pad, the 10% and 90% points are the pad voltages of the Z sweep at which `p2c` has moved 10% and 90% of its swing. Vinl is the lower of the two 10% points of the min and max columns, and Vinh the higher of the two 90% points. The report gives the points of all three columns.
+For an I/O pad, the DC run sweeps the pad once more after the Z sweep, with the driver still off, from 0.4 V to 0.8 V in steps of 0.25 mV. The 10% and 90% points are the pad voltages at which `p2c` has moved 10% and 90% of its swing, rising. Vinl is the lower of the two 10% points of the min and max columns, and Vinh the higher of the two 90% points. The report gives the points of all three columns.
+
+The fine steps are needed because `p2c` makes almost its whole swing within 10 mV. Taken from the 10 mV Z sweep, the 10% point of sg13g2_IOPadInOut30mA at typ lay 1.22% below that of a slow ramp. The kit test input-thresholds-ramp holds the fine sweep to the ramp within 1%, and input-no-hysteresis shows that the falling half of the ramp crosses at the same points.
 
 ## Running the flow
 
@@ -187,6 +191,4 @@ A call on several pads and `signoff run` take minutes, so run them in the backgr
 - The kit's pad netlists are plain schematics without wiring or bond pad, so C_comp and the edges are those of the schematic.
 - [Package] is written as zero, because the models are of the bare die.
 - The tables are not yet made monotonic per state, and the load-line end points of the V-t tables are not yet checked. The file's [Notes] say so.
-- The I/O pads are not written yet. Their decks do not yet tie `sub!` to ground, and the extraction of their input thresholds is open, so they stand in `signoff/pending` (`sovita:unbuilt:pad/<pad>`).
-- A DC or AC run fails when its output lacks a point, but it has no count limit of its own yet, so a run that never ends is not stopped.
 - The surrogate, the behavioural model with its playback bench, and the kit and paths benches are not built yet. `signoff/pending` lists what is open.

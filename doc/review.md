@@ -11,17 +11,19 @@ Each finding of the design review of the pad model flow is listed here with the 
 | DR5 | an unseen corner sits on training values | not built yet | the corners are read from the locked `signoff/sg13g2_io.limits.toml` (`plan.test` corners-locked); the disjointness test comes with the training set of the surrogate |
 | DR6 | the playback cannot catch currents written in mA | not built yet | the planted faults are not written (`sovita:unbuilt:fault/*`) |
 | DR7 | a killed or failed run poisons the cache | closed | every run goes through the deck-hash cache. A run is checked in its worker folder and moved into `build/cache/<hash>/` with one rename, a failure is never filed, and an entry that fails the checks when it is read is removed and run again. The key holds the deck text, the digests of its includes and of the kit's OSDI files, the `.spiceinit` text, `PDK`, `PDK_ROOT` and the ngspice version, and a cut raw file is refused (`spice.test` raw-truncated). Tests in `pool.test`: cache-truncated, cache-stale-include, cache-other-pdk-key, cache-other-pdk-entry, cache-unreadable-entry, cache-failure-not-filed, cache-killed-run, cache-filed-meanwhile, cache-hit, cache-retry-hit. Tests in `command.test`: command-damaged-cache, command-repeat, command-bad-input-cache |
-| DR8 | a stalled run hangs the flow | closed | limits are counts in the transient deck: the stall rule and a budget of 6 x 500 accepted points; DC and AC runs must hold every point (`kit.test` stall-rule-past, stall-rule-inside and stall-kit-diodes, `pool.test` pool-short-output). The count bound of the DC and AC runs is being added, and DC and AC runs are bounded by counts as described in the row once that lands |
+| DR8 | a stalled run hangs the flow | closed | every limit is a count. The transient deck holds the stall rule and a budget of 6 x 500 accepted points (`kit.test` stall-rule-past, stall-rule-inside and stall-kit-diodes). Every deck switches off ngspice's transient operating point, which has no count limit, and each DC sweep and AC run checks its own point count and stops with a `sovita:` message when it falls short (`kit.test` dc-floating-bound and ac-floating-bound, on sg13g2_IOPadInOut16mA at min with `sub!` left floating). The pool fails a run whose raw file lacks a point (`pool.test` pool-short-output), and its wakes are bounded by the runs it starts (`pool.test` pool-events-bounded) |
 | DR9 | every ngspice run takes two threads | closed | every deck sets `set num_threads=1`; `kit.test` cpu-one-thread holds a DC deck's CPU time to 1.2 times its wall time |
-| DR10 | the budget was counted from two-thread times | closed in part | `build/reports/sovita.txt` gives the CPU seconds of each stage of every call. `make bench` is being added |
+| DR10 | the budget was counted from two-thread times | closed for the flow | `build/reports/sovita.txt` gives the CPU seconds of each stage of every call, and `make bench` reports the runs started, the runs found in the cache and the CPU seconds of a cold call, a repeated call and a cold call with one worker (`reports/pool-and-cache.md`). The surrogate's part of `make bench` comes with the surrogate (`sovita:unbuilt:bench-make/surrogate`) |
 | DR11 | the netlist fault retrains the whole surrogate | not built yet | the planted faults are not written |
 | DR12 | a sparse corner with transients costs as much as a full one | not built yet | the surrogate is not built |
 | DR13 | behavioural runs spend the step budget | not built yet | the behavioural model and its count limit are not built (`sovita:unbuilt:behave`) |
 | DR14 | the monotonic rule hid the unsubtracted clamps | not built yet | the per-state monotonic fit on the sums of the extracted tables is not built (`sovita:unbuilt:checks/monotonic`). The tables are written as extracted, with the clamps subtracted (`extract.test` iv-subtraction) |
-| DR15 | the line-delay check of the paths bench | not built yet | the paths bench is not built, and it does not stand in `signoff/pending` yet |
-| DR16 | a symmetric hand case cannot see a swapped edge | not built yet | the kit bench is not built, and it does not stand in `signoff/pending` yet |
+| DR15 | the line-delay check of the paths bench | not built yet | the paths bench is not built (`sovita:unbuilt:bench/paths`, which names the check it needs) |
+| DR16 | a symmetric hand case cannot see a swapped edge | not built yet | the kit bench is not built (`sovita:unbuilt:bench/kit`, which names the hand case it needs) |
 | DR17 | the review table moved away from its named place | closed | the project keeps one folder of documents, `doc/`, with `doc/design_review.rst` where it was and this table at `doc/review.md` |
 
 ## Stall rule and step budget
 
-The stall rule of DR8 stops a transient whose last 500 accepted points moved the time by less than 1 ps. It is checked in the control block of `decks/vt.sp`, which pauses the run every 500 points, so it counts points and never seconds. The crawl that DR8 describes was run here (sg13g2_IOPadTriOut16mA, min column, rising edge into 50 ohm to ground, the kit's diodes): it advanced about 16 ps every 500 points, so the 1 ps rule alone does not stop it. The step budget does. `kit.test` holds the rule itself at its limit: 500 steps of 1.9 fs (0.95 ps in all) stop the run as stalled, and 500 steps of 2.1 fs (1.05 ps) do not. A healthy transient of this flow takes about 570 points, and the budget is 6 x 500 points, which stopped the crawl after 39 s of CPU time (`kit.test` stall-kit-diodes).
+The stall rule of DR8 stops a transient whose last 500 accepted points moved the time by less than 1 ps. It is checked in the control block of `decks/vt.sp`, which pauses the run every 500 points, so it counts points and never seconds. The crawl that DR8 describes was run here (sg13g2_IOPadTriOut16mA, min column, rising edge into 50 ohm to ground, the kit's diodes): it advanced about 16 ps every 500 points, so the 1 ps rule alone does not stop it. The step budget does. `kit.test` holds the rule itself at its limit: 500 steps of 1.9 fs (0.95 ps in all) stop the run as stalled, and 500 steps of 2.1 fs (1.05 ps) do not. A healthy transient of this flow takes about 570 points, and the budget is 6 x 500 points (the first 500 and five more rounds), which stops the crawl (`kit.test` stall-kit-diodes).
+
+A DC sweep with the I/O pads' `sub!` left floating showed why the DC and AC runs need a bound of their own. On sg13g2_IOPadInOut16mA at min its first point made the matrix singular, dynamic gmin stepping, gmin stepping and source stepping all failed, and ngspice 45 fell back to its transient operating point, which was still on that point after 12 and 15 minutes of CPU time in two runs that were stopped. With the transient operating point switched off, the same sweep fails after about 100 iterations, in about 0.5 s of CPU time an attempt. Healthy sweeps of 1141 points took 2445 to 2791 iterations in all (about 2.3 a point) in 12 runs, and none reached the transient operating point. Every deck now ties `sub!` to ground, so this case is run only by the test.
