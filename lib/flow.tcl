@@ -331,7 +331,7 @@ proc ::sovita::flow::report {path out versions written leftOut results counts st
     foreach pad $written {
         foreach column {typ min max} {
             if {[catch {format %8.4f [expr {[libertyCapacitance $pad $column] * 1e12}]} kit]} {
-                set kit "not read: $kit"
+                set kit [expr {[string match "*gives no capacitance*" $kit] ? "no pad capacitance in the view" : "not read: $kit"}]
             }
             lappend lines [format "  %-24s %-6s %8.4f %s" $pad $column [expr {[dict get $data $pad $column ccomp] * 1e12}] $kit]
         }
@@ -340,7 +340,9 @@ proc ::sovita::flow::report {path out versions written leftOut results counts st
 
     set inputs [lmap pad $written {expr {[::sovita::plan::kind $pad] eq "io" ? $pad : [continue]}}]
     if {$inputs ne ""} {
-        lappend lines "" "Input thresholds (V): the pad voltages of the Z sweep at which p2c has moved 10% and 90% of its swing." \
+        lappend lines "" "Input thresholds (V): the pad voltages of the input sweep (driver off, $::sovita::plan::inputStart V to\
+            $::sovita::plan::inputStop V in steps of [format %g [expr {$::sovita::plan::inputStep * 1e3}]] mV)" \
+            "at which p2c has moved 10% and 90% of its swing, pad voltage rising." \
             "Vinl is the lower 10% point of the min and max columns, and Vinh the higher 90% point." \
             [format "  %-24s %-6s %8s %8s" pad column 10% 90%]
         foreach pad $inputs {

@@ -35,6 +35,7 @@ proc say {text} {
 }
 
 # Cold calls with two workers and one, then a repeat
+set versions [::sovita::flow::versions]
 set results [dict create]
 foreach {name workers fresh} {cold2 2 1 repeat2 2 0 cold1 1 1} {
     set build [file join $folder jobs$workers]
@@ -53,7 +54,7 @@ foreach {name workers} {cold2 2 repeat2 2 cold1 1} {
     lappend lines [format "%-8s %8d %8d %8d %8d %10.1f %8.1f" $name $workers [dict get $row total] \
         [dict get $row started] [dict get $row cached] [dict get $row cpu] [dict get $row wall]]
 }
-dict for {tool version} [::sovita::flow::versions] {
+dict for {tool version} $versions {
     lappend lines "$tool $version"
 }
 ::sovita::spice::writeText [file join $home build reports bench.txt] "[join $lines \n]\n"
