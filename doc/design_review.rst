@@ -14,7 +14,7 @@ These cases came from a second reading of the architecture and its specification
      - Not built yet. The rule is in the pending row ``sovita:unbuilt:surrogate/vdd-transients``.
    * - 2. Two calls in one tree share run folders
      - ``pool.test`` pool-two-calls runs two pools at once in one build folder, each with its own resistor value, and reads back only its own currents.
-     - Fixed. A run folder is named by process and worker (``build/run/<pid>-<worker>/``). The cache is not built yet, and its rule stands in ``sovita:unbuilt:cache``.
+     - Fixed. A run folder is named by process and worker (``build/run/<pid>-<worker>/``). A checked run is moved into the cache with one rename, and where another call filed the same key in the meantime, its entry is used and the new run is dropped (``pool.test`` cache-filed-meanwhile). A second ``sovita ibis`` call in the same build folder is refused while the first runs (``command.test`` command-two-calls).
    * - 3. A pad dropped from the predictions passes its presence figure
      - Read from the architecture. There is nothing to simulate until the unseen bench exists.
      - Not built yet. The rule is in ``sovita:unbuilt:bench/unseen``.

@@ -234,6 +234,9 @@ test cache-killed-run {a call killed midway files nothing, and the next call rem
         after 50
     }
     after 300
+
+    # Stop the call first, so that it can't start a retry between the two kills
+    catch {exec kill -STOP $owner}
     catch {exec pkill -KILL -P $owner}
     catch {exec kill -KILL $owner}
     catch {close $child}
