@@ -24,11 +24,11 @@ Sovita writes IBIS models of the output, 3-state and I/O pads of the ihp-sg13g2 
 
 | run | figure |
 |---|---|
-| `make ibis` of sg13g2_IOPadOut4mA alone, 4 workers, this machine, commit d5a12d4 | 18 runs, 7.6 s wall |
+| `tclsh bin/sovita ibis -pads sg13g2_IOPadOut4mA -jobs 4`, this machine (8 cores), commit d5a12d4 | 18 runs, 7.6 s wall |
 | the same call repeated | no run started, 1.0 s wall |
-| `make ibis` with its default pads from an empty build folder | RUNTIME-FIGURE |
-| `make test` in `.ci/run` on a clean clone of main, commit 984e615 (`reports/first-cells.md`) | 187 s wall |
-| `make test` on a clean clone at the current commit | RUNTIME-FIGURE |
+| `make ibis` of all nine pads from an empty build folder, 2 workers, commit f848982 (`reports/pool-and-cache.md`) | 162 runs, 333.7 CPU seconds, 170 s wall |
+| the same call repeated | no run started, 4.4 s wall |
+| `make test` in `.ci/run` on a clean clone of main, commit 46349af, this machine (8 cores) | 324 s wall, of which 54 ngspice runs of the CI sample took 101 CPU seconds |
 
 A call on several pads and `make test` take minutes, so run them in the background.
 

@@ -177,14 +177,15 @@ A call on several pads and `signoff run` take minutes, so run them in the backgr
 
 | run | figure |
 |---|---|
-| `make ibis` of sg13g2_IOPadOut4mA alone, 4 workers, this machine, commit d5a12d4 | 18 runs, 21.7 CPU seconds in the pool, 7.6 s wall |
+| `tclsh bin/sovita ibis -pads sg13g2_IOPadOut4mA -jobs 4`, this machine (8 cores), commit d5a12d4 | 18 runs, 21.7 CPU seconds in the pool, 7.6 s wall |
 | the same call repeated | no run started, 1.0 s wall |
 | `make ibis` of sg13g2_IOPadOut16mA and sg13g2_IOPadTriOut16mA, 2 workers, commit 984e615 (`reports/first-cells.md`) | 36 runs, 43.1 CPU seconds in the pool |
-| `make ibis` with its default pads from an empty build folder, 2 workers | RUNTIME-FIGURE |
-| all nine pads from an empty build folder, 2 workers | RUNTIME-FIGURE |
-| `make test` on a clean clone at the current commit | RUNTIME-FIGURE |
+| `make ibis` of all nine pads from an empty build folder, 2 workers, commit f848982 (`reports/pool-and-cache.md`) | 162 runs, 333.7 CPU seconds, 169.6 s wall |
+| the same call repeated | no run started, 4.4 s wall |
+| the same cold call with 1 worker | 328.8 CPU seconds, 329.5 s wall |
+| `make test` in `.ci/run` on a clean clone of main, commit 46349af | 324 s wall |
 | `.ci/run` on a clean clone of main, commit 984e615 (`reports/first-cells.md`) | 190 s wall, of which `make test` 187 s |
-| `.ci/run` on a clean clone at the current commit | RUNTIME-FIGURE |
+| `.ci/run` on a clean clone of main, commit 46349af | 329 s wall |
 
 ## Known limits
 
