@@ -118,7 +118,7 @@ proc writeSweep {path names columns} {
 }
 set pads {1.00 1.01 1.02 1.03 1.04 1.05 1.06}
 
-test thresholds-hand {10% and 90% points between lattice points, worked by hand} -body {
+test thresholds-hand {10% and 90% points between lattice points, against the hand calculation in the comment} -body {
     # The 10% level 0.12 V lies between 0.05 V and 0.4 V, at 1.02 + 0.01 * 0.07 / 0.35 V,
     # and the 90% level 1.08 V between 0.9 V and 1.2 V, at 1.04 + 0.01 * 0.18 / 0.3 V.
     set path [writeSweep [file join $folder hand.raw] {v(v-sweep) i(vpad) v(p2c)} \

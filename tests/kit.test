@@ -89,7 +89,7 @@ set jobs [list \
     [dict create id crawl2.1 deck [list crawlDeck 2.1e-15 $paths] outputs [dict create vt.raw [list ::sovita::pool::reaches [::sovita::plan::runEnd]]]] \
     [dict create id stall deck [list ::sovita::plan::vtDeck $pad min rise gnd $reference] \
         outputs [dict create vt.raw [list ::sovita::pool::reaches [::sovita::plan::runEnd]]]]]
-progress "running [llength $jobs] kit decks, the stalled one takes about 40 s on each of its three attempts, the input ramp about 6 s"
+progress "running [llength $jobs] kit decks; the stalled one spends its step budget on each of its three attempts, and the input ramp takes about 6 s"
 lassign [::sovita::pool::run $build $jobs -quiet 1] results counts
 
 proc padVolts {result} {
