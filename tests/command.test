@@ -57,7 +57,7 @@ test command-no-kit {a kit root that does not exist is named, and nothing is run
 
 test command-usage {an unknown command prints the usage} -body {
     sovita predict
-} -result {1 {usage: sovita ibis ?-pads {PAD ...}? ?-build DIR? ?-jobs N? ?-launch PREFIX? ?-out FILE? ?-corners FILE?}}
+} -result {1 {usage: sovita ibis ?-pads {PAD ...}? ?-build DIR? ?-jobs N? ?-launch PREFIX? ?-out FILE? ?-corners FILE? ?-columns {typ min max}?}}
 
 test command-duplicate-pad {a pad named twice is refused before any run} -body {
     list {*}[sovita ibis -pads "$pad sg13g2_IOPadOut16mA $pad" -build $build] [glob -nocomplain -directory $build *]
