@@ -248,7 +248,7 @@ proc ::sovita::flow::Run {options} {
 # Versions of the kit, ngspice and sovita that made a file
 proc ::sovita::flow::versions {} {
     set kit [::sovita::spice::kit]
-    set digest [string range [lindex [exec sha256sum -- [dict get $kit netlist]] 0] 0 15]
+    set digest [string range [::sovita::cache::fileDigest [dict get $kit netlist]] 0 15]
     if {[catch {exec git -C $::sovita::plan::home rev-parse --short=12 HEAD 2>@1} commit]} {
         set commit "unknown, not a git checkout"
     } elseif {![catch {exec git -C $::sovita::plan::home status --porcelain --untracked-files=no} changes]

@@ -345,9 +345,9 @@ proc ::sovita::plan::jobs {pads columns paths} {
 
 # Output check of a DC sweep
 proc ::sovita::plan::sweepHolds {count vectors raw} {
-    set found [dict get $raw _points]
-    if {$found != $count} {
-        return "$found points where $count were asked for"
+    set problem [::sovita::pool::points $count $raw]
+    if {$problem ne ""} {
+        return $problem
     }
     foreach name $vectors {
         if {![dict exists $raw $name]} {

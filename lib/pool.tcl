@@ -137,7 +137,7 @@ proc ::sovita::pool::Prepare {jobs} {
     set attempts [llength $::sovita::spice::retries]
     set seen {}
     set prepared {}
-    set texts {}
+    set decks {}
     foreach job $jobs {
         set id [dict get $job id]
         if {$id in $seen} {
@@ -145,39 +145,33 @@ proc ::sovita::pool::Prepare {jobs} {
         }
         lappend seen $id
         set job [dict merge {attempt 0 notes {}} $job]
-        set decks {}
-        set manifests {}
+
+        # Make each attempt's deck and its manifest, so that a bad deck fails its job alone
+        set texts {}
         try {
             for {set attempt 0} {$attempt < $attempts} {incr attempt} {
                 set deck [{*}[dict get $job deck] $attempt]
-                lappend decks $deck
-                lappend manifests [::sovita::cache::manifest $deck]
+                ::sovita::cache::manifest $deck
+                lappend texts $deck
             }
         } on error {message} {
             dict set job problem "its deck can't be made: $message"
             lappend prepared $job
             continue
         }
-        dict set job decks $decks
-        dict set job manifests $manifests
-        foreach deck $decks manifest $manifests {
-            lappend texts "$manifest\n\n$deck"
-        }
+        dict set job decks $texts
+        lappend decks {*}$texts
         lappend prepared $job
     }
 
-    set hashes [::sovita::cache::hashes [file join $state(build) run "[pid]-keys"] $texts]
+    # Key every deck with one call of sha256sum
+    set keys [::sovita::cache::keys [file join $state(build) run "[pid]-keys"] $decks]
     set index 0
     set keyed {}
     foreach job $prepared {
         if {![dict exists $job problem]} {
-            set keys {}
-            foreach manifest [dict get $job manifests] {
-                lappend keys [dict create hash [lindex $hashes $index] manifest $manifest]
-                incr index
-            }
-            dict set job keys $keys
-            dict unset job manifests
+            dict set job keys [lrange $keys $index [expr {$index + $attempts - 1}]]
+            incr index $attempts
         }
         lappend keyed $job
     }
