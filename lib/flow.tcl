@@ -4,6 +4,7 @@ package require Tcl 8.6
 package require sovita::spice
 package require sovita::netlist
 package require sovita::plan
+package require sovita::cache
 package require sovita::pool
 package require sovita::extract
 package require sovita::ibis
