@@ -43,7 +43,7 @@ proc ::sovita::ibis::pins {pads} {
     return $lines
 }
 
-# One I-V table, typ min max
+# One I-V table, typ min max; a column that is not given is written NA
 proc ::sovita::ibis::ivTable {keyword name columns} {
     variable maxIvRows
     set grid [dict get [dict get $columns typ] grid]
@@ -52,7 +52,7 @@ proc ::sovita::ibis::ivTable {keyword name columns} {
     }
     set lines [list "\[$keyword\]" "|  voltage      I(typ)        I(min)        I(max)"]
     foreach column {min max} {
-        if {[dict get [dict get $columns $column] grid] ne $grid} {
+        if {[dict exists $columns $column] && [dict get [dict get $columns $column] grid] ne $grid} {
             error "the $column column of $name lies on another voltage grid than typ"
         }
     }
@@ -60,9 +60,13 @@ proc ::sovita::ibis::ivTable {keyword name columns} {
     foreach volt $grid {
         set row [format "%8s" $volt]
         foreach column {typ min max} {
-            append row "  " [number [lindex [dict get $columns $column $name] $index]]
+            if {[dict exists $columns $column]} {
+                append row "  " [number [lindex [dict get $columns $column $name] $index]]
+            } else {
+                append row "  " [format %-11s NA]
+            }
         }
-        lappend lines $row
+        lappend lines [string trimright $row]
         incr index
     }
     return $lines
@@ -89,25 +93,34 @@ proc ::sovita::ibis::timeGrid {waves} {
     return $times
 }
 
-# One V-t table, typ min max
+# One V-t table, typ min max; a column that is not given is written NA
 proc ::sovita::ibis::waveform {keyword fixture columns corners} {
     set waves {}
     foreach column {typ min max} {
-        lappend waves [dict get $columns $column]
+        if {[dict exists $columns $column]} {
+            lappend waves [dict get $columns $column]
+        }
     }
     set times [timeGrid $waves]
     set lines [list "\[$keyword\]" "R_fixture = 50"]
     foreach column {typ min max} suffix {"" _min _max} {
-        set level [expr {$fixture eq "gnd" ? 0.0 : [dict get $corners $column vddio]}]
-        lappend lines "V_fixture$suffix = [format %.3f $level]"
+        if {[dict exists $columns $column]} {
+            set level [expr {$fixture eq "gnd" ? 0.0 : [dict get $corners $column vddio]}]
+            lappend lines "V_fixture$suffix = [format %.3f $level]"
+        }
     }
     lappend lines "|  time          V(typ)        V(min)        V(max)"
     foreach time $times {
         set row [number $time]
-        foreach wave $waves {
-            append row "  " [number [::sovita::extract::interpolate [dict get $wave times] [dict get $wave volts] $time]]
+        foreach column {typ min max} {
+            if {[dict exists $columns $column]} {
+                set wave [dict get $columns $column]
+                append row "  " [number [::sovita::extract::interpolate [dict get $wave times] [dict get $wave volts] $time]]
+            } else {
+                append row "  " [format %-11s NA]
+            }
         }
-        lappend lines $row
+        lappend lines [string trimright $row]
     }
     return $lines
 }
@@ -115,7 +128,7 @@ proc ::sovita::ibis::waveform {keyword fixture columns corners} {
 proc ::sovita::ibis::range {keyword corners key} {
     set row [format "%-21s" "\[$keyword\]"]
     foreach column {typ min max} {
-        append row [format "%-12s" [dict get $corners $column $key]]
+        append row [format "%-12s" [expr {[dict exists $corners $column] ? [dict get $corners $column $key] : "NA"}]]
     }
     return [string trimright $row]
 }
@@ -129,10 +142,15 @@ proc ::sovita::ibis::model {pad data corners} {
     if {$kind ne "output"} {
         lappend lines "Enable               Active-High"
     }
+    set given [lmap column {typ min max} {expr {[dict exists $data $column] ? $column : [continue]}}]
+    if {"typ" ni $given} {
+        error "the model of $pad has no typ column"
+    }
     if {$kind eq "io"} {
         set low {}
         set high {}
-        foreach column {min max} {
+        set sources [expr {$given eq "typ" ? "typ" : {min max}}]
+        foreach column $sources {
             if {![dict exists $data $column input]} {
                 error "the I/O pad $pad has no input thresholds in its $column column"
             }
@@ -143,14 +161,14 @@ proc ::sovita::ibis::model {pad data corners} {
     }
     set row "C_comp              "
     foreach column {typ min max} {
-        append row " " [number [dict get $data $column ccomp]]
+        append row " " [expr {$column in $given ? [number [dict get $data $column ccomp]] : "NA"}]
     }
     lappend lines $row
     lappend lines [range "Temperature Range" $corners temp]
     lappend lines [range "Voltage Range" $corners vddio]
 
     set iv [dict create]
-    foreach column {typ min max} {
+    foreach column $given {
         dict set iv $column [dict get $data $column iv]
     }
     foreach {keyword name} {Pulldown pulldown Pullup pullup {GND Clamp} gnd {POWER Clamp} power} {
@@ -161,6 +179,10 @@ proc ::sovita::ibis::model {pad data corners} {
     foreach {label edge} {dV/dt_r rise dV/dt_f fall} {
         set row [format "%-11s" $label]
         foreach column {typ min max} {
+            if {$column ni $given} {
+                append row [format " %-20s" NA]
+                continue
+            }
             lassign [dict get $data $column ramp $edge] step duration
             append row [format " %-20s" "[format %.4f $step]/[format %.4e $duration]"]
         }
@@ -171,7 +193,7 @@ proc ::sovita::ibis::model {pad data corners} {
     foreach {keyword edge} {{Rising Waveform} rise {Falling Waveform} fall} {
         foreach fixture {gnd vddio} {
             set columns [dict create]
-            foreach column {typ min max} {
+            foreach column $given {
                 dict set columns $column [dict get $data $column wave $edge.$fixture]
             }
             lappend lines "" {*}[waveform $keyword $fixture $columns $corners]
@@ -181,13 +203,13 @@ proc ::sovita::ibis::model {pad data corners} {
 }
 
 # Whole file text
-proc ::sovita::ibis::document {name pads data corners notes versions} {
+proc ::sovita::ibis::document {name pads data corners notes versions {command ibis} {comments {}}} {
     variable version
     variable maxLine
     checkFileName $name
     set lines [list \
         "\[IBIS Ver\]           $version" \
-        "| Generated by sovita (bin/sovita ibis) from its own ngspice runs; do not edit."]
+        "| Generated by sovita (bin/sovita $command) from its own ngspice runs; do not edit."]
     dict for {tool text} $versions {
         foreach line [wrap "$tool $text" 76] {
             lappend lines "| $line"
@@ -206,7 +228,11 @@ proc ::sovita::ibis::document {name pads data corners notes versions} {
         "\[Package\]" "| variable  typ  min  max" "R_pkg      0    0    0" "L_pkg      0    0    0" "C_pkg      0    0    0" ""
     lappend lines {*}[pins $pads]
     foreach pad $pads {
-        lappend lines {*}[model $pad [dict get $data $pad] $corners]
+        set block [model $pad [dict get $data $pad] $corners]
+        if {[dict exists $comments $pad]} {
+            set block [linsert $block 2 {*}[lmap line [dict get $comments $pad] {string cat "| " $line}]]
+        }
+        lappend lines {*}$block
     }
     lappend lines "" "\[End\]"
     foreach line $lines {

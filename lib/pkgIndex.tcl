@@ -8,6 +8,7 @@ foreach {name file} {
     sovita::extract extract.tcl
     sovita::ibis ibis.tcl
     sovita::behave behave.tcl
+    sovita::surrogate surrogate.tcl
     sovita::flow flow.tcl
 } {
     package ifneeded $name 0.1 [list source [file join $dir $file]]

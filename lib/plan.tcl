@@ -176,8 +176,24 @@ proc ::sovita::plan::device {pad {state on} {name Xdut} {node pad}} {
     return "$name [lreplace $ports end end $node] $cell"
 }
 
+# Corner of a deck: a column name, or a dict with a label and the four corner values
+proc ::sovita::plan::resolve {corner} {
+    if {[llength $corner] == 1} {
+        return [dict merge [column $corner] [dict create label $corner]]
+    }
+    if {[llength $corner] % 2 != 0} {
+        error "a corner is a column name or a dict, not '$corner'"
+    }
+    foreach key {label process vddio vdd temp} {
+        if {![dict exists $corner $key]} {
+            error "the corner [expr {[dict exists $corner label] ? [dict get $corner label] : $corner}] has no $key"
+        }
+    }
+    return $corner
+}
+
 proc ::sovita::plan::common {pad column paths attempt} {
-    set corner [::sovita::plan::column $column]
+    set corner [resolve $column]
     return [dict create \
         libraries [::sovita::spice::libraries [dict get $corner process]] \
         netlist [dict get $paths netlist] \
@@ -185,7 +201,8 @@ proc ::sovita::plan::common {pad column paths attempt} {
         optran [::sovita::spice::optran $attempt] \
         temp [dict get $corner temp] \
         vdd [dict get $corner vdd] \
-        vddio [dict get $corner vddio]]
+        vddio [dict get $corner vddio] \
+        label [dict get $corner label]]
 }
 
 # Source whose current is the Z sweep
@@ -236,7 +253,7 @@ proc ::sovita::plan::ivDeck {pad column paths attempt} {
         set device [device $pad]
         set zsweep "alter Ven dc=0\ndc Vpad $sweep"
     }
-    dict set fields title "$pad $column: LOW, HIGH and Z sweeps of the pad"
+    dict set fields title "$pad [dict get $fields label]: LOW, HIGH and Z sweeps of the pad"
     dict set fields device $device
     dict set fields zsweep $zsweep
     dict set fields zsource [zSource $pad]
@@ -260,7 +277,7 @@ proc ::sovita::plan::vtDeck {pad column edge fixture paths attempt} {
     set fields [common $pad $column $paths $attempt]
     set vdd [dict get $fields vdd]
     lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
-    dict set fields title "$pad $column: [expr {$edge eq "rise" ? "rising" : "falling"}] edge into 50 ohm to [expr {$fixture eq "gnd" ? "ground" : "VDDIO"}]"
+    dict set fields title "$pad [dict get $fields label]: [expr {$edge eq "rise" ? "rising" : "falling"}] edge into 50 ohm to [expr {$fixture eq "gnd" ? "ground" : "VDDIO"}]"
     if {[dict get $paths diodes] eq ""} {
         dict set fields diodes "* kit diodes unchanged"
     } else {
@@ -298,7 +315,7 @@ proc ::sovita::plan::stimulusCross {} {
 proc ::sovita::plan::ccompDeck {pad column paths attempt} {
     variable ccompFrequency
     set fields [common $pad $column $paths $attempt]
-    dict set fields title "$pad $column: pad admittance with the driver off"
+    dict set fields title "$pad [dict get $fields label]: pad admittance with the driver off"
     dict set fields device [device $pad off]
     dict set fields bias [expr {[dict get $fields vddio] / 2.0}]
     dict set fields frequency [format %g $ccompFrequency]

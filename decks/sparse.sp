@@ -1,0 +1,47 @@
+* {title}
+{libraries}
+.include {netlist}
+{options}
+.temp {temp}
+
+* The kit leaves sub!, the body of the rppd resistors in the I/O pads' input
+* protection, unconnected, and that floating node makes the DC matrix singular.
+.global sub!
+Vsub sub! 0 0
+
+* supplies
+Vvss vss 0 0
+Viovss iovss 0 0
+Vvdd vdd 0 {vdd}
+Viovdd iovdd 0 {vddio}
+
+* driver inputs
+Vc2p c2p 0 0
+Ven c2p_en 0 {vdd}
+
+* pad under test
+Vpad pad 0 0
+{device}
+
+.control
+set num_threads=1
+set filetype=binary
+* ngspice 45 falls back to a transient operating point (optran) when gmin and
+* source stepping fail. That transient has no count limit, so it is switched off.
+{optran}
+
+* Keep the results in the constant plot, because every op makes a plot of its own
+let axis = vector({count})
+let low = vector({count})
+let high = vector({count})
+let zlow = vector({count})
+let zhigh = vector({count})
+let index = 0
+let found = 0
+
+{states}
+setplot const
+write sparse.raw axis low high zlow zhigh
+quit 0
+.endc
+.end
