@@ -18,6 +18,10 @@ KIT_SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 KIT_DIODES = "ihp-sg13g2/libs.tech/ngspice/models/diodes.lib"
 ANTENNA_DIODES = ("dantenna", "dpantenna")
 
+# Switch off the transient operating point that ngspice 45 falls back to when gmin
+# and source stepping fail, because that transient has no count limit
+OPTRAN_OFF = ["optran 1 1 1 0 10u 0"]
+
 NUMBER = re.compile(
     r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([TGMkmunpf]?)[A-Za-z]*$")
 SCALE = {"T": 1e12, "G": 1e9, "M": 1e6, "k": 1e3, "": 1.0,

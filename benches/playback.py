@@ -16,10 +16,10 @@ import ecdtools.ibis
 import numpy
 from pybis2spice import data_model, subcircuit
 
-from padbench import (NUMBER, BenchError, figure_text, find_model, instance_line, kit_file,
-                      KIT_DIODES, kit_subckt, load_ibis, read_environment, read_waveform,
-                      refuse_build_files, run_deck, bounded_transient, split_pads,
-                      write_diode_copy)
+from padbench import (NUMBER, OPTRAN_OFF, BenchError, figure_text, find_model, instance_line,
+                      kit_file, KIT_DIODES, kit_subckt, load_ibis, read_environment,
+                      read_waveform, refuse_build_files, run_deck, bounded_transient,
+                      split_pads, write_diode_copy)
 
 LOADS = {
     "gnd50": ("50 ohm to ground", "Rload pad 0 50"),
@@ -52,7 +52,6 @@ TIME_MAX = 20e-12
 CHUNK = 500
 ROUNDS = 6
 SMALLEST_SWING = 1e-3
-OPTRAN_OFF = ["optran 1 1 1 0 10u 0"]
 
 
 # Compare two waveforms

@@ -5,7 +5,7 @@ import bisect
 import os
 import sys
 
-from padbench import (COLUMNS, BenchError, figure_text, find_model, ibis_number,
+from padbench import (COLUMNS, OPTRAN_OFF, BenchError, figure_text, find_model, ibis_number,
                       instance_line, kit_subckt, load_ibis, read_columns, read_environment,
                       refuse_build_files, run_deck, split_pads)
 
@@ -205,6 +205,7 @@ def sweep_deck(pad, subckt, environment, data_file):
         "",
         ".control",
         "set num_threads=1",
+        *OPTRAN_OFF,
         "set wr_singlescale",
         "set wr_vecnames",
         f"dc Vsweep {SWEEP_START_MV / 1000:.2f} {SWEEP_STOP_MV / 1000:.2f} {SWEEP_STEP_MV / 1000:.2f}",

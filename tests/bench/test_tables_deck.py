@@ -77,6 +77,7 @@ class Deck(unittest.TestCase):
         self.assertEqual(includes, ['.include "/somewhere/header.spi"', '.include "/somewhere/netlist.spi"'])
         control = lines[lines.index(".control"):lines.index(".endc")]
         self.assertIn("set num_threads=1", control)
+        self.assertIn("optran 1 1 1 0 10u 0", control)
         self.assertIn("dc Vsweep -4.20 7.20 0.01", control)
         self.assertIn("Vsub sub! 0 0", lines)
         self.assertEqual(lines[-1], ".end")
