@@ -167,12 +167,13 @@ def stimulus_line(edge, vdd):
             f"{EDGE_START + EDGE_TIME:g} {high:g})")
 
 
-def transistor_deck(pad, subckt, environment, diodes, load, edge, data_file):
+def transistor_deck(pad, subckt, environment, diodes, load, edge, data_file, stop=STOP,
+                    bench="playback"):
     vdd = float(environment["SIGNOFF_VDD"])
     nets = {"vss": "vss", "vdd": "vdd", "iovss": "iovss", "iovdd": "iovdd",
             "c2p": "c2p", "c2p_en": "vdd", "p2c": "p2c", "pad": "pad"}
     lines = [
-        f"playback bench: {pad} {environment['SIGNOFF_CORNER']}, transistor pad, "
+        f"{bench} bench: {pad} {environment['SIGNOFF_CORNER']}, transistor pad, "
         f"{EDGES[edge]} edge into {LOADS[load][0]}",
         f".include \"{diodes}\"",
         f".include \"{environment['SIGNOFF_HEADER']}\"",
@@ -198,7 +199,7 @@ def transistor_deck(pad, subckt, environment, diodes, load, edge, data_file):
         "",
         "* ngspice 45 falls back to a transient operating point (optran) when gmin and",
         "* source stepping fail. That transient has no count limit, so it is switched off.",
-        bounded_transient(STOP, TIME_STEP, TIME_MAX, ROUNDS * CHUNK, data_file, "v(pad)", CHUNK,
+        bounded_transient(stop, TIME_STEP, TIME_MAX, ROUNDS * CHUNK, data_file, "v(pad)", CHUNK,
                           OPTRAN_OFF),
         ".end",
     ]

@@ -152,7 +152,7 @@ def driver_off_subckt(subckt, name):
 
 # Write and run the sweep deck
 
-def sweep_deck(pad, subckt, environment, data_file):
+def sweep_deck(pad, subckt, environment, data_file, bench="tables"):
     ports = subckt["ports"]
     enabled = "c2p_en" in ports
     nets = {
@@ -164,7 +164,7 @@ def sweep_deck(pad, subckt, environment, data_file):
         nets[state].update({"vss": "vss", "vdd": "vdd", "iovss": "iovss", "iovdd": "iovdd"})
 
     lines = [
-        f"tables bench DC sweeps of {pad} at {environment['SIGNOFF_CORNER']}",
+        f"{bench} bench DC sweeps of {pad} at {environment['SIGNOFF_CORNER']}",
         f".include \"{environment['SIGNOFF_HEADER']}\"",
         f".include \"{environment['SIGNOFF_NETLIST']}\"",
         "",
@@ -173,7 +173,7 @@ def sweep_deck(pad, subckt, environment, data_file):
     # Build a driver-off copy for pads without an enable
     z_cell = pad
     if not enabled:
-        z_cell = f"tables_off_{pad}"
+        z_cell = f"{bench}_off_{pad}"
         lines.append("* pad with its predriver left out, ngate held at iovss, pgate at iovdd")
         lines += driver_off_subckt(subckt, z_cell)
         lines.append("")
@@ -231,9 +231,9 @@ def read_sweep(path):
     return sweep
 
 
-def run_sweep(pad, subckt, environment):
-    stem = f"tables_{environment['SIGNOFF_CORNER']}_{pad}"
-    deck = sweep_deck(pad, subckt, environment, stem + ".txt")
+def run_sweep(pad, subckt, environment, bench="tables"):
+    stem = f"{bench}_{environment['SIGNOFF_CORNER']}_{pad}"
+    deck = sweep_deck(pad, subckt, environment, stem + ".txt", bench)
     run_deck(environment["SIGNOFF_DIR"], stem, deck, [stem + ".txt"])
     return read_sweep(os.path.join(environment["SIGNOFF_DIR"], stem + ".txt"))
 
