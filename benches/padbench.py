@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 
 import ecdtools.ibis
 
@@ -328,7 +329,13 @@ def read_waveform(path, vector, stop):
 
 # Read the environment
 
-def read_environment():
+def name_list(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} or {names[-1]}"
+
+
+def read_environment(corners=tuple(COLUMNS)):
+    # Accept any corner name when corners is None
     missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
     if len(missing) == 1:
         raise BenchError(f"environment variable {missing[0]} is not set")
@@ -336,14 +343,15 @@ def read_environment():
         raise BenchError(f"environment variables {' '.join(missing)} are not set")
     environment = {name: os.environ[name] for name in ENVIRONMENT}
 
-    for name in ("SIGNOFF_VDD", "SIGNOFF_VDDIO"):
+    for name in ("SIGNOFF_VDD", "SIGNOFF_VDDIO", "SIGNOFF_TEMP"):
         try:
             float(environment[name])
         except ValueError:
             raise BenchError(f"{name} is {environment[name]}, not a number") from None
 
-    if environment["SIGNOFF_CORNER"] not in COLUMNS:
-        raise BenchError(f"SIGNOFF_CORNER is {environment['SIGNOFF_CORNER']}, not typ, min or max")
+    corner = environment["SIGNOFF_CORNER"]
+    if corners is not None and corner not in corners:
+        raise BenchError(f"SIGNOFF_CORNER is {corner}, not {name_list(corners)}")
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.path.isfile(environment[name]):
             raise BenchError(f"{name} names {environment[name]}, which does not exist")
@@ -351,6 +359,23 @@ def read_environment():
     environment["SIGNOFF_HEADER"] = os.path.abspath(environment["SIGNOFF_HEADER"])
     environment["SIGNOFF_NETLIST"] = os.path.abspath(environment["SIGNOFF_NETLIST"])
     return environment
+
+
+def limit_corners(path):
+    if not os.path.isfile(path):
+        raise BenchError(f"limits file {path} does not exist")
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{path} is not valid TOML: {error}") from None
+
+    corners = {}
+    for row in limits.get("corner", []):
+        if not isinstance(row, dict) or not isinstance(row.get("name"), str):
+            raise BenchError(f"{path} holds a [[corner]] without a name")
+        corners[row["name"]] = row
+    return corners
 
 
 # Print figures
