@@ -12,10 +12,13 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 BENCHES = os.path.join(ROOT, "benches")
 BENCH = os.path.join(BENCHES, "tables.py")
 PLAYBACK = os.path.join(BENCHES, "playback.py")
+UNSEEN = os.path.join(BENCHES, "unseen.py")
 CASES = os.path.join(ROOT, "tests", "cases", "ibis")
 PLAYBACK_CASES = os.path.join(ROOT, "tests", "cases", "playback")
+UNSEEN_CASES = os.path.join(ROOT, "tests", "cases", "unseen")
 SAMPLE = os.path.join(ROOT, "models", "sg13g2_io_triout16ma.ibs")
 STANDIN_SOVITA = os.path.join(PLAYBACK_CASES, "standin_sovita.py")
+STANDIN_PREDICT = os.path.join(UNSEEN_CASES, "standin_sovita.py")
 KIT_NETLIST = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi"
 KIT_MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
 
@@ -23,6 +26,11 @@ CORNERS = {
     "typ": {"process": "tt", "dio": "dio_tt", "temp": "25", "vdd": "1.2", "vddio": "3.3"},
     "min": {"process": "ss", "dio": "dio_ss", "temp": "125", "vdd": "1.08", "vddio": "3.0"},
     "max": {"process": "ff", "dio": "dio_ff", "temp": "-40", "vdd": "1.32", "vddio": "3.6"},
+    "unseen_tt_hot": {"process": "tt", "dio": "dio_tt", "temp": "85", "vdd": "1.14", "vddio": "3.15"},
+    "unseen_ss_cold": {"process": "ss", "dio": "dio_ss", "temp": "0", "vdd": "1.26", "vddio": "3.45"},
+    "unseen_ff_warm": {"process": "ff", "dio": "dio_ff", "temp": "100", "vdd": "1.30", "vddio": "3.05"},
+    "unseen_sf": {"process": "sf", "dio": "dio_tt", "temp": "60", "vdd": "1.16", "vddio": "3.40"},
+    "unseen_fs": {"process": "fs", "dio": "dio_tt", "temp": "-20", "vdd": "1.10", "vddio": "3.55"},
 }
 
 
@@ -45,6 +53,10 @@ def load_shared():
 
 def case(name):
     return os.path.join(CASES, name)
+
+
+def unseen_case(name):
+    return os.path.join(UNSEEN_CASES, name)
 
 
 def progress(text):
@@ -88,11 +100,13 @@ def signoff_environment(folder, corner="typ"):
     return environment
 
 
+def run_bench_command(bench, pads, environment, extra=()):
+    return subprocess.run([sys.executable, bench, "--pads", pads, *extra],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
 def run_bench(ibis, pads, environment, bench=BENCH, extra=()):
-    result = subprocess.run(
-        [sys.executable, bench, "--ibis", ibis, "--pads", pads, *extra],
-        cwd=ROOT, env=environment, capture_output=True, text=True)
-    return result
+    return run_bench_command(bench, pads, environment, ["--ibis", ibis, *extra])
 
 
 def standin_model(folder, name, template="switch_model.sp"):
