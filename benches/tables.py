@@ -5,7 +5,7 @@ import bisect
 import os
 import sys
 
-from padbench import (COLUMNS, BenchError, figure_text, find_model, ibis_number,
+from padbench import (COLUMNS, OPTRAN_OFF, BenchError, figure_text, find_model, ibis_number,
                       instance_line, kit_subckt, load_ibis, read_columns, read_environment,
                       refuse_build_files, run_deck, split_pads)
 
@@ -152,7 +152,7 @@ def driver_off_subckt(subckt, name):
 
 # Write and run the sweep deck
 
-def sweep_deck(pad, subckt, environment, data_file):
+def sweep_deck(pad, subckt, environment, data_file, bench="tables"):
     ports = subckt["ports"]
     enabled = "c2p_en" in ports
     nets = {
@@ -164,7 +164,7 @@ def sweep_deck(pad, subckt, environment, data_file):
         nets[state].update({"vss": "vss", "vdd": "vdd", "iovss": "iovss", "iovdd": "iovdd"})
 
     lines = [
-        f"tables bench DC sweeps of {pad} at {environment['SIGNOFF_CORNER']}",
+        f"{bench} bench DC sweeps of {pad} at {environment['SIGNOFF_CORNER']}",
         f".include \"{environment['SIGNOFF_HEADER']}\"",
         f".include \"{environment['SIGNOFF_NETLIST']}\"",
         "",
@@ -173,7 +173,7 @@ def sweep_deck(pad, subckt, environment, data_file):
     # Build a driver-off copy for pads without an enable
     z_cell = pad
     if not enabled:
-        z_cell = f"tables_off_{pad}"
+        z_cell = f"{bench}_off_{pad}"
         lines.append("* pad with its predriver left out, ngate held at iovss, pgate at iovdd")
         lines += driver_off_subckt(subckt, z_cell)
         lines.append("")
@@ -205,6 +205,7 @@ def sweep_deck(pad, subckt, environment, data_file):
         "",
         ".control",
         "set num_threads=1",
+        *OPTRAN_OFF,
         "set wr_singlescale",
         "set wr_vecnames",
         f"dc Vsweep {SWEEP_START_MV / 1000:.2f} {SWEEP_STOP_MV / 1000:.2f} {SWEEP_STEP_MV / 1000:.2f}",
@@ -230,9 +231,9 @@ def read_sweep(path):
     return sweep
 
 
-def run_sweep(pad, subckt, environment):
-    stem = f"tables_{environment['SIGNOFF_CORNER']}_{pad}"
-    deck = sweep_deck(pad, subckt, environment, stem + ".txt")
+def run_sweep(pad, subckt, environment, bench="tables"):
+    stem = f"{bench}_{environment['SIGNOFF_CORNER']}_{pad}"
+    deck = sweep_deck(pad, subckt, environment, stem + ".txt", bench)
     run_deck(environment["SIGNOFF_DIR"], stem, deck, [stem + ".txt"])
     return read_sweep(os.path.join(environment["SIGNOFF_DIR"], stem + ".txt"))
 
