@@ -4,14 +4,19 @@ ALL := sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA \
 	sg13g2_IOPadTriOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadTriOut30mA \
 	sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA
 SAMPLE := sg13g2_IOPadOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut30mA
+# Sample pads whose predictions meet the unseen rows; the others stand on signoff/pending
+PREDICTED := sg13g2_IOPadOut4mA
 PADS ?= $(ALL)
 JOBS ?= 2
 PYTHON := build/venv/bin/python
 
-.PHONY: ibis test unit venv signoff release bench clean
+.PHONY: ibis surrogate test unit venv signoff release bench clean
 
 ibis:
 	tclsh bin/sovita ibis -pads "$(PADS)" -jobs $(JOBS)
+
+surrogate:
+	tclsh bin/sovita surrogate -pads "$(PADS)" -jobs $(JOBS)
 
 venv: build/venv/done
 
@@ -28,11 +33,15 @@ unit: venv
 # CI sample, written afresh and signed off
 signoff: venv
 	tclsh bin/sovita ibis -pads "$(SAMPLE)" -jobs $(JOBS)
+	rm -rf build/surrogate
+	tclsh bin/sovita surrogate -pads "$(PREDICTED)" -jobs $(JOBS)
+	tclsh tests/trained.tcl $(firstword $(PREDICTED))
 	signoff run signoff/sg13g2_io.toml
 
 # All nine pads, judged as a variant of the same configuration
 release: venv
 	tclsh bin/sovita ibis -pads "$(ALL)" -jobs $(JOBS)
+	tclsh bin/sovita surrogate -pads "$(ALL)" -jobs $(JOBS)
 	signoff run signoff/sg13g2_io.toml -D pads="$(ALL)"
 
 test: unit signoff

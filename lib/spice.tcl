@@ -77,12 +77,14 @@ proc ::sovita::spice::readText {path} {
     return $text
 }
 
+# The temporary name holds the process id, because two calls may write the same file at once
 proc ::sovita::spice::writeText {path text} {
     file mkdir [file dirname $path]
-    set stream [open $path.tmp w]
+    set temporary $path.[pid].tmp
+    set stream [open $temporary w]
     puts -nonewline $stream $text
     close $stream
-    file rename -force $path.tmp $path
+    file rename -force $temporary $path
 }
 
 # Model library lines of a corner

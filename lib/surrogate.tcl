@@ -257,6 +257,22 @@ proc ::sovita::surrogate::dictValue {dictionary args} {
     return ""
 }
 
+# Values of VDDIO, VDD and temperature that a set of corners shares with the training set,
+# which must be none for the unseen corners
+proc ::sovita::surrogate::clashes {corners set} {
+    set found {}
+    dict for {name corner} $corners {
+        dict for {label entry} $set {
+            foreach key {vddio vdd temp} {
+                if {[dict get $corner $key] == [dict get $entry corner $key]} {
+                    lappend found "$name $key [dict get $corner $key] ($label)"
+                }
+            }
+        }
+    }
+    return [lsort -unique $found]
+}
+
 # Runs of a corner by its roles
 proc ::sovita::surrogate::runs {roles} {
     set runs {}
@@ -335,24 +351,26 @@ proc ::sovita::surrogate::leastSquares {rows} {
         }
     }
 
-    # Refuse a singular system, by its smallest pivot against its largest diagonal term
+    # Refuse a singular system, whose inverse does not give back the identity
     set identity {}
     for {set i 0} {$i < $size} {incr i} {
         set line [lrepeat $size 0.0]
         lset line $i 1.0
         lappend identity $line
     }
-    set largest [tcl::mathfunc::max {*}[lmap i [lsearch -all $identity *] {lindex $normal $i $i}]]
-    if {$largest <= 0 || [catch {::math::linearalgebra::solvePGauss $normal $identity} inverse]} {
-        error "the fit's terms are not independent over its [llength $rows] rows"
-    }
-    set check [::math::linearalgebra::matmul $normal $inverse]
-    for {set i 0} {$i < $size} {incr i} {
-        for {set j 0} {$j < $size} {incr j} {
-            if {abs([lindex $check $i $j] - ($i == $j)) > 1e-6} {
-                error "the fit's terms are not independent over its [llength $rows] rows"
+    set independent [expr {![catch {
+        set inverse [::math::linearalgebra::solvePGauss $normal $identity]
+        set check [::math::linearalgebra::matmul $normal $inverse]
+        for {set i 0} {$i < $size} {incr i} {
+            for {set j 0} {$j < $size} {incr j} {
+                if {!(abs([lindex $check $i $j] - ($i == $j)) <= 1e-6)} {
+                    error singular
+                }
             }
         }
+    }]}]
+    if {!$independent} {
+        error "the fit's terms are not independent over its [llength $rows] rows"
     }
     set coefficients [::math::linearalgebra::matmul $inverse $right]
     return [dict create coefficients $coefficients inverse $inverse]
@@ -1120,24 +1138,18 @@ proc ::sovita::surrogate::predictMeasure {model corner anchor edge} {
     return [dict create delay $delay edge $edgeTime]
 }
 
-# Every table and waveform of a corner
-proc ::sovita::surrogate::predictCorner {model corner {exclude {}} {fixtures {gnd vddio}}} {
-    set predicted [predictTables $model $corner $exclude]
-    set anchor [dict get $predicted anchor]
+# Waveforms of a corner: its tables driven by the anchor's switching coefficients,
+# shifted and stretched to the predicted delay and edge time. The training fixture of
+# each edge is always played, the other fixtures as asked.
+proc ::sovita::surrogate::trendWaves {model corner anchor behave fixtures} {
     set anchorData [dict get $model corners $anchor]
-    set vddio [dict get $corner vddio]
-    set tables [dict get $predicted tables]
-    set behave [behaveForm $tables $vddio [dict get $anchorData ccomp]]
     set lattice [padLattice $behave]
-
     set waves [dict create]
-    set warps [dict create]
     foreach edge {rise fall} {
         set target [predictMeasure $model $corner $anchor $edge]
         set coefficients [dict get $anchorData coefficients $edge]
         set training [lindex [split [trainingWave $edge] .] 1]
         set found [warp $lattice $coefficients [dict get $anchorData measure $edge] $target $training]
-        dict set warps $edge [dict remove $found wave]
         dict set waves $edge.$training [dict get $found wave]
         foreach fixture $fixtures {
             if {$fixture ne $training} {
@@ -1146,12 +1158,18 @@ proc ::sovita::surrogate::predictCorner {model corner {exclude {}} {fixtures {gn
             }
         }
     }
-    set result [dict create corner $corner anchor $anchor iv $tables tables $behave ccomp [dict get $anchorData ccomp] \
-        waves $waves warps $warps]
-    if {[dict exists $anchorData input]} {
-        dict set result input [dict get $anchorData input]
-    }
-    return $result
+    return $waves
+}
+
+# Every table and trend waveform of a corner
+proc ::sovita::surrogate::predictCorner {model corner {exclude {}} {fixtures {gnd vddio}}} {
+    set predicted [predictTables $model $corner $exclude]
+    set anchor [dict get $predicted anchor]
+    set ccomp [dict get $model corners $anchor ccomp]
+    set tables [dict get $predicted tables]
+    set behave [behaveForm $tables [dict get $corner vddio] $ccomp]
+    return [dict create corner $corner anchor $anchor iv $tables tables $behave ccomp $ccomp \
+        waves [trendWaves $model $corner $anchor $behave $fixtures]]
 }
 
 # Held-out waveform residual of a transient corner, in % of the direct swing
@@ -1253,20 +1271,13 @@ proc ::sovita::surrogate::build {pad corners axis coordinates} {
     return $model
 }
 
-# Corners past half of a limit, worst first, as {name severity}
+# Sparse corners past half of the S9 limit, worst first, as {name severity}
 proc ::sovita::surrogate::candidates {residuals} {
     variable currentLimit
-    variable waveLimit
     set found [dict create]
     dict for {name worst} [dict get $residuals current] {
         set severity [expr {[dict get $worst ratio] / (0.5 * $currentLimit)}]
         if {$severity > 1} {
-            dict set found $name $severity
-        }
-    }
-    dict for {name worst} [dict get $residuals wave] {
-        set severity [expr {[dict get $worst pct] / (0.5 * $waveLimit)}]
-        if {$severity > 1 && (![dict exists $found $name] || [dict get $found $name] < $severity)} {
             dict set found $name $severity
         }
     }
@@ -1290,22 +1301,34 @@ proc ::sovita::surrogate::promotions {residuals added} {
     return $chosen
 }
 
-# Residuals past the full limit, as a reason to leave a pad out
+# Current residuals past the S9 limit, as a reason to leave a pad out
 proc ::sovita::surrogate::misses {residuals} {
     variable currentLimit
-    variable waveLimit
     set missed {}
     dict for {name worst} [dict get $residuals current] {
         if {[dict get $worst ratio] > $currentLimit} {
             lappend missed "$name current ratio [format %.3f [dict get $worst ratio]] ([dict get $worst state] at [format %.3f [dict get $worst volt]] V)"
         }
     }
-    dict for {name worst} [dict get $residuals wave] {
-        if {[dict get $worst pct] > $waveLimit} {
-            lappend missed "$name waveform [format %.2f [dict get $worst pct]]% of swing ([dict get $worst wave])"
+    return $missed
+}
+
+# Worst held-out waveform residual of a process, in % of swing
+proc ::sovita::surrogate::processWave {model process} {
+    set worst 0.0
+    dict for {name found} [dict get $model residuals wave] {
+        if {[dict get $model corners $name corner process] eq $process} {
+            set worst [expr {max($worst, [dict get $found pct])}]
         }
     }
-    return $missed
+    return $worst
+}
+
+# Whether the waveforms of a corner are swept rather than taken from the trends: where
+# the trends' held-out residual of its process is past half the S10 limit
+proc ::sovita::surrogate::sweepsWaves {model process} {
+    variable waveLimit
+    return [expr {[processWave $model $process] > 0.5 * $waveLimit}]
 }
 
 # Model as stored: the anchors' data, the fits' coefficients and the residuals
@@ -1436,7 +1459,8 @@ proc ::sovita::surrogate::Train {options} {
                 dict set promoted $pad $name [dict get $sets($pad) $name]
                 lappend added($pad) $name
             }
-            ::sovita::flow::say "surrogate: $pad promotes [join $names {, }] to anchors ([llength $added($pad)] of $anchorLimit)"
+            ::sovita::flow::say "surrogate: $pad promotes [join $names {, }] to anchors ([llength $added($pad)] of $anchorLimit),\
+                because their held-out current residual is past half the S9 limit"
         }
         set results [PoolPromoted $options $promoted $paths counts]
         dict for {pad entries} $promoted {
@@ -1455,7 +1479,7 @@ proc ::sovita::surrogate::Train {options} {
         if {[dict exists $models $pad] && ![dict exists $leftOut $pad]} {
             set missed [misses [dict get $models $pad residuals]]
             if {$missed ne ""} {
-                dict set leftOut $pad "held-out residual past the limit after [llength $added($pad)] added anchors: [join $missed {; }]"
+                dict set leftOut $pad "held-out current residual past the S9 limit after [llength $added($pad)] added anchors: [join $missed {; }]"
             }
         }
         set record [expr {[dict exists $models $pad] ? [stored [dict get $models $pad]] : [dict create pad $pad]}]
@@ -1643,57 +1667,101 @@ proc ::sovita::surrogate::neighbourhood {model corner anchor} {
             set nearest $name
         }
     }
-    set worstWave 0.0
-    dict for {name worst} [dict get $model residuals wave] {
-        if {[dict get $model corners $name corner process] eq $process} {
-            set worstWave [expr {max($worstWave, [dict get $worst pct])}]
-        }
-    }
-    set lines [list "Predicted by the sovita surrogate at $process, VDDIO [dict get $corner vddio] V," \
-        "VDD [dict get $corner vdd] V, [dict get $corner temp] C, from anchor $anchor; never swept."]
+    set lines [list "I-V tables predicted by the sovita surrogate at $process, VDDIO" \
+        "[format %g [dict get $corner vddio]] V, VDD [format %g [dict get $corner vdd]] V,\
+        [format %g [dict get $corner temp]] C, from anchor $anchor."]
     if {$nearest ne ""} {
         lappend lines "Held-out current residual of the nearest sparse corner $nearest:" \
             "  [format %.3f [dict get $model residuals current $nearest ratio]] of max(5%, 0.5 mA); worst of $process [format %.3f $worstCurrent]."
     }
-    lappend lines "Held-out waveform residual, worst of $process: [format %.2f $worstWave]% of swing."
     return $lines
+}
+
+# Waveforms and C_comp of a corner from its own transistor runs
+proc ::sovita::surrogate::sweepCorner {pad corner build workers} {
+    set paths [::sovita::flow::netlists $build]
+    dict set corner label [label [dict get $corner process] [dict get $corner vddio] [dict get $corner vdd] [dict get $corner temp]]
+    set entry [dict create corner $corner roles anchor]
+    set jobs [jobs $pad [dict create [dict get $corner label] $entry] {} $paths]
+    set jobs [lmap job $jobs {expr {[string match *.iv [dict get $job id]] ? [continue] : $job}}]
+    lassign [::sovita::pool::run $build $jobs -jobs $workers -quiet 1] results counts
+    set found [dict create waves {} runs [dict get $counts total] started [dict get $counts started]]
+    foreach job $jobs {
+        set id [dict get $job id]
+        set result [dict get $results $id]
+        if {[dict get $result status] ne "ok"} {
+            error "run $id failed: [dict get $result message]"
+        }
+        set run [lindex [split $id .] end]
+        if {$run eq "ccomp"} {
+            dict set found ccomp [::sovita::extract::ccomp [file join [dict get $result folder] ccomp.raw] $::sovita::plan::ccompFrequency]
+        } else {
+            set key [join [lrange [split $id .] end-1 end] .]
+            dict set found waves $key [::sovita::extract::waveform [file join [dict get $result folder] vt.raw] \
+                [::sovita::plan::stimulusCross] [::sovita::plan::runEnd]]
+        }
+    }
+    return $found
 }
 
 # sovita predict: the IBIS model of one pad at one corner
 proc ::sovita::surrogate::command {args} {
-    array set options [::sovita::spice::optionValues {-pad {} -process {} -vddio {} -vdd {} -temp {} -build build -out {}} $args]
+    variable waveLimit
+    array set options [::sovita::spice::optionValues {-pad {} -process {} -vddio {} -vdd {} -temp {} -build build -out {} -jobs 1} $args]
     foreach key {-pad -process -vddio -vdd -temp} {
         if {$options($key) eq ""} {
             error "$key is not given"
         }
     }
     set corner [checkCorner $options(-process) $options(-vddio) $options(-vdd) $options(-temp)]
+    ::sovita::pool::checkJobs $options(-jobs)
     set pad $options(-pad)
-    set model [load [file join $options(-build) surrogate] $pad]
+    set build [file normalize $options(-build)]
+    set model [load [file join $build surrogate] $pad]
     set out $options(-out)
     if {$out eq ""} {
         set name [string map {. p - m} [format "%s_%s_%.2f_%.2f_%g" [::sovita::ibis::signal $pad] \
             $options(-process) $options(-vddio) $options(-vdd) $options(-temp)]]
-        set out [file join $options(-build) predict $name.ibs]
+        set out [file join $build predict $name.ibs]
     }
     ::sovita::ibis::checkFileName [file tail $out]
 
-    set predicted [predictCorner $model $corner]
-    set data [dict create iv [dict get $predicted iv] wave [dict get $predicted waves] ccomp [dict get $predicted ccomp]]
-    dict set data ramp rise [::sovita::extract::ramp [dict get $predicted waves rise.gnd]]
-    dict set data ramp fall [::sovita::extract::ramp [dict get $predicted waves fall.vddio]]
-    if {[dict exists $predicted input]} {
-        dict set data input [dict get $predicted input]
+    # Tables from the fit, waveforms from the trends or from the corner's own runs
+    set process [dict get $corner process]
+    set predicted [predictTables $model $corner]
+    set anchor [dict get $predicted anchor]
+    set anchorData [dict get $model corners $anchor]
+    set tables [dict get $predicted tables]
+    set comments [neighbourhood $model $corner $anchor]
+    if {[sweepsWaves $model $process]} {
+        set swept [sweepCorner $pad $corner $build $options(-jobs)]
+        set waves [dict get $swept waves]
+        set ccomp [dict get $swept ccomp]
+        lappend comments "The V-t tables and C_comp come from [dict get $swept runs] ngspice runs of the pad at this" \
+            "corner, because the delay and edge-time trends of $process miss the held-out" \
+            "transients by [format %.2f [processWave $model $process]]% of swing, more than half the\
+            [format %g $waveLimit]% limit."
+    } else {
+        set ccomp [dict get $anchorData ccomp]
+        set waves [trendWaves $model $corner $anchor [behaveForm $tables [dict get $corner vddio] $ccomp] {gnd vddio}]
+        lappend comments "The V-t tables drive these tables with the switching coefficients of $anchor," \
+            "shifted and stretched to the delay and edge-time trends."
+    }
+    set data [dict create iv $tables wave $waves ccomp $ccomp]
+    dict set data ramp rise [::sovita::extract::ramp [dict get $waves rise.gnd]]
+    dict set data ramp fall [::sovita::extract::ramp [dict get $waves fall.vddio]]
+    if {[dict exists $anchorData input]} {
+        dict set data input [dict get $anchorData input]
+        lappend comments "Vinl and Vinh are those of anchor $anchor."
     }
     set notes [list \
-        "The typ column of this file is predicted by the surrogate, which is trained on ngspice runs of the pad at other corners. The min and max columns are not given." \
+        "The typ column of this file is predicted by the sovita surrogate, which is fitted to ngspice runs of the pad at other corners. The min and max columns are not given." \
         "The package is written as zero, because the models are of the bare die."]
-    set comments [dict create $pad [neighbourhood $model $corner [dict get $predicted anchor]]]
     set text [::sovita::ibis::document [file tail $out] [list $pad] [dict create $pad [dict create typ $data]] \
-        [dict create typ $corner] $notes [::sovita::flow::versions] predict $comments]
+        [dict create typ $corner] $notes [::sovita::flow::versions] predict [dict create $pad $comments]]
     ::sovita::spice::writeText $out $text
-    puts "sovita: wrote $out, $pad predicted at [dict get $corner process], VDDIO [dict get $corner vddio] V,\
-        VDD [dict get $corner vdd] V, [dict get $corner temp] C from anchor [dict get $predicted anchor]"
+    puts "sovita: wrote $out, $pad predicted at $process, VDDIO [format %g [dict get $corner vddio]] V,\
+        VDD [format %g [dict get $corner vdd]] V, [format %g [dict get $corner temp]] C from anchor $anchor"
     return $out
 }
 

@@ -56,8 +56,8 @@ test command-no-kit {a kit root that does not exist is named, and nothing is run
 } -result {1 {sovita: no ihp-sg13g2 kit under PDK_ROOT (/nokit)} {}}
 
 test command-usage {an unknown command prints the usage} -body {
-    sovita predict
-} -result {1 {       sovita spice -pad PAD ?-column typ|min|max? ?-ibis FILE? ?-out FILE?}}
+    sovita train
+} -result {1 {       sovita predict -pad PAD -process P -vddio V -vdd V -temp T ?-build DIR? ?-out FILE?}}
 
 test command-duplicate-pad {a pad named twice is refused before any run} -body {
     list {*}[sovita ibis -pads "$pad sg13g2_IOPadOut16mA $pad" -build $build] [glob -nocomplain -directory $build *]
