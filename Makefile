@@ -5,7 +5,7 @@ ALL := sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA \
 	sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA
 SAMPLE := sg13g2_IOPadOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut30mA
 # Sample pads whose predictions meet the unseen rows; the others stand on signoff/pending
-PREDICTED := sg13g2_IOPadOut4mA
+PREDICTED := sg13g2_IOPadOut4mA sg13g2_IOPadTriOut16mA
 PADS ?= $(ALL)
 JOBS ?= 2
 PYTHON := build/venv/bin/python

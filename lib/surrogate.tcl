@@ -22,8 +22,10 @@ namespace eval ::sovita::surrogate {
     # Offset scales of the fit
     variable scales {vddio 0.3 vdd 0.12 temp 100.0}
 
-    # Table voltages of the sparse runs
-    variable sparseCount 16
+    # Table voltages of the sparse runs. Sixteen left the knee of the power clamp too coarse:
+    # a set of interior corners of no other use missed S9 there by 1.23 with 16 and 0.62
+    # with 32 (sg13g2_IOPadTriOut16mA).
+    variable sparseCount 32
 
     # Limits of S9 (ratio to the tolerance) and S10 (% of swing); promotion at half of each
     variable currentLimit 1.0
@@ -41,7 +43,7 @@ namespace eval ::sovita::surrogate {
     variable warpEdge 0.002
 
     # Files of a trained pad
-    variable format 1
+    variable format 2
 }
 
 # Kit corner libraries
@@ -931,10 +933,11 @@ proc ::sovita::surrogate::coefficientsWithout {fits name} {
     dict for {kind byIndex} $fits {
         dict for {index fit} $byIndex {
             if {[dict exists $fit rows $name]} {
-                dict set result $kind $index [without $fit [dict get $fit rows $name]]
+                set coefficients [without $fit [dict get $fit rows $name]]
             } else {
-                dict set result $kind $index [dict get $fit coefficients]
+                set coefficients [dict get $fit coefficients]
             }
+            dict set result $kind $index $coefficients
         }
     }
     return $result
@@ -1008,22 +1011,27 @@ proc ::sovita::surrogate::onAxis {volt} {
     return [expr {$volt >= $::sovita::plan::gridLow - 1e-9 && $volt <= $::sovita::plan::gridHigh + 1e-9}]
 }
 
-# Held-out current residual of a sparse corner, predicted from fits made without it: LOW
-# and Z at each table voltage, HIGH and Z at VDDIO less it, as a ratio to the S9 tolerance.
-# A state sum whose Z lies beyond the clamp tables is left out, because no table holds it.
+# Held-out current residual of a sparse corner, predicted from fits made without it
 proc ::sovita::surrogate::currentResidual {corners dc coordinates axis name} {
     set data [dict get $corners $name]
-    set corner [dict get $data corner]
+    set anchor [nearestAnchor $corners [dict get $data corner] $name]
+    set worst [stateResidual [dict get $corners $anchor] [coefficientsWithout [dict get $dc fits] $name] \
+        $axis $coordinates [dict get $data corner] [dict get $data sparse]]
+    dict set worst anchor $anchor
+    return $worst
+}
+
+# Worst state sum of a corner's sparse run against its prediction, as a ratio to the S9
+# tolerance: LOW and Z at each table voltage of the run, HIGH and Z at VDDIO less it. A
+# state sum whose Z lies beyond the clamp tables is left out, because no table holds it.
+proc ::sovita::surrogate::stateResidual {anchorData coefficients axis coordinates corner sparse} {
     set vddio [dict get $corner vddio]
-    set anchor [nearestAnchor $corners $corner $name]
-    set coefficients [coefficientsWithout [dict get $dc fits] $name]
-    set sparse [dict get $data sparse]
 
     # Points to compare, each {state pad quantity table-voltage z-side z-voltage direct}
     set points {}
     set requests [dict create pd {} pu {} zg {} zp {}]
     set index 0
-    foreach volt $axis {
+    foreach volt [dict get $sparse axis] {
         set mirror [expr {$vddio - $volt}]
         foreach state {LOW HIGH Z Z} pad [list $volt $mirror $volt $mirror] kind {pd pu {} {}} \
                 direct [list [lindex [dict get $sparse low] $index] [lindex [dict get $sparse high] $index] \
@@ -1040,7 +1048,7 @@ proc ::sovita::surrogate::currentResidual {corners dc coordinates axis name} {
         }
         incr index
     }
-    set predicted [predictValues [dict get $corners $anchor] $coefficients $axis $coordinates $corner $requests]
+    set predicted [predictValues $anchorData $coefficients $axis $coordinates $corner $requests]
 
     # Read the predictions back in request order
     foreach kind {pd pu zg zp} {
@@ -1057,11 +1065,11 @@ proc ::sovita::surrogate::currentResidual {corners dc coordinates axis name} {
         }
         set ratio [expr {abs($guess - $direct) / [tolerance $direct]}]
         if {$ratio > [dict get $worst ratio]} {
-            set worst [dict create ratio $ratio state $state volt $pad predicted $guess direct $direct anchor $anchor]
+            set worst [dict create ratio $ratio state $state volt $pad predicted $guess direct $direct]
         }
     }
     if {[dict get $worst ratio] < 0} {
-        error "the sparse corner $name has no point that the tables hold"
+        error "the run at [dict get $corner label] has no point that the tables hold"
     }
     return $worst
 }

@@ -110,15 +110,15 @@ The training set is made of these corners, each process alike:
 | corner | runs |
 |---|---|
 | anchor at 3.3 V, 1.2 V, 25 C (typ for tt), and the min and max columns for ss and ff | the flow's DC sweep, four transients and the AC run |
-| nine sparse corners of the lattice {3.0, 3.3, 3.6} V x {1.08, 1.2, 1.32} V x {-40, 25, 125} C, a Latin square that leaves out the anchor | one DC deck of operating points at 16 table voltages, LOW and Z at each, HIGH and Z at VDDIO less each |
+| nine sparse corners of the lattice {3.0, 3.3, 3.6} V x {1.08, 1.2, 1.32} V x {-40, 25, 125} C, a Latin square that leaves out the anchor | one DC deck of operating points at 32 table voltages, LOW and Z at each, HIGH and Z at VDDIO less each |
 | four corners of a half fraction over the extremes | rising into 50 ohm to ground and falling into 50 ohm to VDDIO |
 | the four corners of the other half fraction, held out | the same two transients |
 
 The processes take the two Latin squares that leave out the anchor in turn, so the pooled fit sees 18 of the 27 lattice corners. `build/surrogate/training.txt` lists every corner of a run with its roles, and `build/surrogate/report.txt` its residuals.
 
-The fit works on each table's own voltage: V for [Pulldown] and [GND Clamp], VDDIO - V for [Pullup] and [POWER Clamp]. At each of the 16 sparse table voltages, each quantity is the anchor's value plus a least-squares polynomial in the offsets of VDDIO, VDD and temperature (linear, square and cross terms) and in those offsets times the NMOS or PMOS coordinate of the process. The pulldown and the ground side of the Z state take the NMOS coordinate, the others the PMOS one. The coordinates are read from the kit's corner libraries, where sf lies at NMOS -0.5 and PMOS +0.5. Between sparse points the coefficients are taken linearly, so the anchor gives the shape and the lattice the trend. A prediction starts from the anchor of its process that lies nearest in the offsets.
+The fit works on each table's own voltage: V for [Pulldown] and [GND Clamp], VDDIO - V for [Pullup] and [POWER Clamp]. At each of the 32 sparse table voltages, each quantity is the anchor's value plus a least-squares polynomial in the offsets of VDDIO, VDD and temperature (linear, square and cross terms) and in those offsets times the NMOS or PMOS coordinate of the process. The pulldown and the ground side of the Z state take the NMOS coordinate, the others the PMOS one. The coordinates are read from the kit's corner libraries, where sf lies at NMOS -0.5 and PMOS +0.5. Between sparse points the coefficients are taken linearly, so the anchor gives the shape and the lattice the trend. A prediction starts from the anchor of its process that lies nearest in the offsets.
 
-The sparse table voltages are chosen at the bends of the typ anchor's tables and of every other anchor's difference from it, both ends included. The fit was first made on V / VDDIO, as the architecture has it. The 3.6 V corners then reached the PMOS drain's breakdown near 7.9 V, outside every table, and the held-out ratio went to 4.35. On the tables' own voltages every corner spans the same -3.6 V to 7.2 V, and the flow's sweep of -4.2 V to 7.2 V covers it at every anchor.
+The sparse table voltages are chosen at the bends of the typ anchor's tables and of every other anchor's difference from it, both ends included. The architecture names 16. With 16 the knee of the power clamp lay between too few points, and a set of 30 interior corners of no other use (six a process, none an unseen corner) missed S9 there by 1.23 on sg13g2_IOPadTriOut16mA, against 0.62 with 32. The fit was first made on V / VDDIO, as the architecture has it. The 3.6 V corners then reached the PMOS drain's breakdown near 7.9 V, outside every table, and the held-out ratio went to 4.35. On the tables' own voltages every corner spans the same -3.6 V to 7.2 V, and the flow's sweep of -4.2 V to 7.2 V covers it at every anchor.
 
 Each sparse corner is predicted by a fit made without it, and its worst state sum is compared with its own run as a ratio to max(5%, 0.5 mA). A corner past half that limit is swept in full and becomes an anchor, at most three a pad, and a pad still past the limit is left out with its residual, which `sovita predict` then reports.
 
@@ -247,5 +247,5 @@ A call on several pads and `signoff run` take minutes, so run them in the backgr
 - [Package] is written as zero, because the models are of the bare die.
 - The tables are not yet made monotonic per state, and the load-line end points of the V-t tables are not yet checked. The file's [Notes] say so.
 - A behavioural model plays one edge a run, chosen by its `rise` parameter, and has no enable input.
-- The surrogate's delay and edge-time trends miss S10, so a prediction's V-t tables come from runs at its corner. sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA miss S9 at unseen corners by up to 1.29 at the power clamp's knee and are left out of the surrogate in CI.
+- The surrogate's delay and edge-time trends miss S10, so a prediction's V-t tables come from runs at its corner. sg13g2_IOPadInOut30mA misses S9 at three unseen corners by up to 1.27 at the power clamp's knee and is left out of the surrogate in CI.
 - The kit and paths benches are not built yet. `signoff/pending` lists what is open.

@@ -5,7 +5,7 @@ Each finding of the design review of the pad model flow is listed here with the 
 | id | finding | status | closed by |
 |---|---|---|---|
 | DR1 | skewed processes predicted from the wrong devices | closed | every process, sf and fs included, has its own reference anchor, and the fit's process terms use an NMOS and a PMOS coordinate read from the kit's `cornerMOSlv.lib` and `cornerMOShv.lib` (the median place of each skew's parameters between ss, tt and ff). `surrogate.test` coordinates-kit reads sf at NMOS -0.5 and PMOS +0.5 and fs the reverse, coordinates-case does the same on made-up libraries, and coordinates-missing-skew and coordinates-inconsistent fail on a library without a skew and on one whose parameters disagree. The unseen bench's current figure at unseen_sf and unseen_fs is that of the other corners (`reports/surrogate.md`) |
-| DR2 | a pad that drops out of the file fails nothing | closed | the tables, playback and unseen benches take the expected pads from `signoff/sg13g2_io.toml`, print `present` for each, and fail on a file with no model (`test_tables_failures.py`, `test_playback_command.py` test_missing_pad_and_sample, `test_unseen_command.py`). The unseen bench takes its presence figure from `sovita predict`, so a pad that the surrogate leaves out fails there, as sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA do in CI (`signoff/pending`) |
+| DR2 | a pad that drops out of the file fails nothing | closed | the tables, playback and unseen benches take the expected pads from `signoff/sg13g2_io.toml`, print `present` for each, and fail on a file with no model (`test_tables_failures.py`, `test_playback_command.py` test_missing_pad_and_sample, `test_unseen_command.py`). The unseen bench takes its presence figure from `sovita predict`, so a pad that the surrogate leaves out fails there, as sg13g2_IOPadInOut30mA does in CI (`signoff/pending`) |
 | DR3 | the gating bench reads the file with the writer's own reader | closed for the tables and playback benches | `benches/tables.py` reads the file through ecdtools and applies the IBIS conventions in its own code (tests in `tests/bench/`). The playback bench plays pybis2spice's model of the same file at all three columns, with its own row `playback_pybis` beside Sovita's `playback_sovita` (`reports/playback.md`). The sixth planted fault is not written yet (`sovita:unbuilt:fault/pullup-against-pad`) |
 | DR4 | the DC sweep does not reach the supply-referenced rows | closed | every corner is swept from -4.2 V to 7.2 V; `kit.test` dr4-pullup-top-row shows that the min column's [Pullup] row at 7.2 V is the swept point at -4.2 V |
 | DR5 | an unseen corner sits on training values | closed | `surrogate.test` training-disjoint reads the unseen corners through the include of `signoff/sg13g2_io.toml` and finds no value of VDDIO, VDD or temperature that the training set holds; training-clash shows that a corner on a training value is named. Promotion only adds lattice corners, so it cannot break this, and `build/surrogate/training.txt` lists the corners of every run |
@@ -15,7 +15,7 @@ Each finding of the design review of the pad model flow is listed here with the 
 | DR9 | every ngspice run takes two threads | closed | every deck sets `set num_threads=1`; `kit.test` cpu-one-thread holds a DC deck's CPU time to 1.2 times its wall time |
 | DR10 | the budget was counted from two-thread times | closed for the flow and the surrogate | `build/reports/sovita.txt` gives the CPU seconds of each stage of every call, and `make bench` reports the runs started, the runs found in the cache and the CPU seconds of a cold call, a repeated call and a cold call with one worker (`reports/pool-and-cache.md`). `make bench` also trains the surrogate from an empty build folder and runs the full sweeps that the same pads need at the five unseen corners, with the runs and CPU seconds of each (`reports/surrogate.md`) |
 | DR11 | the netlist fault retrains the whole surrogate | not built yet | the planted faults are not written |
-| DR12 | a sparse corner with transients costs as much as a full one | closed | a sparse corner is one DC deck (`decks/sparse.sp`) of operating points at 16 table voltages, with no transient (`surrogate.test` sparse-deck). The transients of the training set are the anchors' and two a corner of the half fractions. `make bench` compares the surrogate's runs and CPU seconds with direct sweeps at the unseen corners (`reports/surrogate.md`) |
+| DR12 | a sparse corner with transients costs as much as a full one | closed | a sparse corner is one DC deck (`decks/sparse.sp`) of operating points at 32 table voltages, with no transient (`surrogate.test` sparse-deck). The transients of the training set are the anchors' and two a corner of the half fractions. `make bench` compares the surrogate's runs and CPU seconds with direct sweeps at the unseen corners (`reports/surrogate.md`) |
 | DR13 | behavioural runs spend the step budget | closed | a playback deck (`decks/playback.sp`) allows the model's number of PWL vertices plus the transistor runs' six rounds of 500 points, and keeps the 1 ps stall rule. `behave.test` playback-count-limit plays back a model whose edges each have two waveforms of 1000 rows on time grids that differ, within that limit and within 1% of the swing, and playback-transistor-budget shows that the transistor budget alone is spent before the run ends. K_u and K_d are solved at the rows of the longer waveform of an edge and at the other's rows past its end, not at the union of both grids, because two vertices a fraction of a picosecond apart made ngspice cut its step after each of them. A run of the playback-count-limit case on the union grid, made while the model was written, spent its 22 rounds of 500 points at 10.3 ns of 11 ns. The edge is chosen with `.if`, so the run stops only at the vertices of the edge it plays |
 | DR14 | the monotonic rule hid the unsubtracted clamps | not built yet | the per-state monotonic fit on the sums of the extracted tables is not built (`sovita:unbuilt:checks/monotonic`). The tables are written as extracted, with the clamps subtracted (`extract.test` iv-subtraction) |
 | DR15 | the line-delay check of the paths bench | not built yet | the paths bench is not built (`sovita:unbuilt:bench/paths`, which names the check it needs) |
