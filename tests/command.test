@@ -59,6 +59,17 @@ test command-usage {an unknown command prints the usage} -body {
     sovita train
 } -result {1 {       sovita predict -pad PAD -process P -vddio V -vdd V -temp T ?-build DIR? ?-out FILE?}}
 
+test command-surrogate-options {sovita surrogate refuses bad options before any run} -body {
+    set said {}
+    foreach arguments [list {-pads nokit_pad} [list -pads "$pad $pad"] [list -pads $pad -jobs 0] {-pads {}}] {
+        lappend said [sovita surrogate {*}$arguments -build $build]
+    }
+    join $said \n
+} -match glob -result {1 {sovita: unknown pad 'nokit_pad' *}
+1 {sovita: a pad is named twice in -pads}
+1 {sovita: -jobs takes a whole number from 1 to 999, not '0'}
+1 {sovita: -pads needs one pad name or more}}
+
 test command-duplicate-pad {a pad named twice is refused before any run} -body {
     list {*}[sovita ibis -pads "$pad sg13g2_IOPadOut16mA $pad" -build $build] [glob -nocomplain -directory $build *]
 } -result {1 {sovita: sg13g2_IOPadOut4mA is named twice in -pads} {}}

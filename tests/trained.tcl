@@ -70,5 +70,27 @@ test trained-delay {the delay trend at an unseen corner against a direct transie
         direct [format %.1f [expr {[dict get $direct delay] * 1e12}]] ps, allowed [format %.1f [expr {$allowed * 1e12}]] ps"
 } -result within
 
+test trained-predict {sovita predict writes the pad at an unseen corner, typ only, with its comments and swept waveforms} -body {
+    set out [file join [scratch trained] predicted.ibs]
+    set code [catch {exec tclsh [file join $::home bin sovita] predict -pad $pad -process tt -vddio 3.15 -vdd 1.14 -temp 85 \
+        -out $out 2>@1} said]
+    set text [readFile $out]
+    set typ [::sovita::ibis::column [::sovita::ibis::read $out] $pad typ]
+    list $code [dict get $typ vddio] [llength [dict get $typ rise]] [regexp {I-V tables predicted by the sovita surrogate} $text] \
+        [regexp {The V-t tables and C_comp come from 5 ngspice runs} $text] \
+        [catch {::sovita::ibis::column [::sovita::ibis::read $out] $pad max}]
+} -result {0 3.15 2 1 1 1}
+
+test trained-predict-refused {sovita predict refuses an untrained pad and a corner outside the range, and writes nothing} -body {
+    set out [file join [scratch trained-refused] refused.ibs]
+    set said {}
+    foreach arguments [list [list -pad sg13g2_IOPadOut30mA -process tt -vddio 3.15 -vdd 1.14 -temp 85] \
+            [list -pad $pad -process tt -vddio 3.15 -vdd 1.14 -temp 130]] {
+        catch {exec tclsh [file join $::home bin sovita] predict {*}$arguments -out $out 2>@1} message
+        lappend said [lindex [split $message \n] 0]
+    }
+    list {*}$said [file exists $out]
+} -match glob -result {{sovita: no trained surrogate of sg13g2_IOPadOut30mA in *} {sovita: -temp 130 lies outside the trained range -40 to 125} 0}
+
 cleanupTests
 exit [expr {$::tcltest::numTests(Failed) > 0}]

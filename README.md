@@ -7,7 +7,8 @@ Sovita writes IBIS models of the output, 3-state and I/O pads of the ihp-sg13g2 
 | command | what it does |
 |---|---|
 | `make ibis` | writes `build/ibis/sg13g2_io.ibs` for all nine pads with the machine's kit (set `PADS` for fewer) |
-| `make test` | runs the tcltest suite and the bench tests, then writes the file of the CI sample (sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut30mA) afresh and runs `signoff run signoff/sg13g2_io.toml` |
+| `make surrogate` | trains the surrogate that predicts a pad's IBIS model at any corner of the range, for `PADS` (all nine by default) |
+| `make test` | runs the tcltest suite and the bench tests, then writes the file of the CI sample (sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut30mA) afresh, trains the surrogate for the sample pads named by `PREDICTED`, and runs `signoff run signoff/sg13g2_io.toml` |
 
 `signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off.
 
@@ -31,6 +32,14 @@ tran 5p 12n
 .end
 ```
 
+## A model at another corner
+
+`tclsh bin/sovita predict` writes the IBIS model of one pad at a corner that `make surrogate` was not run at. Its I-V tables come from the surrogate's fit, and its V-t tables and C_comp from five runs of the pad at that corner, because the surrogate's delay trends miss the held-out transients (`reports/surrogate.md`).
+
+```
+tclsh bin/sovita predict -pad sg13g2_IOPadOut4mA -process tt -vddio 3.15 -vdd 1.14 -temp 85 -out out4ma_hot.ibs
+```
+
 ## Prerequisites
 
 - ngspice 45
@@ -49,6 +58,8 @@ tran 5p 12n
 | `make ibis` of all nine pads from an empty build folder, 2 workers, commit f848982 (`reports/pool-and-cache.md`) | 162 runs, 333.7 CPU seconds, 170 s wall |
 | the same call repeated | no run started, 4.4 s wall |
 | `make test` in `.ci/run` on a clean clone of main, commit f931bea, this machine (8 cores) | 318 s wall, of which 54 ngspice runs of the CI sample took 90 CPU seconds and the playback bench 85 |
+| `make test` in `.ci/run` on a clean clone of main, commit 04d2776, this machine (8 cores) | 359 s wall, with the surrogate of two pads and the unseen bench |
+| `sovita surrogate` of sg13g2_IOPadOut4mA and sg13g2_IOPadTriOut16mA from an empty build folder, 2 workers, commit 04d2776 (`reports/surrogate.md`) | 338 runs, 355.6 CPU seconds, 193 s wall |
 
 A call on several pads and `make test` take minutes, so run them in the background.
 
