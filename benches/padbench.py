@@ -3,8 +3,10 @@
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
+import time
 import tomllib
 
 import ecdtools.ibis
@@ -387,3 +389,17 @@ def figure_text(value):
 
 def split_pads(text):
     return [name for name in re.split(r"[\s,]+", text) if name]
+
+
+# CPU seconds of a bench
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime, children.ru_utime + children.ru_stime
+
+
+def report_cpu(bench, corner, started):
+    own, children = cpu_seconds()
+    print(f"{bench} {corner}: {own + children:.1f} CPU seconds "
+          f"({children:.1f} in ngspice and sovita), {time.monotonic() - started:.1f} s wall")

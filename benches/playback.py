@@ -6,7 +6,6 @@ import io
 import os
 import random
 import re
-import resource
 import shlex
 import subprocess
 import sys
@@ -19,7 +18,7 @@ from pybis2spice import data_model, subcircuit
 from padbench import (NUMBER, OPTRAN_OFF, BenchError, figure_text, find_model, instance_line,
                       kit_file, KIT_DIODES, kit_subckt, load_ibis, read_environment,
                       read_waveform, refuse_build_files, run_deck, bounded_transient,
-                      split_pads, write_diode_copy)
+                      report_cpu, split_pads, write_diode_copy)
 
 LOADS = {
     "gnd50": ("50 ohm to ground", "Rload pad 0 50"),
@@ -559,12 +558,6 @@ def run(ibis_path, pads, environment, project_root, sovita_command):
         judge_pad(pad, context)
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime, children.ru_utime + children.ru_stime
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Play the behavioural models back against the kit pads.")
     parser.add_argument("--ibis", required=True, help="IBIS file to judge")
@@ -584,9 +577,7 @@ def main(argv=None):
         print(f"playback: {error}", file=sys.stderr)
         return 1
 
-    own, children = cpu_seconds()
-    print(f"playback {environment['SIGNOFF_CORNER']}: {own + children:.1f} CPU seconds "
-          f"({children:.1f} in ngspice and sovita), {time.monotonic() - started:.1f} s wall")
+    report_cpu("playback", environment["SIGNOFF_CORNER"], started)
     return 0
 
 

@@ -5,7 +5,6 @@ import bisect
 import math
 import os
 import re
-import resource
 import shlex
 import subprocess
 import sys
@@ -15,7 +14,8 @@ import playback
 import tables
 from padbench import (KIT_DIODES, BenchError, figure_text, find_model, ibis_number, kit_file,
                       kit_subckt, limit_corners, load_ibis, read_environment, read_waveform,
-                      refuse_build_files, run_deck, split_pads, write_diode_copy)
+                      cpu_seconds, refuse_build_files, report_cpu, run_deck, split_pads,
+                      write_diode_copy)
 
 SOVITA_COMMAND = "tclsh bin/sovita"
 LIMITS = "signoff/sg13g2_io.limits.toml"
@@ -331,12 +331,6 @@ def judge_pad(pad, predicted, environment, diodes):
 
 # Run the bench
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime, children.ru_utime + children.ru_stime
-
-
 def run(pads, environment, project_root, command):
     corner = environment["SIGNOFF_CORNER"]
     refuse_build_files(environment["SIGNOFF_NETLIST"], project_root)
@@ -399,9 +393,7 @@ def main(argv=None):
         print(f"unseen: {error}", file=sys.stderr)
         return 1
 
-    own, children = cpu_seconds()
-    print(f"unseen {environment['SIGNOFF_CORNER']}: {own + children:.1f} CPU seconds "
-          f"({children:.1f} in ngspice and sovita), {time.monotonic() - started:.1f} s wall")
+    report_cpu("unseen", environment["SIGNOFF_CORNER"], started)
     return 0
 
 
