@@ -331,33 +331,44 @@ proc ::sovita::plan::sweepCount {} {
 
 # Every run of the given pads and columns
 proc ::sovita::plan::jobs {pads columns paths} {
-    set count [sweepCount]
     set jobs {}
     foreach pad $pads {
         kind $pad
         foreach column $columns {
             column $column
+            foreach run {iv rise.gnd rise.vddio fall.gnd fall.vddio ccomp} {
+                lappend jobs [job $pad $column $run $paths]
+            }
+        }
+    }
+    return $jobs
+}
+
+# Job of one run of a pad at a corner (a column name or a corner dict), named pad.label.run
+proc ::sovita::plan::job {pad corner run paths} {
+    set id $pad.[dict get [resolve $corner] label].$run
+    switch -glob -- $run {
+        iv {
+            set count [sweepCount]
             set outputs [dict create low.raw [list ::sovita::plan::sweepHolds $count {}] \
                 high.raw [list ::sovita::plan::sweepHolds $count {}] \
                 z.raw [list ::sovita::plan::sweepHolds $count {}]]
             if {[kind $pad] eq "io"} {
                 dict set outputs input.raw [list ::sovita::plan::sweepHolds [inputCount] {v(p2c)}]
             }
-            lappend jobs [dict create id $pad.$column.iv deck [list ::sovita::plan::ivDeck $pad $column $paths] \
-                outputs $outputs]
-            foreach edge {rise fall} {
-                foreach fixture {gnd vddio} {
-                    lappend jobs [dict create id $pad.$column.$edge.$fixture \
-                        deck [list ::sovita::plan::vtDeck $pad $column $edge $fixture $paths] \
-                        outputs [dict create vt.raw [list ::sovita::pool::reaches [runEnd]]]]
-                }
-            }
-            lappend jobs [dict create id $pad.$column.ccomp \
-                deck [list ::sovita::plan::ccompDeck $pad $column $paths] \
+            return [dict create id $id deck [list ::sovita::plan::ivDeck $pad $corner $paths] outputs $outputs]
+        }
+        ccomp {
+            return [dict create id $id deck [list ::sovita::plan::ccompDeck $pad $corner $paths] \
                 outputs [dict create ccomp.raw [list ::sovita::pool::points 1]]]
         }
+        rise.gnd - rise.vddio - fall.gnd - fall.vddio {
+            lassign [split $run .] edge fixture
+            return [dict create id $id deck [list ::sovita::plan::vtDeck $pad $corner $edge $fixture $paths] \
+                outputs [dict create vt.raw [list ::sovita::pool::reaches [runEnd]]]]
+        }
     }
-    return $jobs
+    error "unknown run '$run'"
 }
 
 # Output check of a DC sweep

@@ -672,31 +672,12 @@ proc ::sovita::surrogate::jobs {pad set axis paths} {
     dict for {name entry} $set {
         set corner [dict get $entry corner]
         foreach run [runs [dict get $entry roles]] {
-            set id $pad.$name.$run
-            switch -glob -- $run {
-                iv {
-                    set count [::sovita::plan::sweepCount]
-                    set outputs [dict create low.raw [list ::sovita::plan::sweepHolds $count {}] \
-                        high.raw [list ::sovita::plan::sweepHolds $count {}] \
-                        z.raw [list ::sovita::plan::sweepHolds $count {}]]
-                    if {[::sovita::plan::kind $pad] eq "io"} {
-                        dict set outputs input.raw [list ::sovita::plan::sweepHolds [::sovita::plan::inputCount] {v(p2c)}]
-                    }
-                    lappend jobs [dict create id $id deck [list ::sovita::plan::ivDeck $pad $corner $paths] outputs $outputs]
-                }
-                sparse {
-                    lappend jobs [dict create id $id deck [list ::sovita::surrogate::sparseDeck $pad $corner $axis $paths] \
-                        outputs [dict create sparse.raw [list ::sovita::plan::sweepHolds [llength $axis] {axis low high zlow zhigh}]]]
-                }
-                ccomp {
-                    lappend jobs [dict create id $id deck [list ::sovita::plan::ccompDeck $pad $corner $paths] \
-                        outputs [dict create ccomp.raw [list ::sovita::pool::points 1]]]
-                }
-                default {
-                    lassign [split $run .] edge fixture
-                    lappend jobs [dict create id $id deck [list ::sovita::plan::vtDeck $pad $corner $edge $fixture $paths] \
-                        outputs [dict create vt.raw [list ::sovita::pool::reaches [::sovita::plan::runEnd]]]]
-                }
+            if {$run eq "sparse"} {
+                lappend jobs [dict create id $pad.$name.sparse \
+                    deck [list ::sovita::surrogate::sparseDeck $pad $corner $axis $paths] \
+                    outputs [dict create sparse.raw [list ::sovita::plan::sweepHolds [llength $axis] {axis low high zlow zhigh}]]]
+            } else {
+                lappend jobs [::sovita::plan::job $pad $corner $run $paths]
             }
         }
     }
