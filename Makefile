@@ -4,8 +4,6 @@ ALL := sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA \
 	sg13g2_IOPadTriOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadTriOut30mA \
 	sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA
 SAMPLE := sg13g2_IOPadOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut30mA
-# Sample pads whose predictions meet the unseen rows; the others stand on signoff/pending
-PREDICTED := sg13g2_IOPadOut4mA sg13g2_IOPadTriOut16mA
 PADS ?= $(ALL)
 JOBS ?= 2
 PYTHON := build/venv/bin/python
@@ -34,8 +32,8 @@ unit: venv
 signoff: venv
 	tclsh bin/sovita ibis -pads "$(SAMPLE)" -jobs $(JOBS)
 	rm -rf build/surrogate
-	tclsh bin/sovita surrogate -pads "$(PREDICTED)" -jobs $(JOBS)
-	tclsh tests/trained.tcl $(firstword $(PREDICTED))
+	tclsh bin/sovita surrogate -pads "$(SAMPLE)" -jobs $(JOBS)
+	tclsh tests/trained.tcl $(firstword $(SAMPLE))
 	signoff run signoff/sg13g2_io.toml
 
 # All nine pads, judged as a variant of the same configuration

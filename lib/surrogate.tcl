@@ -19,6 +19,12 @@ namespace eval ::sovita::surrogate {
         temp {-40 25 125}
     }
 
+    # Temperature of three more sparse corners a process. The knee of a clamp grows about
+    # exponentially with temperature, and a quadratic through -40 C, 25 C and 125 C lies
+    # above it between 25 C and 125 C; a set of interior corners of no other use missed S9
+    # there by 0.95 without this level and 0.35 with it and a cubic term (sg13g2_IOPadInOut30mA).
+    variable warmTemp 75
+
     # Offset scales of the fit
     variable scales {vddio 0.3 vdd 0.12 temp 100.0}
 
@@ -43,7 +49,7 @@ namespace eval ::sovita::surrogate {
     variable warpEdge 0.002
 
     # Files of a trained pad
-    variable format 2
+    variable format 3
 }
 
 # Kit corner libraries
@@ -190,10 +196,11 @@ proc ::sovita::surrogate::reference {process} {
 }
 
 # Nine corners of the three-level lattice a process, a Latin square that leaves out the
-# anchor. Processes take the two such fractions in turn, so that the pooled fit sees
-# eighteen of the twenty-seven corners.
+# anchor, and three at the warm temperature, one at each VDDIO. Processes take the two
+# Latin squares in turn, so that the pooled fit sees eighteen of the twenty-seven corners.
 proc ::sovita::surrogate::sparseCorners {process} {
     variable processes
+    variable warmTemp
     set shift [expr {[lsearch -exact $processes $process] % 2}]
     set corners {}
     foreach i {0 1 2} {
@@ -201,6 +208,10 @@ proc ::sovita::surrogate::sparseCorners {process} {
             set k [expr {($i + $j + $shift) % 3}]
             lappend corners [corner $process [level vddio $i] [level vdd $j] [level temp $k]]
         }
+    }
+    foreach i {0 1 2} {
+        set j [expr {($i + 1 + $shift) % 3}]
+        lappend corners [corner $process [level vddio $i] [level vdd $j] $warmTemp]
     }
     return $corners
 }
@@ -302,12 +313,13 @@ proc ::sovita::surrogate::offsets {corner} {
     return $result
 }
 
-# Terms of the DC fit: the offsets, their squares and products, and the offsets
-# scaled by the process coordinate of the devices that carry the current
+# Terms of the DC fit: the offsets, their squares and products, the cube of the
+# temperature offset, and the offsets scaled by the process coordinate of the devices
+# that carry the current
 proc ::sovita::surrogate::terms {corner coordinate} {
     lassign [offsets $corner] u w t
     return [list $u $w $t [expr {$u * $u}] [expr {$w * $w}] [expr {$t * $t}] \
-        [expr {$u * $w}] [expr {$u * $t}] [expr {$w * $t}] \
+        [expr {$u * $w}] [expr {$u * $t}] [expr {$w * $t}] [expr {$t * $t * $t}] \
         [expr {$coordinate * $u}] [expr {$coordinate * $w}] [expr {$coordinate * $t}]]
 }
 

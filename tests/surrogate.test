@@ -45,7 +45,7 @@ proc synthetic {axis coefficients {spike {}}} {
 }
 
 set axis {-3.6 -1.0 0.5 2.0 7.2}
-set known {1e-3 -2e-3 3e-3 4e-4 -5e-4 6e-4 7e-5 -8e-5 9e-5 1e-4 -2e-4 3e-4}
+set known {1e-3 -2e-3 3e-3 4e-4 -5e-4 6e-4 7e-5 -8e-5 9e-5 -4e-5 1e-4 -2e-4 3e-4}
 
 test training-disjoint {the unseen corners of the sign-off configuration share no VDDIO, VDD or temperature with the training set (DR5)} -body {
     set text [readFile [file join $::home signoff sg13g2_io.toml]]
@@ -60,7 +60,7 @@ test training-clash {a corner on a training value is named by the disjointness c
     ::sovita::surrogate::clashes {bad {process sf vddio 3.3 vdd 1.16 temp 60}} [::sovita::surrogate::trainingSet]
 } -match glob -result {{bad vddio 3.3 (*)}}
 
-test training-roles {every process has its reference anchor, nine sparse corners and four transient corners of each half} -body {
+test training-roles {every process has its reference anchor, twelve sparse corners and four transient corners of each half} -body {
     set set [::sovita::surrogate::trainingSet]
     set counts {}
     foreach process $::sovita::surrogate::processes {
@@ -74,8 +74,8 @@ test training-roles {every process has its reference anchor, nine sparse corners
             lappend counts $count
         }
     }
-    list [lsort -unique $counts] [dict get $set min roles] [dict get $set max roles]
-} -result {{1 4 9} {transient anchor} {heldout anchor}}
+    list [lsort -integer -unique $counts] [dict get $set min roles] [dict get $set max roles]
+} -result {{1 4 12} {transient anchor} {heldout anchor}}
 
 test coordinates-kit {the kit's corner libraries place sf at NMOS -0.5 and PMOS +0.5, fs the reverse (DR1)} -body {
     set found [::sovita::surrogate::coordinates]
