@@ -17,7 +17,7 @@ These cases came from a second reading of the architecture and its specification
      - Fixed. A run folder is named by process and worker (``build/run/<pid>-<worker>/``). A checked run is moved into the cache with one rename, and where another call filed the same key in the meantime, its entry is used and the new run is dropped (``pool.test`` cache-filed-meanwhile). A second ``sovita ibis`` call in the same build folder is refused while the first runs (``command.test`` command-two-calls).
    * - 3. A pad dropped from the predictions passes its presence figure
      - Read from the architecture. There is nothing to simulate until the unseen bench exists.
-     - Fixed. The unseen bench prints ``present`` for every expected pad at every unseen corner from the output of ``sovita predict`` (``tests/bench/test_unseen_command.py``). In CI sg13g2_IOPadInOut30mA is left out of the surrogate and fails it, which stands on ``signoff/pending`` by name with its measured errors.
+     - Fixed. The unseen bench prints ``present`` for every expected pad at every unseen corner from the output of ``sovita predict`` (``tests/bench/test_unseen_command.py``). A pad that the surrogate leaves out fails that row (``test_no_surrogate``).
    * - 4. Anchor sweeps stop short of the ends of tables at lower VDDIO
      - ``kit.test`` review-case4-clamp-end: the Z sweep of sg13g2_IOPadTriOut16mA at typ, read at 6.66 V and 7.2 V. Holding the 6.66 V current (85.5 mA) for 7.2 V (105.7 mA) is 19% low. The same reading of the max sweep of ``make ibis`` gives 21%.
      - Fixed in another way. The surrogate fits each table against its own table voltage (V for [Pulldown] and [GND Clamp], VDDIO - V for [Pullup] and [POWER Clamp]) instead of V / VDDIO, so every table at every VDDIO spans the same -3.6 V to 7.2 V, which the flow's sweep of -4.2 V to 7.2 V covers at every anchor. The sparse points include both ends, and the unseen bench compares the state sums over the range of the tables. With V / VDDIO the 3.6 V corners reached the PMOS drain's breakdown near 7.9 V, and the held-out ratio went to 4.35 (``reports/surrogate.md``).

@@ -8,7 +8,7 @@ Sovita writes IBIS models of the output, 3-state and I/O pads of the ihp-sg13g2 
 |---|---|
 | `make ibis` | writes `build/ibis/sg13g2_io.ibs` for all nine pads with the machine's kit (set `PADS` for fewer) |
 | `make surrogate` | trains the surrogate that predicts a pad's IBIS model at any corner of the range, for `PADS` (all nine by default) |
-| `make test` | runs the tcltest suite and the bench tests, then writes the file of the CI sample (sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut30mA) afresh, trains the surrogate for the sample pads named by `PREDICTED`, and runs `signoff run signoff/sg13g2_io.toml` |
+| `make test` | runs the tcltest suite and the bench tests, then writes the file of the CI sample (sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut30mA) afresh, trains the surrogate for the sample pads, and runs `signoff run signoff/sg13g2_io.toml` |
 
 `signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off.
 

@@ -110,15 +110,15 @@ The training set is made of these corners, each process alike:
 | corner | runs |
 |---|---|
 | anchor at 3.3 V, 1.2 V, 25 C (typ for tt), and the min and max columns for ss and ff | the flow's DC sweep, four transients and the AC run |
-| nine sparse corners of the lattice {3.0, 3.3, 3.6} V x {1.08, 1.2, 1.32} V x {-40, 25, 125} C, a Latin square that leaves out the anchor | one DC deck of operating points at 32 table voltages, LOW and Z at each, HIGH and Z at VDDIO less each |
+| nine sparse corners of the lattice {3.0, 3.3, 3.6} V x {1.08, 1.2, 1.32} V x {-40, 25, 125} C, a Latin square that leaves out the anchor, and three at 75 C, one at each VDDIO | one DC deck of operating points at 32 table voltages, LOW and Z at each, HIGH and Z at VDDIO less each |
 | four corners of a half fraction over the extremes | rising into 50 ohm to ground and falling into 50 ohm to VDDIO |
 | the four corners of the other half fraction, held out | the same two transients |
 
 The processes take the two Latin squares that leave out the anchor in turn, so the pooled fit sees 18 of the 27 lattice corners. `build/surrogate/training.txt` lists every corner of a run with its roles, and `build/surrogate/report.txt` its residuals.
 
-The fit works on each table's own voltage: V for [Pulldown] and [GND Clamp], VDDIO - V for [Pullup] and [POWER Clamp]. At each of the 32 sparse table voltages, each quantity is the anchor's value plus a least-squares polynomial in the offsets of VDDIO, VDD and temperature (linear, square and cross terms) and in those offsets times the NMOS or PMOS coordinate of the process. The pulldown and the ground side of the Z state take the NMOS coordinate, the others the PMOS one. The coordinates are read from the kit's corner libraries, where sf lies at NMOS -0.5 and PMOS +0.5. Between sparse points the coefficients are taken linearly, so the anchor gives the shape and the lattice the trend. A prediction starts from the anchor of its process that lies nearest in the offsets.
+The fit works on each table's own voltage: V for [Pulldown] and [GND Clamp], VDDIO - V for [Pullup] and [POWER Clamp]. At each of the 32 sparse table voltages, each quantity is the anchor's value plus a least-squares polynomial in the offsets of VDDIO, VDD and temperature (linear, square and cross terms, and the cube of the temperature offset) and in those offsets times the NMOS or PMOS coordinate of the process. The pulldown and the ground side of the Z state take the NMOS coordinate, the others the PMOS one. The coordinates are read from the kit's corner libraries, where sf lies at NMOS -0.5 and PMOS +0.5. Between sparse points the coefficients are taken linearly, so the anchor gives the shape and the lattice the trend. A prediction starts from the anchor of its process that lies nearest in the offsets.
 
-The sparse table voltages are chosen at the bends of the typ anchor's tables and of every other anchor's difference from it, both ends included. The architecture names 16. With 16 the knee of the power clamp lay between too few points, and a set of 30 interior corners of no other use (six a process, none an unseen corner) missed S9 there by 1.23 on sg13g2_IOPadTriOut16mA, against 0.62 with 32. The fit was first made on V / VDDIO, as the architecture has it. The 3.6 V corners then reached the PMOS drain's breakdown near 7.9 V, outside every table, and the held-out ratio went to 4.35. On the tables' own voltages every corner spans the same -3.6 V to 7.2 V, and the flow's sweep of -4.2 V to 7.2 V covers it at every anchor.
+The sparse table voltages are chosen at the bends of the typ anchor's tables and of every other anchor's difference from it, both ends included. The architecture names 16 points and three temperatures. With 16 points the knee of the power clamp lay between too few of them, and with three temperatures its current, which grows about exponentially with temperature, was fitted by a quadratic that lies above it between 25 C and 125 C. A set of 30 interior corners of no other use (six a process, none an unseen corner) measured both: the worst ratio of sg13g2_IOPadTriOut16mA went from 1.23 to 0.38 and that of sg13g2_IOPadInOut30mA from 0.96 to 0.35 (`reports/surrogate.md`). The fit was first made on V / VDDIO, as the architecture has it. The 3.6 V corners then reached the PMOS drain's breakdown near 7.9 V, outside every table, and the held-out ratio went to 4.35. On the tables' own voltages every corner spans the same -3.6 V to 7.2 V, and the flow's sweep of -4.2 V to 7.2 V covers it at every anchor.
 
 Each sparse corner is predicted by a fit made without it, and its worst state sum is compared with its own run as a ratio to max(5%, 0.5 mA). A corner past half that limit is swept in full and becomes an anchor, at most three a pad, and a pad still past the limit is left out with its residual, which `sovita predict` then reports.
 
@@ -213,7 +213,7 @@ You must set `PDK`, because this machine sets `PDK=sky130A` by default, and with
 
 `signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. `make test` runs the tcltest suite (`tests/all.tcl`) and the bench tests, writes the file of the CI sample afresh, and then runs `signoff run signoff/sg13g2_io.toml`. The benches run in a Python environment under `build/venv`, made with `/usr/bin/python3` (3.13) from `benches/requirements.txt`, so the first run needs python3-venv and network access to the Python package registry.
 
-Two benches judge the file at the typ, min and max corners, and a third judges the surrogate at the unseen corners. The tables bench reads it through ecdtools and compares the state sums of its I-V tables with direct sweeps of the kit's pad. The playback bench plays Sovita's behavioural model and pybis2spice's model of each pad against the kit's transistor pad into 50 ohm to ground, 50 ohm to VDDIO and 10 pF, both edges, and its rows hold the largest difference to 5% of the transistor pad's swing. The repairs that pybis2spice's model needs to run in ngspice 45 are printed in the bench's log and listed in `reports/playback.md`. The unseen bench calls `sovita predict` for every expected pad at each unseen corner, compares the predicted state sums with direct sweeps of the kit's pad and the V-t tables with direct transients, and prints a histogram of the errors of that corner. `make test` trains the surrogate for the sample pads named by `PREDICTED` in the Makefile and runs `tests/trained.tcl` before `signoff run`.
+Two benches judge the file at the typ, min and max corners, and a third judges the surrogate at the unseen corners. The tables bench reads it through ecdtools and compares the state sums of its I-V tables with direct sweeps of the kit's pad. The playback bench plays Sovita's behavioural model and pybis2spice's model of each pad against the kit's transistor pad into 50 ohm to ground, 50 ohm to VDDIO and 10 pF, both edges, and its rows hold the largest difference to 5% of the transistor pad's swing. The repairs that pybis2spice's model needs to run in ngspice 45 are printed in the bench's log and listed in `reports/playback.md`. The unseen bench calls `sovita predict` for every expected pad at each unseen corner, compares the predicted state sums with direct sweeps of the kit's pad and the V-t tables with direct transients, and prints a histogram of the errors of that corner. `make test` trains the surrogate for the sample pads and runs `tests/trained.tcl` before `signoff run`.
 
 `signoff/pending` lists the open items, and a run that fails only on those ends SIGNOFF OPEN. `signoff run` compares `signoff/sg13g2_io.limits.toml` with its master in the project's shared folder, so your clone needs `../shared` beside it. Without it, `signoff run` prints `N/A lock`.
 
@@ -247,5 +247,5 @@ A call on several pads and `signoff run` take minutes, so run them in the backgr
 - [Package] is written as zero, because the models are of the bare die.
 - The tables are not yet made monotonic per state, and the load-line end points of the V-t tables are not yet checked. The file's [Notes] say so.
 - A behavioural model plays one edge a run, chosen by its `rise` parameter, and has no enable input.
-- The surrogate's delay and edge-time trends miss S10, so a prediction's V-t tables come from runs at its corner. sg13g2_IOPadInOut30mA misses S9 at three unseen corners by up to 1.27 at the power clamp's knee and is left out of the surrogate in CI.
+- The surrogate's delay and edge-time trends miss S10, so a prediction's V-t tables come from runs at its corner.
 - The kit and paths benches are not built yet. `signoff/pending` lists what is open.

@@ -5,7 +5,7 @@ Each finding of the design review of the pad model flow is listed here with the 
 | id | finding | status | closed by |
 |---|---|---|---|
 | DR1 | skewed processes predicted from the wrong devices | closed | every process, sf and fs included, has its own reference anchor, and the fit's process terms use an NMOS and a PMOS coordinate read from the kit's `cornerMOSlv.lib` and `cornerMOShv.lib` (the median place of each skew's parameters between ss, tt and ff). `surrogate.test` coordinates-kit reads sf at NMOS -0.5 and PMOS +0.5 and fs the reverse, coordinates-case does the same on made-up libraries, and coordinates-missing-skew and coordinates-inconsistent fail on a library without a skew and on one whose parameters disagree. The unseen bench's current figure at unseen_sf and unseen_fs is that of the other corners (`reports/surrogate.md`) |
-| DR2 | a pad that drops out of the file fails nothing | closed | the tables, playback and unseen benches take the expected pads from `signoff/sg13g2_io.toml`, print `present` for each, and fail on a file with no model (`test_tables_failures.py`, `test_playback_command.py` test_missing_pad_and_sample, `test_unseen_command.py`). The unseen bench takes its presence figure from `sovita predict`, so a pad that the surrogate leaves out fails there, as sg13g2_IOPadInOut30mA does in CI (`signoff/pending`) |
+| DR2 | a pad that drops out of the file fails nothing | closed | the tables, playback and unseen benches take the expected pads from `signoff/sg13g2_io.toml`, print `present` for each, and fail on a file with no model (`test_tables_failures.py`, `test_playback_command.py` test_missing_pad_and_sample, `test_unseen_command.py`). The unseen bench takes its presence figure from `sovita predict`, so a pad that the surrogate leaves out fails there (`test_unseen_command.py` test_no_surrogate) |
 | DR3 | the gating bench reads the file with the writer's own reader | closed for the tables and playback benches | `benches/tables.py` reads the file through ecdtools and applies the IBIS conventions in its own code (tests in `tests/bench/`). The playback bench plays pybis2spice's model of the same file at all three columns, with its own row `playback_pybis` beside Sovita's `playback_sovita` (`reports/playback.md`). The sixth planted fault is not written yet (`sovita:unbuilt:fault/pullup-against-pad`) |
 | DR4 | the DC sweep does not reach the supply-referenced rows | closed | every corner is swept from -4.2 V to 7.2 V; `kit.test` dr4-pullup-top-row shows that the min column's [Pullup] row at 7.2 V is the swept point at -4.2 V |
 | DR5 | an unseen corner sits on training values | closed | `surrogate.test` training-disjoint reads the unseen corners through the include of `signoff/sg13g2_io.toml` and finds no value of VDDIO, VDD or temperature that the training set holds; training-clash shows that a corner on a training value is named. Promotion only adds lattice corners, so it cannot break this, and `build/surrogate/training.txt` lists the corners of every run |

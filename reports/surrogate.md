@@ -1,6 +1,6 @@
 # Surrogate at the unseen corners
 
-The figures below were made on this machine (8 cores) with `lib/surrogate.tcl` of commit 04d2776: `sovita surrogate` of the three CI sample pads, then `signoff run signoff/sg13g2_io.toml --only spec`, whose unseen bench called `sovita predict` for every pad at the five unseen corners. All three pads were trained for this run. In CI only the pads named by `PREDICTED` in the Makefile are.
+The figures below were made on this machine (8 cores) with commit 792bd55: `sovita surrogate` of the three CI sample pads, then `signoff run signoff/sg13g2_io.toml --only spec`, whose unseen bench called `sovita predict` for every pad at the five unseen corners.
 
 ## Predicted tables against direct sweeps (S9)
 
@@ -8,31 +8,44 @@ Worst state-sum error of the predicted tables as a ratio to max(5%, 0.5 mA), ove
 
 | pad | unseen_tt_hot | unseen_ss_cold | unseen_ff_warm | unseen_sf | unseen_fs |
 |---|---|---|---|---|---|
-| sg13g2_IOPadOut4mA | 0.200 | 0.157 | 0.156 | 0.144 | 0.211 |
-| sg13g2_IOPadTriOut16mA | 0.687 | 0.316 | 0.549 | 0.559 | 0.281 |
-| sg13g2_IOPadInOut30mA | 1.270 | 0.429 | 1.009 | 1.026 | 0.440 |
+| sg13g2_IOPadOut4mA | 0.149 | 0.132 | 0.140 | 0.109 | 0.240 |
+| sg13g2_IOPadTriOut16mA | 0.463 | 0.308 | 0.367 | 0.399 | 0.235 |
+| sg13g2_IOPadInOut30mA | 0.635 | 0.473 | 0.590 | 0.565 | 0.326 |
 
-The three misses of sg13g2_IOPadInOut30mA lie in the Z state at the power clamp's knee (3.78 V to 4.15 V, about 0.7 V above VDDIO) at the three hot unseen corners, where the prediction is 16% to 25% high (3.19 mA against 2.56 mA at unseen_tt_hot). The knee's current rises about exponentially with temperature, and a quadratic through the lattice's -40 C, 25 C and 125 C lies above such a curve between 25 C and 125 C. The held-out residual of the sparse corners does not see this, because they lie at those three temperatures. sg13g2_IOPadInOut30mA is therefore left out of the surrogate in CI, and the presence row stands on `signoff/pending` with these figures.
+The worst points lie in the Z or HIGH state just above VDDIO (3.7 V to 4.4 V), where the power clamp turns on.
+
+`make release JOBS=6` at commit 792bd55 trained all nine pads (976 runs started, 662 found in the cache, 1723.9 CPU seconds) and ended SIGNOFF PASS, with every pad present at every unseen corner. The pads of one drive strength share their output stage and give nearly the same figures:
+
+| pads | unseen_tt_hot | unseen_ss_cold | unseen_ff_warm | unseen_sf | unseen_fs |
+|---|---|---|---|---|---|
+| Out4mA, TriOut4mA, InOut4mA | 0.149 | 0.132 | 0.140 to 0.142 | 0.109 to 0.110 | 0.239 to 0.240 |
+| Out16mA, TriOut16mA, InOut16mA | 0.462 to 0.463 | 0.308 | 0.367 | 0.399 | 0.235 |
+| Out30mA, TriOut30mA, InOut30mA | 0.635 | 0.473 | 0.590 | 0.564 to 0.565 | 0.326 |
+
+The largest waveform figure of that run was 0.0035% of swing, and the unseen bench took 48.5 to 52.3 CPU seconds a corner for the nine pads.
 
 ## Training
 
 | pad | anchors added | worst held-out current ratio after promotion | worst held-out waveform residual of the trends |
 |---|---|---|---|
-| sg13g2_IOPadOut4mA | 0 | 0.358 | 101.6% |
-| sg13g2_IOPadTriOut16mA | 2 (ss_3p60_1p08_m40, ff_3p00_1p32_125) | 0.324 | 66.8% |
-| sg13g2_IOPadInOut30mA | 2 (ss_3p60_1p08_m40, ff_3p00_1p32_125) | 0.324 | 40.4% |
+| sg13g2_IOPadOut4mA | 0 | 0.347 | 101.5% |
+| sg13g2_IOPadTriOut16mA | 1 (ss_3p60_1p08_m40) | 0.450 | 66.8% |
+| sg13g2_IOPadInOut30mA | 1 (ss_3p60_1p08_m40) | 0.478 | 40.4% |
 
-The fit was first made on V / VDDIO, as the architecture has it. Its held-out ratios went up to 4.35 (sg13g2_IOPadInOut30mA, ff_3p30_1p32_m40, HIGH at -3.96 V), because the 3.3 V and 3.6 V corners reached the PMOS drain's breakdown near 7.9 V, outside every table. On each table's own voltage they stayed below 0.65 with 16 sparse points.
+Three changes to the fit of the architecture were measured before they were kept.
 
-Sixteen sparse points then left the power clamp's knee between too few of them. A set of 30 interior corners (six a process at 3.15 V, 1.26 V, 60 C; 3.45 V, 1.14 V, -10 C; 3.2 V, 1.12 V, 100 C; 3.5 V, 1.28 V, 40 C; 3.1 V, 1.18 V, 10 C and 3.55 V, 1.22 V, 110 C, none an unseen corner), each a sparse deck at 39 table voltages, gave these worst ratios:
+The fit was first made on V / VDDIO. Its held-out ratios went up to 4.35 (sg13g2_IOPadInOut30mA, ff_3p30_1p32_m40, HIGH at -3.96 V), because the 3.3 V and 3.6 V corners reached the PMOS drain's breakdown near 7.9 V, outside every table. On each table's own voltage they stayed below 0.65.
 
-| pad | 16 points | 32 points |
-|---|---|---|
-| sg13g2_IOPadOut4mA | 0.321 | 0.177 |
-| sg13g2_IOPadTriOut16mA | 1.228 | 0.621 |
-| sg13g2_IOPadInOut30mA | 0.956 | 0.948 |
+The other two were judged on a set of 30 interior corners of no other use: six a process at 3.15 V, 1.26 V, 60 C; 3.45 V, 1.14 V, -10 C; 3.2 V, 1.12 V, 100 C; 3.5 V, 1.28 V, 40 C; 3.1 V, 1.18 V, 10 C and 3.55 V, 1.22 V, 110 C, none an unseen corner, each a sparse deck at 39 table voltages. Worst ratio over the set:
 
-A fit on the logarithm of the current wherever every corner carries at least 1 uA of one sign was tried on the same set and did worse (0.803 and 1.241 for the last two pads), so it was not kept.
+| fit | sg13g2_IOPadOut4mA | sg13g2_IOPadTriOut16mA | sg13g2_IOPadInOut30mA |
+|---|---|---|---|
+| 16 sparse points, three temperatures | 0.321 | 1.228 | 0.956 |
+| 32 sparse points, three temperatures | 0.177 | 0.621 | 0.948 |
+| 32 sparse points, 75 C added, cubic temperature term | 0.213 | 0.380 | 0.349 |
+| 32 points, logarithm of the current where every corner carries 1 uA or more of one sign | 0.209 | 0.803 | 1.241 |
+
+Sixteen points left the power clamp's knee between too few of them. With three temperatures, a quadratic through -40 C, 25 C and 125 C lies above the knee's current, which grows about exponentially with temperature, by up to 25% between 25 C and 125 C. The fit on the logarithm did worse and was not kept. Before the 75 C corners were added, the unseen bench gave sg13g2_IOPadInOut30mA 1.270 at unseen_tt_hot, 1.026 at unseen_sf and 1.009 at unseen_ff_warm, all in the Z state at the knee.
 
 ## Waveforms (S10)
 
@@ -49,7 +62,7 @@ VDDIO speeds the edge at 1.32 V and slows it by 60% at 1.08 V, an interaction th
 
 ## Cost
 
-The benchmark of `make bench`, run as `tclsh tests/benchmark.tcl -pads "sg13g2_IOPadOut4mA sg13g2_IOPadTriOut16mA"` (the two pads that CI predicts) at commit 04d2776, gives the surrogate's training from an empty build folder beside the full sweeps that the same pads need at the five unseen corners:
+The benchmark of `make bench`, run as `tclsh tests/benchmark.tcl -pads "sg13g2_IOPadOut4mA sg13g2_IOPadTriOut16mA"` at commit 04d2776 (before the 75 C corners, which add 15 sparse runs a pad), gives the surrogate's training from an empty build folder beside the full sweeps that the same pads need at the five unseen corners:
 
 | call | runs | CPU s | wall s, 2 workers |
 |---|---|---|---|
