@@ -58,8 +58,7 @@ tclsh bin/sovita predict -pad sg13g2_IOPadOut4mA -process tt -vddio 3.15 -vdd 1.
 | `make ibis` of all nine pads from an empty build folder, 2 workers, commit f848982 (`reports/pool-and-cache.md`) | 162 runs, 333.7 CPU seconds, 170 s wall |
 | the same call repeated | no run started, 4.4 s wall |
 | `make test` in `.ci/run` on a clean clone of main, commit f931bea, this machine (8 cores) | 318 s wall, of which 54 ngspice runs of the CI sample took 90 CPU seconds and the playback bench 85 |
-| `make test` in `.ci/run` on a clean clone of main, commit 04d2776, this machine (8 cores) | 359 s wall, with the surrogate of two pads and the unseen bench |
-| `sovita surrogate` of sg13g2_IOPadOut4mA and sg13g2_IOPadTriOut16mA from an empty build folder, 2 workers, commit 04d2776 (`reports/surrogate.md`) | 338 runs, 355.6 CPU seconds, 193 s wall |
+| `sovita surrogate` of the CI sample from an empty build folder, 2 workers, commit ad6e483 (`reports/surrogate.md`) | 546 runs, 759.8 CPU seconds, 398 s wall |
 
 A call on several pads and `make test` take minutes, so run them in the background.
 

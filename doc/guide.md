@@ -122,7 +122,7 @@ The sparse table voltages are chosen at the bends of the typ anchor's tables and
 
 Each sparse corner is predicted by a fit made without it, and its worst state sum is compared with its own run as a ratio to max(5%, 0.5 mA). A corner past half that limit is swept in full and becomes an anchor, at most three a pad, and a pad still past the limit is left out with its residual, which `sovita predict` then reports.
 
-The V-t tables of a prediction are the part that the trends cannot carry. The delay and edge-time trends of each process are fitted on its transient corners, and the Tcl model (the predicted tables driven by the nearest anchor's K_u and K_d, shifted and stretched to the trend) follows ngspice's playback of the same model within 0.01% of the swing. The trends still miss the held-out transients by 40% to 102% of swing, because the level shifter slows steeply at high VDDIO and low VDD. Where a process's held-out residual is past half the S10 limit, as it is for every process today, `sovita predict` takes the V-t tables and C_comp from five runs of the pad at that corner (four transients and the AC run, about 2.5 CPU seconds), and says so in the file.
+The V-t tables of a prediction are the part that the trends cannot carry. The delay and edge-time trends of each process are fitted on its transient corners, and the Tcl model (the predicted tables driven by the nearest anchor's K_u and K_d, shifted and stretched to the trend) follows ngspice's playback of the same model within 0.01% of the swing. The trends still miss the held-out transients by 40% to 102% of swing, because the level shifter slows steeply at high VDDIO and low VDD. Where a process's held-out residual is past half the S10 limit, as it is for every process today, `sovita predict` takes the V-t tables and C_comp from five runs of the pad at that corner (four transients and the AC run; 2.8 CPU seconds for sg13g2_IOPadTriOut16mA at fs, 3.25 V, 1.18 V and 50 C on this machine), and says so in the file.
 
 ## Running the flow
 

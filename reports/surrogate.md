@@ -62,11 +62,11 @@ VDDIO speeds the edge at 1.32 V and slows it by 60% at 1.08 V, an interaction th
 
 ## Cost
 
-The benchmark of `make bench`, run as `tclsh tests/benchmark.tcl -pads "sg13g2_IOPadOut4mA sg13g2_IOPadTriOut16mA"` at commit 04d2776 (before the 75 C corners, which add 15 sparse runs a pad), gives the surrogate's training from an empty build folder beside the full sweeps that the same pads need at the five unseen corners:
+The benchmark of `make bench`, run as `tclsh tests/benchmark.tcl -pads "sg13g2_IOPadOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut30mA"` (the CI sample) at commit ad6e483, gives the surrogate's training from an empty build folder beside the full sweeps that the same pads need at the five unseen corners:
 
 | call | runs | CPU s | wall s, 2 workers |
 |---|---|---|---|
-| sovita surrogate | 338 (334 started) | 355.6 | 192.7 |
-| full sweeps at the unseen corners | 60 | 35.3 | 17.9 |
+| sovita surrogate | 546 (542 started) | 759.8 | 398.0 |
+| full sweeps at the unseen corners | 90 | 68.5 | 34.9 |
 
-At the five unseen corners the full sweeps cost a tenth of the training. Because each prediction also runs its own four transients and AC run, it saves only the DC run of a full sweep, about 1 CPU second a pad and corner, so the training is not repaid over any likely number of corners. The surrogate's use today is the I-V tables at a corner without a DC sweep, not speed.
+The training is within the CI budget of 840 CPU seconds. At the five unseen corners the full sweeps cost a ninth of it. Because each prediction also runs its own four transients and AC run, it saves only the DC run of a full sweep, so the training is not repaid over any likely number of corners. The surrogate's use today is the I-V tables at a corner without a DC sweep, not speed.
