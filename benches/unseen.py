@@ -186,13 +186,30 @@ def read_prediction(model, environment):
 
 # Compare the currents
 
+def table_range(predicted):
+    # Pad voltages at which every table of every state holds a row, in mV on the sweep's grid
+    vddio = predicted["vddio"]
+    starts, ends = [], []
+    for keyword in ("[Pulldown]", "[GND Clamp]"):
+        starts.append(predicted[keyword][0][0])
+        ends.append(predicted[keyword][-1][0])
+    for keyword in ("[Pullup]", "[POWER Clamp]"):
+        starts.append(vddio - predicted[keyword][-1][0])
+        ends.append(vddio - predicted[keyword][0][0])
+    step = tables.SWEEP_STEP_MV
+    low = math.ceil(round(max(starts) * 1000, 6) / step) * step
+    high = math.floor(round(min(ends) * 1000, 6) / step) * step
+    if low >= high:
+        raise BenchError(f"the predicted tables share no pad voltage ({max(starts):g} V to {min(ends):g} V)")
+    return low, high
+
+
 def compare_currents(predicted, sweep):
-    millivolts = round(predicted["vddio"] * 1000)
-    low, high = -millivolts, 2 * millivolts
+    low, high = table_range(predicted)
     if low < sweep["millivolts"][0] or high > sweep["millivolts"][-1]:
         raise BenchError(f"the sweep from {sweep['millivolts'][0] / 1000:g} V to "
-                         f"{sweep['millivolts'][-1] / 1000:g} V does not cover -VDDIO to "
-                         f"2 VDDIO ({low / 1000:g} V to {high / 1000:g} V)")
+                         f"{sweep['millivolts'][-1] / 1000:g} V does not cover the range of the "
+                         f"predicted tables ({low / 1000:g} V to {high / 1000:g} V)")
     worst, by_state = tables.compare(predicted, sweep, low, high)
 
     errors = []

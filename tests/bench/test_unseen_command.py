@@ -166,9 +166,9 @@ class KitRuns(UnseenRun):
         self.assertGreater(figures(result.stdout, "current_ratio")[0], 1.0)
         self.assertGreater(figures(result.stdout, "wave_pct")[0], 5.0)
 
-        # Every compared point is binned: 946 sweep points from -3.15 V to 6.3 V in three
-        # states, and the 433 + 373 + 327 + 379 rows of the four waveforms
-        self.assertEqual(histogram_total(result.stdout, "current errors of 2838 points on 1 pad"), 2838)
+        # Every compared point is binned: 1036 sweep points from -3.6 V to 6.75 V, where every
+        # table holds a row, in three states, and the 433 + 373 + 327 + 379 rows of the four waveforms
+        self.assertEqual(histogram_total(result.stdout, "current errors of 3108 points on 1 pad"), 3108)
         self.assertEqual(histogram_total(result.stdout, "waveform errors of 1512 time points on 1 pad"), 1512)
         self.assertRegex(lines[-1], r"^unseen unseen_tt_hot: [0-9.]+ CPU seconds \([0-9.]+ in ngspice and sovita\)")
 
@@ -199,7 +199,8 @@ class SampleAtTyp(UnseenRun):
 
         # Its tables sit on the grid G, so the sweep points between its rows are interpolated
         self.assertLess(figures(result.stdout, "current_ratio")[0], 1.0)
-        self.assertEqual(histogram_total(result.stdout, "current errors of 2973 points on 1 pad"), 2973)
+        # 1051 sweep points from -3.6 V to 6.9 V in three states
+        self.assertEqual(histogram_total(result.stdout, "current errors of 3153 points on 1 pad"), 3153)
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ def hand_prediction():
 
 
 def sweep(low, high, z):
-    # Outer points lie outside -VDDIO to 2 VDDIO and carry currents that must be skipped
+    # Outer points lie outside the range of the hand tables, -3.15 V to 6.3 V, and are not compared
     return {"millivolts": [-3160, 1150, 5150, 6310],
             "LOW": [1.0, *low, 1.0], "HIGH": [1.0, *high, 1.0], "Z": [1.0, *z, 1.0]}
 
@@ -115,7 +115,7 @@ class CurrentRatio(unittest.TestCase):
 
     def test_short_sweep_refused(self):
         points = {"millivolts": [-3140, 1150, 6310], "LOW": [0.0] * 3, "HIGH": [0.0] * 3, "Z": [0.0] * 3}
-        with self.assertRaisesRegex(padbench.BenchError, "does not cover -VDDIO to 2 VDDIO"):
+        with self.assertRaisesRegex(padbench.BenchError, "does not cover the range of the predicted tables"):
             unseen.compare_currents(hand_prediction()["tables"], points)
 
 

@@ -213,7 +213,7 @@ You must set `PDK`, because this machine sets `PDK=sky130A` by default, and with
 
 `signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. `make test` runs the tcltest suite (`tests/all.tcl`) and the bench tests, writes the file of the CI sample afresh, and then runs `signoff run signoff/sg13g2_io.toml`. The benches run in a Python environment under `build/venv`, made with `/usr/bin/python3` (3.13) from `benches/requirements.txt`, so the first run needs python3-venv and network access to the Python package registry.
 
-Two benches judge the file at the typ, min and max corners, and a third judges the surrogate at the unseen corners. The tables bench reads it through ecdtools and compares the state sums of its I-V tables with direct sweeps of the kit's pad. The playback bench plays Sovita's behavioural model and pybis2spice's model of each pad against the kit's transistor pad into 50 ohm to ground, 50 ohm to VDDIO and 10 pF, both edges, and its rows hold the largest difference to 5% of the transistor pad's swing. The repairs that pybis2spice's model needs to run in ngspice 45 are printed in the bench's log and listed in `reports/playback.md`. The unseen bench calls `sovita predict` for every expected pad at each unseen corner, compares the predicted state sums with direct sweeps of the kit's pad and the V-t tables with direct transients, and prints a histogram of the errors of that corner. `make test` trains the surrogate for the sample pads and runs `tests/trained.tcl` before `signoff run`.
+Two benches judge the file at the typ, min and max corners, and a third judges the surrogate at the unseen corners. The tables bench reads it through ecdtools and compares the state sums of its I-V tables with direct sweeps of the kit's pad. The playback bench plays Sovita's behavioural model and pybis2spice's model of each pad against the kit's transistor pad into 50 ohm to ground, 50 ohm to VDDIO and 10 pF, both edges, and its rows hold the largest difference to 5% of the transistor pad's swing. The repairs that pybis2spice's model needs to run in ngspice 45 are printed in the bench's log and listed in `reports/playback.md`. The unseen bench calls `sovita predict` for every expected pad at each unseen corner, compares the predicted state sums with direct sweeps of the kit's pad at every pad voltage where all four predicted tables hold a row (-3.6 V to VDDIO + 3.6 V), and the V-t tables with direct transients, and prints a histogram of the errors of that corner. `make test` trains the surrogate for the sample pads and runs `tests/trained.tcl` before `signoff run`.
 
 `signoff/pending` lists the open items, and a run that fails only on those ends SIGNOFF OPEN. `signoff run` compares `signoff/sg13g2_io.limits.toml` with its master in the project's shared folder, so your clone needs `../shared` beside it. Without it, `signoff run` prints `N/A lock`.
 

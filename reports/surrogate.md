@@ -1,6 +1,6 @@
 # Surrogate at the unseen corners
 
-The figures below were made on this machine (8 cores) with commit 792bd55: `sovita surrogate` of the three CI sample pads, then `signoff run signoff/sg13g2_io.toml --only spec`, whose unseen bench called `sovita predict` for every pad at the five unseen corners.
+The figures below were made on this machine (8 cores) with commit 792bd55: `sovita surrogate` of the three CI sample pads, then `signoff run signoff/sg13g2_io.toml --only spec`, whose unseen bench called `sovita predict` for every pad at the five unseen corners. The same run with the unseen bench of the next commit, which compares every pad voltage where the predicted tables all hold a row (-3.6 V to VDDIO + 3.6 V) instead of -VDDIO to 2 VDDIO, gave the same figures.
 
 ## Predicted tables against direct sweeps (S9)
 
