@@ -309,10 +309,6 @@ def judge_pad(pad, predicted, environment, diodes):
     # Compare the state sums
     iv_tables = predicted["tables"]
     worst, by_state, current_errors = compare_currents(iv_tables, sweep)
-    vddio = iv_tables["vddio"]
-    for keyword in tables.uncovered_tables(iv_tables, -vddio, 2 * vddio):
-        print(f"{pad} {corner}: note, the predicted {keyword} does not span the compared range, "
-              f"end values are held")
     print(f"{pad} {corner}: worst ratio {worst['ratio']:.3f} in state {worst['state']} at pad "
           f"{worst['voltage']:.2f} V (predicted {worst['model'] * 1e3:.4f} mA, "
           f"direct {worst['direct'] * 1e3:.4f} mA)")
