@@ -58,6 +58,7 @@ tclsh bin/sovita predict -pad sg13g2_IOPadOut4mA -process tt -vddio 3.15 -vdd 1.
 | `make ibis` of all nine pads from an empty build folder, 2 workers, commit f848982 (`reports/pool-and-cache.md`) | 162 runs, 333.7 CPU seconds, 170 s wall |
 | the same call repeated | no run started, 4.4 s wall |
 | `make test` in `.ci/run` on a clean clone of main, commit f931bea, this machine (8 cores) | 318 s wall, of which 54 ngspice runs of the CI sample took 90 CPU seconds and the playback bench 85 |
+| `make test` in `.ci/run` on a clean clone of main, commit eb64445, this machine (8 cores) | 582 s wall, of which the surrogate of the CI sample took 739.4 CPU seconds (488 runs started) and the unseen bench 104.9 |
 | `sovita surrogate` of the CI sample from an empty build folder, 2 workers, commit ad6e483 (`reports/surrogate.md`) | 546 runs, 759.8 CPU seconds, 398 s wall |
 
 A call on several pads and `make test` take minutes, so run them in the background.

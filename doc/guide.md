@@ -240,6 +240,10 @@ A call on several pads and `signoff run` take minutes, so run them in the backgr
 | `.ci/run` on a clean clone of main, commit 984e615 (`reports/first-cells.md`) | 190 s wall, of which `make test` 187 s |
 | `.ci/run` on a clean clone of main, commit f931bea | 323 s wall |
 | the playback bench of the CI sample in that run, typ, min and max | 85 CPU seconds |
+| `make test` in `.ci/run` on a clean clone of main, commit eb64445 | 582 s wall |
+| `sovita surrogate` of the CI sample in that run, 2 workers | 488 runs started, 739.4 CPU seconds |
+| the unseen bench of the CI sample in that run, five corners | 104.9 CPU seconds |
+| `make release JOBS=6`, commit 792bd55, `sovita surrogate` of all nine pads | 976 runs started, 1723.9 CPU seconds |
 
 ## Known limits
 
