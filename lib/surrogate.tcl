@@ -1682,9 +1682,7 @@ proc ::sovita::surrogate::neighbourhood {model corner anchor} {
 proc ::sovita::surrogate::sweepCorner {pad corner build workers} {
     set paths [::sovita::flow::netlists $build]
     dict set corner label [label [dict get $corner process] [dict get $corner vddio] [dict get $corner vdd] [dict get $corner temp]]
-    set entry [dict create corner $corner roles anchor]
-    set jobs [jobs $pad [dict create [dict get $corner label] $entry] {} $paths]
-    set jobs [lmap job $jobs {expr {[string match *.iv [dict get $job id]] ? [continue] : $job}}]
+    set jobs [lmap run {rise.gnd rise.vddio fall.gnd fall.vddio ccomp} {::sovita::plan::job $pad $corner $run $paths}]
     lassign [::sovita::pool::run $build $jobs -jobs $workers -quiet 1] results counts
     set found [dict create waves {} runs [dict get $counts total] started [dict get $counts started]]
     foreach job $jobs {
