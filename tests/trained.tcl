@@ -81,16 +81,17 @@ test trained-predict {sovita predict writes the pad at an unseen corner, typ onl
         [catch {::sovita::ibis::column [::sovita::ibis::read $out] $pad max}]
 } -result {0 3.15 2 1 1 1}
 
-test trained-predict-refused {sovita predict refuses an untrained pad and a corner outside the range, and writes nothing} -body {
+test trained-predict-refused {sovita predict refuses a build folder with no trained surrogate and a corner outside the range, and writes nothing} -body {
     set out [file join [scratch trained-refused] refused.ibs]
     set said {}
-    foreach arguments [list [list -pad sg13g2_IOPadOut30mA -process tt -vddio 3.15 -vdd 1.14 -temp 85] \
+    set empty [scratch trained-empty]
+    foreach arguments [list [list -pad $pad -process tt -vddio 3.15 -vdd 1.14 -temp 85 -build $empty] \
             [list -pad $pad -process tt -vddio 3.15 -vdd 1.14 -temp 130]] {
         catch {exec tclsh [file join $::home bin sovita] predict {*}$arguments -out $out 2>@1} message
         lappend said [lindex [split $message \n] 0]
     }
     list {*}$said [file exists $out]
-} -match glob -result {{sovita: no trained surrogate of sg13g2_IOPadOut30mA in *} {sovita: -temp 130 lies outside the trained range -40 to 125} 0}
+} -match glob -result {{sovita: no trained surrogate of sg13g2_IOPadOut4mA in *} {sovita: -temp 130 lies outside the trained range -40 to 125} 0}
 
 cleanupTests
 exit [expr {$::tcltest::numTests(Failed) > 0}]
