@@ -25,8 +25,10 @@ ANTENNA_DIODES = ("dantenna", "dpantenna")
 # and source stepping fail, because that transient has no count limit
 OPTRAN_OFF = ["optran 1 1 1 0 10u 0"]
 
+# An exponent or a scale letter, and a unit only as a whole word, because an exponent
+# cut to "e" would otherwise pass as a unit and scale the entry by 1000
 NUMBER = re.compile(
-    r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([TGMkmunpf]?)[A-Za-z]*$")
+    r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([TGMkmunpf]?)(?:V|A|Ohm|ohm|F|H|s)?$")
 SCALE = {"T": 1e12, "G": 1e9, "M": 1e6, "k": 1e3, "": 1.0,
          "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -47,7 +49,7 @@ class BenchError(Exception):
 
 def ibis_number(text, where):
     match = NUMBER.match(text.strip())
-    if not match:
+    if not match or (match.group(2) and re.search("[eE]", match.group(1))):
         raise BenchError(f"{where}: '{text}' is not a number")
     return float(match.group(1)) * SCALE[match.group(2)]
 

@@ -282,8 +282,13 @@ proc ::sovita::ibis::value {text where} {
     if {[string toupper $text] eq "NA"} {
         return NA
     }
-    if {![regexp {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)([TGMkmunpf]?)[A-Za-z]*$} $text -> number scale]} {
-        error "$where: '$text' is not a number"
+
+    # Take an exponent or a scale letter, and a unit only as a whole word, because an
+    # exponent cut to "e" would otherwise pass as a unit and scale the entry by 1000
+    set pattern {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)([TGMkmunpf]?)(?:V|A|Ohm|ohm|F|H|s)?$}
+    if {![regexp $pattern $text -> number scale]
+            || ($scale ne "" && [regexp {[eE]} $number])} {
+        error "$where: entry '$text' is not a number (a decimal with an exponent or an IBIS scale letter)"
     }
     if {$scale eq ""} {
         return [expr {double($number)}]
@@ -398,7 +403,7 @@ proc ::sovita::ibis::read {path} {
             rise - fall {
                 set waves [dict get $models $model $section]
                 set wave [lindex $waves end]
-                if {[regexp {^([A-Za-z_]+)\s*=\s*(\S+)$} $line -> name text]} {
+                if {[regexp {^([A-Za-z_]+)\s*=\s*(\S*)$} $line -> name text]} {
                     set name [string tolower $name]
                     if {$name ni {r_fixture v_fixture v_fixture_min v_fixture_max c_fixture l_fixture r_dut l_dut c_dut}} {
                         error "$where: unknown waveform parameter $name"

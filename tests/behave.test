@@ -113,7 +113,38 @@ test read-scales {numbers take the IBIS scale letters and units} -body {
 
 test read-scales-bad {a word that is no number fails and names its place} -body {
     ::sovita::ibis::value 1.2.3 {x.ibs line 9}
-} -returnCodes error -result {x.ibs line 9: '1.2.3' is not a number}
+} -returnCodes error -result {x.ibs line 9: entry '1.2.3' is not a number (a decimal with an exponent or an IBIS scale letter)}
+
+test read-entries-good {plain, exponent and scale-letter entries are read to their values} -body {
+    lmap text {1.5m 2.0e-3 -4.66163E-03 3 -40.0mA} {::sovita::ibis::value $text here}
+} -result {0.0015 0.002 -0.00466163 3.0 -0.04}
+
+test read-entries-bad {a cut exponent, a second point, a letter after an exponent, a doubled sign, an empty entry and a lone scale letter are refused in a file with its name, line and entry} -body {
+    set said {}
+    foreach bad {-8.17e 1.2.3 1e-3x --1 m 1e-3m} {
+        set text [string map [list "   -0.80   -8.17m       -6.23m" "   -0.80   $bad       -6.23m"] [readFile $distinct]]
+        catch {::sovita::ibis::read [writeFile [file join $folder entry.ibs] $text]} message
+        lappend said [string map [list $folder {}] $message]
+    }
+    set text [string map {"V_fixture = 0.0" "V_fixture ="} [readFile $distinct]]
+    catch {::sovita::ibis::read [writeFile [file join $folder entry.ibs] $text]} message
+    lappend said [string map [list $folder {}] $message]
+    join $said \n
+} -result {/entry.ibs line 27: entry '-8.17e' is not a number (a decimal with an exponent or an IBIS scale letter)
+/entry.ibs line 27: entry '1.2.3' is not a number (a decimal with an exponent or an IBIS scale letter)
+/entry.ibs line 27: entry '1e-3x' is not a number (a decimal with an exponent or an IBIS scale letter)
+/entry.ibs line 27: entry '--1' is not a number (a decimal with an exponent or an IBIS scale letter)
+/entry.ibs line 27: entry 'm' is not a number (a decimal with an exponent or an IBIS scale letter)
+/entry.ibs line 27: entry '1e-3m' is not a number (a decimal with an exponent or an IBIS scale letter)
+/entry.ibs line 62: entry '' is not a number (a decimal with an exponent or an IBIS scale letter)}
+
+test read-entry-spice {sovita spice refuses a file whose entry lost its exponent, and writes nothing} -body {
+    set text [string map {"   -0.80   -8.17m       -6.23m" "   -0.80   -8.17e       -6.23m"} [readFile $distinct]]
+    set cut [writeFile [file join $folder exponent.ibs] $text]
+    set out [file join $folder exponent.sp]
+    file delete $out
+    list {*}[sovita spice -ibis $cut -pad distinct_driver -out $out] [file exists $out]
+} -match glob -result {1 {sovita: */exponent.ibs line 27: entry '-8.17e' is not a number *} 0}
 
 test read-columns {each column takes its own values and fixture voltage} -body {
     set models [::sovita::ibis::read $distinct]

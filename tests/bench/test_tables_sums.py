@@ -100,7 +100,7 @@ class IbisNumbers(unittest.TestCase):
                 self.assertAlmostEqual(padbench.ibis_number(text, "test"), value, delta=abs(value) * 1e-12)
 
     def test_rejects(self):
-        for text in ("NA", "abc", "1.0.0", "", "--1"):
+        for text in ("NA", "abc", "1.0.0", "", "--1", "-4.66163e", "1e-3x", "m", "1e-3m"):
             with self.subTest(text=text):
                 with self.assertRaises(padbench.BenchError):
                     padbench.ibis_number(text, "test")
