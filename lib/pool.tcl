@@ -102,7 +102,7 @@ proc ::sovita::pool::run {build jobs args} {
     }
 
     # Every wake is a finished run or an error, so the starts bound them
-    set bound [expr {[llength $jobs] * [llength $::sovita::spice::retries] + 1}]
+    set bound [expr {[llength $jobs] * ([llength $::sovita::spice::retries] + 1) + 1}]
     set saved [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]
     set ::env(PDK) ihp-sg13g2
     try {
@@ -144,7 +144,7 @@ proc ::sovita::pool::Prepare {jobs} {
             error "the pool was given the run $id twice"
         }
         lappend seen $id
-        set job [dict merge {attempt 0 notes {}} $job]
+        set job [dict merge {attempt 0 repeats 0 notes {}} $job]
 
         # Make each attempt's deck and its manifest, so that a bad deck fails its job alone
         set texts {}
@@ -191,6 +191,7 @@ proc ::sovita::pool::Cached {job} {
         if {$entry ne ""} {
             set meta [::sovita::spice::readText [file join $entry meta.txt]]
             dict set state(results) $id [dict create status ok folder $entry cached 1 \
+                repeats [expr {[dict exists $meta repeats] ? [dict get $meta repeats] : 0}] \
                 attempt [dict get $meta attempt] options [dict get $meta options] notes [dict get $meta notes]]
             incr state(cached)
             Report "cached $id"
@@ -251,6 +252,8 @@ proc ::sovita::pool::Read {worker pipe} {
             close $pipe
         } trap CHILDSTATUS {message details} {
             set status [lindex [dict get $details -errorcode] 2]
+        } trap CHILDKILLED {message details} {
+            set status "killed by [lindex [dict get $details -errorcode] 2]"
         } on error {message} {
             set status "error: $message"
         }
@@ -277,26 +280,46 @@ proc ::sovita::pool::Finish {worker status} {
     if {$problem eq ""} {
         set options [::sovita::spice::options $attempt]
         ::sovita::spice::writeText [file join $folder meta.txt] \
-            [dict create id $id status $status attempt $attempt options $options notes [dict get $job notes]]
+            [dict create id $id status $status attempt $attempt repeats [dict get $job repeats] options $options \
+            notes [dict get $job notes]]
         lassign [::sovita::cache::store $state(cache) $folder [lindex [dict get $job keys] $attempt]] entry moved
         set state(folder,$worker) [folder $state(build) $worker]
         dict set state(results) $id [dict create status ok folder $entry cached 0 attempt $attempt \
-            options $options notes [dict get $job notes]]
+            repeats [dict get $job repeats] options $options notes [dict get $job notes]]
         incr state(done)
         Report "done $id[expr {$attempt ? " (attempt [expr {$attempt + 1}])" : ""}][expr {$moved ? "" : ", another call had filed it"}]"
         return
     }
 
+    # Only a run that did not converge takes the next retry entry. A run killed by a signal,
+    # or one that failed for another reason, runs the same deck once more, because another
+    # method would change its result.
     set notes [dict get $job notes]
-    lappend notes "attempt [expr {$attempt + 1}]: $problem"
-    dict set job notes $notes
-    if {$attempt + 1 < [llength $::sovita::spice::retries]} {
+    set converge [expr {[Killed $status] ? "" : [::sovita::spice::convergence $log]}]
+    if {$converge ne "" && $attempt + 1 < [llength $::sovita::spice::retries]} {
+        lappend notes "attempt [expr {$attempt + 1}]: $problem"
+        dict set job notes $notes
         dict set job attempt [expr {$attempt + 1}]
         set state(queue) [linsert $state(queue) 0 $job]
         Report "retry $id: $problem"
         return
     }
+    if {$converge eq "" && [dict get $job repeats] == 0} {
+        lappend notes "attempt [expr {$attempt + 1}]: $problem; run again with the same deck, because the log shows no convergence failure"
+        dict set job notes $notes
+        dict set job repeats 1
+        set state(queue) [linsert $state(queue) 0 $job]
+        Report "again $id: $problem"
+        return
+    }
+    lappend notes "attempt [expr {$attempt + 1}]: $problem"
+    dict set job notes $notes
     Fail $job $problem
+}
+
+# A run ended by a signal, directly or as a launcher reports it (128 plus the signal)
+proc ::sovita::pool::Killed {status} {
+    return [expr {[string match "killed by *" $status] || ([string is integer -strict $status] && $status > 128)}]
 }
 
 proc ::sovita::pool::Fail {job problem} {
@@ -324,7 +347,8 @@ proc ::sovita::pool::Check {job folder status log} {
         set said [lsearch -all -inline -regexp [split $log \n] {^sovita: }]
         set errors [::sovita::spice::logErrors $log]
         set reason [expr {$said ne "" ? [lindex $said 0] : [lindex $errors 0]}]
-        return "ngspice exited with status $status[expr {$reason ne "" ? ": [string trim $reason]" : ""}]"
+        set how [expr {[string match "killed by *" $status] ? "ngspice was $status" : "ngspice exited with status $status"}]
+        return "$how[expr {$reason ne "" ? ": [string trim $reason]" : ""}]"
     }
     set errors [::sovita::spice::logErrors $log]
     if {$errors ne ""} {

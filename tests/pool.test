@@ -18,17 +18,39 @@ proc current {result} {
     return [format %.6g [expr {-[lindex [::sovita::spice::vector $raw i(vpad)] 0]}]]
 }
 
-test pool-failure-isolated {a run that fails every retry does not stop the others} -body {
+# Deck that stops as the flow's decks do when a run does not converge
+proc stalledDeck {attempt} {
+    return "* deck that reports a stall\nVpad pad 0 1\nR1 pad 0 1k\n.control\nset num_threads=1\necho \"sovita: stalled at 1e-09 s, less than 1 ps in the last 500 points\"\nquit 3\n.endc\n.end\n"
+}
+
+test pool-failure-isolated {a run that fails for good does not stop the others} -body {
     lassign [::sovita::pool::run $build [list [job good1 {resistorDeck 1000}] [job bad brokenDeck] [job good2 {resistorDeck 500}]] -quiet 1] results counts
     list [dict get $results good1 status] [dict get $results bad status] [dict get $results good2 status] \
         [current [dict get $results good1]] [current [dict get $results good2]] [dict get $counts started] \
         [llength [dict get $results bad notes]]
-} -result {ok failed ok 0.001 0.002 5 3}
+} -result {ok failed ok 0.001 0.002 4 2}
+
+test pool-error-repeat {a deck that fails without a convergence failure runs once more with the same deck and never takes the next retry entry} -body {
+    lassign [::sovita::pool::run $build [list [job broken brokenDeck]] -quiet 1] results counts
+    set notes [dict get $results broken notes]
+    list [dict get $counts started] [dict get $results broken status] [lmap note $notes {lindex [split $note :] 0}] \
+        [string match "*run again with the same deck*" [lindex $notes 0]]
+} -result {2 failed {{attempt 1} {attempt 1}} 1}
+
+test pool-convergence-retries {a deck that reports a convergence failure takes every retry entry in turn} -body {
+    lassign [::sovita::pool::run $build [list [job stalls stalledDeck]] -quiet 1] results counts
+    list [dict get $counts started] [dict get $results stalls status] [llength [dict get $results stalls notes]] \
+        [dict get $results stalls message]
+} -result {3 failed 3 {ngspice exited with status 3: sovita: stalled at 1e-09 s, less than 1 ps in the last 500 points}}
 
 test pool-events-bounded {the pool wakes once a finished run, so its wakes are bounded by its starts} -body {
-    lassign [::sovita::pool::run $build [list [job bounded1 {resistorDeck 1100}] [job bounded2 brokenDeck]] -quiet 1] results counts
+    lassign [::sovita::pool::run $build [list [job bounded1 {resistorDeck 1100}] [job bounded2 brokenDeck] [job bounded3 stalledDeck]] -quiet 1] results counts
     list [dict get $counts started] [dict get $counts events]
-} -result {4 4}
+} -result {6 6}
+
+test pool-killed-status {a status of a signal, or of a launcher that reports one as 128 plus its number, counts as killed} -body {
+    lmap status {{killed by SIGINT} 130 137 3 0 {error: x}} {::sovita::pool::Killed $status}
+} -result {1 1 1 0 0 0}
 
 test pool-short-output {a run with fewer points than asked for fails and is not kept} -body {
     lassign [::sovita::pool::run $build [list [job short {resistorDeck 1000} 2]] -quiet 1] results counts
@@ -123,7 +145,7 @@ test cache-hit {a repeated call finds every run in the cache and starts none} -b
 test cache-retry-hit {a run that passed on a retry is found again without the failing first attempt} -body {
     proc retryDeck {attempt} {
         if {$attempt == 0} {
-            return [brokenDeck 0]
+            return [stalledDeck 0]
         }
         return [resistorDeck 3300 $attempt]
     }
@@ -196,8 +218,8 @@ test cache-unreadable-entry {an entry that is a plain file, or whose record is g
 } -result {2 {garbled plain} 1 0.000111111}
 
 test cache-failure-not-filed {a run that fails is never filed, so it runs again on the next call} -body {
-    lassign [::sovita::pool::run $build [list [job neverfiled brokenDeck]] -quiet 1] results first
-    lassign [::sovita::pool::run $build [list [job neverfiled brokenDeck]] -quiet 1] results second
+    lassign [::sovita::pool::run $build [list [job neverfiled stalledDeck]] -quiet 1] results first
+    lassign [::sovita::pool::run $build [list [job neverfiled stalledDeck]] -quiet 1] results second
     list [dict get $first started] [dict get $second started] [dict get $second cached]
 } -result {3 3 0}
 
@@ -250,6 +272,41 @@ test cache-killed-run {a call killed midway files nothing, and the next call rem
         [dict get $results long status] [file isdirectory $folder] \
         [expr {[llength [glob -nocomplain -directory [file join $build cache] *]] - $before}]
 } -result {1 1 1 1 ok 0 1}
+
+test pool-interrupted {a run interrupted by SIGINT runs again with the same deck, never with the next retry entry, and gives the clean result} -body {
+    set script [file join $build interrupted.tcl]
+    writeFile $script [string map [list @HOME@ $::home] {
+        lappend auto_path @HOME@/lib
+        package require sovita::pool
+        lassign $argv build
+        proc deck {attempt} {
+            return "* transient of about a second\nVpad pad 0 pulse(0 1 0 1n 1n 5n 10n)\nR1 pad out 2345\nR2 out 0 1000\nC1 out 0 1p\n.control\nset num_threads=1\nset filetype=binary\ntran 1p 150n 0 1p\ndc Vpad 1 1 1\nwrite r.raw i(Vpad)\nquit 0\n.endc\n.end\n"
+        }
+        lassign [::sovita::pool::run $build [list [dict create id interrupted deck deck outputs [dict create r.raw {::sovita::pool::points 1}]]] -jobs 1 -quiet 1] results counts
+        set result [dict get $results interrupted]
+        set raw [::sovita::spice::readRaw [file join [dict get $result folder] r.raw]]
+        puts [list [dict get $result status] [dict get $result attempt] [dict get $result repeats] [dict get $counts started] \
+            [format %.6g [expr {-[lindex [::sovita::spice::vector $raw i(vpad)] 0]}]] [dict get $result notes]]
+    }]
+    set child [open "|tclsh $script $build" r]
+    set owner [pid $child]
+
+    # Wait for ngspice to start, by count of polls, and interrupt it once
+    set spice ""
+    for {set poll 0} {$poll < 400 && $spice eq ""} {incr poll} {
+        after 10
+        catch {exec pgrep -P $owner ngspice} spice
+        if {![string is integer -strict $spice]} {
+            set spice ""
+        }
+    }
+    after 200
+    catch {exec kill -INT $spice}
+    set said [string trim [read $child]]
+    catch {close $child}
+    lassign $said status attempt repeats started current notes
+    list [expr {$spice ne ""}] $status $attempt $repeats $started $current [string match "*killed by SIGINT*run again with the same deck*" $notes]
+} -result {1 ok 0 1 2 0.000298954 1}
 
 test pool-callback-error {an error inside a pool callback ends the call and names the run} -body {
     proc ::sovita::pool::raising {raw} {
