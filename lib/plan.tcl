@@ -12,7 +12,8 @@ namespace eval ::sovita::plan {
         sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA
     }
     variable columns {typ min max}
-    variable cornerFile [file join $home signoff sg13g2_io.limits.toml]
+    variable specFile [file join $home signoff sg13g2_io.limits.toml]
+    variable cornerFile $specFile
 
     # Sweep and grid, in volts
     variable sweepStart -4.2
@@ -56,12 +57,47 @@ proc ::sovita::plan::ratedDrive {pad} {
     return [expr {$milliamps * 1e-3}]
 }
 
-# Corners of the locked specification file
+# Corners of the locked specification file, or of a table given with -corners, each
+# checked against the range of the specification's own corners
 proc ::sovita::plan::corners {{path {}}} {
     variable cornerFile
+    variable specFile
     if {$path eq ""} {
         set path $cornerFile
     }
+    set found [readCorners $path]
+    set range [cornerRange [readCorners $specFile]]
+    dict for {name corner} $found {
+        dict for {field bounds} $range {
+            lassign $bounds low high
+            set value [dict get $corner $field]
+            if {$value < $low - 1e-9 || $value > $high + 1e-9} {
+                if {$field eq "temp"} {
+                    error "$path: corner $name lies at [format %g $value] C, outside [format %g $low] C to [format %g $high] C"
+                }
+                error "$path: corner $name has $field [format %g $value] V, outside [format %g $low] V to\
+                    [format %g $high] V, the range of the specification's corners"
+            }
+        }
+        if {abs([dict get $corner vddio] * 100 - round([dict get $corner vddio] * 100)) > 1e-6} {
+            error "$path: corner $name has vddio [format %g [dict get $corner vddio]] V, which is not on the 10 mV lattice of the tables"
+        }
+    }
+    return $found
+}
+
+# Least and greatest VDDIO, VDD and temperature of a corner table
+proc ::sovita::plan::cornerRange {table} {
+    set range [dict create]
+    foreach field {vddio vdd temp} {
+        set values [lmap corner [dict values $table] {dict get $corner $field}]
+        dict set range $field [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+    }
+    return $range
+}
+
+# Corner blocks of a TOML file, every field checked and no name given twice
+proc ::sovita::plan::readCorners {path} {
     if {![file readable $path]} {
         error "can't read the corner table $path"
     }
@@ -69,44 +105,70 @@ proc ::sovita::plan::corners {{path {}}} {
     set lines [split [read $stream] \n]
     close $stream
 
-    set found [dict create]
-    set blocks 0
+    set blocks {}
     foreach line $lines {
         set line [string trim $line]
         if {$line eq "\[\[corner\]\]"} {
-            set count [incr blocks]
-            set entries($count) {}
+            lappend blocks {}
+            set inside 1
             continue
         }
-        if {![info exists count] || $line eq "" || [string index $line 0] eq "#"} {
+        if {![info exists inside] || $line eq "" || [string index $line 0] eq "#"} {
             continue
         }
         if {[string index $line 0] eq "\["} {
-            unset count
+            unset inside
             continue
         }
-        if {[regexp {^(\w+)\s*=\s*"([^"]*)"$} $line -> key value]} {
-            lappend entries($count) $key $value
-        } elseif {[regexp {^params\s*=\s*\{\s*vddio\s*=\s*([-+0-9.eE]+)\s*\}$} $line -> value]} {
-            lappend entries($count) vddio $value
-        } elseif {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)$} $line -> key value]} {
-            lappend entries($count) $key $value
+        if {[regexp {^(\w+)\s*=\s*"([^"]*)"$} $line -> key value]
+                || [regexp {^params\s*=\s*\{\s*(vddio)\s*=\s*(\S+?)\s*\}$} $line -> key value]
+                || [regexp {^(\w+)\s*=\s*(\S+)$} $line -> key value]} {
+            set entry [lindex $blocks end]
+            if {[dict exists $entry $key]} {
+                error "$path: a corner gives $key twice"
+            }
+            lset blocks end [dict set entry $key $value]
         } else {
             error "$path: can't read the corner line '$line'"
         }
     }
-    foreach index [lsort -integer [array names entries]] {
-        set entry $entries($index)
+
+    set found [dict create]
+    set index 0
+    foreach entry $blocks {
+        incr index
+        set name [expr {[dict exists $entry name] ? [dict get $entry name] : "number $index"}]
         foreach key {name process vdd temp vddio} {
             if {![dict exists $entry $key]} {
-                error "$path: corner [expr {[dict exists $entry name] ? [dict get $entry name] : $index}] has no $key"
+                error "$path: corner $name has no $key"
             }
         }
-        set temp [dict get $entry temp]
-        if {$temp < -40 || $temp > 125} {
-            error "$path: corner [dict get $entry name] lies at $temp C, outside -40 C to 125 C"
+        foreach key [dict keys $entry] {
+            if {$key ni {name process vdd temp vddio}} {
+                error "$path: corner $name has the unknown field $key"
+            }
         }
-        dict set found [dict get $entry name] [dict remove $entry name]
+        if {![regexp {^[A-Za-z0-9_]+$} $name]} {
+            error "$path: corner name '$name' holds a character other than a letter, digit or underscore"
+        }
+        if {[dict exists $found $name]} {
+            error "$path: corner $name is given twice"
+        }
+        set process [dict get $entry process]
+        if {$process ni {tt ss ff sf fs}} {
+            error "$path: corner $name has process '$process', which the kit does not have (one of tt ss ff sf fs)"
+        }
+        # Keep the text as written, so that the file shows it, unless Tcl would read it as octal
+        foreach key {vdd temp vddio} {
+            set text [dict get $entry $key]
+            if {[catch {::sovita::spice::decimal $key $text} value]} {
+                error "$path: corner $name: $value"
+            }
+            if {[catch {expr {$text == $value}} same] || !$same} {
+                dict set entry $key $value
+            }
+        }
+        dict set found $name [dict remove $entry name]
     }
     if {[dict size $found] == 0} {
         error "$path holds no corner"

@@ -32,6 +32,39 @@ test corners-missing {a missing corner table fails} -body {
     ::sovita::plan::corners [file join $cases nokit.toml]
 } -returnCodes error -match glob -result {can't read the corner table*}
 
+test corners-refused {a duplicate name, a garbled, hexadecimal or far value, a value off the lattice and a process that the kit lacks are each refused with the corner and field named} -body {
+    set said {}
+    foreach name {duplicate vdd_point temp_hex vddio_far vdd_low temp_far process_xx vddio_off_lattice} {
+        catch {::sovita::plan::corners [file join $cases $name.toml]} message
+        lappend said [string map [list $cases/ {}] $message]
+    }
+    join $said \n
+} -result {duplicate.toml: corner typ is given twice
+vdd_point.toml: corner typ: vdd takes a plain decimal number, not '1.2.3'
+temp_hex.toml: corner typ: temp takes a plain decimal number, not '0x10'
+vddio_far.toml: corner typ has vddio 33 V, outside 3 V to 3.6 V, the range of the specification's corners
+vdd_low.toml: corner typ has vdd 1.07 V, outside 1.08 V to 1.32 V, the range of the specification's corners
+temp_far.toml: corner typ lies at 200 C, outside -40 C to 125 C
+process_xx.toml: corner typ has process 'xx', which the kit does not have (one of tt ss ff sf fs)
+vddio_off_lattice.toml: corner typ has vddio 3.305 V, which is not on the 10 mV lattice of the tables}
+
+test corners-octal {a value with a leading zero is read as a decimal, not as octal} -body {
+    set path [writeFile [file join [scratch plan] octal.toml] [string map {"temp = 25" "temp = 010"} \
+        [readFile [file join $cases temp_far.toml]]]]
+    set path [writeFile $path [string map {"temp = 200" "temp = 010"} [readFile $path]]]
+    dict get [::sovita::plan::corners $path] typ temp
+} -result 10.0
+
+test corners-range {the range of the specification's corners, least and greatest of each field} -body {
+    ::sovita::plan::cornerRange [::sovita::plan::readCorners $::sovita::plan::specFile]
+} -result {vddio {3.0 3.6} vdd {1.08 1.32} temp {-40 125}}
+
+test corners-range-orders {the least and greatest of each field do not depend on the order of the corners} -body {
+    set first {vddio 3.6 vdd 1.0 temp 5}
+    set second {vddio 3.0 vdd 1.3 temp -5}
+    list [::sovita::plan::cornerRange [dict create a $first b $second]] [::sovita::plan::cornerRange [dict create b $second a $first]]
+} -result {{vddio {3.0 3.6} vdd {1.0 1.3} temp {-5 5}} {vddio {3.0 3.6} vdd {1.0 1.3} temp {-5 5}}}
+
 test column-unknown {an unknown column fails} -body {
     ::sovita::plan::column typical
 } -returnCodes error -result {unknown column 'typical' (one of typ, min, max)}
