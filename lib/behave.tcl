@@ -241,13 +241,14 @@ proc ::sovita::behave::command {args} {
     if {$options(-column) ni {typ min max}} {
         error "unknown column '$options(-column)' (one of typ min max)"
     }
-    set out $options(-out)
-    if {$out eq ""} {
-        set out [file join build behave [name $options(-pad) $options(-column)].sp]
-    }
-
+    # Without -out the subcircuit goes to standard output, never over the flow's own models
     set models [::sovita::ibis::read $options(-ibis)]
     set model [subckt $models $options(-pad) $options(-column) $options(-ibis)]
+    set out $options(-out)
+    if {$out eq ""} {
+        puts -nonewline [dict get $model text]
+        return ""
+    }
     ::sovita::spice::writeText $out [dict get $model text]
     puts "sovita: wrote $out, subcircuit [name $options(-pad) $options(-column)] (pad iovdd iovss),\
         [dict get $model vertices] PWL vertices"

@@ -98,20 +98,24 @@ proc ::sovita::flow::options {arguments} {
     }
 
     # Folders that will be written
+    # The report and the behavioural models go beside a file written elsewhere, so that
+    # such a call leaves the flow's own files alone
     set build [file normalize $options(-build)]
     set default [file join $build ibis sg13g2_io.ibs]
     set out [expr {$options(-out) eq "" ? $default : [file normalize $options(-out)]}]
     ::sovita::ibis::checkFileName [file tail $out]
     if {$out eq $default} {
         set report [file join $build reports sovita.txt]
+        set behave [file join $build behave]
     } else {
         set report "[file rootname $out].txt"
+        set behave "[file rootname $out]_behave"
     }
-    foreach folder [list $build [file dirname $out] [file dirname $report]] {
+    foreach folder [list $build [file dirname $out] [file dirname $report] [file dirname $behave]] {
         writable $folder
     }
     return [dict create pads $options(-pads) columns $options(-columns) workers $options(-jobs) \
-        launch $options(-launch) build $build out $out report $report]
+        launch $options(-launch) build $build out $out report $report behave $behave]
 }
 
 # A folder that can be made and written, or an error
@@ -135,24 +139,71 @@ proc ::sovita::flow::started {process} {
     return [lindex [split [lindex [split $text )] end]] 20]
 }
 
-# One call at a time in a build folder
+# Owner of a lock file as {process start time command}, "" where it has ended, or an error
+proc ::sovita::flow::lockOwner {path} {
+    if {[catch {::sovita::spice::readText $path} text] || [catch {lassign $text owner start time command}]} {
+        error "can't read the lock $path of another call: remove it if no sovita call runs in [file dirname $path]"
+    }
+    if {$owner ne "" && $start ne "" && [started $owner] eq $start} {
+        return [list $owner $start $time $command]
+    }
+    return ""
+}
+
+proc ::sovita::flow::lockText {command} {
+    return [list [pid] [started [pid]] [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}] $command]\n
+}
+
+# One call at a time in a build folder, except calls of sovita predict, which may share
+# one with each other (see share)
 proc ::sovita::flow::lock {build command} {
     set path [file join $build sovita.lock]
     for {set tries 0} {$tries < 2} {incr tries} {
         if {![catch {open $path {WRONLY CREAT EXCL}} stream]} {
-            puts $stream [list [pid] [started [pid]] [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}] $command]
+            puts -nonewline $stream [lockText $command]
             close $stream
+
+            # Take the lock first and look for predictions after, so that of two calls that
+            # start together at least one sees the other
+            foreach reader [glob -nocomplain -directory $build sovita.predict.*.lock] {
+                if {[catch {lockOwner $reader} found] || $found eq ""} {
+                    file delete $reader
+                    continue
+                }
+                file delete $path
+                lassign $found owner start time ownerCommand
+                error "sovita predict runs in $build (process $owner, since $time: $ownerCommand); wait for it to end or give another -build folder"
+            }
             return $path
         }
-        if {[catch {::sovita::spice::readText $path} text] || [catch {lassign $text owner start time ownerCommand}]} {
-            error "can't read the lock $path of another call: remove it if no sovita call runs in $build"
-        }
-        if {$owner ne "" && $start ne "" && [started $owner] eq $start} {
+        set found [lockOwner $path]
+        if {$found ne ""} {
+            lassign $found owner start time ownerCommand
             error "another sovita call runs in $build (process $owner, since $time: $ownerCommand); wait for it to end or give another -build folder"
         }
         file delete $path
     }
     error "can't take the lock $path"
+}
+
+# Lock of a sovita predict call, which shares the folder with other predictions only
+proc ::sovita::flow::share {build command} {
+    file mkdir $build
+    set path [file join $build sovita.predict.[pid].lock]
+    ::sovita::spice::writeText $path [lockText $command]
+    set other [file join $build sovita.lock]
+    if {[file exists $other]} {
+        if {[catch {lockOwner $other} found]} {
+            file delete $path
+            error $found
+        }
+        if {$found ne ""} {
+            file delete $path
+            lassign $found owner start time ownerCommand
+            error "another sovita call runs in $build (process $owner, since $time: $ownerCommand); wait for it to end or give another -build folder"
+        }
+    }
+    return $path
 }
 
 # Whole flow: netlist, plan, pool, extract, writer
@@ -232,10 +283,12 @@ proc ::sovita::flow::Run {options} {
     say "writer: [file tail $out] holds [llength $written] of [llength $pads] pads"
     dict set stages writer [expr {[cpuSeconds] - $cpu}]
 
-    # Read the written file back into behavioural models, and leave out a pad that gives none
+    # Read the written file back into behavioural models, and leave out a pad that gives none.
+    # Only the subcircuits of an earlier call are removed from the folder.
     set cpu [cpuSeconds]
-    set behave [file join $build behave]
-    file delete -force $behave
+    foreach path [glob -nocomplain -types f -directory $behave *.sp] {
+        file delete $path
+    }
     lassign [::sovita::behave::writeAll $out $written $columns $behave] modelled failed
     dict for {pad reason} $failed {
         puts stderr "sovita: left out $pad: its behavioural model can't be made: $reason"
@@ -278,11 +331,16 @@ proc ::sovita::flow::versions {} {
         ngspice [::sovita::cache::ngspiceVersion] \
         sovita $commit]
 }
-# Pad capacitance of the kit's shipped Liberty view of a column, in farads
-proc ::sovita::flow::libertyCapacitance {pad column {folder {}}} {
-    set corner [::sovita::plan::column $column]
-    set speed [dict get {tt typ ss slow ff fast} [dict get $corner process]]
-    set name [format "sg13g2_io_%s_%sV_%sV_%sC.lib" $speed \
+
+# Kit's shipped Liberty view at a corner, or "" where the kit ships none there. The views
+# name VDDIO to 0.1 V, so a corner between those steps has none.
+proc ::sovita::flow::libertyView {corner {folder {}}} {
+    set process [dict get $corner process]
+    set vddio [dict get $corner vddio]
+    if {![dict exists {tt typ ss slow ff fast} $process] || abs($vddio * 10 - round($vddio * 10)) > 1e-6} {
+        return ""
+    }
+    set name [format "sg13g2_io_%s_%sV_%sV_%sC.lib" [dict get {tt typ ss slow ff fast} $process] \
         [string map {. p} [format %g [dict get $corner vdd]]] \
         [string map {. p} [format %.1f [dict get $corner vddio]]] \
         [string map {- m} [format %g [dict get $corner temp]]]]
@@ -290,6 +348,17 @@ proc ::sovita::flow::libertyCapacitance {pad column {folder {}}} {
         set folder [dict get [::sovita::spice::kit] liberty]
     }
     set path [file join $folder $name]
+    return [expr {[file exists $path] ? $path : ""}]
+}
+
+# Pad capacitance of the kit's shipped Liberty view of a column, in farads
+proc ::sovita::flow::libertyCapacitance {pad column {folder {}}} {
+    set corner [::sovita::plan::column $column]
+    set path [libertyView $corner $folder]
+    if {$path eq ""} {
+        error "the kit has no Liberty view at the $column corner"
+    }
+    set name [file tail $path]
     set text [::sovita::spice::readText $path]
     set cell [string first "cell ($pad)" $text]
     if {$cell < 0} {
@@ -309,6 +378,23 @@ proc ::sovita::flow::libertyCapacitance {pad column {folder {}}} {
     return [expr {$picofarads * 1e-12}]
 }
 
+# Report lines of the runs that needed a retry entry or a second run
+proc ::sovita::flow::retryLines {results} {
+    set lines {}
+    dict for {id result} $results {
+        if {[dict get $result status] eq "ok" && [dict get $result attempt] > 0} {
+            lappend lines "$id passed on attempt [expr {[dict get $result attempt] + 1}] with [dict get $result options]"
+        }
+        if {[dict get $result status] eq "ok" && [dict exists $result repeats] && [dict get $result repeats] > 0} {
+            lappend lines "$id passed on a second run of the same deck"
+        }
+        foreach note [dict get $result notes] {
+            lappend lines "  $id $note"
+        }
+    }
+    return $lines
+}
+
 # Short text report of the call
 proc ::sovita::flow::report {path out versions written leftOut results counts stages data} {
     set lines [list "sovita ibis report for [file tail $out]" ""]
@@ -324,14 +410,7 @@ proc ::sovita::flow::report {path out versions written leftOut results counts st
     foreach removed [dict get $counts removed] {
         lappend lines "  cache entry removed and run again, $removed"
     }
-    dict for {id result} $results {
-        if {[dict get $result status] eq "ok" && [dict get $result attempt] > 0} {
-            lappend lines "$id passed on attempt [expr {[dict get $result attempt] + 1}] with [dict get $result options]"
-        }
-        foreach note [dict get $result notes] {
-            lappend lines "  $id $note"
-        }
-    }
+    lappend lines {*}[retryLines $results]
     if {[dict size $leftOut] > 0} {
         lappend lines "" "Pads left out of the file:"
         dict for {pad reason} $leftOut {
@@ -348,7 +427,9 @@ proc ::sovita::flow::report {path out versions written leftOut results counts st
         [format "  %-24s %-6s %8s %8s" pad column netlist Liberty]
     foreach pad $written {
         foreach column {typ min max} {
-            if {[catch {format %8.4f [expr {[libertyCapacitance $pad $column] * 1e12}]} kit]} {
+            if {[libertyView [::sovita::plan::column $column]] eq ""} {
+                set kit "none, the kit has no Liberty view at this corner"
+            } elseif {[catch {format %8.4f [expr {[libertyCapacitance $pad $column] * 1e12}]} kit]} {
                 set kit [expr {[string match "*gives no capacitance*" $kit] ? "no pad capacitance in the view" : "not read: $kit"}]
             }
             lappend lines [format "  %-24s %-6s %8.4f %s" $pad $column [expr {[dict get $data $pad $column ccomp] * 1e12}] $kit]

@@ -13,6 +13,10 @@ namespace eval ::sovita::spice {
         {method=gear itl1=500 itl2=200 itl4=50 gminsteps=20 srcsteps=20}
     }
 
+    # Lines of an ngspice log that show a run that did not converge, which the next retry
+    # entry may mend; the decks' own bounds print lines that begin with "sovita: "
+    variable convergencePattern {(?i)timestep too small|singular matrix|gmin stepping failed|source stepping failed|iteration limit|no convergence|convergence problem|transient solution failed|dc solution failed|^sovita: }
+
     # Lines of an ngspice log that void its results
     variable errorPattern {(?i)^\s*(error|fatal)\M|simulation\(s\) aborted|interrupted due to error|timestep too small|unable to open|no such command|could not find|unknown subckt|too (few|many) parameters for subcircuit|^sovita: }
 }
@@ -36,17 +40,31 @@ proc ::sovita::spice::kit {} {
 
 # Options of a command as a dict, each name checked against the defaults
 proc ::sovita::spice::optionValues {defaults arguments} {
-    if {[llength $arguments] % 2 != 0} {
-        error "options come in pairs of a name and a value"
-    }
+    set known "(known: [join [lsort [dict keys $defaults]] {, }])"
     set options $defaults
-    foreach {key value} $arguments {
+    for {set index 0} {$index < [llength $arguments]} {incr index 2} {
+        set key [lindex $arguments $index]
         if {![dict exists $defaults $key]} {
-            error "unknown option $key (known: [join [lsort [dict keys $defaults]] {, }])"
+            error "unknown option $key $known"
         }
-        dict set options $key $value
+
+        # A value that is itself an option name means that the value was left out
+        if {$index + 1 >= [llength $arguments] || [dict exists $defaults [lindex $arguments $index+1]]} {
+            error "option $key has no value"
+        }
+        dict set options $key [lindex $arguments $index+1]
     }
     return $options
+}
+
+# Plain decimal number of an option or field, because Tcl's own rules read 010 as octal
+# 8 and 0x10 as 16
+proc ::sovita::spice::decimal {name value} {
+    if {![regexp {^[+-]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)$} $value]} {
+        error "$name takes a plain decimal number, not '$value'"
+    }
+    scan $value %f number
+    return $number
 }
 
 # Template text with every {name} field filled
@@ -215,6 +233,17 @@ proc ::sovita::spice::logErrors {text} {
         }
     }
     return $found
+}
+
+# First line of an ngspice log that shows a convergence failure, or ""
+proc ::sovita::spice::convergence {text} {
+    variable convergencePattern
+    foreach line [split $text \n] {
+        if {[regexp $convergencePattern $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
 }
 
 proc ::sovita::spice::digest {text} {

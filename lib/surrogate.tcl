@@ -49,7 +49,7 @@ namespace eval ::sovita::surrogate {
     variable warpEdge 0.002
 
     # Files of a trained pad
-    variable format 3
+    variable format 4
 }
 
 # Kit corner libraries
@@ -1408,10 +1408,11 @@ proc ::sovita::surrogate::Train {options} {
     }
     set leftOut [dict create]
     set counts [dict create started 0 cached 0 total 0]
+    set retries {}
 
     # Anchors first, because the sparse points lie at their bends
     set anchors [dict filter $design script {name entry} {expr {"anchor" in [dict get $entry roles]}}]
-    set results [Pool $options $pads $anchors {} $paths counts "anchors"]
+    set results [Pool $options $pads $anchors {} $paths counts retries "anchors"]
     foreach pad $pads {
         if {[catch {Gather $pad $anchors $results} gathered]} {
             dict set leftOut $pad $gathered
@@ -1425,7 +1426,7 @@ proc ::sovita::surrogate::Train {options} {
     # Sparse and transient corners
     set rest [dict filter $design script {name entry} {expr {"anchor" ni [dict get $entry roles]}}]
     set live [lmap pad $pads {expr {[dict exists $leftOut $pad] ? [continue] : $pad}}]
-    set results [Pool $options $live $rest [array get axis] $paths counts "sparse and transient corners"]
+    set results [Pool $options $live $rest [array get axis] $paths counts retries "sparse and transient corners"]
     foreach pad $live {
         if {[catch {Gather $pad $rest $results} gathered]} {
             dict set leftOut $pad $gathered
@@ -1463,7 +1464,7 @@ proc ::sovita::surrogate::Train {options} {
             ::sovita::flow::say "surrogate: $pad promotes [join $names {, }] to anchors ([llength $added($pad)] of $anchorLimit),\
                 because their held-out current residual is past half the S9 limit"
         }
-        set results [PoolPromoted $options $promoted $paths counts]
+        set results [PoolPromoted $options $promoted $paths counts retries]
         dict for {pad entries} $promoted {
             if {[catch {Gather $pad $entries $results} gathered]} {
                 dict set leftOut $pad $gathered
@@ -1483,32 +1484,76 @@ proc ::sovita::surrogate::Train {options} {
                 dict set leftOut $pad "held-out current residual past the S9 limit after [llength $added($pad)] added anchors: [join $missed {; }]"
             }
         }
+        set training [trainingText $pad $sets($pad)]
         set record [expr {[dict exists $models $pad] ? [stored [dict get $models $pad]] : [dict create pad $pad]}]
         dict set record added $added($pad)
+        dict set record training [::sovita::spice::digest $training]
         if {[dict exists $leftOut $pad]} {
             dict set record leftOut [dict get $leftOut $pad]
             puts stderr "sovita: surrogate left out $pad: [dict get $leftOut $pad]"
         }
-        ::sovita::spice::writeText $path "$record\n"
+        save $path $record
+        ::sovita::spice::writeText [file join $folder $pad.training.txt] $training
     }
+
+    # One report a pad, and the whole folder's reports and training sets merged
     set cpu [expr {[::sovita::flow::cpuSeconds] - $started}]
-    set report [file join $folder report.txt]
-    ::sovita::spice::writeText [file join $folder training.txt] [trainingText $pads [array get sets]]
-    ::sovita::spice::writeText $report [reportText $pads $models $leftOut [array get added] $counts $cpu]
+    foreach pad $pads {
+        set lines [lsearch -all -inline -glob $retries "$pad.*"]
+        ::sovita::spice::writeText [file join $folder $pad.report.txt] \
+            [padReport $pad $models $leftOut $added($pad) $counts $cpu [llength $pads] $lines]
+    }
+    set report [merge $folder]
     ::sovita::flow::say "surrogate: [expr {[llength $pads] - [dict size $leftOut]}] of [llength $pads] pads trained,\
         [dict get $counts started] runs started, [dict get $counts cached] found in the cache, [format %.1f $cpu] CPU s; report $report"
     return [dict create leftOut $leftOut counts $counts cpu $cpu]
 }
 
+# report.txt and training.txt of every pad trained in the folder, from the files of each pad
+proc ::sovita::surrogate::merge {folder} {
+    set reports [list "sovita surrogate report of every pad trained in this folder, merged from the <pad>.report.txt files" ""]
+    set trainings [list "Training set of the surrogate, written by sovita surrogate; do not edit." \
+        "Every corner with its roles and runs. Promoted corners are anchors that the held-out residual added." ""]
+    foreach pad $::sovita::plan::pads {
+        set path [file join $folder $pad.report.txt]
+        if {[file exists $path]} {
+            lappend reports [string trimright [::sovita::spice::readText $path]] ""
+        }
+        set path [file join $folder $pad.training.txt]
+        if {[file exists $path]} {
+            lappend trainings [string trimright [::sovita::spice::readText $path]] ""
+        }
+    }
+    ::sovita::spice::writeText [file join $folder training.txt] [join $trainings \n]
+    ::sovita::spice::writeText [file join $folder report.txt] [join $reports \n]
+    return [file join $folder report.txt]
+}
+
 # One pool call for the given corners of every pad
-proc ::sovita::surrogate::Pool {options pads entries axisByPad paths countsName what} {
-    upvar 1 $countsName counts
+proc ::sovita::surrogate::Pool {options pads entries axisByPad paths countsName retriesName what} {
+    upvar 1 $countsName counts $retriesName retries
     set jobs {}
     foreach pad $pads {
         set axis [expr {[dict exists $axisByPad $pad] ? [dict get $axisByPad $pad] : {}}]
         lappend jobs {*}[jobs $pad $entries $axis $paths]
     }
     ::sovita::flow::say "surrogate: [llength $jobs] runs of $what for [llength $pads] pads"
+    return [RunJobs $options $jobs counts retries]
+}
+
+proc ::sovita::surrogate::PoolPromoted {options promoted paths countsName retriesName} {
+    upvar 1 $countsName counts $retriesName retries
+    set jobs {}
+    dict for {pad entries} $promoted {
+        lappend jobs {*}[jobs $pad $entries {} $paths]
+    }
+    ::sovita::flow::say "surrogate: [llength $jobs] runs of promoted anchors"
+    return [RunJobs $options $jobs counts retries]
+}
+
+# Runs of the pool, counted, with the report lines of every retry kept
+proc ::sovita::surrogate::RunJobs {options jobs countsName retriesName} {
+    upvar 1 $countsName counts $retriesName retries
     if {[llength $jobs] == 0} {
         return [dict create]
     }
@@ -1517,21 +1562,7 @@ proc ::sovita::surrogate::Pool {options pads entries axisByPad paths countsName 
     foreach key {started cached total} {
         dict incr counts $key [dict get $found $key]
     }
-    return $results
-}
-
-proc ::sovita::surrogate::PoolPromoted {options promoted paths countsName} {
-    upvar 1 $countsName counts
-    set jobs {}
-    dict for {pad entries} $promoted {
-        lappend jobs {*}[jobs $pad $entries {} $paths]
-    }
-    ::sovita::flow::say "surrogate: [llength $jobs] runs of promoted anchors"
-    lassign [::sovita::pool::run [dict get $options build] $jobs -jobs [dict get $options workers] \
-        -launch [dict get $options launch]] results found
-    foreach key {started cached total} {
-        dict incr counts $key [dict get $found $key]
-    }
+    lappend retries {*}[::sovita::flow::retryLines $results]
     return $results
 }
 
@@ -1547,53 +1578,124 @@ proc ::sovita::surrogate::Gather {pad entries results} {
     return $gathered
 }
 
-# Training set as written with every run
-proc ::sovita::surrogate::trainingText {pads sets} {
-    set lines [list "Training set of the surrogate, written by sovita surrogate; do not edit." \
-        "Every corner with its roles and runs. Promoted corners are anchors that the held-out residual added." ""]
-    foreach pad $pads {
-        lappend lines "$pad" [format "  %-20s %-5s %6s %6s %6s  %-32s %s" corner process VDDIO VDD temp roles runs]
-        dict for {name entry} [dict get $sets $pad] {
-            set corner [dict get $entry corner]
-            lappend lines [format "  %-20s %-5s %6.2f %6.2f %6g  %-32s %s" $name [dict get $corner process] \
-                [dict get $corner vddio] [dict get $corner vdd] [dict get $corner temp] \
-                [join [dict get $entry roles] ,] [join [runs [dict get $entry roles]] ,]]
-        }
-        lappend lines ""
+# Training set of one pad as written with every run, in the order of the corners' names,
+# so that its digest does not depend on the order in which the corners were run
+proc ::sovita::surrogate::trainingText {pad set} {
+    set lines [list "$pad" [format "  %-20s %-5s %6s %6s %6s  %-32s %s" corner process VDDIO VDD temp roles runs]]
+    foreach name [lsort -dictionary [dict keys $set]] {
+        set entry [dict get $set $name]
+        set corner [dict get $entry corner]
+        lappend lines [format "  %-20s %-5s %6.2f %6.2f %6g  %-32s %s" $name [dict get $corner process] \
+            [dict get $corner vddio] [dict get $corner vdd] [dict get $corner temp] \
+            [join [dict get $entry roles] ,] [join [runs [dict get $entry roles]] ,]]
     }
     return "[join $lines \n]\n"
 }
 
-proc ::sovita::surrogate::reportText {pads models leftOut added counts cpu} {
+# Report of one pad of a call
+proc ::sovita::surrogate::padReport {pad models leftOut added counts cpu padCount retries} {
     variable anchorLimit
-    set lines [list "sovita surrogate report" "" \
-        "runs: [dict get $counts total], started: [dict get $counts started], found in the cache: [dict get $counts cached]" \
-        "CPU seconds: [format %.1f $cpu]" ""]
-    foreach pad $pads {
-        lappend lines "$pad: [expr {[dict exists $leftOut $pad] ? "left out, [dict get $leftOut $pad]" : "trained"}]" \
-            "  anchors added: [llength [dict get $added $pad]] of $anchorLimit[expr {[llength [dict get $added $pad]] ? " ([join [dict get $added $pad] {, }])" : ""}]"
-        if {![dict exists $models $pad]} {
-            lappend lines ""
-            continue
+    set lines [list "$pad: [expr {[dict exists $leftOut $pad] ? "left out, [dict get $leftOut $pad]" : "trained"}]" \
+        "  trained in a call of $padCount [expr {$padCount == 1 ? "pad" : "pads"}]: runs [dict get $counts total], started [dict get $counts started],\
+        found in the cache [dict get $counts cached], [format %.1f $cpu] CPU s" \
+        "  anchors added: [llength $added] of $anchorLimit[expr {[llength $added] ? " ([join $added {, }])" : ""}]"]
+    if {$retries ne ""} {
+        lappend lines "  runs that needed a retry entry or a second run:"
+        foreach line $retries {
+            lappend lines "    [string trim $line]"
         }
-        set model [dict get $models $pad]
-        lappend lines "  sparse points (V): [join [lmap volt [dict get $model axis] {format %.2f $volt}]]" \
-            "  held-out current residual of each sparse corner, ratio to max(5%, 0.5 mA):"
-        dict for {name worst} [dict get $model residuals current] {
-            lappend lines [format "    %-20s %7.3f  %-4s at %7.3f V, predicted %10.4f mA, direct %10.4f mA, from %s" $name \
-                [dict get $worst ratio] [dict get $worst state] [dict get $worst volt] \
-                [expr {[dict get $worst predicted] * 1e3}] [expr {[dict get $worst direct] * 1e3}] [dict get $worst anchor]]
-        }
-        lappend lines "  held-out waveform residual of each held-out transient corner, % of swing:"
-        dict for {name worst} [dict get $model residuals wave] {
-            lappend lines [format "    %-20s %7.3f  %s, from %s" $name [dict get $worst pct] [dict get $worst wave] [dict get $worst anchor]]
-        }
-        lappend lines ""
+    }
+    if {![dict exists $models $pad]} {
+        return "[join $lines \n]\n"
+    }
+    set model [dict get $models $pad]
+    lappend lines "  sparse points (V): [join [lmap volt [dict get $model axis] {format %.2f $volt}]]" \
+        "  held-out current residual of each sparse corner, ratio to max(5%, 0.5 mA):"
+    dict for {name worst} [dict get $model residuals current] {
+        lappend lines [format "    %-20s %7.3f  %-4s at %7.3f V, predicted %10.4f mA, direct %10.4f mA, from %s" $name \
+            [dict get $worst ratio] [dict get $worst state] [dict get $worst volt] \
+            [expr {[dict get $worst predicted] * 1e3}] [expr {[dict get $worst direct] * 1e3}] [dict get $worst anchor]]
+    }
+    lappend lines "  held-out waveform residual of each held-out transient corner, % of swing:"
+    dict for {name worst} [dict get $model residuals wave] {
+        lappend lines [format "    %-20s %7.3f  %s, from %s" $name [dict get $worst pct] [dict get $worst wave] [dict get $worst anchor]]
     }
     return "[join $lines \n]\n"
 }
 
 # Prediction
+
+# Surrogate file: a title, the digest of the lines below it, and one key of the record a line
+proc ::sovita::surrogate::save {path record} {
+    set body [join [lmap {key value} $record {list $key $value}] \n]
+    ::sovita::spice::writeText $path "# Surrogate of [dict get $record pad], written by sovita surrogate; do not edit\ndigest\
+        [::sovita::spice::digest $body]\n$body\n"
+}
+
+# Record of a surrogate file whose digest holds, or an error that names the file
+proc ::sovita::surrogate::readRecord {path} {
+    set lines [split [string trimright [::sovita::spice::readText $path] \n] \n]
+    if {![regexp {^digest ([0-9a-f]{64})$} [lindex $lines 1] -> digest]} {
+        error "$path has no digest line, so it was not written by this sovita or was changed; train again"
+    }
+    set body [join [lrange $lines 2 end] \n]
+    if {[::sovita::spice::digest $body] ne $digest} {
+        error "$path does not match its digest, so it was changed after training; train again"
+    }
+    set record [dict create]
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        if {[catch {llength $line} count] || $count != 2} {
+            error "$path line $number is garbled"
+        }
+        dict set record {*}$line
+    }
+    return $record
+}
+
+# Refuse a record whose numbers are garbled, naming the file and the place
+proc ::sovita::surrogate::checkNumbers {path record} {
+    set lists [list axis [dict get $record axis]]
+    dict for {process place} [dict get $record coordinates] {
+        lappend lists "coordinates $process" [dict values $place]
+    }
+    dict for {kind byIndex} [dict get $record dc fits] {
+        dict for {index fit} $byIndex {
+            lappend lists "fit $kind $index" [dict get $fit coefficients]
+        }
+    }
+    dict for {process edges} [dict get $record timing] {
+        dict for {edge trends} $edges {
+            dict for {name coefficients} $trends {
+                lappend lists "timing $process $edge $name" $coefficients
+            }
+        }
+    }
+    dict for {name data} [dict get $record corners] {
+        lappend lists "corner $name" [lmap key {vddio vdd temp} {dict get $data corner $key}]
+        if {![dict exists $data tables]} {
+            continue
+        }
+        lappend lists "corner $name ccomp" [list [dict get $data ccomp]]
+        dict for {key value} [dict get $data tables] {
+            lappend lists "corner $name table $key" [concat {*}$value]
+        }
+        dict for {edge wave} [dict get $data coefficients] {
+            lappend lists "corner $name $edge coefficients" [concat {*}[dict values $wave]]
+        }
+        foreach state {low high z} {
+            lappend lists "corner $name $state sum" [dict get $data sums $state]
+        }
+    }
+    foreach {where values} $lists {
+        foreach value $values {
+            if {![string is double -strict $value] || $value != $value} {
+                error "$path holds '$value' in its $where, which is not a number; train again"
+            }
+        }
+    }
+}
 
 # Trained model of a pad, or an error that says why there is none
 proc ::sovita::surrogate::load {folder pad} {
@@ -1603,14 +1705,14 @@ proc ::sovita::surrogate::load {folder pad} {
     if {![file exists $path]} {
         error "no trained surrogate of $pad in $folder; run sovita surrogate (make surrogate) first"
     }
-    set record [string trim [::sovita::spice::readText $path]]
-    if {[catch {dict size $record}] || ![dict exists $record pad] || [dict get $record pad] ne $pad} {
+    set record [readRecord $path]
+    if {![dict exists $record pad] || [dict get $record pad] ne $pad} {
         error "$path is not a surrogate of $pad"
     }
     if {[dict exists $record leftOut]} {
         error "the surrogate left out $pad: [dict get $record leftOut]"
     }
-    foreach key {format axis coordinates corners dc timing residuals} {
+    foreach key {format axis coordinates corners dc timing residuals training} {
         if {![dict exists $record $key]} {
             error "$path has no $key"
         }
@@ -1618,7 +1720,44 @@ proc ::sovita::surrogate::load {folder pad} {
     if {[dict get $record format] != $format} {
         error "$path is of format [dict get $record format], and this sovita reads format $format; train again"
     }
+    if {[catch {checkNumbers $path $record} message]} {
+        error [expr {[string match "$path *" $message] ? $message : "$path is garbled: $message"}]
+    }
+    checkTraining $path $record
     return $record
+}
+
+# Refuse a record whose training set is not the one that this sovita trains, so that a file
+# of an older training design is never taken for a current one
+proc ::sovita::surrogate::checkTraining {path record} {
+    set design [trainingSet]
+    set stored [dict create]
+    dict for {name data} [dict get $record corners] {
+        dict set stored $name [dict create corner [dict get $data corner] roles [dict get $data roles]]
+    }
+    if {[::sovita::spice::digest [trainingText [dict get $record pad] $stored]] ne [dict get $record training]} {
+        error "$path does not match the digest of its own training set; train again"
+    }
+    dict for {name entry} $design {
+        if {![dict exists $stored $name]} {
+            error "$path lacks the training corner $name of this sovita; train again"
+        }
+        set roles [dict get $stored $name roles]
+        if {"promoted" in $roles} {
+            set roles [lsearch -all -inline -not -regexp $roles {^(anchor|promoted)$}]
+        }
+        foreach key {process vddio vdd temp} {
+            if {[dict get $stored $name corner $key] != [dict get $entry corner $key]} {
+                error "$path has the training corner $name at another $key; train again"
+            }
+        }
+        if {[lsort $roles] ne [lsort [dict get $entry roles]]} {
+            error "$path gives the training corner $name the roles [join $roles ,], not [join [dict get $entry roles] ,]; train again"
+        }
+    }
+    if {[dict size $stored] != [dict size $design]} {
+        error "$path holds [dict size $stored] training corners, and this sovita trains [dict size $design]; train again"
+    }
 }
 
 # A corner given on the command line, checked against the trained range
@@ -1629,18 +1768,18 @@ proc ::sovita::surrogate::checkCorner {process vddio vdd temp} {
         error "unknown process '$process' (one of [join $processes {, }])"
     }
     foreach name {vddio vdd temp} {
-        set value [set $name]
-        if {![string is double -strict $value]} {
-            error "-$name '$value' is not a number"
-        }
+        set text [set $name]
+        set given($name) $text
+        set value [::sovita::spice::decimal -$name $text]
+        set $name $value
         set low [lindex [dict get $levels $name] 0]
         set high [lindex [dict get $levels $name] end]
         if {$value < $low || $value > $high} {
-            error "-$name $value lies outside the trained range $low to $high"
+            error "-$name $text lies outside the trained range $low to $high"
         }
     }
     if {abs($vddio * 100 - round($vddio * 100)) > 1e-6} {
-        error "-vddio $vddio is not on the 10 mV grid of the tables"
+        error "-vddio $given(vddio) is not on the 10 mV grid of the tables"
     }
     return [dict create label predicted process $process vddio [expr {double($vddio)}] \
         vdd [expr {double($vdd)}] temp [expr {double($temp)}]]
@@ -1705,7 +1844,6 @@ proc ::sovita::surrogate::sweepCorner {pad corner build workers} {
 
 # sovita predict: the IBIS model of one pad at one corner
 proc ::sovita::surrogate::command {args} {
-    variable waveLimit
     array set options [::sovita::spice::optionValues {-pad {} -process {} -vddio {} -vdd {} -temp {} -build build -out {} -jobs 1} $args]
     foreach key {-pad -process -vddio -vdd -temp} {
         if {$options($key) eq ""} {
@@ -1715,15 +1853,32 @@ proc ::sovita::surrogate::command {args} {
     set corner [checkCorner $options(-process) $options(-vddio) $options(-vdd) $options(-temp)]
     ::sovita::pool::checkJobs $options(-jobs)
     set pad $options(-pad)
+    ::sovita::plan::kind $pad
     set build [file normalize $options(-build)]
-    set model [load [file join $build surrogate] $pad]
     set out $options(-out)
     if {$out eq ""} {
         set name [string map {. p - m} [format "%s_%s_%.2f_%.2f_%g" [::sovita::ibis::signal $pad] \
-            $options(-process) $options(-vddio) $options(-vdd) $options(-temp)]]
+            $options(-process) [dict get $corner vddio] [dict get $corner vdd] [dict get $corner temp]]]
         set out [file join $build predict $name.ibs]
     }
+    set out [file normalize $out]
     ::sovita::ibis::checkFileName [file tail $out]
+    ::sovita::flow::writable [file dirname $out]
+    if {[file exists $out] && (![file isfile $out] || ![file writable $out])} {
+        error "can't write $out"
+    }
+
+    set lock [::sovita::flow::share $build "sovita predict $args"]
+    try {
+        return [Predict $pad $corner $build $out $options(-jobs)]
+    } finally {
+        file delete $lock
+    }
+}
+
+proc ::sovita::surrogate::Predict {pad corner build out jobs} {
+    variable waveLimit
+    set model [load [file join $build surrogate] $pad]
 
     # Tables from the fit, waveforms from the trends or from the corner's own runs
     set process [dict get $corner process]
@@ -1733,7 +1888,7 @@ proc ::sovita::surrogate::command {args} {
     set tables [dict get $predicted tables]
     set comments [neighbourhood $model $corner $anchor]
     if {[sweepsWaves $model $process]} {
-        set swept [sweepCorner $pad $corner $build $options(-jobs)]
+        set swept [sweepCorner $pad $corner $build $jobs]
         set waves [dict get $swept waves]
         set ccomp [dict get $swept ccomp]
         lappend comments "The V-t tables and C_comp come from [dict get $swept runs] ngspice runs of the pad at this" \

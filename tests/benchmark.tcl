@@ -58,7 +58,7 @@ proc surrogateCall {build} {
         error "sovita surrogate in $build failed: $message"
     }
     set report [::sovita::spice::readText [file join $build surrogate report.txt]]
-    if {![regexp {runs: (\d+), started: (\d+), found in the cache: (\d+)} $report -> total started cached]} {
+    if {![regexp {trained in a call of \d+ pads?: runs (\d+), started (\d+), found in the cache (\d+)} $report -> total started cached]} {
         error "the surrogate report of $build has no line of run counts"
     }
     return [dict create total $total started $started cached $cached failed 0 \

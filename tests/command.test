@@ -3,6 +3,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 set build [scratch command]
 set runs [scratch command-runs]
+set others [scratch command-others]
 set pad sg13g2_IOPadOut4mA
 
 proc sovita {args} {
@@ -55,9 +56,143 @@ test command-no-kit {a kit root that does not exist is named, and nothing is run
     set ::env(PDK_ROOT) $saved
 } -result {1 {sovita: no ihp-sg13g2 kit under PDK_ROOT (/nokit)} {}}
 
-test command-usage {an unknown command prints the usage} -body {
-    sovita train
-} -result {1 {       sovita predict -pad PAD -process P -vddio V -vdd V -temp T ?-build DIR? ?-out FILE?}}
+# Exit code, standard output and standard error of a call, kept apart
+proc streams {args} {
+    set err [file join $::others stderr.txt]
+    set code 0
+    if {[catch {exec tclsh [file join $::home bin sovita] {*}$args 2> $err} out details]} {
+        set code [lindex [dict get $details -errorcode] 2]
+    }
+    set out [lsearch -all -inline -not -exact [split $out \n] "child process exited abnormally"]
+    return [list $code [join $out \n] [readFile $err]]
+}
+
+test command-usage {an unknown subcommand is named on standard error with the usage, and exits 2} -body {
+    lassign [streams frob] code out err
+    list $code $out [lindex [split $err \n] 0] [string match "*sovita predict -pad PAD*" $err]
+} -result {2 {} {sovita: unknown subcommand 'frob' (one of ibis, spice, surrogate, predict, help)} 1}
+
+test command-help {help, -help, --help and -h print the usage on standard output and exit 0} -body {
+    lmap word {help -help --help -h} {
+        lassign [streams $word] code out err
+        list $code [string match "usage: sovita ibis*" $out] $err
+    }
+} -result {{0 1 {}} {0 1 {}} {0 1 {}} {0 1 {}}}
+
+test command-no-subcommand {a call without a subcommand says so and exits 2} -body {
+    lassign [streams] code out err
+    list $code [lindex [split $err \n] 0]
+} -result {2 {sovita: no subcommand given}}
+
+test command-usage-options {the usage names every option of every subcommand} -body {
+    lassign [streams help] code out err
+    set missing {}
+    foreach {command options} {
+        ibis {-pads -build -jobs -launch -out -corners -columns}
+        spice {-pad -column -ibis -out}
+        surrogate {-pads -build -jobs -launch}
+        predict {-pad -process -vddio -vdd -temp -build -jobs -out}
+    } {
+        set line [lsearch -inline -regexp [split $out \n] "sovita $command "]
+        foreach option $options {
+            if {![regexp -- "$option\\M" $line]} {
+                lappend missing "$command $option"
+            }
+        }
+    }
+    set missing
+} -result {}
+
+test command-number-options {a numeric option that is not a plain decimal, or has no value, is refused with its name} -body {
+    set said {}
+    foreach value {0x10 NaN { 25 }} {
+        lappend said [sovita predict -pad $pad -process tt -vddio 3.3 -vdd 1.2 -temp $value -build $build]
+    }
+    lappend said [sovita predict -pad $pad -process tt -vddio 3.3 -vdd 1.2 -temp]
+    lappend said [sovita predict -pad $pad -process tt -vddio 3.3 -temp -vdd 1.2]
+    join $said \n
+} -result {1 {sovita: -temp takes a plain decimal number, not '0x10'}
+1 {sovita: -temp takes a plain decimal number, not 'NaN'}
+1 {sovita: -temp takes a plain decimal number, not ' 25 '}
+1 {sovita: option -temp has no value}
+1 {sovita: option -temp has no value}}
+
+test command-corner-fields {a corner table with a duplicate name, a garbled, far or hexadecimal value or an unknown process is refused before the first run, naming the corner and field} -body {
+    set said {}
+    foreach name {duplicate vdd_point vddio_far temp_far process_xx temp_hex} {
+        lappend said [lindex [sovita ibis -pads $pad -corners [file join $::home tests cases corners $name.toml] -build $build] 1]
+    }
+    list [string map [list [file join $::home tests cases corners]/ {}] [join $said \n]] [glob -nocomplain -directory $build *]
+} -match glob -result {{sovita: duplicate.toml: corner typ is given twice
+sovita: vdd_point.toml: corner typ: vdd takes a plain decimal number, not '1.2.3'
+sovita: vddio_far.toml: corner typ has vddio 33 V, outside 3 V to 3.6 V, the range of the specification's corners
+sovita: temp_far.toml: corner typ lies at 200 C, outside -40 C to 125 C
+sovita: process_xx.toml: corner typ has process 'xx', which the kit does not have (one of tt ss ff sf fs)
+sovita: temp_hex.toml: corner typ: temp takes a plain decimal number, not '0x10'} {}}
+
+test command-predict-surrogate-file {sovita predict refuses a changed surrogate file, and one of another pad, with the file's name and before any run} -body {
+    set folder [file join $others predict-sur]
+    file delete -force $folder
+    set path [file join $folder surrogate $pad.sur]
+    file mkdir [file dirname $path]
+    set said {}
+    foreach {from to} {-0.000221 -0.221 -0.000221 abc} {
+        ::sovita::surrogate::save $path [fakeRecord $pad]
+        writeFile $path [string map [list $from $to] [readFile $path]]
+        lappend said [sovita predict -pad $pad -process tt -vddio 3.15 -vdd 1.14 -temp 85 -build $folder]
+    }
+    ::sovita::surrogate::save $path [fakeRecord $pad]
+    set lines [split [readFile $path] \n]
+    writeFile $path [join [lreplace $lines 5 5] \n]
+    lappend said [sovita predict -pad $pad -process tt -vddio 3.15 -vdd 1.14 -temp 85 -build $folder]
+    ::sovita::surrogate::save $path [fakeRecord sg13g2_IOPadTriOut16mA]
+    lappend said [sovita predict -pad $pad -process tt -vddio 3.15 -vdd 1.14 -temp 85 -build $folder]
+    list [string map [list $folder/ {}] [join $said \n]] [lsort [lmap item [glob -directory $folder *] {file tail $item}]]
+} -result {{1 {sovita: surrogate/sg13g2_IOPadOut4mA.sur does not match its digest, so it was changed after training; train again}
+1 {sovita: surrogate/sg13g2_IOPadOut4mA.sur does not match its digest, so it was changed after training; train again}
+1 {sovita: surrogate/sg13g2_IOPadOut4mA.sur does not match its digest, so it was changed after training; train again}
+1 {sovita: surrogate/sg13g2_IOPadOut4mA.sur is not a surrogate of sg13g2_IOPadOut4mA}} {predict surrogate}}
+
+test command-predict-out {sovita predict refuses an output it can't write before it loads or runs anything} -body {
+    set folder [file join $others predict-out]
+    file delete -force $folder
+    file mkdir $folder
+    writeFile [file join $folder plain] "a file, not a folder\n"
+    list [sovita predict -pad $pad -process tt -vddio 3.15 -vdd 1.14 -temp 85 -build $folder -out [file join $folder plain p.ibs]] \
+        [lsort [lmap item [glob -directory $folder *] {file tail $item}]]
+} -match glob -result {{1 {sovita: can't make the folder */plain: *}} plain}
+
+test command-predict-lock {sovita predict is refused while sovita ibis or surrogate holds the build folder, and they are refused while a prediction runs} -body {
+    set folder [file join $others predict-lock]
+    file delete -force $folder
+    file mkdir $folder
+    set me [list [pid] [::sovita::flow::started [pid]] "2026-12-20 10:00:00"]
+    writeFile [file join $folder sovita.lock] "[linsert $me end {sovita ibis}]\n"
+    set first [sovita predict -pad $pad -process tt -vddio 3.15 -vdd 1.14 -temp 85 -build $folder]
+    file delete [file join $folder sovita.lock]
+    writeFile [file join $folder sovita.predict.[pid].lock] "[linsert $me end {sovita predict}]\n"
+    set second [sovita ibis -pads $pad -build $folder]
+    set third [sovita surrogate -pads $pad -build $folder]
+    list $first $second $third [lsort [lmap item [glob -directory $folder *] {file tail $item}]]
+} -match glob -result {{1 {sovita: another sovita call runs in */predict-lock (process *, since 2026-12-20 10:00:00: sovita ibis); wait for it to end or give another -build folder}} {1 {sovita: sovita predict runs in */predict-lock (process *, since 2026-12-20 10:00:00: sovita predict); wait for it to end or give another -build folder}} {1 {sovita: sovita predict runs in *}} {ibis predict reports sovita.predict.*.lock surrogate}}
+
+test command-predict-share {two predictions may share a build folder, and a stale prediction lock does not stop sovita ibis} -body {
+    set folder [file join $others predict-share]
+    file delete -force $folder
+    file mkdir $folder
+    set dead 4194000
+    while {[file exists /proc/$dead]} {
+        incr dead
+    }
+    set me [list [pid] [::sovita::flow::started [pid]] "2026-12-20 10:00:00" {sovita predict}]
+    writeFile [file join $folder sovita.predict.[pid].lock] "$me\n"
+    writeFile [file join $folder sovita.predict.$dead.lock] "[list $dead 12345 {2026-01-01 00:00:00} {sovita predict}]\n"
+    set said [sovita predict -pad $pad -process tt -vddio 3.15 -vdd 1.14 -temp 85 -build $folder]
+    file delete [file join $folder sovita.predict.[pid].lock]
+    set lock [::sovita::flow::lock $folder test]
+    file delete $lock
+    list $said [lsort [lmap item [glob -nocomplain -directory $folder *.lock] {file tail $item}]]
+} -match glob -result {{1 {sovita: no trained surrogate of sg13g2_IOPadOut4mA in */predict-share/surrogate; run sovita surrogate (make surrogate) first}} {}}
 
 test command-surrogate-options {sovita surrogate refuses bad options before any run} -body {
     set said {}
@@ -139,7 +274,10 @@ test command-bad-input-cache {bad input leaves the cache as it was} -setup {
 } -result {{1 1 1} 1 96}
 
 proc entryOf {run} {
-    set line [reportLine [file join $::runs reports sovita.txt] "  $::pad.$run *"]
+    set line [reportLine [file join $::runs reports sovita.txt] "  $::pad.$run /*"]
+    if {$line eq ""} {
+        error "the report names no cache folder of $::pad.$run"
+    }
     return [lindex $line 1]
 }
 
@@ -165,15 +303,56 @@ test command-damaged-cache {stale folders, a partial entry and an unreadable ent
         [models [file join $runs ibis sg13g2_io.ibs] $pad]
 } -match glob -result {{0 *} {runs: 18, started: 2, found in the cache: 16, failed for good: 0} {pool wakes: 2, bounded by the runs started} 0 1}
 
-test command-out-elsewhere {a file written elsewhere has its report beside it and leaves build/reports alone} -body {
-    set report [file join $runs reports sovita.txt]
-    set before [readFile $report]
-    set mtime [file mtime $report]
+# Digest of every file below the flow's own outputs
+proc outputs {build} {
+    set found {}
+    foreach folder {ibis behave reports} {
+        foreach path [lsort [glob -nocomplain -types f -directory [file join $build $folder] *]] {
+            lappend found [file tail $path] [::sovita::spice::digest [readFile $path]]
+        }
+    }
+    return $found
+}
+
+test command-out-elsewhere {a file written elsewhere has its report and subcircuits beside it and leaves the flow's own files alone} -body {
+    set before [outputs $runs]
     set said [sovita ibis -pads $pad -build $runs -out [file join $runs other pads.ibs]]
-    list $said [expr {[readFile $report] eq $before && [file mtime $report] == $mtime}] \
+    list $said [expr {[outputs $runs] eq $before}] [expr {[llength $before] > 0}] \
         [lindex [split [readFile [file join $runs other pads.txt]] \n] 0] \
-        [reportLine [file join $runs other pads.ibs] {\[File Name\]*}]
-} -match glob -result {{0 {sovita: report: */other/pads.txt}} 1 {sovita ibis report for pads.ibs} {?File Name?          pads.ibs}}
+        [reportLine [file join $runs other pads.ibs] {\[File Name\]*}] \
+        [lsort [lmap path [glob -directory [file join $runs other pads_behave] *] {file tail $path}]]
+} -match glob -result {{0 {sovita: report: */other/pads.txt}} 1 1 {sovita ibis report for pads.ibs} {?File Name?          pads.ibs} {sg13g2_IOPadOut4mA_max.sp sg13g2_IOPadOut4mA_min.sp sg13g2_IOPadOut4mA_typ.sp}}
+
+test command-spice-stdout {sovita spice without -out writes the subcircuit to standard output and leaves the flow's own files alone} -body {
+    set before [outputs $runs]
+    lassign [streams spice -pad $pad -column min -ibis [file join $runs ibis sg13g2_io.ibs]] code out err
+    list $code [regexp -line "^\\.subckt ${pad}_min pad iovdd iovss params: rise=1 delay=0\$" $out] \
+        [expr {$out eq [string trimright [readFile [file join $runs behave ${pad}_min.sp]]]}] $err [expr {[outputs $runs] eq $before}]
+} -result {0 1 1 {} 1}
+
+test command-interrupted-run {a run interrupted by SIGINT is run again with the same deck, and the file equals a clean call's} -body {
+    set clean [::sovita::spice::digest [readFile [file join $runs ibis sg13g2_io.ibs]]]
+    file delete -force [entryOf typ.rise.gnd]
+    set call [open [list | tclsh [file join $::home bin sovita] ibis -pads $pad -build $runs -jobs 1 2>@1] r]
+    set owner [pid $call]
+
+    # Interrupt the one ngspice run that the call starts, by count of polls
+    set spice ""
+    for {set poll 0} {$poll < 1000 && $spice eq ""} {incr poll} {
+        after 10
+        if {[catch {exec pgrep -P $owner ngspice} spice] || ![string is integer -strict $spice]} {
+            set spice ""
+        }
+    }
+    after 100
+    catch {exec kill -INT $spice}
+    set output [read $call]
+    set code [catch {close $call}]
+    set report [file join $runs reports sovita.txt]
+    list [expr {$spice ne ""}] $code [reportLine $report "runs:*"] [reportLine $report "$pad.typ.rise.gnd passed*"] \
+        [string match "*attempt 1: ngspice was killed by SIGINT*run again with the same deck*" [reportLine $report "  $pad.typ.rise.gnd *"]] \
+        [expr {[::sovita::spice::digest [readFile [file join $runs ibis sg13g2_io.ibs]]] eq $clean}]
+} -result {1 0 {runs: 18, started: 2, found in the cache: 17, failed for good: 0} {sg13g2_IOPadOut4mA.typ.rise.gnd passed on a second run of the same deck} 1 1}
 
 test command-two-calls {a second call in the same build folder is refused while the first runs, and the first writes its pad} -body {
     file delete -force [entryOf typ.ccomp]
@@ -212,7 +391,7 @@ test command-left-out {a pad whose run fails every retry is left out, named on s
     set report [file join $runs reports sovita.txt]
     list $said [lsearch -inline -glob [split $output \n] "sovita: left out*"] [reportLine $report runs:*] \
         [reportLine $report "  $pad: *"] [file exists [file join $runs ibis sg13g2_io.ibs]]
-} -result {{1 {sovita: no pad could be modelled, so no IBIS file was written and sg13g2_io.ibs was removed}} {sovita: left out sg13g2_IOPadOut4mA: sg13g2_IOPadOut4mA.typ.rise.gnd: ngspice exited with status 3} {runs: 18, started: 3, found in the cache: 17, failed for good: 1} {  sg13g2_IOPadOut4mA: sg13g2_IOPadOut4mA.typ.rise.gnd: ngspice exited with status 3} 0}
+} -result {{1 {sovita: no pad could be modelled, so no IBIS file was written and sg13g2_io.ibs was removed}} {sovita: left out sg13g2_IOPadOut4mA: sg13g2_IOPadOut4mA.typ.rise.gnd: ngspice exited with status 3} {runs: 18, started: 2, found in the cache: 17, failed for good: 1} {  sg13g2_IOPadOut4mA: sg13g2_IOPadOut4mA.typ.rise.gnd: ngspice exited with status 3} 0}
 
 test command-callback-error {an error raised inside a pool callback ends the call with exit 1 and names the run} -body {
     file delete -force [entryOf typ.ccomp]

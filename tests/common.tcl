@@ -7,10 +7,11 @@ if {$::home ni $auto_path} {
     lappend auto_path [file join $::home lib]
 }
 package require sovita::flow
+package require sovita::surrogate
 
 # Scratch folder of one test file
 proc scratch {name} {
-    set path [file join $::home build tests $name]
+    set path [file join $::home build ci tests $name]
     file delete -force $path
     file mkdir $path
     return $path
@@ -48,4 +49,18 @@ proc runDeck {folder name text} {
         cd $here
     }
     return $folder
+}
+
+# A record that load takes: every training corner with its roles, and a few fitted numbers
+proc fakeRecord {pad} {
+    set corners [dict create]
+    dict for {name entry} [::sovita::surrogate::trainingSet] {
+        dict set corners $name $entry
+    }
+    set record [dict create format $::sovita::surrogate::format pad $pad axis {-1.0 0.5} \
+        coordinates {tt {nmos 0.0 pmos 0.0} sf {nmos -0.5 pmos 0.5}} corners $corners \
+        dc {fits {pd {0 {coefficients {1.0 -0.000221 2.0}}}}} \
+        timing {tt {rise {delay {1e-12 2e-12} edge {0.1 0.2}}}} residuals {current {} wave {}} added {}]
+    dict set record training [::sovita::spice::digest [::sovita::surrogate::trainingText $pad $corners]]
+    return $record
 }

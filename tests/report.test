@@ -25,6 +25,34 @@ test liberty-no-cell {a cell the view lacks fails} -body {
 
 test liberty-no-file {a view that is not there fails} -body {
     ::sovita::flow::libertyCapacitance sg13g2_IOPadTriOut16mA min $cases
-} -returnCodes error -match glob -result {can't read */sg13g2_io_slow_1p08V_3p0V_125C.lib}
+} -returnCodes error -result {the kit has no Liberty view at the min corner}
+
+test liberty-views {the kit's views are found at its three corners and at no other} -body {
+    lmap corner {
+        {process tt vdd 1.2 vddio 3.3 temp 25} {process ss vdd 1.08 vddio 3.0 temp 125} {process ff vdd 1.32 vddio 3.6 temp -40}
+        {process fs vdd 1.2 vddio 3.3 temp 25} {process tt vdd 1.21 vddio 3.4 temp 80} {process tt vdd 1.2 vddio 3.34 temp 25}
+        {process tt vdd 1.2 vddio 3.3 temp 26}
+    } {file tail [::sovita::flow::libertyView $corner]}
+} -result {sg13g2_io_typ_1p2V_3p3V_25C.lib sg13g2_io_slow_1p08V_3p0V_125C.lib sg13g2_io_fast_1p32V_3p6V_m40C.lib {} {} {} {}}
+
+test liberty-report-fs {with a corner table at fs the report's C_comp finding says that the kit has no view there} -setup {
+    set saved $::sovita::plan::cornerFile
+    set folder [scratch report]
+    set table {}
+    foreach {name process vdd temp vddio} {typ fs 1.2 25 3.3 min ss 1.08 125 3.0 max ff 1.32 -40 3.6} {
+        append table "\[\[corner\]\]\nname = \"$name\"\nprocess = \"$process\"\nvdd = $vdd\ntemp = $temp\nparams = {vddio = $vddio}\n\n"
+    }
+    set ::sovita::plan::cornerFile [writeFile [file join $folder fs.toml] $table]
+} -body {
+    set pad sg13g2_IOPadTriOut16mA
+    set data [dict create $pad [dict create typ {ccomp 1.5e-13} min {ccomp 1.6e-13} max {ccomp 1.4e-13}]]
+    set path [file join $folder fs.txt]
+    ::sovita::flow::report $path x.ibs {} [list $pad] {} {} {total 0 started 0 cached 0 events 0 removed {}} {} $data
+    join [lsearch -all -inline -glob [split [readFile $path] \n] "  $pad *"] \n
+} -cleanup {
+    set ::sovita::plan::cornerFile $saved
+} -match glob -result {  sg13g2_IOPadTriOut16mA   typ      0.1500 none, the kit has no Liberty view at this corner
+  sg13g2_IOPadTriOut16mA   min      0.1600   0.????
+  sg13g2_IOPadTriOut16mA   max      0.1400   0.????}
 
 cleanupTests

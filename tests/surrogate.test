@@ -239,21 +239,93 @@ test check-corner {a corner outside the trained range or off the grid is refused
 -vdd 1.0 lies outside the trained range 1.08 to 1.32
 -temp 130 lies outside the trained range -40 to 125
 -vddio 3.305 is not on the 10 mV grid of the tables
--vdd 'abc' is not a number}
+-vdd takes a plain decimal number, not 'abc'}
 
 test load-missing {a pad with no trained surrogate is refused with the command that trains it} -body {
     ::sovita::surrogate::load $folder sg13g2_IOPadOut4mA
 } -returnCodes error -match glob -result {no trained surrogate of sg13g2_IOPadOut4mA in *; run sovita surrogate (make surrogate) first}
 
+# Surrogate file with its text changed, its digest taken again where asked
+proc changed {path from to {digest 0}} {
+    set text [string map [list $from $to] [readFile $path]]
+    if {$digest} {
+        set lines [split [string trimright $text \n] \n]
+        set body [join [lrange $lines 2 end] \n]
+        set text "[lindex $lines 0]\ndigest [::sovita::spice::digest $body]\n$body\n"
+    }
+    writeFile $path $text
+}
+
+test load-record {a file written by save is loaded as it was saved} -body {
+    set record [fakeRecord sg13g2_IOPadOut4mA]
+    ::sovita::surrogate::save [file join $folder sg13g2_IOPadOut4mA.sur] $record
+    expr {[::sovita::surrogate::load $folder sg13g2_IOPadOut4mA] eq $record}
+} -result 1
+
+test load-order {a file whose corners are stored in another order than the training set loads} -body {
+    set record [fakeRecord sg13g2_IOPadOut4mA]
+    set corners [dict get $record corners]
+    set reversed [dict create]
+    foreach name [lreverse [dict keys $corners]] {
+        dict set reversed $name [dict get $corners $name]
+    }
+    dict set record corners $reversed
+    ::sovita::surrogate::save [file join $folder sg13g2_IOPadOut4mA.sur] $record
+    expr {[dict keys [dict get [::sovita::surrogate::load $folder sg13g2_IOPadOut4mA] corners]] eq [lreverse [dict keys $corners]]}
+} -result 1
+
 test load-left-out {a pad that the surrogate left out is refused with its residual} -body {
-    writeFile [file join $folder sg13g2_IOPadOut4mA.sur] "pad sg13g2_IOPadOut4mA leftOut {a 1.2}\n"
+    ::sovita::surrogate::save [file join $folder sg13g2_IOPadOut4mA.sur] {pad sg13g2_IOPadOut4mA leftOut {a 1.2}}
     ::sovita::surrogate::load $folder sg13g2_IOPadOut4mA
 } -returnCodes error -result {the surrogate left out sg13g2_IOPadOut4mA: a 1.2}
 
-test load-garbled {a garbled model file is refused} -body {
+test load-changed {a coefficient changed to another number or to text, a line removed, no digest line, a garbled value under a digest taken again, an older training set and another pad's file are each refused with the file's name} -body {
+    set path [file join $folder sg13g2_IOPadOut4mA.sur]
+    set said {}
+    foreach {from to digest} [list -0.000221 -0.221 0 -0.000221 abc 0 -0.000221 1.2.3 0 "\ntiming " "\nxtiming " 0 \
+            "\ndigest " "\nsum " 0 -0.000221 abc 1 -0.000221 NaN 1] {
+        ::sovita::surrogate::save $path [fakeRecord sg13g2_IOPadOut4mA]
+        changed $path $from $to $digest
+        catch {::sovita::surrogate::load $folder sg13g2_IOPadOut4mA} message
+        lappend said [string map [list $folder/ {}] $message]
+    }
+
+    # One line removed
+    ::sovita::surrogate::save $path [fakeRecord sg13g2_IOPadOut4mA]
+    set lines [split [readFile $path] \n]
+    writeFile $path [join [lreplace $lines 4 4] \n]
+    catch {::sovita::surrogate::load $folder sg13g2_IOPadOut4mA} message
+    lappend said [string map [list $folder/ {}] $message]
+
+    # A training corner dropped, with both digests taken again
+    set record [fakeRecord sg13g2_IOPadOut4mA]
+    set corners [dict remove [dict get $record corners] typ]
+    dict set record corners $corners
+    dict set record training [::sovita::spice::digest [::sovita::surrogate::trainingText sg13g2_IOPadOut4mA $corners]]
+    ::sovita::surrogate::save $path $record
+    catch {::sovita::surrogate::load $folder sg13g2_IOPadOut4mA} message
+    lappend said [string map [list $folder/ {}] $message]
+
+    # Another pad's file under this pad's name
+    ::sovita::surrogate::save $path [fakeRecord sg13g2_IOPadTriOut16mA]
+    catch {::sovita::surrogate::load $folder sg13g2_IOPadOut4mA} message
+    lappend said [string map [list $folder/ {}] $message]
+    join $said \n
+} -result {sg13g2_IOPadOut4mA.sur does not match its digest, so it was changed after training; train again
+sg13g2_IOPadOut4mA.sur does not match its digest, so it was changed after training; train again
+sg13g2_IOPadOut4mA.sur does not match its digest, so it was changed after training; train again
+sg13g2_IOPadOut4mA.sur does not match its digest, so it was changed after training; train again
+sg13g2_IOPadOut4mA.sur has no digest line, so it was not written by this sovita or was changed; train again
+sg13g2_IOPadOut4mA.sur holds 'abc' in its fit pd 0, which is not a number; train again
+sg13g2_IOPadOut4mA.sur holds 'NaN' in its fit pd 0, which is not a number; train again
+sg13g2_IOPadOut4mA.sur does not match its digest, so it was changed after training; train again
+sg13g2_IOPadOut4mA.sur lacks the training corner typ of this sovita; train again
+sg13g2_IOPadOut4mA.sur is not a surrogate of sg13g2_IOPadOut4mA}
+
+test load-garbled {a file that is not a surrogate file is refused} -body {
     writeFile [file join $folder sg13g2_IOPadOut4mA.sur] "pad \{unbalanced\n"
     ::sovita::surrogate::load $folder sg13g2_IOPadOut4mA
-} -returnCodes error -match glob -result {*is not a surrogate of sg13g2_IOPadOut4mA}
+} -returnCodes error -match glob -result {*sg13g2_IOPadOut4mA.sur has no digest line, so it was not written by this sovita or was changed; train again}
 
 test sparse-deck {the sparse deck runs LOW and Z at each table voltage and HIGH and Z at VDDIO less it} -body {
     set corner [::sovita::surrogate::corner ss 3.0 1.32 -40]

@@ -3,8 +3,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require sovita::surrogate
 configure -verbose {start pass fail error}
 
-set pad [expr {[llength $argv] ? [lindex $argv 0] : "sg13g2_IOPadOut4mA"}]
-set build [file join $::home build]
+set build [file normalize [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $::home build]}]]
+set pad [expr {[llength $argv] > 1 ? [lindex $argv 1] : "sg13g2_IOPadOut4mA"}]
 set model [::sovita::surrogate::load [file join $build surrogate] $pad]
 set corners [::sovita::plan::corners]
 set unseen [dict merge [dict get $corners unseen_tt_hot] {label unseen_tt_hot}]
@@ -73,7 +73,7 @@ test trained-delay {the delay trend at an unseen corner against a direct transie
 test trained-predict {sovita predict writes the pad at an unseen corner, typ only, with its comments and swept waveforms} -body {
     set out [file join [scratch trained] predicted.ibs]
     set code [catch {exec tclsh [file join $::home bin sovita] predict -pad $pad -process tt -vddio 3.15 -vdd 1.14 -temp 85 \
-        -out $out 2>@1} said]
+        -build $build -out $out 2>@1} said]
     set text [readFile $out]
     set typ [::sovita::ibis::column [::sovita::ibis::read $out] $pad typ]
     list $code [dict get $typ vddio] [llength [dict get $typ rise]] [regexp {I-V tables predicted by the sovita surrogate} $text] \
@@ -86,12 +86,25 @@ test trained-predict-refused {sovita predict refuses a build folder with no trai
     set said {}
     set empty [scratch trained-empty]
     foreach arguments [list [list -pad $pad -process tt -vddio 3.15 -vdd 1.14 -temp 85 -build $empty] \
-            [list -pad $pad -process tt -vddio 3.15 -vdd 1.14 -temp 130]] {
+            [list -pad $pad -process tt -vddio 3.15 -vdd 1.14 -temp 130 -build $build]] {
         catch {exec tclsh [file join $::home bin sovita] predict {*}$arguments -out $out 2>@1} message
         lappend said [lindex [split $message \n] 0]
     }
     list {*}$said [file exists $out]
 } -match glob -result {{sovita: no trained surrogate of sg13g2_IOPadOut4mA in *} {sovita: -temp 130 lies outside the trained range -40 to 125} 0}
+
+test trained-file-changed {the trained file with one fitted coefficient changed is refused with its name} -body {
+    set folder [file join [scratch trained-changed] surrogate]
+    file mkdir $folder
+    set text [readFile [file join $build surrogate $pad.sur]]
+    set lines [split $text \n]
+    set index [lsearch -glob $lines "dc \{fits *"]
+    set first [lindex [dict get [lindex [lindex $lines $index] 1] fits pd 0 coefficients] 0]
+    lset lines $index [string map [list "coefficients \{$first" "coefficients \{[expr {$first + 0.001}]"] [lindex $lines $index]]
+    writeFile [file join $folder $pad.sur] [join $lines \n]
+    catch {::sovita::surrogate::load $folder $pad} message
+    string map [list $folder/ {}] $message
+} -result "$pad.sur does not match its digest, so it was changed after training; train again"
 
 cleanupTests
 exit [expr {$::tcltest::numTests(Failed) > 0}]
