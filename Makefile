@@ -8,6 +8,9 @@ PADS ?= $(ALL)
 JOBS ?= 2
 PYTHON := build/venv/bin/python
 
+# The CI sample is written and trained here, so that make test leaves a user's build alone
+CI := build/ci
+
 .PHONY: ibis surrogate test unit venv signoff release bench clean
 
 ibis:
@@ -30,19 +33,22 @@ unit: venv
 
 # CI sample, written afresh and signed off
 signoff: venv
-	tclsh bin/sovita ibis -pads "$(SAMPLE)" -jobs $(JOBS)
-	rm -rf build/surrogate
-	tclsh bin/sovita surrogate -pads "$(SAMPLE)" -jobs $(JOBS)
-	tclsh tests/trained.tcl $(firstword $(SAMPLE))
+	tclsh bin/sovita ibis -pads "$(SAMPLE)" -jobs $(JOBS) -build $(CI)
+	rm -rf $(CI)/surrogate
+	tclsh bin/sovita surrogate -pads "$(SAMPLE)" -jobs $(JOBS) -build $(CI)
+	tclsh tests/trained.tcl $(CI) $(firstword $(SAMPLE))
 	signoff run signoff/sg13g2_io.toml
 
-# All nine pads, judged as a variant of the same configuration
+# All nine pads in build, judged as a variant of the same configuration
 release: venv
 	tclsh bin/sovita ibis -pads "$(ALL)" -jobs $(JOBS)
 	tclsh bin/sovita surrogate -pads "$(ALL)" -jobs $(JOBS)
-	signoff run signoff/sg13g2_io.toml -D pads="$(ALL)"
+	signoff run signoff/sg13g2_io.toml -D pads="$(ALL)" -D build=build
 
-test: unit signoff
+test:
+	tclsh tests/untouched.tcl record $(CI)/untouched.txt
+	$(MAKE) unit signoff
+	tclsh tests/untouched.tcl compare $(CI)/untouched.txt
 
 bench:
 	tclsh tests/benchmark.tcl -pads "$(ALL)"

@@ -80,7 +80,7 @@ def prediction_path(pad, environment):
     return os.path.join(environment["SIGNOFF_DIR"], stem + ".ibs")
 
 
-def predict(command, pad, environment, project_root):
+def predict(command, pad, environment, project_root, build=None):
     corner = environment["SIGNOFF_CORNER"]
     target = prediction_path(pad, environment)
 
@@ -92,6 +92,8 @@ def predict(command, pad, environment, project_root):
         "predict", "-pad", pad, "-process", environment["SIGNOFF_PROCESS"],
         "-vddio", environment["SIGNOFF_VDDIO"], "-vdd", environment["SIGNOFF_VDD"],
         "-temp", environment["SIGNOFF_TEMP"], "-out", target]
+    if build is not None:
+        arguments += ["-build", build]
     print(f"{pad} {corner}: predicting with {' '.join(arguments)}", flush=True)
     try:
         result = subprocess.run(arguments, cwd=project_root, capture_output=True, text=True)
@@ -344,7 +346,7 @@ def judge_pad(pad, predicted, environment, diodes):
 
 # Run the bench
 
-def run(pads, environment, project_root, command):
+def run(pads, environment, project_root, command, build=None):
     corner = environment["SIGNOFF_CORNER"]
     refuse_build_files(environment["SIGNOFF_NETLIST"], project_root)
     os.makedirs(environment["SIGNOFF_DIR"], exist_ok=True)
@@ -352,7 +354,7 @@ def run(pads, environment, project_root, command):
     # Read every prediction before the first run, so a garbled one stops the bench early
     predictions = {}
     for pad in pads:
-        model, reason = predict(command, pad, environment, project_root)
+        model, reason = predict(command, pad, environment, project_root, build)
         if model is None:
             print(f"{pad} {corner}: no prediction, {reason}")
             print("present = 0", flush=True)
@@ -383,6 +385,7 @@ def main(argv=None):
                     "at an unseen corner.")
     parser.add_argument("--pads", required=True, help="expected pads, separated by spaces or commas")
     parser.add_argument("--sovita", default=SOVITA_COMMAND, help="command that runs sovita")
+    parser.add_argument("--build", help="build folder of the trained surrogate (sovita's own default if not given)")
     parser.add_argument("--limits", default=LIMITS,
                         help="limits file whose unseen_ corners the bench accepts")
     parser.add_argument("--any-corner", action="store_true",
@@ -400,7 +403,7 @@ def main(argv=None):
             corners = unseen_corners(arguments.limits)
             environment = read_environment(corners)
             check_corner(environment, corners[environment["SIGNOFF_CORNER"]], arguments.limits)
-        run(pads, environment, os.getcwd(), arguments.sovita)
+        run(pads, environment, os.getcwd(), arguments.sovita, arguments.build)
     except (BenchError, OSError) as error:
         sys.stdout.flush()
         print(f"unseen: {error}", file=sys.stderr)

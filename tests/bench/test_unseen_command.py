@@ -102,6 +102,16 @@ class Failures(UnseenRun):
         self.assertNotIn("wave_", result.stdout)
         self.assertEqual(decks(self.environment), [])
 
+    def test_build_folder(self):
+        bench_support.progress("sovita predict given the bench's build folder, and its own default without one")
+        failing = STANDIN.replace(".py", ".py --fail")
+        given = self.run_bench(PAD, failing, ["--build", "build/ci"])
+        default = self.run_bench(PAD, failing)
+        calls = [[line for line in result.stdout.splitlines() if "predicting with" in line] for result in (given, default)]
+        self.assertEqual([len(lines) for lines in calls], [1, 1])
+        self.assertTrue(calls[0][0].endswith(" -build build/ci"), msg=calls[0][0])
+        self.assertNotIn("-build", calls[1][0])
+
     def test_unreadable_predictions(self):
         bench_support.progress("predictions that are garbled, not written, or of another pad")
         cases = (

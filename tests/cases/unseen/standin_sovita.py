@@ -22,6 +22,7 @@ parser.add_argument("-vddio", required=True, type=float)
 parser.add_argument("-vdd", required=True, type=float)
 parser.add_argument("-temp", required=True, type=float)
 parser.add_argument("-out", required=True)
+parser.add_argument("-build")
 arguments = parser.parse_args()
 
 # Fail as sovita does, with its own message prefix
