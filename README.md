@@ -7,14 +7,17 @@ Sovita writes IBIS models of the output, 3-state and I/O pads of the ihp-sg13g2 
 | command | what it does |
 |---|---|
 | `make ibis` | writes `build/ibis/sg13g2_io.ibs` for all nine pads with the machine's kit (set `PADS` for fewer) |
-| `make surrogate` | trains the surrogate that predicts a pad's IBIS model at any corner of the range, for `PADS` (all nine by default) |
-| `make test` | runs the tcltest suite and the bench tests, then writes the file of the CI sample (sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut30mA) afresh, trains the surrogate for the sample pads, and runs `signoff run signoff/sg13g2_io.toml` |
+| `make surrogate` | trains the surrogate that predicts a pad's IBIS model at any corner of the range, for `PADS` (all nine by default); `sovita predict` needs it first |
+| `make test` | runs the tcltest suite and the bench tests, then writes the file of the CI sample (sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut30mA) afresh in `build/ci`, trains the surrogate for the sample pads there, and runs `signoff run signoff/sg13g2_io.toml` |
+| `make release` | writes and trains all nine pads in `build` and signs them off as a variant of the same configuration |
+
+`make test` works in `build/ci` and checks at its end that every other file under `build` (outside `build/venv`, the benches' Python, and `build/signoff`, the sign-off's own reports) is as it was, so your written file and trained surrogate survive it. `tclsh bin/sovita help` lists every option of every subcommand.
 
 `signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off.
 
 ## Behavioural model for your own deck
 
-`tclsh bin/sovita spice` writes one pad and column of the IBIS file that `make ibis` wrote as an ngspice subcircuit with the ports `pad iovdd iovss`. The parameter `rise` chooses the edge (1 rising, 0 falling), and `delay` is the instant at which your `c2p` stimulus would cross VDD/2.
+`tclsh bin/sovita spice` writes one pad and column of the IBIS file that `make ibis` wrote as an ngspice subcircuit with the ports `pad iovdd iovss`, into the file that `-out` names, or to standard output without it. The parameter `rise` chooses the edge (1 rising, 0 falling), and `delay` is the instant at which your `c2p` stimulus would cross VDD/2.
 
 ```
 tclsh bin/sovita spice -pad sg13g2_IOPadOut16mA -column typ -out out16_typ.sp
@@ -35,6 +38,8 @@ tran 5p 12n
 ## A model at another corner
 
 `tclsh bin/sovita predict` writes the IBIS model of one pad at a corner that `make surrogate` was not run at. Its I-V tables come from the surrogate's fit, and its V-t tables and C_comp from five runs of the pad at that corner, because the surrogate's delay trends miss the held-out transients (`reports/surrogate.md`).
+
+The pad must be trained first, with `make surrogate PADS=<pad>` (or `tclsh bin/sovita surrogate -pads <pad>`), which writes `build/surrogate/<pad>.sur`. Training sg13g2_IOPadOut4mA alone from an empty build folder started 178 runs and took 412.0 CPU seconds, 229 s wall on 2 workers, with the tcltest suite running beside it on this machine (8 cores), measured on commit 0b4a282 with the uncommitted changes that became commit e768d33. All nine pads took 1723.9 CPU seconds with 976 runs started in `make release JOBS=6` at commit 792bd55, where 662 more runs were found in the cache of an earlier call (`reports/surrogate.md`).
 
 ```
 tclsh bin/sovita predict -pad sg13g2_IOPadOut4mA -process tt -vddio 3.15 -vdd 1.14 -temp 85 -out out4ma_hot.ibs
@@ -60,6 +65,7 @@ tclsh bin/sovita predict -pad sg13g2_IOPadOut4mA -process tt -vddio 3.15 -vdd 1.
 | `make test` in `.ci/run` on a clean clone of main, commit f931bea, this machine (8 cores) | 318 s wall, of which 54 ngspice runs of the CI sample took 90 CPU seconds and the playback bench 85 |
 | `make test` in `.ci/run` on a clean clone of main, commit eb64445, this machine (8 cores) | 582 s wall, of which the surrogate of the CI sample took 739.4 CPU seconds (488 runs started) and the unseen bench 104.9 |
 | `sovita surrogate` of the CI sample from an empty build folder, 2 workers, commit ad6e483 (`reports/surrogate.md`) | 546 runs, 759.8 CPU seconds, 398 s wall |
+| `sovita surrogate -pads sg13g2_IOPadOut4mA -jobs 2` from an empty build folder, this machine loaded by the tcltest suite, commit 0b4a282 with the changes of e768d33 | 178 runs, 412.0 CPU seconds, 229 s wall |
 
 A call on several pads and `make test` take minutes, so run them in the background.
 

@@ -49,9 +49,9 @@ The tables are formed from the three sweeps as follows, with current into the pa
 
 All four tables of all three columns share one voltage grid from -3.6 V to 7.2 V, with a point every 300 mV and a point every 100 mV within 1 V of 0 V and of each column's VDDIO. The grid may hold at most 100 points. Every grid point and every mirrored point VDDIO - v lies on the 10 mV lattice of the sweep, so each table value is a swept point and no I-V value is interpolated. The sweep starts 7.2 V below the lowest VDDIO (min, 3.0 V), so the [Pullup] and [POWER Clamp] rows at 7.2 V are swept in every column. ngspice writes the sweeps as binary raw files of doubles, and values are rounded only when they are written, to six significant digits.
 
-The secondary protection of the I/O pads (`sg13g2_SecondaryProtection`) leaves the body net `sub!` of its rppd resistor connected to nothing. Every deck of the flow and of the sign-off's tables bench declares `.global sub!` and ties it to ground with a 0 V source, because a DC sweep of sg13g2_IOPadInOut30mA at typ ran for over 10 minutes with the net floating and was stopped, against about 5 s with it tied. The output and 3-state pads do not use the net, and their raw files are the same with and without the tie.
+The secondary protection of the I/O pads (`sg13g2_SecondaryProtection`) leaves the body net `sub!` of its rppd resistor connected to nothing. Every deck of the flow and of the sign-off's tables bench declares `.global sub!` and ties it to ground with a 0 V source, because with the net floating the DC matrix is singular. The kit test dc-floating-bound runs sg13g2_IOPadInOut16mA at min with the net floating, and every retry stops after 0 of 1141 points of its first sweep (the tcltest run of commit 6b72608). The output and 3-state pads do not use the net, and their raw files are the same with and without the tie.
 
-A DC run ends as failed when one of its sweeps falls short of its points, and it prints how far it got. Every deck switches off ngspice's transient operating point, the last fallback that ngspice 45 tries when gmin and source stepping fail, because that fallback has no count limit. With `sub!` floating it ran for over 12 minutes on the first point of one sweep, and with it switched off the same sweep fails after about 100 iterations.
+A DC run ends as failed when one of its sweeps falls short of its points, and it prints how far it got. Every deck switches off ngspice's transient operating point, the last fallback that ngspice 45 tries when gmin and source stepping fail, because that fallback has no count limit. With it switched off, the floating sweep of dc-floating-bound fails within its bound.
 
 ## V-t tables and ramp
 
@@ -71,11 +71,13 @@ C_comp comes from an AC run at 10 MHz with the driver off and the pad biased at 
 
 For an I/O pad, the DC run sweeps the pad once more after the Z sweep, with the driver still off, from 0.4 V to 0.8 V in steps of 0.25 mV. The 10% and 90% points are the pad voltages at which `p2c` has moved 10% and 90% of its swing, rising. Vinl is the lower of the two 10% points of the min and max columns, and Vinh the higher of the two 90% points. The report gives the points of all three columns.
 
-The fine steps are needed because `p2c` makes almost its whole swing within 10 mV. Taken from the 10 mV Z sweep, the 10% point of sg13g2_IOPadInOut30mA at typ lay 1.22% below that of a slow ramp. The kit test input-thresholds-ramp holds the fine sweep to the ramp within 1%, and input-no-hysteresis shows that the falling half of the ramp crosses at the same points.
+The fine steps are needed because `p2c` makes almost its whole swing within 10 mV. In the kit test input-thresholds-ramp the 10% and 90% points of sg13g2_IOPadInOut30mA at typ lay at 588.13 mV and 589.36 mV, 1.23 mV apart (the tcltest run of commit 6b72608). The test holds the fine sweep to a slow ramp within 1%, and input-no-hysteresis shows that the falling half of the ramp crosses at the same points.
 
 ## Behavioural model
 
-After writing the file, the flow reads it back and turns every pad and column into an ngspice subcircuit, `build/behave/<pad>_<column>.sp`, named `<pad>_<column>`. You can write one yourself from any file that holds the pad's tables:
+After writing the file, the flow reads it back and turns every pad and column into an ngspice subcircuit named `<pad>_<column>`, in `build/behave/<pad>_<column>.sp` for the default file. For a file written elsewhere with `-out`, the subcircuits go beside it, into the folder `<name>_behave/`, so that such a call leaves `build/behave/` alone. Each call removes the subcircuit files of an earlier call from that folder and nothing else.
+
+You can write one yourself from any file that holds the pad's tables. Without `-out`, `sovita spice` writes the subcircuit to standard output, and it never writes into the flow's folders unless you name a file there.
 
 ```
 tclsh bin/sovita spice -pad sg13g2_IOPadTriOut16mA -column min -ibis build/ibis/sg13g2_io.ibs -out tri16_min.sp
@@ -90,20 +92,22 @@ tclsh bin/sovita spice -pad sg13g2_IOPadTriOut16mA -column min -ibis build/ibis/
 
 The pad node carries four B-sources, each a `pwl()` of its table: K_u(t) times [Pullup] of `v(iovdd,pad)`, K_d(t) times [Pulldown] of `v(pad,iovss)`, [GND Clamp] and [POWER Clamp]. C_comp is a capacitor from the pad to `iovss`. Outside a table's voltage range ngspice extends its first or last segment. K_u and K_d are PWL sources that start at `delay`. Before it they hold the state before the edge. They are solved at each row of the edge's longer waveform, and at the rows of the other past its end, from the two equations that make each fixture's current equal the model's current, C_comp's current included. Rows of the two waveforms that fall between each other's are not added, because two PWL vertices a fraction of a picosecond apart make ngspice cut its step to a tenth of that gap after each of them. The edge is chosen with `.if`, so a run stops only at the vertices of the edge that it plays.
 
-`sovita spice` stops with a message and writes nothing when the file can't be read, when it has no [Model] of that name, when a model has no driver (Model_type Input), or when an edge lacks one of its two waveforms into a fixture at ground and at VDDIO. A pad whose model can't be made in the flow is left out of the file and named in the report.
+`sovita spice` stops with a message and writes nothing when the file can't be read, when an entry of a table is not a decimal number with an optional exponent or IBIS scale letter (the message names the file, line and entry, so that an exponent cut to `-4.66163e` is never read as -4.66163), when it has no [Model] of that name, when a model has no driver (Model_type Input), or when an edge lacks one of its two waveforms into a fixture at ground and at VDDIO. A pad whose model can't be made in the flow is left out of the file and named in the report.
 
 ngspice stops at every PWL vertex and takes several accepted points between two of them, so a behavioural transient takes far more points than a transistor one. The playback decks of the flow (`decks/playback.sp`) therefore allow the model's number of PWL vertices plus the transistor runs' six rounds of 500 points, and keep the 1 ps stall rule. Played back into its own fixtures, the sample model `models/sg13g2_io_triout16ma.ibs` follows its V-t tables within 1% of the swing (`behave.test` playback-fixtures).
 
 ## Surrogate
 
-The surrogate predicts a pad's I-V tables at any corner of the range: a process of tt, ss, ff, sf or fs, VDDIO from 3.0 V to 3.6 V, VDD from 1.08 V to 1.32 V and -40 C to 125 C. `make surrogate` trains it for `PADS` (all nine by default), and `make ibis` never uses it, because the written columns always come from full sweeps.
+The surrogate predicts a pad's I-V tables at any corner of the range: a process of tt, ss, ff, sf or fs, VDDIO from 3.0 V to 3.6 V, VDD from 1.08 V to 1.32 V and -40 C to 125 C. `make surrogate` trains it for `PADS` (all nine by default), and `make ibis` never uses it, because the written columns always come from full sweeps. A pad must be trained before `sovita predict` can write it.
 
 ```
 tclsh bin/sovita surrogate -pads sg13g2_IOPadOut4mA -jobs 4
 tclsh bin/sovita predict -pad sg13g2_IOPadOut4mA -process tt -vddio 3.15 -vdd 1.14 -temp 85 -out out4ma_hot.ibs
 ```
 
-`sovita predict` writes an IBIS file whose one [Model] holds the predicted corner in the typ column and NA in min and max, with comment lines at the model that name the anchor it started from and the held-out residual near it.
+`sovita predict` writes an IBIS file whose one [Model] holds the predicted corner in the typ column and NA in min and max, with comment lines at the model that name the anchor it started from and the held-out residual near it. Without `-out` the file is `<build>/predict/<pad>_<process>_<vddio>_<vdd>_<temp>.ibs`, with `.` written as `p` and `-` as `m`. The call checks its options and that it can write the file before it reads the surrogate or starts a run. `-vddio`, `-vdd` and `-temp` take plain decimal numbers, and a value such as `0x10`, `NaN` or ` 25 ` is refused with the option's name. `-jobs` (default 1) sets how many of its runs go at once.
+
+Each trained pad has its own file, `<build>/surrogate/<pad>.sur`. Its second line holds the SHA-256 digest of the rest, and the record holds the digest of the pad's training set. Every load checks both, checks that every fitted value is a number, and checks that the training set is the one that this sovita trains. A file that was changed after training, that lost a line, that belongs to another pad or to an older training set is refused with its name, and you must train again.
 
 The training set is made of these corners, each process alike:
 
@@ -114,15 +118,15 @@ The training set is made of these corners, each process alike:
 | four corners of a half fraction over the extremes | rising into 50 ohm to ground and falling into 50 ohm to VDDIO |
 | the four corners of the other half fraction, held out | the same two transients |
 
-The processes take the two Latin squares that leave out the anchor in turn, so the pooled fit sees 18 of the 27 lattice corners. `build/surrogate/training.txt` lists every corner of a run with its roles, and `build/surrogate/report.txt` its residuals.
+The processes take the two Latin squares that leave out the anchor in turn, so the pooled fit sees 18 of the 27 lattice corners. `build/surrogate/<pad>.training.txt` lists every corner of the pad's training with its roles and runs, and `build/surrogate/<pad>.report.txt` gives its residuals, the runs and CPU seconds of the call that trained it, and every run that needed a retry entry or a second run. `training.txt` and `report.txt` merge those files of every pad trained in the folder, so a call on one pad keeps the reports of the others.
 
 The fit works on each table's own voltage: V for [Pulldown] and [GND Clamp], VDDIO - V for [Pullup] and [POWER Clamp]. At each of the 32 sparse table voltages, each quantity is the anchor's value plus a least-squares polynomial in the offsets of VDDIO, VDD and temperature (linear, square and cross terms, and the cube of the temperature offset) and in those offsets times the NMOS or PMOS coordinate of the process. The pulldown and the ground side of the Z state take the NMOS coordinate, the others the PMOS one. The coordinates are read from the kit's corner libraries, where sf lies at NMOS -0.5 and PMOS +0.5. Between sparse points the coefficients are taken linearly, so the anchor gives the shape and the lattice the trend. A prediction starts from the anchor of its process that lies nearest in the offsets.
 
-The sparse table voltages are chosen at the bends of the typ anchor's tables and of every other anchor's difference from it, both ends included. The architecture names 16 points and three temperatures. With 16 points the knee of the power clamp lay between too few of them, and with three temperatures its current, which grows about exponentially with temperature, was fitted by a quadratic that lies above it between 25 C and 125 C. A set of 30 interior corners of no other use (six a process, none an unseen corner) measured both: the worst ratio of sg13g2_IOPadTriOut16mA went from 1.23 to 0.38 and that of sg13g2_IOPadInOut30mA from 0.96 to 0.35 (`reports/surrogate.md`). The fit was first made on V / VDDIO, as the architecture has it. The 3.6 V corners then reached the PMOS drain's breakdown near 7.9 V, outside every table, and the held-out ratio went to 4.35. On the tables' own voltages every corner spans the same -3.6 V to 7.2 V, and the flow's sweep of -4.2 V to 7.2 V covers it at every anchor.
+The sparse table voltages are chosen at the bends of the typ anchor's tables and of every other anchor's difference from it, both ends included. The architecture names 16 points and three temperatures. With 16 points the knee of the power clamp lay between too few of them, and with three temperatures its current, which grows about exponentially with temperature, was fitted by a quadratic that lies above it between 25 C and 125 C. A set of 30 interior corners of no other use (six a process, none an unseen corner) measured both: the worst ratio of sg13g2_IOPadTriOut16mA went from 1.23 to 0.38 and that of sg13g2_IOPadInOut30mA from 0.96 to 0.35 (`reports/surrogate.md`). The fit was first made on V / VDDIO, as the architecture has it. The 3.6 V corners then reached the PMOS drain's breakdown near 7.9 V, outside every table, and the held-out ratio went to 4.35 (`reports/surrogate.md`). On the tables' own voltages every corner spans the same -3.6 V to 7.2 V, and the flow's sweep of -4.2 V to 7.2 V covers it at every anchor.
 
 Each sparse corner is predicted by a fit made without it, and its worst state sum is compared with its own run as a ratio to max(5%, 0.5 mA). A corner past half that limit is swept in full and becomes an anchor, at most three a pad, and a pad still past the limit is left out with its residual, which `sovita predict` then reports.
 
-The V-t tables of a prediction are the part that the trends cannot carry. The delay and edge-time trends of each process are fitted on its transient corners, and the Tcl model (the predicted tables driven by the nearest anchor's K_u and K_d, shifted and stretched to the trend) follows ngspice's playback of the same model within 0.01% of the swing. The trends still miss the held-out transients by 40% to 102% of swing, because the level shifter slows steeply at high VDDIO and low VDD. Where a process's held-out residual is past half the S10 limit, as it is for every process today, `sovita predict` takes the V-t tables and C_comp from five runs of the pad at that corner (four transients and the AC run; 2.8 CPU seconds for sg13g2_IOPadTriOut16mA at fs, 3.25 V, 1.18 V and 50 C on this machine), and says so in the file.
+The V-t tables of a prediction are the part that the trends cannot carry. The delay and edge-time trends of each process are fitted on its transient corners, and the Tcl model (the predicted tables driven by the nearest anchor's K_u and K_d, shifted and stretched to the trend) follows ngspice's playback of the same model within 0.003% of the swing (`surrogate.test` play-second-simulation in the tcltest run of commit 6b72608). The trends still miss the held-out transients by 40.4% to 101.5% of swing (`reports/surrogate.md`), because the level shifter slows steeply at high VDDIO and low VDD. The specification holds predicted waveforms within 5% of the swing at every time point (S10). Where a process's held-out residual is past half that limit, as it is for every process today, `sovita predict` takes the V-t tables and C_comp from five runs of the pad at that corner (four transients and the AC run) and says so in the file.
 
 ## Running the flow
 
@@ -141,41 +145,56 @@ The command prints a line for each run as it finishes or is found in the cache. 
 | `-jobs` | 2 | ngspice runs at once, a whole number from 1 to 999 |
 | `-launch` | none | command prefix put in front of every ngspice run (for example `nice -n 10`) |
 | `-out` | `<build>/ibis/sg13g2_io.ibs` | IBIS file to write |
-| `-corners` | `signoff/sg13g2_io.limits.toml` | corner table of the columns |
+| `-corners` | `signoff/sg13g2_io.limits.toml` | corner table of the columns, in the same TOML form |
 | `-columns` | `typ min max` | columns, which must be exactly typ, min and max |
 
 A prefix given with `-launch` must run ngspice in the current folder and pass its output through, because each run is started in its own worker folder.
 
+The other subcommands take these options. `tclsh bin/sovita help` prints them all on standard output.
+
+| subcommand | option | default | meaning |
+|---|---|---|---|
+| `spice` | `-pad` | none, must be given | pad whose [Model] is written |
+| | `-column` | `typ` | column, typ, min or max |
+| | `-ibis` | `build/ibis/sg13g2_io.ibs` | IBIS file to read |
+| | `-out` | standard output | file of the subcircuit |
+| `surrogate` | `-pads`, `-build`, `-jobs`, `-launch` | as for `ibis` | pads to train, and where and how to run |
+| `predict` | `-pad` | none, must be given | pad to predict |
+| | `-process`, `-vddio`, `-vdd`, `-temp` | none, must be given | corner, in V and C, as plain decimal numbers |
+| | `-build` | `build` | build folder whose `surrogate/<pad>.sur` is read |
+| | `-jobs` | 1 | ngspice runs at once |
+| | `-out` | `<build>/predict/<pad>_<process>_<vddio>_<vdd>_<temp>.ibs` | IBIS file to write |
+
 The call checks its input before the first run, and stops with a message and a non-zero exit status when it finds:
 
-- an unknown option, or an option without a value
+- an unknown subcommand (exit status 2), an unknown option, or an option without a value
 - an unknown pad, or a pad named twice in `-pads`
 - a `-columns` value other than typ, min and max
 - a `-jobs` value that is not a plain whole number from 1 to 999
 - a `-launch` command that is not on the PATH, or no ngspice on the PATH
 - a missing kit (`PDK_ROOT` unset, or no `ihp-sg13g2` under it)
-- a corner table that can't be read, or a corner outside -40 C to 125 C
+- a corner table that can't be read, a corner name given twice, a field missing or unknown, a value that is not a plain decimal number (`1.2.3`, `0x10`), a process other than tt, ss, ff, sf and fs, VDDIO off the 10 mV lattice, or a VDDIO, VDD or temperature outside the range of the specification's own corners (3.0 V to 3.6 V, 1.08 V to 1.32 V, -40 C to 125 C); the message names the file, the corner and the field
 - an IBIS file name that is not lower case with a base name of at most 40 characters and the extension `.ibs`, as the IBIS specification requires in its General Syntax Rules and Guidelines
-- a build folder, output folder or report folder that can't be made or written
+- a build folder, output folder, report folder or folder of the subcircuits that can't be made or written
 
-One call at a time may work in a build folder. The call holds `<build>/sovita.lock` while it runs, and a second call in the same folder is refused with a message that names the running call's process, start time and command. A lock left by a call that has ended is taken over. To run two calls at once, give them different `-build` folders.
+One call of `sovita ibis` or `sovita surrogate` at a time may work in a build folder. The call holds `<build>/sovita.lock` while it runs, and a second call in the same folder is refused with a message that names the running call's process, start time and command. Calls of `sovita predict` may share a build folder with each other, as the unseen bench's do. Each holds `<build>/sovita.predict.<pid>.lock`, and a prediction is refused while `sovita ibis` or `sovita surrogate` runs in the folder, as those are while a prediction runs. A lock left by a call that has ended is taken over. To run other calls at once, give them different `-build` folders.
 
 Each call replaces the file with only the pads that it was given. A pad whose runs fail every retry, or whose tables can't be taken, is left out of the file and named on standard error and in the report, and the call still exits 0. The sign-off's presence figure then fails for that pad if the configuration expects it. If no pad can be modelled, the call writes the report, removes the file of an earlier call so that no bench can judge it, and exits 1.
 
 ## Report
 
-The report is `build/reports/sovita.txt` for the default file `build/ibis/sg13g2_io.ibs`. For any other `-out` file it is written beside the file, as `<name>.txt`. It contains:
+The report is `build/reports/sovita.txt` for the default file `build/ibis/sg13g2_io.ibs`. For any other `-out` file it is written beside the file, as `<name>.txt`, so that such a call leaves the flow's own report, file and subcircuits as they were. It contains:
 
 - the versions of the kit, ngspice and sovita
 - the number of runs, how many were started, found in the cache and failed for good
-- every run that passed on a retry, and every cache entry that was removed and run again
+- every run that passed on a retry entry or on a second run of the same deck, with the reason each earlier attempt failed, and every cache entry that was removed and run again
 - the pads left out, with their reasons
 - the CPU seconds of each stage (netlist, pool, extract, writer, behave)
 - C_comp of the netlist beside the pad capacitance of the kit's Liberty view, as a finding
 - the input thresholds of the I/O pads
 - the cache folder of each run
 
-The C_comp finding compares every column with the Liberty view of the same corner (`sg13g2_io_typ_1p2V_3p3V_25C.lib`, `sg13g2_io_slow_1p08V_3p0V_125C.lib`, `sg13g2_io_fast_1p32V_3p6V_m40C.lib`). The kit's pad netlists hold no wiring and no bond pad, so the netlist's C_comp lacks their capacitance and lies below the Liberty figure. In the run of `reports/first-cells.md`, sg13g2_IOPadTriOut16mA gave 0.1547 pF at typ against 0.2411 pF in the Liberty view. The Liberty views of the output pads give no capacitance on their pad pin, so the report says so in their rows.
+The C_comp finding compares every column with the Liberty view of the same corner (`sg13g2_io_typ_1p2V_3p3V_25C.lib`, `sg13g2_io_slow_1p08V_3p0V_125C.lib`, `sg13g2_io_fast_1p32V_3p6V_m40C.lib`). The kit's pad netlists hold no wiring and no bond pad, so the netlist's C_comp lacks their capacitance and lies below the Liberty figure. In the run of `reports/first-cells.md`, sg13g2_IOPadTriOut16mA gave 0.1547 pF at typ against 0.2411 pF in the Liberty view. The Liberty views of the output pads give no capacitance on their pad pin, so the report says so in their rows. With a `-corners` table whose corner is not one of the kit's three (a skewed process, or other values), the kit has no Liberty view there, and the row says so instead of naming a file.
 
 ## Run cache
 
@@ -187,7 +206,7 @@ The pool sets `PDK=ihp-sg13g2` for every run that it starts, whatever your shell
 
 ## Retries
 
-A run that fails is run again with the next entry of a fixed list of ngspice options.
+A run that does not converge is run again with the next entry of a fixed list of ngspice options. A run counts as not converged when its log holds a convergence message of ngspice (time step too small, singular matrix, gmin or source stepping failed, iteration limit) or one of the decks' own `sovita:` bound messages (a stalled transient, a spent step budget, a DC sweep or AC run short of its points).
 
 | attempt | options |
 |---|---|
@@ -196,6 +215,8 @@ A run that fails is run again with the next entry of a fixed list of ngspice opt
 | 3 | `method=gear itl1=500 itl2=200 itl4=50 gminsteps=20 srcsteps=20` |
 
 A run that passed on a retry shows in the report as `<run> passed on attempt 2 with .options method=gear`, followed by the reason that each earlier attempt failed. A run that fails all three leaves its pad out of the file, and no default value is put in its place.
+
+A run that failed in any other way, because ngspice was killed by a signal (SIGINT, or a launcher's status of 128 plus the signal) or stopped without a convergence message, is run once more with the same deck and never with the next entry, because another method would change its result. If that second run fails too, the run fails for good and its pad is left out. The report shows such a run as `<run> passed on a second run of the same deck`.
 
 ## Running a kept deck by hand
 
@@ -211,16 +232,16 @@ You must set `PDK`, because this machine sets `PDK=sky130A` by default, and with
 
 ## Sign-off
 
-`signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. `make test` runs the tcltest suite (`tests/all.tcl`) and the bench tests, writes the file of the CI sample afresh, and then runs `signoff run signoff/sg13g2_io.toml`. The benches run in a Python environment under `build/venv`, made with `/usr/bin/python3` (3.13) from `benches/requirements.txt`, so the first run needs python3-venv and network access to the Python package registry.
+`signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. `make test` runs the tcltest suite (`tests/all.tcl`) and the bench tests, writes the file of the CI sample afresh in `build/ci`, and then runs `signoff run signoff/sg13g2_io.toml`. Everything that `make test` writes goes into `build/ci`, `build/venv` and the sign-off's own `build/signoff`, and `tests/untouched.tcl` fails the target when any other file under `build` has changed, so your own file and trained surrogate are left as they were. The benches run in a Python environment under `build/venv`, made with `/usr/bin/python3` (3.13) from `benches/requirements.txt`, so the first run needs python3-venv and network access to the Python package registry.
 
-Two benches judge the file at the typ, min and max corners, and a third judges the surrogate at the unseen corners. The tables bench reads it through ecdtools and compares the state sums of its I-V tables with direct sweeps of the kit's pad. The playback bench plays Sovita's behavioural model and pybis2spice's model of each pad against the kit's transistor pad into 50 ohm to ground, 50 ohm to VDDIO and 10 pF, both edges, and its rows hold the largest difference to 5% of the transistor pad's swing. The repairs that pybis2spice's model needs to run in ngspice 45 are printed in the bench's log and listed in `reports/playback.md`. The unseen bench calls `sovita predict` for every expected pad at each unseen corner, compares the predicted state sums with direct sweeps of the kit's pad at every pad voltage where all four predicted tables hold a row (-3.6 V to VDDIO + 3.6 V), and the V-t tables with direct transients, and prints a histogram of the errors of that corner. `make test` trains the surrogate for the sample pads and runs `tests/trained.tcl` before `signoff run`.
+Two benches judge the file at the typ, min and max corners, and a third, the unseen bench (`benches/unseen.py`), judges the surrogate at the five unseen corners of the limits file. Every bench prints a presence figure, `present`, for each expected pad at each corner: 1 when the file (or, for the unseen bench, `sovita predict`) gives the pad's model there and 0 when it does not, and its row requires 1, so a pad that drops out fails. The tables bench reads it through ecdtools and compares the state sums of its I-V tables with direct sweeps of the kit's pad. The playback bench plays Sovita's behavioural model and pybis2spice's model of each pad against the kit's transistor pad into 50 ohm to ground, 50 ohm to VDDIO and 10 pF, both edges, and its rows hold the largest difference to 5% of the transistor pad's swing. The repairs that pybis2spice's model needs to run in ngspice 45 are printed in the bench's log and listed in `reports/playback.md`. The unseen bench calls `sovita predict` for every expected pad at each unseen corner, compares the predicted state sums with direct sweeps of the kit's pad at every pad voltage where all four predicted tables hold a row (-3.6 V to VDDIO + 3.6 V), and the V-t tables with direct transients, and prints a histogram of the errors of that corner. `make test` trains the surrogate for the sample pads in `build/ci` and runs `tests/trained.tcl` before `signoff run`. The benches judge the folder that the `build` entry of `[vars]` names, `build/ci` unless you give another with `-D build=...`.
 
 `signoff/pending` lists the open items, and a run that fails only on those ends SIGNOFF OPEN. `signoff run` compares `signoff/sg13g2_io.limits.toml` with its master in the project's shared folder, so your clone needs `../shared` beside it. Without it, `signoff run` prints `N/A lock`.
 
-CI runs `.ci/run`, which installs the packages, prints the open items, fails when an accuracy row stands on the pending list, and calls `make test`. The CI sample is sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA, the `pads` entry of `[vars]` in `signoff/sg13g2_io.toml`. `make release` writes all nine pads and judges them as a variant of the same configuration:
+CI runs `.ci/run`, which installs the packages, prints the open items, fails when an accuracy row stands on the pending list, and calls `make test`. The CI sample is sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA, the `pads` entry of `[vars]` in `signoff/sg13g2_io.toml`. `make release` writes and trains all nine pads in `build` and judges them as a variant of the same configuration:
 
 ```
-signoff run signoff/sg13g2_io.toml -D pads="sg13g2_IOPadOut4mA ... sg13g2_IOPadInOut30mA"
+signoff run signoff/sg13g2_io.toml -D pads="sg13g2_IOPadOut4mA ... sg13g2_IOPadInOut30mA" -D build=build
 ```
 
 
@@ -244,6 +265,7 @@ A call on several pads and `signoff run` take minutes, so run them in the backgr
 | `sovita surrogate` of the CI sample in that run, 2 workers | 488 runs started, 739.4 CPU seconds |
 | the unseen bench of the CI sample in that run, five corners | 104.9 CPU seconds |
 | `make release JOBS=6`, commit 792bd55, `sovita surrogate` of all nine pads | 976 runs started, 1723.9 CPU seconds |
+| `sovita surrogate -pads sg13g2_IOPadOut4mA -jobs 2` from an empty build folder, this machine loaded by the tcltest suite, commit 0b4a282 with the changes of e768d33 | 178 runs started, 412.0 CPU seconds, 229 s wall |
 
 ## Known limits
 

@@ -10,7 +10,7 @@ Each finding of the design review of the pad model flow is listed here with the 
 | DR4 | the DC sweep does not reach the supply-referenced rows | closed | every corner is swept from -4.2 V to 7.2 V; `kit.test` dr4-pullup-top-row shows that the min column's [Pullup] row at 7.2 V is the swept point at -4.2 V |
 | DR5 | an unseen corner sits on training values | closed | `surrogate.test` training-disjoint reads the unseen corners through the include of `signoff/sg13g2_io.toml` and finds no value of VDDIO, VDD or temperature that the training set holds; training-clash shows that a corner on a training value is named. Promotion only adds lattice corners, so it cannot break this, and `build/surrogate/training.txt` lists the corners of every run |
 | DR6 | the playback cannot catch currents written in mA | not built yet | the planted faults are not written (`sovita:unbuilt:fault/*`). The playback bench is built, and the fault of currents in mA must name the tables row |
-| DR7 | a killed or failed run poisons the cache | closed | every run goes through the deck-hash cache. A run is checked in its worker folder and moved into `build/cache/<hash>/` with one rename, a failure is never filed, and an entry that fails the checks when it is read is removed and run again. The key holds the deck text, the digests of its includes and of the kit's OSDI files, the `.spiceinit` text, `PDK`, `PDK_ROOT` and the ngspice version, and a cut raw file is refused (`spice.test` raw-truncated). Tests in `pool.test`: cache-truncated, cache-stale-include, cache-other-pdk-key, cache-other-pdk-entry, cache-unreadable-entry, cache-failure-not-filed, cache-killed-run, cache-filed-meanwhile, cache-hit, cache-retry-hit. Tests in `command.test`: command-damaged-cache, command-repeat, command-bad-input-cache |
+| DR7 | a killed or failed run poisons the cache | closed | every run goes through the deck-hash cache. A run is checked in its worker folder and moved into `build/cache/<hash>/` with one rename, a failure is never filed, and an entry that fails the checks when it is read is removed and run again. The key holds the deck text, the digests of its includes and of the kit's OSDI files, the `.spiceinit` text, `PDK`, `PDK_ROOT` and the ngspice version, and a cut raw file is refused (`spice.test` raw-truncated). Tests in `pool.test`: cache-truncated, cache-stale-include, cache-other-pdk-key, cache-other-pdk-entry, cache-unreadable-entry, cache-failure-not-filed, cache-killed-run, cache-filed-meanwhile, cache-hit, cache-retry-hit. Tests in `command.test`: command-damaged-cache, command-repeat, command-bad-input-cache. A run killed by a signal is run once more with the same deck and never takes the next retry entry, whose method would change the result (`pool.test` pool-interrupted, pool-killed-status, pool-error-repeat; `command.test` command-interrupted-run, where the file after a SIGINT to one transient equals the clean call's) |
 | DR8 | a stalled run hangs the flow | closed | every limit is a count. The transient deck holds the stall rule and a budget of 6 x 500 accepted points (`kit.test` stall-rule-past, stall-rule-inside and stall-kit-diodes). Every deck switches off ngspice's transient operating point, which has no count limit, and each DC sweep and AC run checks its own point count and stops with a `sovita:` message when it falls short (`kit.test` dc-floating-bound and ac-floating-bound, on sg13g2_IOPadInOut16mA at min with `sub!` left floating). The pool fails a run whose raw file lacks a point (`pool.test` pool-short-output), and its wakes are bounded by the runs it starts (`pool.test` pool-events-bounded) |
 | DR9 | every ngspice run takes two threads | closed | every deck sets `set num_threads=1`; `kit.test` cpu-one-thread holds a DC deck's CPU time to 1.2 times its wall time |
 | DR10 | the budget was counted from two-thread times | closed for the flow and the surrogate | `build/reports/sovita.txt` gives the CPU seconds of each stage of every call, and `make bench` reports the runs started, the runs found in the cache and the CPU seconds of a cold call, a repeated call and a cold call with one worker (`reports/pool-and-cache.md`). `make bench` also trains the surrogate from an empty build folder and runs the full sweeps that the same pads need at the five unseen corners, with the runs and CPU seconds of each (`reports/surrogate.md`) |
@@ -24,6 +24,6 @@ Each finding of the design review of the pad model flow is listed here with the 
 
 ## Stall rule and step budget
 
-The stall rule of DR8 stops a transient whose last 500 accepted points moved the time by less than 1 ps. It is checked in the control block of `decks/vt.sp`, which pauses the run every 500 points, so it counts points and never seconds. The crawl that DR8 describes was run here (sg13g2_IOPadTriOut16mA, min column, rising edge into 50 ohm to ground, the kit's diodes): it advanced about 16 ps every 500 points, so the 1 ps rule alone does not stop it. The step budget does. `kit.test` holds the rule itself at its limit: 500 steps of 1.9 fs (0.95 ps in all) stop the run as stalled, and 500 steps of 2.1 fs (1.05 ps) do not. A healthy transient of this flow takes about 570 points, and the budget is 6 x 500 points (the first 500 and five more rounds), which stops the crawl (`kit.test` stall-kit-diodes).
+The stall rule of DR8 stops a transient whose last 500 accepted points moved the time by less than 1 ps. It is checked in the control block of `decks/vt.sp`, which pauses the run every 500 points, so it counts points and never seconds. The crawl that DR8 describes advances about 16 ps every 500 points with the kit's diodes at 125 C (the figure of "Sovita pad models", section "V-t tables, ramp and C_comp"), so the 1 ps rule alone does not stop it. The step budget does, and `kit.test` stall-kit-diodes runs that case (sg13g2_IOPadTriOut16mA, min column, rising edge into 50 ohm to ground, the kit's diodes). `kit.test` holds the rule itself at its limit: 500 steps of 1.9 fs (0.95 ps in all) stop the run as stalled, and 500 steps of 2.1 fs (1.05 ps) do not. The budget is 6 x 500 points (the first 500 and five more rounds), against about 570 points for a healthy transient of this flow (the same section).
 
-A DC sweep with the I/O pads' `sub!` left floating showed why the DC and AC runs need a bound of their own. On sg13g2_IOPadInOut16mA at min its first point made the matrix singular, dynamic gmin stepping, gmin stepping and source stepping all failed, and ngspice 45 fell back to its transient operating point, which was still on that point after 12 and 15 minutes of CPU time in two runs that were stopped. With the transient operating point switched off, the same sweep fails after about 100 iterations, in about 0.5 s of CPU time an attempt. Healthy sweeps of 1141 points took 2445 to 2791 iterations in all (about 2.3 a point) in 12 runs, and none reached the transient operating point. Every deck now ties `sub!` to ground, so this case is run only by the test.
+A DC sweep with the I/O pads' `sub!` left floating showed why the DC and AC runs need a bound of their own. On sg13g2_IOPadInOut16mA at min its first point makes the matrix singular, dynamic gmin stepping, gmin stepping and source stepping all fail, and ngspice 45 then falls back to its transient operating point, which has no count limit. With the transient operating point switched off, every retry of the same sweep stops after 0 of 1141 points (`kit.test` dc-floating-bound, in the tcltest run of commit 6b72608). Every deck now ties `sub!` to ground, so this case is run only by the test.
