@@ -158,6 +158,7 @@ proc ::sovita::plan::readCorners {path} {
         if {$process ni {tt ss ff sf fs}} {
             error "$path: corner $name has process '$process', which the kit does not have (one of tt ss ff sf fs)"
         }
+
         # Keep the text as written, so that the file shows it, unless Tcl would read it as octal
         foreach key {vdd temp vddio} {
             set text [dict get $entry $key]

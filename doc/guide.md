@@ -16,7 +16,7 @@ Each [Model] contains C_comp, [Temperature Range], [Voltage Range] (VDDIO), [Pul
 
 ## Corners
 
-The columns are the kit's own corners, read from `signoff/sg13g2_io.limits.toml`. That file is locked (see Sign-off), and it also holds the five unseen corners at which the unseen bench judges the surrogate (see Surrogate).
+The columns are the kit's own corners, read from `signoff/sg13g2_io.limits.toml`. That file is locked (see Sign-off), and it also holds the five unseen corners at which the unseen bench, `benches/unseen.py`, judges the surrogate (see Surrogate and Sign-off).
 
 | column | process | VDDIO (V) | VDD (V) | temperature (C) |
 |---|---|---|---|---|
@@ -179,7 +179,7 @@ The call checks its input before the first run, and stops with a message and a n
 
 One call of `sovita ibis` or `sovita surrogate` at a time may work in a build folder. The call holds `<build>/sovita.lock` while it runs, and a second call in the same folder is refused with a message that names the running call's process, start time and command. Calls of `sovita predict` may share a build folder with each other, as the unseen bench's do. Each holds `<build>/sovita.predict.<pid>.lock`, and a prediction is refused while `sovita ibis` or `sovita surrogate` runs in the folder, as those are while a prediction runs. A lock left by a call that has ended is taken over. To run other calls at once, give them different `-build` folders.
 
-Each call replaces the file with only the pads that it was given. A pad whose runs fail every retry, or whose tables can't be taken, is left out of the file and named on standard error and in the report, and the call still exits 0. The sign-off's presence figure then fails for that pad if the configuration expects it. If no pad can be modelled, the call writes the report, removes the file of an earlier call so that no bench can judge it, and exits 1.
+Each call replaces the file with only the pads that it was given. A pad whose runs fail every retry, or whose tables can't be taken, is left out of the file and named on standard error and in the report, and the call still exits 0. The sign-off's presence figure of that pad (see Sign-off) then fails if the configuration expects the pad. If no pad can be modelled, the call writes the report, removes the file of an earlier call so that no bench can judge it, and exits 1.
 
 ## Report
 
