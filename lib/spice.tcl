@@ -1,7 +1,6 @@
 # ngspice decks and raw files
 
 package require Tcl 8.6
-package require sha256
 
 namespace eval ::sovita::spice {
     variable home [file dirname [file dirname [file normalize [info script]]]]
@@ -246,8 +245,10 @@ proc ::sovita::spice::convergence {text} {
     return ""
 }
 
+# SHA-256 of a text, taken by sha256sum, because tcllib's sha256 in Tcl took 6.7 s on a
+# surrogate file of 1 MB, once for every sovita predict
 proc ::sovita::spice::digest {text} {
-    return [::sha2::sha256 -hex $text]
+    return [lindex [exec sha256sum << $text] 0]
 }
 
 package provide sovita::spice 0.1

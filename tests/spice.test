@@ -124,4 +124,41 @@ test optran-past {an attempt past the end of the retry list fails} -body {
     ::sovita::spice::optran [llength $::sovita::spice::retries]
 } -returnCodes error -match glob -result {no retry 3 (the list has 3)}
 
+test digest-known {the digest of "abc" and of an empty text are the SHA-256 values of FIPS 180-2 and of no input} -body {
+    list [::sovita::spice::digest abc] [::sovita::spice::digest ""]
+} -result {ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad e3b0c44298fc1c149afbf4c8996fb92427ae41e4649b934ca495991b7852b855}
+
+test convergence-lines {convergence messages of ngspice and of the decks' bounds are found, other failures are not} -body {
+    set said {}
+    foreach line {
+        "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09"
+        "Warning: singular matrix:  check node pad"
+        "Warning: gmin stepping failed"
+        "sovita: stalled at 1e-09 s, less than 1 ps in the last 500 points"
+        "sovita: the Z sweep stopped after 12 of 1141 points"
+        "Error: unknown subckt: x1 nokit_pad"
+        "Reference value :  3.34855e-08"
+        ""
+    } {
+        lappend said [expr {[::sovita::spice::convergence "Circuit: deck\n$line\n"] ne ""}]
+    }
+    set said
+} -result {1 1 1 1 1 0 0 0}
+
+test decimal-plain {a plain decimal is read as written, with a leading zero read as decimal} -body {
+    lmap text {25 -20 +3.5 .5 5. 010} {::sovita::spice::decimal -temp $text}
+} -result {25.0 -20.0 3.5 0.5 5.0 10.0}
+
+test decimal-refused {hexadecimal, NaN, padded, exponent and empty values are refused with the option's name} -body {
+    lmap text {0x10 NaN { 25 } 1e3 {} --1} {catch {::sovita::spice::decimal -temp $text} message; set message}
+} -result {{-temp takes a plain decimal number, not '0x10'} {-temp takes a plain decimal number, not 'NaN'} {-temp takes a plain decimal number, not ' 25 '} {-temp takes a plain decimal number, not '1e3'} {-temp takes a plain decimal number, not ''} {-temp takes a plain decimal number, not '--1'}}
+
+test option-values {an option left without a value is named, whether it is last or followed by another option} -body {
+    set defaults {-pad {} -temp {}}
+    lmap arguments {{-temp} {-temp -pad x} {-pad x -temp -20} {-frob 1}} {
+        catch {::sovita::spice::optionValues $defaults $arguments} message
+        set message
+    }
+} -result {{option -temp has no value} {option -temp has no value} {-pad x -temp -20} {unknown option -frob (known: -pad, -temp)}}
+
 cleanupTests
