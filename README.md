@@ -65,6 +65,7 @@ tclsh bin/sovita predict -pad sg13g2_IOPadOut4mA -process tt -vddio 3.15 -vdd 1.
 | `make test` in `.ci/run` on a clean clone of main, commit f931bea, this machine (8 cores) | 318 s wall, of which 54 ngspice runs of the CI sample took 90 CPU seconds and the playback bench 85 |
 | `make test` in `.ci/run` on a clean clone of main, commit eb64445, this machine (8 cores) | 582 s wall, of which the surrogate of the CI sample took 739.4 CPU seconds (488 runs started) and the unseen bench 104.9 |
 | `sovita surrogate` of the CI sample from an empty build folder, 2 workers, commit ad6e483 (`reports/surrogate.md`) | 546 runs, 759.8 CPU seconds, 398 s wall |
+| `.ci/run` on a clean clone of main, commit 192b5a1, this machine (8 cores) | 28 min 34 s wall, `make test` 1706 s, surrogate of the CI sample 2136.5 CPU seconds (488 runs started), unseen bench 313.3 CPU seconds, playback bench 105.7 CPU seconds; the one-thread deck of `kit.test` cpu-one-thread took 6.93 s against 3.90 s in `reports/first-cells.md`, so ngspice ran slower on the machine that day |
 | `sovita surrogate -pads sg13g2_IOPadOut4mA -jobs 2` from an empty build folder, this machine loaded by the tcltest suite, commit 0b4a282 with the changes of e768d33 | 178 runs, 412.0 CPU seconds, 229 s wall |
 
 A call on several pads and `make test` take minutes, so run them in the background.

@@ -265,6 +265,9 @@ A call on several pads and `signoff run` take minutes, so run them in the backgr
 | `sovita surrogate` of the CI sample in that run, 2 workers | 488 runs started, 739.4 CPU seconds |
 | the unseen bench of the CI sample in that run, five corners | 104.9 CPU seconds |
 | `make release JOBS=6`, commit 792bd55, `sovita surrogate` of all nine pads | 976 runs started, 1723.9 CPU seconds |
+| `.ci/run` on a clean clone of main, commit 192b5a1 (8 cores) | 28 min 34 s wall, `make test` 1706 s |
+| `sovita surrogate` of the CI sample in that run, 2 workers | 488 runs started, 2136.5 CPU seconds, with ngspice slower on the machine that day (`signoff/pending`, `sovita:budget/ci-cpu`) |
+| the unseen bench and the playback bench of the CI sample in that run | 313.3 and 105.7 CPU seconds |
 | `sovita surrogate -pads sg13g2_IOPadOut4mA -jobs 2` from an empty build folder, this machine loaded by the tcltest suite, commit 0b4a282 with the changes of e768d33 | 178 runs started, 412.0 CPU seconds, 229 s wall |
 
 ## Known limits
