@@ -327,6 +327,30 @@ test load-garbled {a file that is not a surrogate file is refused} -body {
     ::sovita::surrogate::load $folder sg13g2_IOPadOut4mA
 } -returnCodes error -match glob -result {*sg13g2_IOPadOut4mA.sur has no digest line, so it was not written by this sovita or was changed; train again}
 
+test report-retries {a pad's report lists the runs that needed a retry entry or a second run, as the flow's report does} -body {
+    set results [dict create \
+        sg13g2_IOPadOut4mA.typ.iv {status ok attempt 1 repeats 0 options {.options method=gear} notes {{attempt 1: ngspice exited with status 6: sovita: the Z sweep stopped after 12 of 1141 points}}} \
+        sg13g2_IOPadOut4mA.typ.ccomp {status ok attempt 0 repeats 1 options {* first attempt, default options} notes {{attempt 1: ngspice was killed by SIGINT; run again with the same deck, because the log shows no convergence failure}}} \
+        sg13g2_IOPadOut4mA.min.iv {status ok attempt 0 repeats 0 options {* first attempt, default options} notes {}}]
+    set lines [::sovita::flow::retryLines $results]
+    set text [::sovita::surrogate::padReport sg13g2_IOPadOut4mA {} {} {} {total 3 started 3 cached 0} 12.5 1 $lines]
+    lrange [split $text \n] 3 8
+} -result {{  runs that needed a retry entry or a second run:} {    sg13g2_IOPadOut4mA.typ.iv passed on attempt 2 with .options method=gear} {    sg13g2_IOPadOut4mA.typ.iv attempt 1: ngspice exited with status 6: sovita: the Z sweep stopped after 12 of 1141 points} {    sg13g2_IOPadOut4mA.typ.ccomp passed on a second run of the same deck} {    sg13g2_IOPadOut4mA.typ.ccomp attempt 1: ngspice was killed by SIGINT; run again with the same deck, because the log shows no convergence failure} {}}
+
+test report-merge {the merged report and training set hold every pad trained in the folder, in the order of the pads, so a call on one pad keeps the others} -body {
+    set merged [file join $folder merged]
+    file delete -force $merged
+    foreach pad {sg13g2_IOPadInOut30mA sg13g2_IOPadOut4mA} {
+        writeFile [file join $merged $pad.report.txt] "$pad: trained\n"
+        writeFile [file join $merged $pad.training.txt] "$pad\n  corner\n"
+    }
+    ::sovita::surrogate::merge $merged
+    writeFile [file join $merged sg13g2_IOPadOut4mA.report.txt] "sg13g2_IOPadOut4mA: trained again\n"
+    ::sovita::surrogate::merge $merged
+    list [lsearch -all -inline -glob [split [readFile [file join $merged report.txt]] \n] sg13g2_*] \
+        [lsearch -all -inline -glob [split [readFile [file join $merged training.txt]] \n] sg13g2_*]
+} -result {{{sg13g2_IOPadOut4mA: trained again} {sg13g2_IOPadInOut30mA: trained}} {sg13g2_IOPadOut4mA sg13g2_IOPadInOut30mA}}
+
 test sparse-deck {the sparse deck runs LOW and Z at each table voltage and HIGH and Z at VDDIO less it} -body {
     set corner [::sovita::surrogate::corner ss 3.0 1.32 -40]
     set deck [::sovita::surrogate::sparseDeck sg13g2_IOPadOut4mA $corner {-1.0 2.0} {netlist /n.spi diodes {}} 0]
