@@ -150,6 +150,12 @@ proc ::sovita::flow::lockOwner {path} {
     return ""
 }
 
+# Refusal of a call while the owner of a lock runs
+proc ::sovita::flow::busy {build found what} {
+    lassign $found owner start time command
+    error "$what runs in $build (process $owner, since $time: $command); wait for it to end or give another -build folder"
+}
+
 proc ::sovita::flow::lockText {command} {
     return [list [pid] [started [pid]] [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}] $command]\n
 }
@@ -171,15 +177,13 @@ proc ::sovita::flow::lock {build command} {
                     continue
                 }
                 file delete $path
-                lassign $found owner start time ownerCommand
-                error "sovita predict runs in $build (process $owner, since $time: $ownerCommand); wait for it to end or give another -build folder"
+                busy $build $found "sovita predict"
             }
             return $path
         }
         set found [lockOwner $path]
         if {$found ne ""} {
-            lassign $found owner start time ownerCommand
-            error "another sovita call runs in $build (process $owner, since $time: $ownerCommand); wait for it to end or give another -build folder"
+            busy $build $found "another sovita call"
         }
         file delete $path
     }
@@ -192,16 +196,16 @@ proc ::sovita::flow::share {build command} {
     set path [file join $build sovita.predict.[pid].lock]
     ::sovita::spice::writeText $path [lockText $command]
     set other [file join $build sovita.lock]
-    if {[file exists $other]} {
-        if {[catch {lockOwner $other} found]} {
-            file delete $path
-            error $found
-        }
-        if {$found ne ""} {
-            file delete $path
-            lassign $found owner start time ownerCommand
-            error "another sovita call runs in $build (process $owner, since $time: $ownerCommand); wait for it to end or give another -build folder"
-        }
+    if {![file exists $other]} {
+        return $path
+    }
+    if {[catch {lockOwner $other} found]} {
+        file delete $path
+        error $found
+    }
+    if {$found ne ""} {
+        file delete $path
+        busy $build $found "another sovita call"
     }
     return $path
 }

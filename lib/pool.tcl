@@ -294,26 +294,23 @@ proc ::sovita::pool::Finish {worker status} {
     # Only a run that did not converge takes the next retry entry. A run killed by a signal,
     # or one that failed for another reason, runs the same deck once more, because another
     # method would change its result.
-    set notes [dict get $job notes]
     set converge [expr {[Killed $status] ? "" : [::sovita::spice::convergence $log]}]
+    set note "attempt [expr {$attempt + 1}]: $problem"
     if {$converge ne "" && $attempt + 1 < [llength $::sovita::spice::retries]} {
-        lappend notes "attempt [expr {$attempt + 1}]: $problem"
-        dict set job notes $notes
+        dict lappend job notes $note
         dict set job attempt [expr {$attempt + 1}]
         set state(queue) [linsert $state(queue) 0 $job]
         Report "retry $id: $problem"
         return
     }
     if {$converge eq "" && [dict get $job repeats] == 0} {
-        lappend notes "attempt [expr {$attempt + 1}]: $problem; run again with the same deck, because the log shows no convergence failure"
-        dict set job notes $notes
+        dict lappend job notes "$note; run again with the same deck, because the log shows no convergence failure"
         dict set job repeats 1
         set state(queue) [linsert $state(queue) 0 $job]
         Report "again $id: $problem"
         return
     }
-    lappend notes "attempt [expr {$attempt + 1}]: $problem"
-    dict set job notes $notes
+    dict lappend job notes $note
     Fail $job $problem
 }
 

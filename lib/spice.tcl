@@ -222,27 +222,27 @@ proc ::sovita::spice::vector {raw name} {
     return [dict get $raw $name]
 }
 
-# Error lines of an ngspice log
-proc ::sovita::spice::logErrors {text} {
-    variable errorPattern
+# Lines of an ngspice log that match a pattern, trimmed
+proc ::sovita::spice::logLines {pattern text} {
     set found {}
     foreach line [split $text \n] {
-        if {[regexp $errorPattern $line]} {
+        if {[regexp $pattern $line]} {
             lappend found [string trim $line]
         }
     }
     return $found
 }
 
+# Error lines of an ngspice log
+proc ::sovita::spice::logErrors {text} {
+    variable errorPattern
+    return [logLines $errorPattern $text]
+}
+
 # First line of an ngspice log that shows a convergence failure, or ""
 proc ::sovita::spice::convergence {text} {
     variable convergencePattern
-    foreach line [split $text \n] {
-        if {[regexp $convergencePattern $line]} {
-            return [string trim $line]
-        }
-    }
-    return ""
+    return [lindex [logLines $convergencePattern $text] 0]
 }
 
 # SHA-256 of a text, taken by sha256sum, because tcllib's sha256 in Tcl took 6.7 s on a
