@@ -7,15 +7,18 @@ namespace eval ::sovita::cache {
     variable digests
     variable closures
     variable setting {}
+    variable base {}
 }
 
 # Settings of this call that every key holds
-proc ::sovita::cache::begin {} {
+proc ::sovita::cache::begin {{build {}}} {
     variable digests
     variable closures
     variable setting
+    variable base
     array unset digests
     array unset closures
+    set base [expr {$build eq "" ? "" : [file normalize $build]}]
 
     set spiceinit [dict get [::sovita::spice::kit] spiceinit]
     set lines [list "spiceinit [::sovita::spice::digest [::sovita::spice::readText $spiceinit]]"]
@@ -140,13 +143,23 @@ proc ::sovita::cache::hashes {folder texts} {
     return $found
 }
 
-# Key of each deck, as a dict of hash and manifest
+# Text of a key with the build folder's path left out. Files in the build folder are
+# keyed by their digests, so a copy of the folder elsewhere finds the same entries.
+proc ::sovita::cache::portable {text} {
+    variable base
+    if {$base eq ""} {
+        return $text
+    }
+    return [string map [list "$base/" {$build/}] $text]
+}
+
+# Key of each deck, as a dict of hash, manifest and the whole text that was hashed
 proc ::sovita::cache::keys {scratch decks} {
-    set manifests [lmap deck $decks {manifest $deck}]
-    set texts [lmap deck $decks manifest $manifests {string cat $manifest "\n\n" $deck}]
+    set manifests [lmap deck $decks {portable [manifest $deck]}]
+    set texts [lmap deck $decks manifest $manifests {string cat $manifest "\n\n" [portable $deck]}]
     set found {}
-    foreach hash [hashes $scratch $texts] manifest $manifests {
-        lappend found [dict create hash $hash manifest $manifest]
+    foreach hash [hashes $scratch $texts] manifest $manifests text $texts {
+        lappend found [dict create hash $hash manifest $manifest text $text]
     }
     return $found
 }
@@ -176,10 +189,19 @@ proc ::sovita::cache::entryProblem {entry key deck check} {
             return "it has no readable $name"
         }
     }
-    if {[::sovita::spice::readText [file join $entry key.txt]] ne [dict get $key manifest]} {
-        return "it was made with other includes, settings or ngspice"
-    }
-    if {[::sovita::spice::readText [file join $entry deck.sp]] ne $deck} {
+    set stored [::sovita::spice::readText [file join $entry key.txt]]
+    if {![dict exists $key text]} {
+        if {$stored ne [dict get $key manifest]} {
+            return "it was made with other includes, settings or ngspice"
+        }
+        if {[::sovita::spice::readText [file join $entry deck.sp]] ne $deck} {
+            return "its deck differs"
+        }
+    } elseif {$stored ne [dict get $key text]} {
+        set manifest [dict get $key manifest]
+        if {[string range $stored 0 [string length $manifest]] ne "$manifest\n"} {
+            return "it was made with other includes, settings or ngspice"
+        }
         return "its deck differs"
     }
     set meta [::sovita::spice::readText [file join $entry meta.txt]]
@@ -192,7 +214,7 @@ proc ::sovita::cache::entryProblem {entry key deck check} {
 # Move a checked run folder into the cache with one rename
 proc ::sovita::cache::store {root folder key} {
     set entry [file join $root [dict get $key hash]]
-    ::sovita::spice::writeText [file join $folder key.txt] [dict get $key manifest]
+    ::sovita::spice::writeText [file join $folder key.txt] [expr {[dict exists $key text] ? [dict get $key text] : [dict get $key manifest]}]
     file mkdir $root
 
     # Tcl's file rename would move the folder into an entry that exists, so rename(2) is called through mv -T

@@ -85,7 +85,7 @@ proc ::sovita::pool::run {build jobs args} {
     }
 
     # Key every attempt of every job, then take what the cache holds
-    ::sovita::cache::begin
+    ::sovita::cache::begin $build
     set prepared [Prepare $jobs]
     foreach job $prepared {
         if {[dict exists $job problem]} {

@@ -184,6 +184,25 @@ test cache-stale-include {an entry made before an included file changed is not u
     list [dict get $counts started] [current [dict get $first included]] [current [dict get $second included]]
 } -result {1 0.001 0.004}
 
+test cache-moved-build {a copy of the build folder at another path finds the entries of runs that include its files} -body {
+    proc partDeck {path attempt} {
+        return "* deck with a part in the build folder\nVpad pad 0 1\n.include $path\n.control\nset num_threads=1\nset filetype=binary\ndc Vpad 1 1 1\nwrite r.raw i(Vpad)\nquit 0\n.endc\n.end\n"
+    }
+    set first [file join $build moved first]
+    set second [file join $build moved second]
+    file delete -force [file dirname $first]
+    writeFile [file join $first netlist part.spi] "R2 pad 0 500\n"
+    lassign [::sovita::pool::run $first [list [job part [list partDeck [file join $first netlist part.spi]]]] -quiet 1] \
+        results counts
+    file copy $first $second
+    set jobs [list [job part [list partDeck [file join $second netlist part.spi]]]]
+    lassign [::sovita::pool::run $second $jobs -quiet 1] copied copiedCounts
+    writeFile [file join $second netlist part.spi] "R2 pad 0 250\n"
+    lassign [::sovita::pool::run $second $jobs -quiet 1] changed changedCounts
+    list [dict get $counts started] [dict get $copiedCounts started] [dict get $copiedCounts cached] \
+        [current [dict get $copied part]] [dict get $changedCounts started] [current [dict get $changed part]]
+} -result {1 0 1 0.002 1 0.004}
+
 test cache-other-pdk-key {the same deck under another PDK has another key, so its entry is never found} -body {
     set deck [resistorDeck 6000 0]
     set here [lindex [::sovita::cache::keys [file join $build keys] [list $deck]] 0]
