@@ -34,6 +34,7 @@ unit: venv
 # CI sample, written afresh and signed off
 signoff: venv
 	tclsh bin/sovita ibis -pads "$(SAMPLE)" -jobs $(JOBS) -build $(CI)
+	tclsh tests/written.tcl $(CI) $(firstword $(SAMPLE))
 	rm -rf $(CI)/surrogate
 	tclsh bin/sovita surrogate -pads "$(SAMPLE)" -jobs $(JOBS) -build $(CI)
 	tclsh tests/trained.tcl $(CI) $(firstword $(SAMPLE))

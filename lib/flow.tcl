@@ -8,6 +8,7 @@ package require sovita::cache
 package require sovita::pool
 package require sovita::extract
 package require sovita::ibis
+package require sovita::checks
 package require sovita::behave
 
 namespace eval ::sovita::flow {}
@@ -269,6 +270,26 @@ proc ::sovita::flow::Run {options} {
     }
     dict set stages extract [expr {[cpuSeconds] - $cpu}]
 
+    # Monotonic states, load-line end points and the drive finding, pad by pad
+    set cpu [cpuSeconds]
+    set comments [dict create]
+    set findings {}
+    foreach pad $pads {
+        if {![dict exists $data $pad]} {
+            continue
+        }
+        if {[catch {::sovita::checks::pad $pad [dict get $data $pad] $corners} checked]} {
+            dict set leftOut $pad "its tables fail the writer's checks: $checked"
+            dict unset data $pad
+            continue
+        }
+        dict set data $pad [dict get $checked data]
+        dict set comments $pad [dict get $checked comments]
+        lappend findings {*}[dict get $checked lines]
+    }
+    say "checks: [llength [dict keys $data]] pads checked, [llength [lsearch -all $findings {* warning: *}]] warnings"
+    dict set stages checks [expr {[cpuSeconds] - $cpu}]
+
     # Name every pad left out on standard error as well as in the report
     set cpu [cpuSeconds]
     set written [lmap pad $pads {expr {[dict exists $data $pad] ? $pad : [continue]}}]
@@ -277,13 +298,13 @@ proc ::sovita::flow::Run {options} {
     }
     set versions [versions]
     if {$written eq ""} {
-        noneWritten $report $out $versions $leftOut $results $counts $stages $data
+        noneWritten $report $out $versions $leftOut $results $counts $stages $data $findings
     }
     set notes [list \
         "The transient runs load a copy of the kit's diodes.lib in which the transit time of the dantenna and dpantenna model cards is zero. With the kit's value ngspice 45 stops the pad transients with a time step too small. The pads stay within their rails into every fixture, so the diodes store no diffusion charge there." \
-        "I-V tables are taken from 10 mV DC sweeps at exact grid points, clamps measured with the driver off and subtracted. The tables are not yet made monotonic per state, and the load-line end points are not yet checked." \
+        "I-V tables are taken from 10 mV DC sweeps at exact grid points, clamps measured with the driver off and subtracted. The Z, HIGH and LOW sums of the tables, as a reader interpolates them, are made monotonic per state by a least-squares fit, Z first, and never per curve. The report of the call gives each correction with its size and the load-line end points of every V-t table." \
         "The package is written as zero, because the models are of the bare die."]
-    ::sovita::spice::writeText $out [::sovita::ibis::document [file tail $out] $written $data $corners $notes $versions]
+    ::sovita::spice::writeText $out [::sovita::ibis::document [file tail $out] $written $data $corners $notes $versions ibis $comments]
     say "writer: [file tail $out] holds [llength $written] of [llength $pads] pads"
     dict set stages writer [expr {[cpuSeconds] - $cpu}]
 
@@ -301,21 +322,21 @@ proc ::sovita::flow::Run {options} {
     if {[dict size $failed] > 0} {
         set written $modelled
         if {$written eq ""} {
-            noneWritten $report $out $versions $leftOut $results $counts $stages $data
+            noneWritten $report $out $versions $leftOut $results $counts $stages $data $findings
         }
-        ::sovita::spice::writeText $out [::sovita::ibis::document [file tail $out] $written $data $corners $notes $versions]
+        ::sovita::spice::writeText $out [::sovita::ibis::document [file tail $out] $written $data $corners $notes $versions ibis $comments]
         say "writer: [file tail $out] written again with [llength $written] of [llength $pads] pads"
     }
     say "behave: [expr {[llength $written] * [llength $columns]}] subcircuits in $behave"
     dict set stages behave [expr {[cpuSeconds] - $cpu}]
 
-    report $report $out $versions $written $leftOut $results $counts $stages $data
+    report $report $out $versions $written $leftOut $results $counts $stages $data $findings
     return [dict create written $written leftOut $leftOut file $out report $report stages $stages counts $counts]
 }
 
 # Report of a call that modelled no pad, with the old file removed so that no bench judges it
-proc ::sovita::flow::noneWritten {path out versions leftOut results counts stages data} {
-    report $path $out $versions {} $leftOut $results $counts $stages $data
+proc ::sovita::flow::noneWritten {path out versions leftOut results counts stages data {findings {}}} {
+    report $path $out $versions {} $leftOut $results $counts $stages $data $findings
     file delete $out
     error "no pad could be modelled, so no IBIS file was written and [file tail $out] was removed"
 }
@@ -400,7 +421,7 @@ proc ::sovita::flow::retryLines {results} {
 }
 
 # Short text report of the call
-proc ::sovita::flow::report {path out versions written leftOut results counts stages data} {
+proc ::sovita::flow::report {path out versions written leftOut results counts stages data {findings {}}} {
     set lines [list "sovita ibis report for [file tail $out]" ""]
     dict for {name version} $versions {
         lappend lines [format "%-8s %s" $name $version]
@@ -425,6 +446,13 @@ proc ::sovita::flow::report {path out versions written leftOut results counts st
     lappend lines "" "CPU seconds per stage:"
     dict for {stage seconds} $stages {
         lappend lines [format "  %-8s %8.1f" $stage $seconds]
+    }
+
+    lappend lines "" "Writer's checks: corrections of the monotonic state sums with their size, warnings that are\
+        written as comments at their model, the worst load-line end point of each pad in % of its\
+        table's swing (flagged beyond $::sovita::checks::endpointLimit%), and the drive finding:"
+    foreach line $findings {
+        lappend lines "  $line"
     }
 
     lappend lines "" "C_comp of the netlist beside the pad capacitance of the kit's Liberty view (pF), a finding:" \

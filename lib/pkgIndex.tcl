@@ -7,6 +7,7 @@ foreach {name file} {
     sovita::pool pool.tcl
     sovita::extract extract.tcl
     sovita::ibis ibis.tcl
+    sovita::checks checks.tcl
     sovita::behave behave.tcl
     sovita::surrogate surrogate.tcl
     sovita::flow flow.tcl

@@ -1910,8 +1910,14 @@ proc ::sovita::surrogate::Predict {pad corner build out jobs} {
     }
     set notes [list \
         "The typ column of this file is predicted by the sovita surrogate, which is fitted to ngspice runs of the pad at other corners. The min and max columns are not given." \
+        "The Z, HIGH and LOW sums of the predicted tables are made monotonic per state by the writer's least-squares fit, Z first, and never per curve." \
         "The package is written as zero, because the models are of the bare die."]
-    set text [::sovita::ibis::document [file tail $out] [list $pad] [dict create $pad [dict create typ $data]] \
+    set checked [::sovita::checks::pad $pad [dict create typ $data] [dict create typ $corner]]
+    foreach line [dict get $checked lines] {
+        puts "sovita: checks: $line"
+    }
+    lappend comments {*}[dict get $checked comments]
+    set text [::sovita::ibis::document [file tail $out] [list $pad] [dict create $pad [dict get $checked data]] \
         [dict create typ $corner] $notes [::sovita::flow::versions] predict [dict create $pad $comments]]
     ::sovita::spice::writeText $out $text
     puts "sovita: wrote $out, $pad predicted at $process, VDDIO [format %g [dict get $corner vddio]] V,\

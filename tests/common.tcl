@@ -8,6 +8,7 @@ if {$::home ni $auto_path} {
 }
 package require sovita::flow
 package require sovita::surrogate
+package require sovita::checks
 
 # Scratch folder of one test file
 proc scratch {name} {
@@ -63,4 +64,50 @@ proc fakeRecord {pad} {
         timing {tt {rise {delay {1e-12 2e-12} edge {0.1 0.2}}}} residuals {current {} wave {}} added {}]
     dict set record training [::sovita::spice::digest [::sovita::surrogate::trainingText $pad $corners]]
     return $record
+}
+
+# One column of I-V tables from a case file: a vddio line, then rows of
+# v, pulldown, pullup, gnd clamp and power clamp
+proc readTables {path} {
+    set iv [dict create grid {} pulldown {} pullup {} gnd {} power {}]
+    set vddio ""
+    set number 0
+    foreach line [split [readFile $path] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} [lindex [split $line #] 0]]
+        if {$words eq ""} {
+            continue
+        }
+        if {[lindex $words 0] eq "vddio" && [llength $words] == 2} {
+            set vddio [lindex $words 1]
+            continue
+        }
+        if {[llength $words] != 5 || [lsearch -not [lmap word $words {string is double -strict $word}] 1] >= 0} {
+            error "$path line $number: expected five numbers, found '$line'"
+        }
+        lassign $words volt pulldown pullup gnd power
+        dict lappend iv grid [format %.2f $volt]
+        foreach name {pulldown pullup gnd power} {
+            dict lappend iv $name [expr {double([set $name])}]
+        }
+    }
+    if {$vddio eq "" || [llength [dict get $iv grid]] < 2} {
+        error "$path gives no vddio line or fewer than two rows"
+    }
+    return [dict create vddio $vddio iv $iv]
+}
+
+# Largest move of a state sum, as a ratio to max(5%, 0.5 mA), with its pad voltage
+proc stateMove {before after vddio state} {
+    set layout [::sovita::checks::layout $before $vddio]
+    set worst [list 0.0 ""]
+    foreach point [dict get $layout points] {
+        set old [lindex [::sovita::checks::stateAt $before $layout $state $point] 0]
+        set new [lindex [::sovita::checks::stateAt $after $layout $state $point] 0]
+        set ratio [expr {abs($new - $old) / max(0.05 * abs($old), 0.5e-3)}]
+        if {$ratio > [lindex $worst 0]} {
+            set worst [list $ratio [format %.2f [::sovita::checks::volt $point]]]
+        }
+    }
+    return $worst
 }
