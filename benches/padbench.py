@@ -54,6 +54,25 @@ def ibis_number(text, where):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
+class FixtureFile(ecdtools.ibis.IbsFile):
+    # Keep C_fixture and L_fixture of each V-t table, which ecdtools 0.7.0 parses and
+    # drops, so a bench can refuse a reactive fixture. This hooks a private method of
+    # that version.
+    def _load_waveform(self, tokens):
+        waveform = super()._load_waveform(tokens)
+        waveform.c_fixture = None
+        waveform.l_fixture = None
+        for tag, data in tokens[0]:
+            if tag != "NumericalSubParameter":
+                continue
+            name, value = self._load_numerical_sub_parameter(data)
+            if name == "C_fixture":
+                waveform.c_fixture = value
+            elif name == "L_fixture":
+                waveform.l_fixture = value
+        return waveform
+
+
 def load_ibis(path):
     if not os.path.isfile(path):
         raise BenchError(f"IBIS file {path} does not exist")
@@ -61,7 +80,8 @@ def load_ibis(path):
     # Load with transform off and parse the numbers here. With transform=True
     # ecdtools turns each entry into a Decimal and rejects forms such as ".5".
     try:
-        ibis = ecdtools.ibis.load_file(path, transform=False)
+        with open(path) as handle:
+            ibis = FixtureFile(handle.read(), False)
     except Exception as error:
         detail = " ".join(str(error).split()) or type(error).__name__
         raise BenchError(f"ecdtools cannot read {path}: {detail}") from None

@@ -27,6 +27,14 @@ ABSOLUTE_TOLERANCE = 0.5e-3
 
 PREDRIVER = "sg13g2_GateLevelUpInv"
 
+EDGE_STATES = {
+    "[Rising Waveform]": ("rising_waveforms", "LOW", "HIGH"),
+    "[Falling Waveform]": ("falling_waveforms", "HIGH", "LOW"),
+}
+FIXTURE_VOLTAGES = {"typ": "V_fixture", "min": "V_fixture_min", "max": "V_fixture_max"}
+REACTIVE_FIXTURES = {"C_fixture": "c_fixture", "L_fixture": "l_fixture"}
+SMALLEST_SWING = 1e-3
+
 
 # Read the tables
 
@@ -61,6 +69,68 @@ def model_tables(model, column):
     tables = {keyword: column_table(model, keyword, column) for keyword in TABLES}
     tables["vddio"] = ibis_number(text, f"[Model] {model.name} [Voltage Range]")
     return tables
+
+
+# Read the V-t tables
+
+def fixture_value(text, where):
+    if text is None:
+        raise BenchError(f"{where} is not given")
+    if text.strip().upper() == "NA":
+        raise BenchError(f"{where} is NA")
+    return ibis_number(text, where)
+
+
+def waveform_fixture(waveform, where, column):
+    resistance = fixture_value(waveform.r_fixture, f"{where} R_fixture")
+    if resistance <= 0.0:
+        raise BenchError(f"{where} has R_fixture = {waveform.r_fixture}, not a positive resistance")
+
+    # Read V_fixture_min and V_fixture_max where given, else V_fixture
+    voltage = fixture_value(waveform.v_fixture.typical, f"{where} V_fixture")
+    text = getattr(waveform.v_fixture, COLUMNS[column][0])
+    if column != "typ" and text is not None:
+        voltage = fixture_value(text, f"{where} {FIXTURE_VOLTAGES[column]}")
+
+    # Refuse a reactive fixture
+    for name, attribute in REACTIVE_FIXTURES.items():
+        text = getattr(waveform, attribute)
+        if text is not None and fixture_value(text, f"{where} {name}") != 0.0:
+            raise BenchError(f"{where} has {name} = {text}, and only a fixture of "
+                             f"R_fixture alone is judged")
+    return resistance, voltage
+
+
+def waveform_ends(waveform, where, column):
+    index = COLUMNS[column][1]
+    times, voltages = [], []
+    for row in waveform.table.samples:
+        if row[index].strip().upper() == "NA":
+            raise BenchError(f"{where} holds NA at {row[0]} s")
+        time_point = ibis_number(row[0], where)
+        if times and time_point <= times[-1]:
+            raise BenchError(f"{where} does not advance in time at {row[0]} s")
+        times.append(time_point)
+        voltages.append(ibis_number(row[index], where))
+    if len(voltages) < 2:
+        raise BenchError(f"{where} needs two rows for its ends and holds {len(voltages)}")
+    return voltages[0], voltages[-1]
+
+
+def model_waveforms(model, column):
+    found = []
+    for keyword, (attribute, _, _) in EDGE_STATES.items():
+        waveforms = getattr(model, attribute)
+        if not waveforms:
+            raise BenchError(f"[Model] {model.name} has no {keyword} table")
+        for waveform in waveforms:
+            where = f"[Model] {model.name} {keyword} {column}"
+            resistance, voltage = waveform_fixture(waveform, where, column)
+            where = f"[Model] {model.name} {keyword} into {resistance:g} ohm to {voltage:g} V, {column}"
+            first, last = waveform_ends(waveform, where, column)
+            found.append({"keyword": keyword, "r_fixture": resistance, "v_fixture": voltage,
+                          "first": first, "last": last})
+    return found
 
 
 # Form the state sums
@@ -102,6 +172,81 @@ def uncovered_tables(tables, low, high):
         if table[0][0] > first + 1e-9 or table[-1][0] < last - 1e-9:
             short.append(keyword)
     return short
+
+
+# Find the end points
+
+def searched_range(tables, where):
+    vddio = tables["vddio"]
+    low = max(tables["[Pulldown]"][0][0], tables["[GND Clamp]"][0][0],
+              vddio - tables["[Pullup]"][-1][0], vddio - tables["[POWER Clamp]"][-1][0])
+    high = min(tables["[Pulldown]"][-1][0], tables["[GND Clamp]"][-1][0],
+               vddio - tables["[Pullup]"][0][0], vddio - tables["[POWER Clamp]"][0][0])
+    if low >= high:
+        raise BenchError(f"{where}: the four I-V tables share no pad voltage")
+    return low, high
+
+
+def breakpoints(tables, low, high):
+    vddio = tables["vddio"]
+    voltages = {low, high}
+    for keyword in ("[Pulldown]", "[GND Clamp]"):
+        voltages.update(voltage for voltage, _ in tables[keyword])
+    for keyword in ("[Pullup]", "[POWER Clamp]"):
+        voltages.update(vddio - voltage for voltage, _ in tables[keyword])
+    return sorted(voltage for voltage in voltages if low <= voltage <= high)
+
+
+def load_line_crossings(tables, state, r_fixture, v_fixture, where):
+    low, high = searched_range(tables, where)
+    voltages = breakpoints(tables, low, high)
+    gaps = [state_sums(tables, voltage)[state] - (v_fixture - voltage) / r_fixture
+            for voltage in voltages]
+
+    # Walk the segments, on which the sum and the load line are both straight
+    crossings = []
+    for index in range(len(voltages) - 1):
+        left, right = voltages[index], voltages[index + 1]
+        if gaps[index] == 0.0:
+            crossings.append(left)
+        elif gaps[index] * gaps[index + 1] < 0.0:
+            crossings.append(left + (right - left) * gaps[index] / (gaps[index] - gaps[index + 1]))
+    if gaps[-1] == 0.0:
+        crossings.append(voltages[-1])
+
+    if not crossings:
+        raise BenchError(f"{where}: the {state} sum does not meet the load line between "
+                         f"{low:g} V and {high:g} V")
+    return crossings
+
+
+def end_points(tables, waveforms, where):
+    points = []
+    for waveform in waveforms:
+        _, start_state, end_state = EDGE_STATES[waveform["keyword"]]
+        table = (f"{waveform['keyword']} into {waveform['r_fixture']:g} ohm "
+                 f"to {waveform['v_fixture']:g} V")
+        swing = abs(waveform["last"] - waveform["first"])
+        if swing < SMALLEST_SWING:
+            raise BenchError(f"{where}: {table} swings {swing * 1e3:.3f} mV, too little to judge "
+                             f"its ends against")
+
+        for end, voltage, state in (("start", waveform["first"], start_state),
+                                    ("end", waveform["last"], end_state)):
+            crossings = load_line_crossings(tables, state, waveform["r_fixture"],
+                                            waveform["v_fixture"], f"{where}: {table}, {state} state")
+
+            # A sum that falls can meet the load line more than once, and then has no
+            # single operating point, so the crossing farthest from the end is judged
+            crossing = max(crossings, key=lambda value: abs(voltage - value))
+            points.append({"table": table, "end": end, "state": state, "voltage": voltage,
+                           "crossing": crossing, "crossings": len(crossings),
+                           "pct": 100.0 * abs(voltage - crossing) / swing})
+    return points
+
+
+def worst_end(tables, waveforms, where):
+    return max(end_points(tables, waveforms, where), key=lambda point: point["pct"])
 
 
 # Compare with the sweeps
@@ -250,17 +395,29 @@ def report_pad(pad, column, worst, by_state):
         print(f"ratio_{pad}_{state.lower()} = {figure_text(by_state[state])}")
 
 
+def report_end(pad, column, worst):
+    print(f"{pad} {column}: worst end point is the {worst['end']} of {worst['table']}, "
+          f"table {worst['voltage']:.5f} V against the {worst['state']} load-line intersection "
+          f"{worst['crossing']:.5f} V, {worst['pct']:.3f}% of the swing")
+    if worst["crossings"] > 1:
+        print(f"{pad} {column}: the {worst['state']} sum meets that load line {worst['crossings']} times, "
+              f"and the crossing farthest from the end is judged")
+    print(f"endpoint_pct = {figure_text(worst['pct'])}")
+    print(f"endpoint_{pad} = {figure_text(worst['pct'])}", flush=True)
+
+
 def run(ibis_path, pads, environment, project_root):
     column = environment["SIGNOFF_CORNER"]
     ibis = load_ibis(ibis_path)
     refuse_build_files(environment["SIGNOFF_NETLIST"], project_root)
 
     # Check every table before the first sweep
-    present = {}
+    present, ends = {}, {}
     for pad in pads:
         model = find_model(ibis, pad)
         if model is not None:
             present[pad] = model_tables(model, column)
+            ends[pad] = worst_end(present[pad], model_waveforms(model, column), f"{pad} {column}")
 
     for pad in pads:
         if pad not in present:
@@ -281,6 +438,7 @@ def run(ibis_path, pads, environment, project_root):
         print(f"{pad} {column}: sweeping the kit pad at {environment['SIGNOFF_PROCESS']}, "
               f"{environment['SIGNOFF_TEMP']} C, VDD {environment['SIGNOFF_VDD']} V", flush=True)
         print("present = 1")
+        report_end(pad, column, ends[pad])
         subckt = kit_subckt(environment["SIGNOFF_NETLIST"], pad)
         sweep = run_sweep(pad, subckt, environment)
         worst, by_state = compare(tables, sweep, low, high)

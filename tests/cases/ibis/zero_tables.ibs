@@ -4,7 +4,8 @@
 [Source]        Written here as a test input of the tables bench.
 [Notes]         A model of sg13g2_IOPadOut16mA whose tables hold no current.
                 Wherever the pad carries 10 mA or more, the current ratio
-                against the kit netlist is 1 / 0.05 = 20.
+                against the kit netlist is 1 / 0.05 = 20. Its V-t tables
+                are there so that the end-point check runs before the sweep.
 [Component]     zero_tables
 [Manufacturer]  none
 [Package]
@@ -30,5 +31,15 @@ C_comp          1.0e-12   1.0e-12   1.0e-12
 [POWER Clamp]
 -4.2          0.0         0.0         0.0
  7.2          0.0         0.0         0.0
+[Rising Waveform]
+R_fixture = 50
+V_fixture = 0.0
+0.0           0.0         0.0         0.0
+1.0e-9        1.0         1.0         1.0
+[Falling Waveform]
+R_fixture = 50
+V_fixture = 0.0
+0.0           1.0         1.0         1.0
+1.0e-9        0.0         0.0         0.0
 |
 [End]
