@@ -23,4 +23,4 @@ These cases came from a second reading of the architecture and its specification
      - Fixed in another way. The surrogate fits each table against its own table voltage (V for [Pulldown] and [GND Clamp], VDDIO - V for [Pullup] and [POWER Clamp]) instead of V / VDDIO, so every table at every VDDIO spans the same -3.6 V to 7.2 V, which the flow's sweep of -4.2 V to 7.2 V covers at every anchor. The sparse points include both ends, and the unseen bench compares the state sums over the range of the tables. With V / VDDIO the 3.6 V corners reached the PMOS drain's breakdown near 7.9 V, and the held-out ratio went to 4.35 (``reports/surrogate.md``).
    * - 5. Correcting the Z state alone can make HIGH or LOW fall
      - The three-point example of the case, computed from its own numbers: the written HIGH sum becomes 0.5, 1.6, 1.2.
-     - Not built yet. The rule is in ``sovita:unbuilt:checks/monotonic``.
+     - Fixed. Z is fitted first, and the pullup and pulldown are then set to the fitted HIGH and LOW sums less the corrected Z (``lib/checks.tcl``). ``checks.test`` monotonic-case5 puts the case's currents at pad 3.9 V, 4.2 V and 4.5 V: Z becomes 4.5, 4.5, 6 and the written HIGH sum stays 1.0, 1.1, 1.2.

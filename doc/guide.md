@@ -61,6 +61,20 @@ Each pad and column has four transient runs: the rising and the falling edge, ea
 
 The transient deck limits its run by counts of points, never by seconds. It pauses every 500 accepted points. The run is ended as stalled when those 500 points moved the time by less than 1 ps, and as failed when it has not reached its end time after six rounds of 500 points.
 
+## Checks of the tables
+
+The writer checks the tables of every pad and column before it writes them, and the report of the call gives what each check found.
+
+The state sums Z (both clamps), HIGH (clamps and pullup) and LOW (clamps and pulldown) are formed from the extracted tables as a reader interpolates them, at every pad voltage where one of the four tables has a row. These are the points where a sum can bend. Where a sum falls as the pad voltage rises, it is replaced by its least-squares non-decreasing fit (pool-adjacent violators). Z is fitted first, and its change goes into the clamp table of the point's half (below VDDIO/2 [GND Clamp], else [POWER Clamp]). The pullup and pulldown are then set to the fitted HIGH and LOW sums less the corrected Z, so a correction of Z never makes HIGH or LOW fall. A single table is never made monotonic on its own, because a clamp's current belongs to all three states and such a fit would count it twice. A fall that the grid's interpolation or the six-digit rounding leaves between two rows is removed by raising the next row of the state's own table (the driver table, or for Z the clamp table of the point's half). A fall smaller than 1e-12 of the magnitudes of the summed currents is the rounding of double numbers and is not corrected. The report gives every corrected state with the largest move of its sum and its size class (over 1 mA, under 0.1 mA, or between).
+
+In the CI sample written at commit 6a89bbe the only fall was the Z sum of the max column, by 5.7 pA between 1.5 V and 1.6 V. The ground clamp is cut at VDDIO/2 (1.8 V), which lies between grid points, so its last row (1.5 V) is interpolated down to zero at 1.8 V. The checks move that Z sum by up to 1.4e-11 A.
+
+Each V-t table starts in one state and ends in the other (LOW to HIGH rising, HIGH to LOW falling). Its first and last points are compared with the DC intersection of that state's sum with the fixture's load line, where the current into the pad from the fixture is (V_fixture - V) / 50 ohm. An end point more than 2% of the table's swing away is flagged. In the same run the worst end point lay 0.21% of its swing away (sg13g2_IOPadInOut30mA, max column, first point of the falling table into 50 ohm to ground).
+
+The drive finding is the [Pulldown] current at 0.4 V of each column, written as a comment at the model beside the rated drive of the pad's name. It is a finding and never a gate. In the CI sample the typ column gives 1.675 mA for sg13g2_IOPadOut4mA, 6.700 mA for sg13g2_IOPadTriOut16mA and 12.561 mA for sg13g2_IOPadInOut30mA, against 4, 16 and 30 mA.
+
+A warning that is not fixed (a flagged end point, or a sum that still falls) is written as a comment line at its model and into the report. A pad whose tables can't be checked, for example because a state sum meets a load line more than once, is left out of the file with that reason.
+
 The kit's `dantenna` diode carries a transit time of 0.7 us. With it, ngspice 45 stops the pad transients with a time step too small. The transient decks therefore include, ahead of the kit's corner libraries, a copy of the kit's `diodes.lib` (`build/netlist/diodes.lib`) in which every transit time on the model cards of `dantenna` and `dpantenna` is zero. The pads stay within their rails in every fixture, so these diodes store no diffusion charge there. The DC and AC runs load the kit's diodes unchanged, and the file states the change in its [Notes]. The kit tests transit-typ and transit-max hold the rising edge into 50 ohm to ground with the copy within 1 mV of the kit's diodes with the gate antenna diodes removed. In the run of `reports/first-cells.md` the difference was 0.697 mV at typ and 0.959 mV at max.
 
 ## C_comp
@@ -189,7 +203,8 @@ The report is `build/reports/sovita.txt` for the default file `build/ibis/sg13g2
 - the number of runs, how many were started, found in the cache and failed for good
 - every run that passed on a retry entry or on a second run of the same deck, with the reason each earlier attempt failed, and every cache entry that was removed and run again
 - the pads left out, with their reasons
-- the CPU seconds of each stage (netlist, pool, extract, writer, behave)
+- the CPU seconds of each stage (netlist, pool, extract, checks, writer, behave)
+- the writer's checks: every corrected state sum with its size, every warning, the worst load-line end point of each pad and the drive finding
 - C_comp of the netlist beside the pad capacitance of the kit's Liberty view, as a finding
 - the input thresholds of the I/O pads
 - the cache folder of each run
@@ -198,7 +213,7 @@ The C_comp finding compares every column with the Liberty view of the same corne
 
 ## Run cache
 
-Every ngspice run goes through one job pool and a cache under `<build>/cache/`. The key of a run is the SHA-256 of its deck text together with the digests of every file that the deck includes (followed through their own includes), the digests of the OSDI files that the kit's `.spiceinit` loads, the `.spiceinit` text, `PDK`, `PDK_ROOT` and the ngspice version. The options line of a retry is part of the deck text, so each attempt has its own key.
+Every ngspice run goes through one job pool and a cache under `<build>/cache/`. The key of a run is the SHA-256 of its deck text together with the digests of every file that the deck includes (followed through their own includes), the digests of the OSDI files that the kit's `.spiceinit` loads, the `.spiceinit` text, `PDK`, `PDK_ROOT` and the ngspice version. The options line of a retry is part of the deck text, so each attempt has its own key. The path of the build folder is left out of the key, because the files that a deck includes from there (the netlist copy and the diode copy) are keyed by their digests, so a copy of the build folder at another path finds the same entries. An entry filed before this rule (commit 6a89bbe and earlier) holds a key of another form and is run again once.
 
 A run writes into its worker folder `build/run/<pid>-<worker>/`, which holds the kit's `.spiceinit`, and is checked there. It must exit with status 0, print no ngspice error line, and leave every raw file whole, with every DC and AC point and with the transient at its end time. Only then is the folder moved into `build/cache/<hash>/` with one rename. A failure is never cached. When a call reads an entry, it checks the entry again against its key, deck and results, and an entry that fails is removed and run again. A repeated call with nothing changed finds every run in the cache and starts no run. Where another call filed the same key in the meantime, its entry is used and the new run is dropped. When a call starts its runs, it removes the run folders of calls that have ended. The cache is never pruned, and `make clean` removes the whole build folder.
 
@@ -234,7 +249,9 @@ You must set `PDK`, because this machine sets `PDK=sky130A` by default, and with
 
 `signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. `make test` runs the tcltest suite (`tests/all.tcl`) and the bench tests, writes the file of the CI sample afresh in `build/ci`, and then runs `signoff run signoff/sg13g2_io.toml`. Everything that `make test` writes goes into `build/ci`, `build/venv` and the sign-off's own `build/signoff`, and `tests/untouched.tcl` fails the target when any other file under `build` has changed, so your own file and trained surrogate are left as they were. The benches run in a Python environment under `build/venv`, made with `/usr/bin/python3` (3.13) from `benches/requirements.txt`, so the first run needs python3-venv and network access to the Python package registry.
 
-Two benches judge the file at the typ, min and max corners, and a third, the unseen bench (`benches/unseen.py`), judges the surrogate at the five unseen corners of the limits file. Every bench prints a presence figure, `present`, for each expected pad at each corner: 1 when the file (or, for the unseen bench, `sovita predict`) gives the pad's model there and 0 when it does not, and its row requires 1, so a pad that drops out fails. The tables bench reads it through ecdtools and compares the state sums of its I-V tables with direct sweeps of the kit's pad. The playback bench plays Sovita's behavioural model and pybis2spice's model of each pad against the kit's transistor pad into 50 ohm to ground, 50 ohm to VDDIO and 10 pF, both edges, and its rows hold the largest difference to 5% of the transistor pad's swing. The repairs that pybis2spice's model needs to run in ngspice 45 are printed in the bench's log and listed in `reports/playback.md`. The unseen bench calls `sovita predict` for every expected pad at each unseen corner, compares the predicted state sums with direct sweeps of the kit's pad at every pad voltage where all four predicted tables hold a row (-3.6 V to VDDIO + 3.6 V), and the V-t tables with direct transients, and prints a histogram of the errors of that corner. `make test` trains the surrogate for the sample pads in `build/ci` and runs `tests/trained.tcl` before `signoff run`. The benches judge the folder that the `build` entry of `[vars]` names, `build/ci` unless you give another with `-D build=...`.
+Two benches judge the file at the typ, min and max corners, and a third, the unseen bench (`benches/unseen.py`), judges the surrogate at the five unseen corners of the limits file. Every bench prints a presence figure, `present`, for each expected pad at each corner: 1 when the file (or, for the unseen bench, `sovita predict`) gives the pad's model there and 0 when it does not, and its row requires 1, so a pad that drops out fails. The tables bench reads it through ecdtools and compares the state sums of its I-V tables with direct sweeps of the kit's pad. It also prints the worst load-line end point of each pad, in % of the table's swing, against the intersection of the state sums in its own code, and its row `tables_endpoint` holds it to 2%. Where a sum meets the load line more than once, the crossing farthest from the end point is judged. The playback bench plays Sovita's behavioural model and pybis2spice's model of each pad against the kit's transistor pad into 50 ohm to ground, 50 ohm to VDDIO and 10 pF, both edges, and its rows hold the largest difference to 5% of the transistor pad's swing. The repairs that pybis2spice's model needs to run in ngspice 45 are printed in the bench's log and listed in `reports/playback.md`. The unseen bench calls `sovita predict` for every expected pad at each unseen corner, compares the predicted state sums with direct sweeps of the kit's pad at every pad voltage where all four predicted tables hold a row (-3.6 V to VDDIO + 3.6 V), and the V-t tables with direct transients, and prints a histogram of the errors of that corner. `make test` trains the surrogate for the sample pads in `build/ci` and runs `tests/trained.tcl` before `signoff run`. The benches judge the folder that the `build` entry of `[vars]` names, `build/ci` unless you give another with `-D build=...`.
+
+Six planted faults, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, must each turn a passing item into a failing one. `signoff run` applies each to a copy of the project, writes the typ, min and max columns of the sample pads there with `sovita ibis` (no surrogate), and runs the tables row alone. The faults are the pullup and pulldown exchanged in the writer, the clamps left unsubtracted in the extraction, currents written in mA, the output NMOS of `sg13g2_Clamp_N*N*D` at twice its length in the netlist copy, and [Pullup] written against the pad voltage in the writer and read back the same way by `lib/ibis.tcl`. The sixth makes each table monotonic on its own, and its own test, `tests/clamp_region.tcl`, fails on the HIGH sum of `tests/cases/pullup_in_clamp_region`, where the pullup falls inside the power clamp's region. The cache key leaves out the path of the build folder, so the copy finds the runs of the CI build and only the netlist fault runs ngspice again.
 
 `signoff/pending` lists the open items, and a run that fails only on those ends SIGNOFF OPEN. `signoff run` compares `signoff/sg13g2_io.limits.toml` with its master in the project's shared folder, so your clone needs `../shared` beside it. Without it, `signoff run` prints `N/A lock`.
 
@@ -274,7 +291,7 @@ A call on several pads and `signoff run` take minutes, so run them in the backgr
 
 - The kit's pad netlists are plain schematics without wiring or bond pad, so C_comp and the edges are those of the schematic.
 - [Package] is written as zero, because the models are of the bare die.
-- The tables are not yet made monotonic per state, and the load-line end points of the V-t tables are not yet checked. The file's [Notes] say so.
+- The drive finding shows every pad below its rated drive at 0.4 V (about 42% of it at typ in the CI sample). The name's drive is the kit's, and the tables are those of the kit's netlist.
 - A behavioural model plays one edge a run, chosen by its `rise` parameter, and has no enable input.
 - The surrogate's delay and edge-time trends miss S10, so a prediction's V-t tables come from runs at its corner.
 - The kit and paths benches are not built yet. `signoff/pending` lists what is open.

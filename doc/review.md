@@ -6,18 +6,18 @@ Each finding of the design review of the pad model flow is listed here with the 
 |---|---|---|---|
 | DR1 | skewed processes predicted from the wrong devices | closed | every process, sf and fs included, has its own reference anchor, and the fit's process terms use an NMOS and a PMOS coordinate read from the kit's `cornerMOSlv.lib` and `cornerMOShv.lib` (the median place of each skew's parameters between ss, tt and ff). `surrogate.test` coordinates-kit reads sf at NMOS -0.5 and PMOS +0.5 and fs the reverse, coordinates-case does the same on made-up libraries, and coordinates-missing-skew and coordinates-inconsistent fail on a library without a skew and on one whose parameters disagree. The unseen bench's current figure at unseen_sf and unseen_fs is that of the other corners (`reports/surrogate.md`) |
 | DR2 | a pad that drops out of the file fails nothing | closed | the tables, playback and unseen benches take the expected pads from `signoff/sg13g2_io.toml`, print `present` for each, and fail on a file with no model (`test_tables_failures.py`, `test_playback_command.py` test_missing_pad_and_sample, `test_unseen_command.py`). The unseen bench takes its presence figure from `sovita predict`, so a pad that the surrogate leaves out fails there (`test_unseen_command.py` test_no_surrogate) |
-| DR3 | the gating bench reads the file with the writer's own reader | closed for the tables and playback benches | `benches/tables.py` reads the file through ecdtools and applies the IBIS conventions in its own code (tests in `tests/bench/`). The playback bench plays pybis2spice's model of the same file at all three columns, with its own row `playback_pybis` beside Sovita's `playback_sovita` (`reports/playback.md`). The sixth planted fault is not written yet (`sovita:unbuilt:fault/pullup-against-pad`) |
+| DR3 | the gating bench reads the file with the writer's own reader | closed for the tables and playback benches | `benches/tables.py` reads the file through ecdtools and applies the IBIS conventions in its own code (tests in `tests/bench/`). The playback bench plays pybis2spice's model of the same file at all three columns, with its own row `playback_pybis` beside Sovita's `playback_sovita` (`reports/playback.md`). The sixth planted fault, `pullup_against_pad` in `signoff/sg13g2_io.toml`, writes [Pullup] against the pad voltage in the writer and reads it back the same way in `lib/ibis.tcl`, and the tables row fails on it |
 | DR4 | the DC sweep does not reach the supply-referenced rows | closed | every corner is swept from -4.2 V to 7.2 V; `kit.test` dr4-pullup-top-row shows that the min column's [Pullup] row at 7.2 V is the swept point at -4.2 V |
 | DR5 | an unseen corner sits on training values | closed | `surrogate.test` training-disjoint reads the unseen corners through the include of `signoff/sg13g2_io.toml` and finds no value of VDDIO, VDD or temperature that the training set holds; training-clash shows that a corner on a training value is named. Promotion only adds lattice corners, so it cannot break this, and `build/surrogate/training.txt` lists the corners of every run |
-| DR6 | the playback cannot catch currents written in mA | not built yet | the planted faults are not written (`sovita:unbuilt:fault/*`). The playback bench is built, and the fault of currents in mA must name the tables row |
+| DR6 | the playback cannot catch currents written in mA | closed | every `[[fault]]` of `signoff/sg13g2_io.toml` names the tables row `tables_current`, which compares the written currents with direct sweeps. The fault `milliamps` writes every I-V current in mA, and the row fails on it (figures in the closing note of the issue that built the faults) |
 | DR7 | a killed or failed run poisons the cache | closed | every run goes through the deck-hash cache. A run is checked in its worker folder and moved into `build/cache/<hash>/` with one rename, a failure is never filed, and an entry that fails the checks when it is read is removed and run again. The key holds the deck text, the digests of its includes and of the kit's OSDI files, the `.spiceinit` text, `PDK`, `PDK_ROOT` and the ngspice version, and a cut raw file is refused (`spice.test` raw-truncated). Tests in `pool.test`: cache-truncated, cache-stale-include, cache-other-pdk-key, cache-other-pdk-entry, cache-unreadable-entry, cache-failure-not-filed, cache-killed-run, cache-filed-meanwhile, cache-hit, cache-retry-hit. Tests in `command.test`: command-damaged-cache, command-repeat, command-bad-input-cache. A run killed by a signal is run once more with the same deck and never takes the next retry entry, whose method would change the result (`pool.test` pool-interrupted, pool-killed-status, pool-error-repeat; `command.test` command-interrupted-run, where the file after a SIGINT to one transient equals the clean call's) |
 | DR8 | a stalled run hangs the flow | closed | every limit is a count. The transient deck holds the stall rule and a budget of 6 x 500 accepted points (`kit.test` stall-rule-past, stall-rule-inside and stall-kit-diodes). Every deck switches off ngspice's transient operating point, which has no count limit, and each DC sweep and AC run checks its own point count and stops with a `sovita:` message when it falls short (`kit.test` dc-floating-bound and ac-floating-bound, on sg13g2_IOPadInOut16mA at min with `sub!` left floating). The pool fails a run whose raw file lacks a point (`pool.test` pool-short-output), and its wakes are bounded by the runs it starts (`pool.test` pool-events-bounded) |
 | DR9 | every ngspice run takes two threads | closed | every deck sets `set num_threads=1`; `kit.test` cpu-one-thread holds a DC deck's CPU time to 1.2 times its wall time |
 | DR10 | the budget was counted from two-thread times | closed for the flow and the surrogate | `build/reports/sovita.txt` gives the CPU seconds of each stage of every call, and `make bench` reports the runs started, the runs found in the cache and the CPU seconds of a cold call, a repeated call and a cold call with one worker (`reports/pool-and-cache.md`). `make bench` also trains the surrogate from an empty build folder and runs the full sweeps that the same pads need at the five unseen corners, with the runs and CPU seconds of each (`reports/surrogate.md`) |
-| DR11 | the netlist fault retrains the whole surrogate | not built yet | the planted faults are not written |
+| DR11 | the netlist fault retrains the whole surrogate | closed | each fault's build is `sovita ibis` of the sample pads' typ, min and max columns, with no surrogate, and each fault names the tables row alone. The cache key leaves out the path of the build folder (`pool.test` cache-moved-build), so in the copy that `signoff run` makes for a fault only `nmos_length_doubled`, which changes the netlist copy, starts runs |
 | DR12 | a sparse corner with transients costs as much as a full one | closed | a sparse corner is one DC deck (`decks/sparse.sp`) of operating points at 32 table voltages, with no transient (`surrogate.test` sparse-deck). The transients of the training set are the anchors' and two a corner of the half fractions. `make bench` compares the surrogate's runs and CPU seconds with direct sweeps at the unseen corners (`reports/surrogate.md`) |
 | DR13 | behavioural runs spend the step budget | closed | a playback deck (`decks/playback.sp`) allows the model's number of PWL vertices plus the transistor runs' six rounds of 500 points, and keeps the 1 ps stall rule. `behave.test` playback-count-limit plays back a model whose edges each have two waveforms of 1000 rows on time grids that differ, within that limit and within 1% of the swing, and playback-transistor-budget shows that the transistor budget alone is spent before the run ends. K_u and K_d are solved at the rows of the longer waveform of an edge and at the other's rows past its end, not at the union of both grids, because two vertices a fraction of a picosecond apart made ngspice cut its step after each of them. A run of the playback-count-limit case on the union grid, made while the model was written, spent its 22 rounds of 500 points at 10.3 ns of 11 ns. The edge is chosen with `.if`, so the run stops only at the vertices of the edge it plays |
-| DR14 | the monotonic rule hid the unsubtracted clamps | not built yet | the per-state monotonic fit on the sums of the extracted tables is not built (`sovita:unbuilt:checks/monotonic`). The tables are written as extracted, with the clamps subtracted (`extract.test` iv-subtraction) |
+| DR14 | the monotonic rule hid the unsubtracted clamps | closed | `lib/checks.tcl` forms the state sums from the extracted tables, as a reader interpolates them, so the extraction's subtraction reaches the file. `checks.test` monotonic-unchanged writes tables whose sums already rise unchanged, the pulldown I_low minus I_z at every row. The fault `clamps_unsubtracted` drops the subtraction in the extraction, and the tables row fails on it |
 | DR15 | the line-delay check of the paths bench | not built yet | the paths bench is not built (`sovita:unbuilt:bench/paths`, which names the check it needs) |
 | DR16 | a symmetric hand case cannot see a swapped edge | not built yet | the kit bench is not built (`sovita:unbuilt:bench/kit`, which names the hand case it needs) |
 | DR17 | the review table moved away from its named place | closed | the project keeps one folder of documents, `doc/`, with `doc/design_review.rst` where it was and this table at `doc/review.md` |
