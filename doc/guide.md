@@ -67,11 +67,11 @@ The writer checks the tables of every pad and column before it writes them, and 
 
 The state sums Z (both clamps), HIGH (clamps and pullup) and LOW (clamps and pulldown) are formed from the extracted tables as a reader interpolates them, at every pad voltage where one of the four tables has a row. These are the points where a sum can bend. Where a sum falls as the pad voltage rises, it is replaced by its least-squares non-decreasing fit (pool-adjacent violators). Z is fitted first, and its change goes into the clamp table of the point's half (below VDDIO/2 [GND Clamp], else [POWER Clamp]). The pullup and pulldown are then set to the fitted HIGH and LOW sums less the corrected Z, so a correction of Z never makes HIGH or LOW fall. A single table is never made monotonic on its own, because a clamp's current belongs to all three states and such a fit would count it twice. A fall that the grid's interpolation or the six-digit rounding leaves between two rows is removed by raising the next row of the state's own table (the driver table, or for Z the clamp table of the point's half). A fall smaller than 1e-12 of the magnitudes of the summed currents is the rounding of double numbers and is not corrected. The report gives every corrected state with the largest move of its sum and its size class (over 1 mA, under 0.1 mA, or between).
 
-In the CI sample written at commit 6a89bbe the only fall was the Z sum of the max column, by 5.7 pA between 1.5 V and 1.6 V. The ground clamp is cut at VDDIO/2 (1.8 V), which lies between grid points, so its last row (1.5 V) is interpolated down to zero at 1.8 V. The checks move that Z sum by up to 1.4e-11 A.
+In the CI sample written at commit 6a89bbe the only fall was the Z sum of the max column, by 5.7 pA between 1.5 V and 1.6 V. The ground clamp is cut at VDDIO/2 (1.8 V), which lies between grid points, so its last row (1.5 V) is interpolated down to zero at 1.8 V. The checks of the CI run of commit d43cc56 moved the Z sums of the max column by up to 1.8e-11 A.
 
-Each V-t table starts in one state and ends in the other (LOW to HIGH rising, HIGH to LOW falling). Its first and last points are compared with the DC intersection of that state's sum with the fixture's load line, where the current into the pad from the fixture is (V_fixture - V) / 50 ohm. An end point more than 2% of the table's swing away is flagged. In the same run the worst end point lay 0.21% of its swing away (sg13g2_IOPadInOut30mA, max column, first point of the falling table into 50 ohm to ground).
+Each V-t table starts in one state and ends in the other (LOW to HIGH rising, HIGH to LOW falling). Its first and last points are compared with the DC intersection of that state's sum with the fixture's load line, where the current into the pad from the fixture is (V_fixture - V) / 50 ohm. An end point more than 2% of the table's swing away is flagged. In the CI run of commit d43cc56 the worst end point lay 0.21% of its swing away (sg13g2_IOPadInOut30mA, max column, first point of the falling table into 50 ohm to ground), and the tables bench's own figure was the same.
 
-The drive finding is the [Pulldown] current at 0.4 V of each column, written as a comment at the model beside the rated drive of the pad's name. It is a finding and never a gate. In the CI sample the typ column gives 1.675 mA for sg13g2_IOPadOut4mA, 6.700 mA for sg13g2_IOPadTriOut16mA and 12.561 mA for sg13g2_IOPadInOut30mA, against 4, 16 and 30 mA.
+The drive finding is the [Pulldown] current at 0.4 V of each column, written as a comment at the model beside the rated drive of the pad's name. It is a finding and never a gate. In the same run the typ column gave 1.675 mA for sg13g2_IOPadOut4mA, 6.700 mA for sg13g2_IOPadTriOut16mA and 12.561 mA for sg13g2_IOPadInOut30mA, against 4, 16 and 30 mA.
 
 A warning that is not fixed (a flagged end point, or a sum that still falls) is written as a comment line at its model and into the report. A pad whose tables can't be checked, for example because a state sum meets a load line more than once, is left out of the file with that reason.
 

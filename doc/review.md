@@ -9,7 +9,7 @@ Each finding of the design review of the pad model flow is listed here with the 
 | DR3 | the gating bench reads the file with the writer's own reader | closed for the tables and playback benches | `benches/tables.py` reads the file through ecdtools and applies the IBIS conventions in its own code (tests in `tests/bench/`). The playback bench plays pybis2spice's model of the same file at all three columns, with its own row `playback_pybis` beside Sovita's `playback_sovita` (`reports/playback.md`). The sixth planted fault, `pullup_against_pad` in `signoff/sg13g2_io.toml`, writes [Pullup] against the pad voltage in the writer and reads it back the same way in `lib/ibis.tcl`, and the tables row fails on it |
 | DR4 | the DC sweep does not reach the supply-referenced rows | closed | every corner is swept from -4.2 V to 7.2 V; `kit.test` dr4-pullup-top-row shows that the min column's [Pullup] row at 7.2 V is the swept point at -4.2 V |
 | DR5 | an unseen corner sits on training values | closed | `surrogate.test` training-disjoint reads the unseen corners through the include of `signoff/sg13g2_io.toml` and finds no value of VDDIO, VDD or temperature that the training set holds; training-clash shows that a corner on a training value is named. Promotion only adds lattice corners, so it cannot break this, and `build/surrogate/training.txt` lists the corners of every run |
-| DR6 | the playback cannot catch currents written in mA | closed | every `[[fault]]` of `signoff/sg13g2_io.toml` names the tables row `tables_current`, which compares the written currents with direct sweeps. The fault `milliamps` writes every I-V current in mA, and the row fails on it (figures in the closing note of the issue that built the faults) |
+| DR6 | the playback cannot catch currents written in mA | closed | every `[[fault]]` of `signoff/sg13g2_io.toml` names the tables row `tables_current`, which compares the written currents with direct sweeps. The fault `milliamps` writes every I-V current in mA, and the row fails on it (see Planted faults below) |
 | DR7 | a killed or failed run poisons the cache | closed | every run goes through the deck-hash cache. A run is checked in its worker folder and moved into `build/cache/<hash>/` with one rename, a failure is never filed, and an entry that fails the checks when it is read is removed and run again. The key holds the deck text, the digests of its includes and of the kit's OSDI files, the `.spiceinit` text, `PDK`, `PDK_ROOT` and the ngspice version, and a cut raw file is refused (`spice.test` raw-truncated). Tests in `pool.test`: cache-truncated, cache-stale-include, cache-other-pdk-key, cache-other-pdk-entry, cache-unreadable-entry, cache-failure-not-filed, cache-killed-run, cache-filed-meanwhile, cache-hit, cache-retry-hit. Tests in `command.test`: command-damaged-cache, command-repeat, command-bad-input-cache. A run killed by a signal is run once more with the same deck and never takes the next retry entry, whose method would change the result (`pool.test` pool-interrupted, pool-killed-status, pool-error-repeat; `command.test` command-interrupted-run, where the file after a SIGINT to one transient equals the clean call's) |
 | DR8 | a stalled run hangs the flow | closed | every limit is a count. The transient deck holds the stall rule and a budget of 6 x 500 accepted points (`kit.test` stall-rule-past, stall-rule-inside and stall-kit-diodes). Every deck switches off ngspice's transient operating point, which has no count limit, and each DC sweep and AC run checks its own point count and stops with a `sovita:` message when it falls short (`kit.test` dc-floating-bound and ac-floating-bound, on sg13g2_IOPadInOut16mA at min with `sub!` left floating). The pool fails a run whose raw file lacks a point (`pool.test` pool-short-output), and its wakes are bounded by the runs it starts (`pool.test` pool-events-bounded) |
 | DR9 | every ngspice run takes two threads | closed | every deck sets `set num_threads=1`; `kit.test` cpu-one-thread holds a DC deck's CPU time to 1.2 times its wall time |
@@ -27,3 +27,19 @@ Each finding of the design review of the pad model flow is listed here with the 
 The stall rule of DR8 stops a transient whose last 500 accepted points moved the time by less than 1 ps. It is checked in the control block of `decks/vt.sp`, which pauses the run every 500 points, so it counts points and never seconds. The crawl that DR8 describes advances about 16 ps every 500 points with the kit's diodes at 125 C (the figure of "Sovita pad models", section "V-t tables, ramp and C_comp"), so the 1 ps rule alone does not stop it. The step budget does, and `kit.test` stall-kit-diodes runs that case (sg13g2_IOPadTriOut16mA, min column, rising edge into 50 ohm to ground, the kit's diodes). `kit.test` holds the rule itself at its limit: 500 steps of 1.9 fs (0.95 ps in all) stop the run as stalled, and 500 steps of 2.1 fs (1.05 ps) do not. The budget is 6 x 500 points (the first 500 and five more rounds), against about 570 points for a healthy transient of this flow (the same section).
 
 A DC sweep with the I/O pads' `sub!` left floating showed why the DC and AC runs need a bound of their own. On sg13g2_IOPadInOut16mA at min its first point makes the matrix singular, dynamic gmin stepping, gmin stepping and source stepping all fail, and ngspice 45 then falls back to its transient operating point, which has no count limit. With the transient operating point switched off, every retry of the same sweep stops after 0 of 1141 points (`kit.test` dc-floating-bound, in the tcltest run of commit 6b72608). Every deck now ties `sub!` to ground, so this case is run only by the test.
+
+## Planted faults
+
+Each fault of `signoff/sg13g2_io.toml` was caught in the CI run of commit d43cc56 by a value outside its tolerance. The tables row gives nine values (three pads at three columns), and all nine of each fault lay outside the limit of 1.
+
+| fault | patch in | caught by | worst value | least value |
+|---|---|---|---|---|
+| `pullup_pulldown_swapped` | `lib/ibis.tcl` (writer) | `tables_current` | 44.94 at max | 14.49 |
+| `clamps_unsubtracted` | `lib/extract.tcl` | `tables_current` | 17.04 at min | 13.76 |
+| `per_curve_monotonic` | `lib/checks.tcl` | `tests/clamp_region.tcl` | HIGH sum moved by 4.464 of max(5%, 0.5 mA) at 3.90 V | |
+| `milliamps` | `lib/ibis.tcl` (writer) | `tables_current` | 20339.9 at min | 19999 |
+| `nmos_length_doubled` | `lib/netlist.tcl` (netlist copy) | `tables_current` | 9.948 at min | 6.696 |
+| `pullup_against_pad` | `lib/ibis.tcl` (writer and reader) | `tables_current` | 113.59 at max | 12.73 |
+
+Only `nmos_length_doubled` started runs in its copy (54, the three columns of the three sample pads), and the six faults took 100 s of wall time in that run.
+
