@@ -203,6 +203,16 @@ proc ::sovita::cache::entryProblem {entry key deck check} {
             return "it was made with other includes, settings or ngspice"
         }
         return "its deck differs"
+    } else {
+        # The deck kept beside the results must still be the one that made them, with the
+        # build folder in which it ran
+        if {[catch {::sovita::spice::readText [file join $entry base.txt]} base]} {
+            return "it has no readable base.txt"
+        }
+        set kept [string map [list "[string trimright $base \n]/" {$build/}] [::sovita::spice::readText [file join $entry deck.sp]]]
+        if {$kept ne [portable $deck]} {
+            return "its deck differs"
+        }
     }
     set meta [::sovita::spice::readText [file join $entry meta.txt]]
     if {[catch {dict get $meta status} status]} {
@@ -215,6 +225,7 @@ proc ::sovita::cache::entryProblem {entry key deck check} {
 proc ::sovita::cache::store {root folder key} {
     set entry [file join $root [dict get $key hash]]
     ::sovita::spice::writeText [file join $folder key.txt] [expr {[dict exists $key text] ? [dict get $key text] : [dict get $key manifest]}]
+    ::sovita::spice::writeText [file join $folder base.txt] "$::sovita::cache::base\n"
     file mkdir $root
 
     # Tcl's file rename would move the folder into an entry that exists, so rename(2) is called through mv -T

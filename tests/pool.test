@@ -203,6 +203,16 @@ test cache-moved-build {a copy of the build folder at another path finds the ent
         [current [dict get $copied part]] [dict get $changedCounts started] [current [dict get $changed part]]
 } -result {1 0 1 0.002 1 0.004}
 
+test cache-edited-deck {an entry whose kept deck was edited is removed and run again} -body {
+    set jobs [list [job edited {resistorDeck 4000}]]
+    lassign [::sovita::pool::run $build $jobs -quiet 1] results
+    set deck [file join [entryOf [dict get $results edited]] deck.sp]
+    writeFile $deck [string map {4000 2000} [readFile $deck]]
+    lassign [::sovita::pool::run $build $jobs -quiet 1] results counts
+    list [dict get $counts started] [string match "*its deck differs*" [dict get $counts removed]] \
+        [current [dict get $results edited]]
+} -result {1 1 0.00025}
+
 test cache-other-pdk-key {the same deck under another PDK has another key, so its entry is never found} -body {
     set deck [resistorDeck 6000 0]
     set here [lindex [::sovita::cache::keys [file join $build keys] [list $deck]] 0]
