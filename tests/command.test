@@ -271,7 +271,7 @@ test command-bad-input-cache {bad input leaves the cache as it was} -setup {
     list [lmap item $said {lindex $item 0}] [expr {[snapshot [file join $runs cache]] eq $before}] [llength $before]
 } -cleanup {
     set ::env(PDK_ROOT) $saved
-} -result {{1 1 1} 1 96}
+} -result {{1 1 1} 1 114}
 
 proc entryOf {run} {
     set line [reportLine [file join $::runs reports sovita.txt] "  $::pad.$run /*"]
