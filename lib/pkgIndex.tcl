@@ -9,6 +9,9 @@ foreach {name file} {
     sovita::ibis ibis.tcl
     sovita::checks checks.tcl
     sovita::behave behave.tcl
+    sovita::training training.tcl
+    sovita::fit fit.tcl
+    sovita::waves waves.tcl
     sovita::surrogate surrogate.tcl
     sovita::flow flow.tcl
 } {
