@@ -142,6 +142,56 @@ proc ::sovita::extract::edge {times volts stimulusCross runEnd} {
         settle [expr {$settle - $stimulusCross}]]
 }
 
+# Four edges of a paired transient, each from its own stimulus crossing and settled
+# within 0.1% of its swing 2 ns before the next edge or the end of the run
+proc ::sovita::extract::pairEdges {times gnd vddio} {
+    lassign [::sovita::plan::pairTimes] riseStart fallStart
+    set half [expr {$::sovita::plan::edgeTime / 2.0}]
+    set waves [dict create]
+    foreach edge {rise fall} cross [list [expr {$riseStart + $half}] [expr {$fallStart + $half}]] \
+            from [list 0.0 $fallStart] to [list $fallStart [::sovita::plan::pairEnd]] {
+        foreach fixture {gnd vddio} volts [list $gnd $vddio] {
+            set windowTimes {}
+            set windowVolts {}
+            foreach time $times volt $volts {
+                if {$time >= $from - 1e-15 && $time <= $to + 1e-15} {
+                    lappend windowTimes $time
+                    lappend windowVolts $volt
+                }
+            }
+            if {[lindex $windowTimes end] < $to * (1 - 1e-9)} {
+                error "the run stopped at [format %.4g [lindex $times end]] s, before the end of the\
+                    [expr {$edge eq "rise" ? "rising" : "falling"}] window at [format %.4g $to] s"
+            }
+            if {[catch {edge $windowTimes $windowVolts $cross $to} wave]} {
+                error "the [expr {$edge eq "rise" ? "rising" : "falling"}] edge into 50 ohm to\
+                    [expr {$fixture eq "gnd" ? "ground" : "VDDIO"}]: $wave"
+            }
+            dict set waves $edge.$fixture $wave
+        }
+    }
+    return $waves
+}
+
+proc ::sovita::extract::pairWaves {path} {
+    set raw [::sovita::spice::readRaw $path]
+    try {
+        return [pairEdges [::sovita::spice::vector $raw time] [::sovita::spice::vector $raw v(pad_gnd)] \
+            [::sovita::spice::vector $raw v(pad_vddio)]]
+    } on error {message} {
+        error "$path: $message"
+    }
+}
+
+# Pool check of a paired transient: every edge settled in its window
+proc ::sovita::extract::pairSettled {raw} {
+    if {[catch {pairEdges [::sovita::spice::vector $raw time] [::sovita::spice::vector $raw v(pad_gnd)] \
+            [::sovita::spice::vector $raw v(pad_vddio)]} message]} {
+        return $message
+    }
+    return ""
+}
+
 # 20% to 80% slew of an edge, as a voltage step and a time
 proc ::sovita::extract::ramp {wave} {
     set start [dict get $wave start]

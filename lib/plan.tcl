@@ -36,6 +36,11 @@ namespace eval ::sovita::plan {
     variable stallChunk 500
     variable stallRounds 6
 
+    # Paired transient: the falling edge starts this long after the rising one, and the
+    # run ends this long after the falling crossing, the window of the flow's own runs
+    variable pairGap 10e-9
+    variable pairTail 10.1e-9
+
     variable ccompFrequency 10e6
 }
 
@@ -360,6 +365,58 @@ proc ::sovita::plan::vtDeck {pad column edge fixture paths attempt} {
     return [::sovita::spice::fill [::sovita::spice::template vt] $fields]
 }
 
+# Paired transient of a corner: two copies of the pad, one into 50 ohm to ground and one
+# into 50 ohm to VDDIO, each with its own p2c net, and one c2p pulse that gives both edges
+proc ::sovita::plan::pairDeck {pad column paths attempt} {
+    variable edgeTime
+    variable timeStep
+    variable timeMax
+    variable stallChunk
+    variable stallRounds
+    set fields [common $pad $column $paths $attempt]
+    dict set fields title "$pad [dict get $fields label]: rising and falling edges into 50 ohm to ground and to VDDIO"
+    if {[dict get $paths diodes] eq ""} {
+        dict set fields diodes "* kit diodes unchanged"
+    } else {
+        dict set fields diodes ".include [dict get $paths diodes]"
+    }
+    set devices {}
+    foreach fixture {gnd vddio} {
+        set line [device $pad on Xpad_$fixture pad_$fixture]
+        if {[kind $pad] eq "io"} {
+            regsub { p2c } $line " p2c_$fixture " line
+        }
+        lappend devices $line
+    }
+    dict set fields devices [join $devices \n]
+    lassign [pairTimes] riseStart fallStart
+    dict set fields rise_start [format %g $riseStart]
+    dict set fields rise_end [format %g [expr {$riseStart + $edgeTime}]]
+    dict set fields fall_start [format %g $fallStart]
+    dict set fields fall_end [format %g [expr {$fallStart + $edgeTime}]]
+    dict set fields tstep [format %g $timeStep]
+    dict set fields tmax [format %g $timeMax]
+    dict set fields tstop [format %g [pairEnd]]
+    dict set fields chunk $stallChunk
+
+    # Each edge has the step budget of a run of its own
+    dict set fields rounds [expr {2 * $stallRounds}]
+    return [::sovita::spice::fill [::sovita::spice::template vt_pair] $fields]
+}
+
+# Start of the rising and of the falling stimulus of the paired transient
+proc ::sovita::plan::pairTimes {} {
+    variable edgeStart
+    variable pairGap
+    return [list $edgeStart [expr {$edgeStart + $pairGap}]]
+}
+
+proc ::sovita::plan::pairEnd {} {
+    variable edgeTime
+    variable pairTail
+    return [expr {[lindex [pairTimes] 1] + $edgeTime / 2.0 + $pairTail}]
+}
+
 proc ::sovita::plan::runEnd {} {
     variable edgeStart
     variable edgeTime
@@ -424,6 +481,10 @@ proc ::sovita::plan::job {pad corner run paths} {
         ccomp {
             return [dict create id $id deck [list ::sovita::plan::ccompDeck $pad $corner $paths] \
                 outputs [dict create ccomp.raw [list ::sovita::pool::points 1]]]
+        }
+        pair {
+            return [dict create id $id deck [list ::sovita::plan::pairDeck $pad $corner $paths] \
+                outputs [dict create vt_pair.raw [list ::sovita::extract::pairSettled]]]
         }
         rise.gnd - rise.vddio - fall.gnd - fall.vddio {
             lassign [split $run .] edge fixture

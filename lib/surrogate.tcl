@@ -49,7 +49,7 @@ namespace eval ::sovita::surrogate {
     variable warpEdge 0.002
 
     # Files of a trained pad
-    variable format 4
+    variable format 5
 }
 
 package require sovita::training
@@ -451,6 +451,16 @@ proc ::sovita::surrogate::padReport {pad models leftOut added counts cpu padCoun
     dict for {name worst} [dict get $model residuals wave] {
         lappend lines [format "    %-20s %7.3f  %s, from %s" $name [dict get $worst pct] [dict get $worst wave] [dict get $worst anchor]]
     }
+    lappend lines "  waveforms of a predicted corner, by process and edge, from the worst held-out residual:"
+    foreach process $::sovita::surrogate::processes {
+        if {[catch {wavePaths $model $process} paths]} {
+            lappend lines "    $process: $paths"
+            continue
+        }
+        foreach edge {rise fall} {
+            lappend lines "    $process [pathLine $process $edge [dict get $paths $edge]]"
+        }
+    }
     return "[join $lines \n]\n"
 }
 
@@ -518,6 +528,12 @@ proc ::sovita::surrogate::checkNumbers {path record} {
         foreach state {low high z} {
             lappend lists "corner $name $state sum" [dict get $data sums $state]
         }
+    }
+    dict for {name found} [dict get $record residuals wave] {
+        if {[catch {list [dict get $found pct] {*}[dict values [dict get $found edges]]} values]} {
+            error "$path holds no residual of each edge of $name; train again"
+        }
+        lappend lists "waveform residual of $name" $values
     }
     foreach {where values} $lists {
         foreach value $values {
@@ -683,7 +699,6 @@ proc ::sovita::surrogate::command {args} {
 }
 
 proc ::sovita::surrogate::Predict {pad corner build out jobs} {
-    variable waveLimit
     set model [load [file join $build surrogate] $pad]
 
     # Tables from the fit, waveforms from the trends or from the corner's own runs
@@ -693,19 +708,38 @@ proc ::sovita::surrogate::Predict {pad corner build out jobs} {
     set anchorData [dict get $model corners $anchor]
     set tables [dict get $predicted tables]
     set comments [neighbourhood $model $corner $anchor]
-    if {[sweepsWaves $model $process]} {
+
+    # Each edge from the trend or from the paired transient, as its held-out residual decides
+    set paths [wavePaths $model $process]
+    set waves [dict create]
+    set ccomp [dict get $anchorData ccomp]
+    set paired [lmap edge {rise fall} {expr {[dict get $paths $edge path] eq "pair" ? $edge : [continue]}}]
+    if {$paired ne ""} {
         set swept [sweepCorner $pad $corner $build $jobs]
-        set waves [dict get $swept waves]
         set ccomp [dict get $swept ccomp]
-        lappend comments "The V-t tables and C_comp come from [dict get $swept runs] ngspice runs of the pad at this" \
-            "corner, because the delay and edge-time trends of $process miss the held-out" \
-            "transients by [format %.2f [processWave $model $process]]% of swing, more than half the\
-            [format %g $waveLimit]% limit."
-    } else {
-        set ccomp [dict get $anchorData ccomp]
-        set waves [trendWaves $model $corner $anchor [behaveForm $tables [dict get $corner vddio] $ccomp] {gnd vddio}]
-        lappend comments "The V-t tables drive these tables with the switching coefficients of $anchor," \
-            "shifted and stretched to the delay and edge-time trends."
+        foreach edge $paired {
+            foreach fixture {gnd vddio} {
+                dict set waves $edge.$fixture [dict get $swept waves $edge.$fixture]
+            }
+        }
+        lappend comments "C_comp comes from the AC run of the pad at this corner."
+    }
+    if {[llength $paired] < 2} {
+        set trend [trendWaves $model $corner $anchor [behaveForm $tables [dict get $corner vddio] $ccomp] {gnd vddio}]
+        foreach edge {rise fall} {
+            if {$edge ni $paired} {
+                foreach fixture {gnd vddio} {
+                    dict set waves $edge.$fixture [dict get $trend $edge.$fixture]
+                }
+            }
+        }
+        lappend comments "A trend's edge drives these tables with the switching coefficients of" \
+            "$anchor, shifted and stretched to the delay and edge-time trends."
+    }
+    foreach edge {rise fall} {
+        set line [pathLine $process $edge [dict get $paths $edge]]
+        puts "sovita: waveforms: $line"
+        lappend comments {*}[::sovita::ibis::wrap "[string totitle $line 0 0]." 76]
     }
     set data [dict create iv $tables wave $waves ccomp $ccomp]
     dict set data ramp rise [::sovita::extract::ramp [dict get $waves rise.gnd]]

@@ -253,7 +253,7 @@ proc ::sovita::surrogate::runs {roles} {
         lappend runs sparse
     }
     if {"transient" in $roles || "heldout" in $roles} {
-        lappend runs rise.gnd fall.vddio
+        lappend runs pair
     }
     return $runs
 }
@@ -367,7 +367,9 @@ proc ::sovita::surrogate::cornerData {pad name entry results} {
     }
     set waves [dict create]
     foreach run $runs {
-        if {[string match *.* $run]} {
+        if {$run eq "pair"} {
+            set waves [dict merge $waves [::sovita::extract::pairWaves [file join $folder(pair) vt_pair.raw]]]
+        } elseif {[string match *.* $run]} {
             dict set waves $run [::sovita::extract::waveform [file join $folder($run) vt.raw] \
                 [::sovita::plan::stimulusCross] [::sovita::plan::runEnd]]
         }

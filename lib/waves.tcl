@@ -248,16 +248,19 @@ proc ::sovita::surrogate::predictCorner {model corner {exclude {}} {fixtures {gn
         waves [trendWaves $model $corner $anchor $behave $fixtures]]
 }
 
-# Held-out waveform residual of a transient corner, in % of the direct swing
+# Held-out waveform residual of a transient corner, in % of the direct swing, worst and by edge
 proc ::sovita::surrogate::waveResidual {model name} {
     set data [dict get $model corners $name]
     set predicted [predictCorner $model [dict get $data corner] $name {}]
-    set worst [dict create pct -1]
+    set worst [dict create pct -1 edges {}]
     foreach edge {rise fall} {
         set key [trainingWave $edge]
         set pct [waveDifference [dict get $predicted waves $key] [dict get $data waves $key]]
+        dict set worst edges $edge $pct
         if {$pct > [dict get $worst pct]} {
-            set worst [dict create pct $pct wave $key anchor [dict get $predicted anchor]]
+            dict set worst pct $pct
+            dict set worst wave $key
+            dict set worst anchor [dict get $predicted anchor]
         }
     }
     return $worst
@@ -282,44 +285,67 @@ proc ::sovita::surrogate::waveDifference {wave direct} {
     return [expr {100.0 * $worst / $swing}]
 }
 
-# Worst held-out waveform residual of a process, in % of swing
-proc ::sovita::surrogate::processWave {model process} {
-    set worst 0.0
+# Worst held-out waveform residual of a process and edge, in % of swing
+proc ::sovita::surrogate::edgeWave {model process edge} {
+    set worst ""
     dict for {name found} [dict get $model residuals wave] {
         if {[dict get $model corners $name corner process] eq $process} {
-            set worst [expr {max($worst, [dict get $found pct])}]
+            set pct [dict get $found edges $edge]
+            if {$worst eq "" || $pct > $worst} {
+                set worst $pct
+            }
         }
+    }
+    if {$worst eq ""} {
+        error "the surrogate of [dict get $model pad] holds no held-out transient of $process, so the path of its waveforms is undecided"
     }
     return $worst
 }
 
-# Whether the waveforms of a corner are swept rather than taken from the trends: where
-# the trends' held-out residual of its process is past half the S10 limit
-proc ::sovita::surrogate::sweepsWaves {model process} {
+# Path of each edge's waveforms at a corner of a process: the trend where its held-out
+# residual is within half the S10 limit, else the paired transient at the corner
+proc ::sovita::surrogate::wavePaths {model process} {
     variable waveLimit
-    return [expr {[processWave $model $process] > 0.5 * $waveLimit}]
+    set paths [dict create]
+    foreach edge {rise fall} {
+        set residual [edgeWave $model $process $edge]
+        dict set paths $edge [dict create residual $residual \
+            path [expr {$residual <= 0.5 * $waveLimit ? "trend" : "pair"}]]
+    }
+    return $paths
 }
 
-# Waveforms and C_comp of a corner from its own transistor runs
+# Line of a report that names an edge's path and the residual that decided it
+proc ::sovita::surrogate::pathLine {process edge found} {
+    variable waveLimit
+    set name [expr {$edge eq "rise" ? "rising" : "falling"}]
+    set residual [format %.2f [dict get $found residual]]
+    if {[dict get $found path] eq "trend"} {
+        return "$name edge from the trend, whose held-out residual at $process ($residual% of swing)\
+            is within half the [format %g $waveLimit]% limit"
+    }
+    return "$name edge from the paired transient at the corner, because the trend's held-out\
+        residual at $process ($residual% of swing) is past half the [format %g $waveLimit]% limit"
+}
+
+# Waveforms and C_comp of a corner from its paired transient and AC run
 proc ::sovita::surrogate::sweepCorner {pad corner build workers} {
     set paths [::sovita::flow::netlists $build]
     dict set corner label [label [dict get $corner process] [dict get $corner vddio] [dict get $corner vdd] [dict get $corner temp]]
-    set jobs [lmap run {rise.gnd rise.vddio fall.gnd fall.vddio ccomp} {::sovita::plan::job $pad $corner $run $paths}]
+    set jobs [lmap run {pair ccomp} {::sovita::plan::job $pad $corner $run $paths}]
     lassign [::sovita::pool::run $build $jobs -jobs $workers -quiet 1] results counts
-    set found [dict create waves {} runs [dict get $counts total] started [dict get $counts started]]
+    set found [dict create runs [dict get $counts total] started [dict get $counts started]]
     foreach job $jobs {
         set id [dict get $job id]
         set result [dict get $results $id]
         if {[dict get $result status] ne "ok"} {
             error "run $id failed: [dict get $result message]"
         }
-        set run [lindex [split $id .] end]
-        if {$run eq "ccomp"} {
-            dict set found ccomp [::sovita::extract::ccomp [file join [dict get $result folder] ccomp.raw] $::sovita::plan::ccompFrequency]
+        set folder [dict get $result folder]
+        if {[string match *.ccomp $id]} {
+            dict set found ccomp [::sovita::extract::ccomp [file join $folder ccomp.raw] $::sovita::plan::ccompFrequency]
         } else {
-            set key [join [lrange [split $id .] end-1 end] .]
-            dict set found waves $key [::sovita::extract::waveform [file join [dict get $result folder] vt.raw] \
-                [::sovita::plan::stimulusCross] [::sovita::plan::runEnd]]
+            dict set found waves [::sovita::extract::pairWaves [file join $folder vt_pair.raw]]
         }
     }
     return $found

@@ -203,12 +203,6 @@ test misses-limit {a current residual just past the S9 limit leaves the pad out,
     llength [::sovita::surrogate::misses [residuals {a 1.0001 b 0.9999}]]
 } -result 1
 
-test sweeps-waves {the waveforms of a process are swept where its trends miss the held-out transients by more than 2.5%} -body {
-    set model [dict create residuals [residuals {} {h1 2.4999 h2 2.5001}] corners [dict create \
-        h1 {corner {process tt}} h2 {corner {process ss}}]]
-    list [::sovita::surrogate::sweepsWaves $model tt] [::sovita::surrogate::sweepsWaves $model ss]
-} -result {0 1}
-
 test bends-kink {the sparse points fall on the bends of a curve, ends included} -body {
     set points {}
     set curve {}
