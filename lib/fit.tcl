@@ -5,6 +5,7 @@ package require math::linearalgebra
 package require sovita::spice
 package require sovita::plan
 package require sovita::extract
+package require sovita::grid
 
 namespace eval ::sovita::surrogate {}
 
@@ -213,9 +214,9 @@ proc ::sovita::surrogate::axisValues {data axis {kinds {pd pu zg zp}}} {
     return $result
 }
 
-# Tables of a corner in the behavioural model's form, on the IBIS grid of its VDDIO
+# Tables of a swept corner in the behavioural model's form, on a grid placed on its sums
 proc ::sovita::surrogate::behaveTables {sweeps vddio ccomp} {
-    set grid [::sovita::plan::grid [list $vddio]]
+    set grid [dict get [::sovita::grid::place [list [::sovita::grid::column anchor $sweeps $vddio]]] grid]
     set tables [::sovita::extract::ivTables [dict get $sweeps low] [dict get $sweeps high] \
         [dict get $sweeps z] $vddio $grid]
     return [list $tables [behaveForm $tables $vddio $ccomp]]
@@ -473,23 +474,41 @@ proc ::sovita::surrogate::stateResidual {anchorData coefficients axis coordinate
     return $worst
 }
 
-# Predicted I-V tables of a corner on the IBIS grid of its VDDIO, as the extraction
-# gives them: the ground clamp below VDDIO/2 and the power clamp from VDDIO/2 up
+# Predicted I-V tables of a corner, as the extraction gives them (the ground clamp below
+# VDDIO/2 and the power clamp from VDDIO/2 up), on a grid placed on the predicted sums
 proc ::sovita::surrogate::predictTables {model corner {exclude {}}} {
     set corners [dict get $model corners]
     set anchor [nearestAnchor $corners $corner $exclude]
     set vddio [dict get $corner vddio]
-    set half [expr {$vddio / 2.0}]
-    set grid [::sovita::plan::grid [list $vddio]]
+
+    # Every quantity on every lattice point of its own axis
+    set low $::sovita::grid::low
+    set volts {}
+    for {set at $low} {$at <= $::sovita::grid::high} {incr at} {
+        lappend volts [format %.2f [expr {$at / 100.0}]]
+    }
     set predicted [predictValues [dict get $corners $anchor] [coefficientsOf [dict get $model dc fits]] \
         [dict get $model axis] [dict get $model coordinates] $corner \
-        [dict create pd $grid pu $grid zg $grid zp $grid]]
-    set tables [dict create grid $grid pulldown [dict get $predicted pd] pullup [dict get $predicted pu] gnd {} power {}]
-    foreach volt $grid ground [dict get $predicted zg] power [dict get $predicted zp] {
-        dict lappend tables gnd [expr {$volt < $half - 1e-9 ? $ground : 0.0}]
-        dict lappend tables power [expr {$vddio - $volt >= $half - 1e-9 ? $power : 0.0}]
+        [dict create pd $volts pu $volts zg $volts zp $volts]]
+    set top [::sovita::grid::cell $vddio]
+    set column [dict create name predicted top $top pulldown [dict get $predicted pd] pullup [dict get $predicted pu] \
+        gnd {} power {}]
+    set at $low
+    foreach ground [dict get $predicted zg] power [dict get $predicted zp] {
+        dict lappend column gnd [expr {2 * $at < $top ? $ground : 0.0}]
+        dict lappend column power [expr {2 * ($top - $at) >= $top ? $power : 0.0}]
+        incr at
     }
-    return [dict create tables $tables anchor $anchor]
+
+    # Rows of the placed grid
+    set placed [::sovita::grid::place [list $column]]
+    set tables [dict create grid [dict get $placed grid]]
+    foreach name {pulldown pullup gnd power} {
+        dict set tables $name [lmap volt [dict get $placed grid] {
+            lindex [dict get $column $name] [expr {[::sovita::grid::cell $volt] - $low}]
+        }]
+    }
+    return [dict create tables $tables anchor $anchor grid [dict remove $placed grid]]
 }
 
 # Tables in the behavioural model's form

@@ -9,6 +9,7 @@ package require sovita::pool
 package require sovita::extract
 package require sovita::ibis
 package require sovita::checks
+package require sovita::grid
 package require sovita::behave
 
 namespace eval ::sovita::flow {}
@@ -42,12 +43,20 @@ proc ::sovita::flow::netlists {build} {
     return [dict create netlist [file normalize $netlist] diodes [file normalize $diodes]]
 }
 
+# Sweeps of one pad and column, from its DC run
+proc ::sovita::flow::sweeps {pad column results} {
+    set folder [dict get $results $pad.$column.iv folder]
+    return [dict create low [::sovita::extract::sweep [file join $folder low.raw] vpad] \
+        high [::sovita::extract::sweep [file join $folder high.raw] vpad] \
+        z [::sovita::extract::sweep [file join $folder z.raw] [::sovita::plan::zSource $pad]]]
+}
+
 # Tables of one pad and column from its finished runs
-proc ::sovita::flow::extractColumn {pad column results grid} {
+proc ::sovita::flow::extractColumn {pad column results grid sweeps} {
     set corner [::sovita::plan::column $column]
     set folder [dict get $results $pad.$column.iv folder]
-    set data [dict create iv [::sovita::extract::ivFolder $folder [dict get $corner vddio] $grid \
-        [::sovita::plan::zSource $pad]]]
+    set data [dict create iv [::sovita::extract::ivTables [dict get $sweeps low] [dict get $sweeps high] \
+        [dict get $sweeps z] [dict get $corner vddio] $grid]]
     foreach edge {rise fall} {
         foreach fixture {gnd vddio} {
             set path [file join [dict get $results $pad.$column.$edge.$fixture folder] vt.raw]
@@ -241,12 +250,8 @@ proc ::sovita::flow::Run {options} {
     dict set stages pool [expr {[cpuSeconds] - $cpu}]
 
     set cpu [cpuSeconds]
-    set vddioList {}
-    foreach column $columns {
-        lappend vddioList [dict get $corners $column vddio]
-    }
-    set grid [::sovita::plan::grid $vddioList]
     set data [dict create]
+    set grids [dict create]
     set leftOut [dict create]
     foreach pad $pads {
         set failed {}
@@ -260,8 +265,16 @@ proc ::sovita::flow::Run {options} {
             continue
         }
         try {
+            # Grid of the pad's tables, placed on its swept state sums
+            set placed {}
             foreach column $columns {
-                dict set data $pad $column [extractColumn $pad $column $results $grid]
+                set sweeps($column) [sweeps $pad $column $results]
+                lappend placed [::sovita::grid::column $column $sweeps($column) [dict get $corners $column vddio]]
+            }
+            set placed [::sovita::grid::place $placed]
+            dict set grids $pad $placed
+            foreach column $columns {
+                dict set data $pad $column [extractColumn $pad $column $results [dict get $placed grid] $sweeps($column)]
             }
         } on error {message} {
             dict set leftOut $pad "its tables can't be taken: $message"
@@ -285,6 +298,10 @@ proc ::sovita::flow::Run {options} {
         }
         dict set data $pad [dict get $checked data]
         dict set comments $pad [dict get $checked comments]
+        set miss [dict get $grids $pad worst]
+        lappend findings "$pad grid: [dict get $grids $pad count] points, worst own miss [format %.3f [dict get $miss ratio]]\
+            of max(5%, 0.5 mA), [dict get $miss state] at [dict get $miss column], pad [format %.2f [dict get $miss volt]] V,\
+            carried by [dict get {pulldown {[Pulldown]} pullup {[Pullup]} gnd {[GND Clamp]} power {[POWER Clamp]}} [dict get $miss table]]"
         lappend findings {*}[dict get $checked lines]
     }
     say "checks: [llength [dict keys $data]] pads checked, [llength [lsearch -all $findings {* warning: *}]] warnings"

@@ -8,6 +8,7 @@ foreach {name file} {
     sovita::extract extract.tcl
     sovita::ibis ibis.tcl
     sovita::checks checks.tcl
+    sovita::grid grid.tcl
     sovita::behave behave.tcl
     sovita::training training.tcl
     sovita::fit fit.tcl

@@ -195,40 +195,6 @@ proc ::sovita::plan::column {name {path {}}} {
     return [dict get $table $name]
 }
 
-# Voltage grid shared by every I-V table
-proc ::sovita::plan::grid {vddioList} {
-    variable gridLow
-    variable gridHigh
-    set steps {}
-    set bends [list 0]
-    foreach vddio $vddioList {
-        lappend bends [expr {round($vddio * 100)}]
-    }
-
-    # Coarse points every 300 mV, counted in 10 mV steps
-    for {set at [expr {round($gridLow * 100)}]} {$at <= round($gridHigh * 100)} {incr at 30} {
-        lappend steps $at
-    }
-
-    # Fine points every 100 mV within 1 V of each bend
-    foreach bend $bends {
-        for {set at [expr {$bend - 100}]} {$at <= $bend + 100} {incr at 10} {
-            lappend steps $at
-        }
-    }
-
-    set points {}
-    foreach at [lsort -integer -unique $steps] {
-        if {$at >= round($gridLow * 100) && $at <= round($gridHigh * 100)} {
-            lappend points [format %.2f [expr {$at / 100.0}]]
-        }
-    }
-    if {[llength $points] > 100} {
-        error "the voltage grid has [llength $points] points, more than the 100 that an IBIS table holds"
-    }
-    return $points
-}
-
 # Instance lines of the pad under test
 proc ::sovita::plan::device {pad {state on} {name Xdut} {node pad}} {
     set kind [kind $pad]

@@ -464,6 +464,20 @@ proc ::sovita::surrogate::padReport {pad models leftOut added counts cpu padCoun
     return "[join $lines \n]\n"
 }
 
+# Corners after which a training is repaid: the training's CPU over what one prediction
+# saves against the full sweeps of a corner, or never where it saves nothing
+proc ::sovita::surrogate::repaid {training predict direct} {
+    foreach {name value} [list training $training prediction $predict "direct sweep" $direct] {
+        if {![string is double -strict $value] || $value != $value || $value < 0} {
+            error "the CPU seconds of the $name are not a number of seconds: '$value'"
+        }
+    }
+    if {$predict >= $direct} {
+        return never
+    }
+    return [expr {int(ceil($training / ($direct - $predict)))}]
+}
+
 # Prediction
 
 # Surrogate file: a title, the digest of the lines below it, and one key of the record a line
@@ -708,6 +722,9 @@ proc ::sovita::surrogate::Predict {pad corner build out jobs} {
     set anchorData [dict get $model corners $anchor]
     set tables [dict get $predicted tables]
     set comments [neighbourhood $model $corner $anchor]
+    set miss [dict get $predicted grid worst]
+    puts "sovita: grid: [dict get $predicted grid count] points, worst own miss [format %.3f [dict get $miss ratio]] of\
+        max(5%, 0.5 mA), [dict get $miss state] at pad [format %.2f [dict get $miss volt]] V"
 
     # Each edge from the trend or from the paired transient, as its held-out residual decides
     set paths [wavePaths $model $process]

@@ -90,7 +90,10 @@ set rising [dict create \
     low [lattice {[clamps $volt] + 0.004 * $volt + 0.001 * $volt * abs($volt)}] \
     high [lattice {[clamps $volt] + 0.003 * ($volt - 3.3) - 0.0002 * $volt * $volt}] \
     off [lattice {[clamps $volt]}]]
-set grid [::sovita::plan::grid {3.3 3.0 3.6}]
+# A grid whose rows pair up about VDDIO/2 of 1.65 V, so that the clamps are cut between
+# the same two pad voltages
+set grid {-3.60 -2.70 -2.10 -1.50 -0.90 -0.30 0.00 0.45 1.05 1.35 1.60 1.70 1.95 2.25 2.85 3.30 3.60 4.20 4.80
+    5.40 6.00 6.90 7.20}
 
 test monotonic-unchanged {tables whose sums already rise are written as extracted, the pulldown I_low minus I_z at every row} -body {
     dict with rising {}

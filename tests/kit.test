@@ -81,6 +81,8 @@ set jobs [list \
     [dict create id ramp deck [list rampDeck $pad $paths] outputs [dict create ramp.raw {::sovita::pool::reaches 200e-9}]] \
     [dict create id dr4 deck [list ::sovita::plan::ivDeck sg13g2_IOPadOut16mA min $paths] \
         outputs [dict create low.raw {::sovita::pool::points 1141} high.raw {::sovita::pool::points 1141} z.raw {::sovita::pool::points 1141}]] \
+    [dict create id dr23 deck [list ::sovita::plan::ivDeck sg13g2_IOPadTriOut30mA max $paths] \
+        outputs [dict create low.raw {::sovita::pool::points 1141} high.raw {::sovita::pool::points 1141} z.raw {::sovita::pool::points 1141}]] \
     [dict create id vdd1.2 deck [list vddDeck $pad 1.2 $paths] outputs [dict create vt.raw [list ::sovita::pool::reaches [::sovita::plan::runEnd]]]] \
     [dict create id vdd1.1 deck [list vddDeck $pad 1.1 $paths] outputs [dict create vt.raw [list ::sovita::pool::reaches [::sovita::plan::runEnd]]]] \
     [dict create id z.typ deck [list ::sovita::plan::ivDeck $pad typ $paths] \
@@ -142,14 +144,27 @@ test cpu-one-thread {one short deck uses no more CPU time than 1.2 times its wal
 
 test dr4-pullup-top-row {the min column's [Pullup] row at 7.2 V is taken from a swept point at -4.2 V} -body {
     set folder [dict get $results dr4 folder]
-    set high [::sovita::extract::sweep [file join $folder high.raw] vpad]
-    set off [::sovita::extract::sweep [file join $folder z.raw] vpadoff]
-    set grid [::sovita::plan::grid {3.3 3.0 3.6}]
-    set tables [::sovita::extract::ivFolder $folder 3.0 $grid vpadoff]
+    set sweeps [dict create low [::sovita::extract::sweep [file join $folder low.raw] vpad] \
+        high [::sovita::extract::sweep [file join $folder high.raw] vpad] \
+        z [::sovita::extract::sweep [file join $folder z.raw] vpadoff]]
+    set grid [dict get [::sovita::grid::place [list [::sovita::grid::column min $sweeps 3.0]]] grid]
+    set tables [::sovita::extract::ivTables [dict get $sweeps low] [dict get $sweeps high] [dict get $sweeps z] 3.0 $grid]
     set row [lsearch $grid 7.20]
-    list [lindex $grid end] [dict exists $high -420] \
-        [expr {[lindex [dict get $tables pullup] $row] == [dict get $high -420] - [dict get $off -420]}]
+    list [lindex $grid end] [dict exists $sweeps high -420] \
+        [expr {[lindex [dict get $tables pullup] $row] == [dict get $sweeps high -420] - [dict get $sweeps z -420]}]
 } -result {7.20 1 1}
+
+test dr23-grid-bound {the grid of sg13g2_IOPadTriOut30mA at max reaches 0.2 of the tolerance within 100 points} -body {
+    set folder [dict get $results dr23 folder]
+    set sweeps [dict create low [::sovita::extract::sweep [file join $folder low.raw] vpad] \
+        high [::sovita::extract::sweep [file join $folder high.raw] vpad] \
+        z [::sovita::extract::sweep [file join $folder z.raw] vpad]]
+    set found [::sovita::grid::place [list [::sovita::grid::column max $sweeps 3.6]]]
+    set worst [dict get $found worst]
+    progress "TriOut30mA at max: [dict get $found count] points, worst own miss [format %.3f [dict get $worst ratio]],\
+        [dict get $worst state] at [format %.2f [dict get $worst volt]] V carried by [dict get $worst table]"
+    list [expr {[dict get $found count] <= 100}] [expr {[dict get $worst ratio] < 0.2}]
+} -result {1 1}
 
 test ccomp-ramp {C_comp from the AC run agrees with a slow ramp within 2%} -body {
     set ac [::sovita::extract::ccomp [file join [dict get $results ac folder] ccomp.raw] $::sovita::plan::ccompFrequency]

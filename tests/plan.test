@@ -81,42 +81,6 @@ test rated-drive {rated drive from the pad name} -body {
     ::sovita::plan::ratedDrive sg13g2_IOPadTriOut16mA
 } -result 0.016
 
-test grid-bounds {the grid spans -3.6 V to 7.2 V on the 10 mV lattice in 100 points or fewer} -body {
-    set grid [::sovita::plan::grid {3.3 3.0 3.6}]
-    set offLattice [lmap volt $grid {expr {abs(round($volt * 100) - $volt * 100) > 1e-6 ? $volt : [continue]}}]
-    list [lindex $grid 0] [lindex $grid end] [expr {[llength $grid] <= 100}] $offLattice
-} -result {-3.60 7.20 1 {}}
-
-test grid-dense {the grid is denser within 1 V of 0 V and of each VDDIO than elsewhere} -body {
-    set grid [::sovita::plan::grid {3.3 3.0 3.6}]
-    proc steps {grid low high} {
-        set inside [lmap volt $grid {expr {$volt >= $low && $volt <= $high ? $volt : [continue]}}]
-        set widest 0
-        foreach a [lrange $inside 0 end-1] b [lrange $inside 1 end] {
-            set widest [expr {max($widest, $b - $a)}]
-        }
-        return [format %.2f $widest]
-    }
-    list [steps $grid -1 1] [steps $grid 2.0 4.6] [steps $grid -3.6 -1.2] [steps $grid 4.8 7.2]
-} -result {0.10 0.10 0.30 0.30}
-
-test grid-mirror {every mirrored point VDDIO - v of every column lies on the sweep lattice} -body {
-    set off {}
-    foreach vddio {3.3 3.0 3.6} {
-        foreach volt [::sovita::plan::grid {3.3 3.0 3.6}] {
-            set mirror [expr {($vddio - $volt) * 100}]
-            if {abs($mirror - round($mirror)) > 1e-6 || $mirror < -420 || $mirror > 720} {
-                lappend off $vddio/$volt
-            }
-        }
-    }
-    set off
-} -result {}
-
-test grid-too-many {a grid that would need more than 100 rows fails} -body {
-    ::sovita::plan::grid {-2.4 2.2 4.4 6.6}
-} -returnCodes error -match glob -result {the voltage grid has * points, more than the 100 that an IBIS table holds}
-
 set paths {netlist /nowhere/sg13g2_io.spi diodes /nowhere/diodes.lib}
 
 test deck-iv-output {the DC deck of an output pad sweeps its driver-off variant for Z} -body {

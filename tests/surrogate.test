@@ -385,4 +385,13 @@ test warp-target {the warp brings the model's edge to a delay and edge time it i
         [expr {abs([dict get $got edge] / [dict get $target edge] - 1) < 0.005}]
 } -result {1 1}
 
+test repaid-hand {corners after which a training is repaid, by hand from CPU seconds} -body {
+    # 600 s of training, 3 s a prediction against 18 s of full sweeps: 600 / 15 = 40 corners,
+    # and 601 s needs a 41st
+    list [::sovita::surrogate::repaid 600.0 3.0 18.0] [::sovita::surrogate::repaid 601.0 3.0 18.0] \
+        [::sovita::surrogate::repaid 600.0 18.0 3.0] [::sovita::surrogate::repaid 600.0 18.0 18.0] \
+        [catch {::sovita::surrogate::repaid 600.0 abc 18.0} message] $message \
+        [catch {::sovita::surrogate::repaid -5 3.0 18.0} message] $message
+} -result {40 41 never never 1 {the CPU seconds of the prediction are not a number of seconds: 'abc'} 1 {the CPU seconds of the training are not a number of seconds: '-5'}}
+
 cleanupTests

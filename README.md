@@ -37,7 +37,7 @@ tran 5p 12n
 
 ## A model at another corner
 
-`tclsh bin/sovita predict` writes the IBIS model of one pad at a corner that `make surrogate` was not run at. Its I-V tables come from the surrogate's fit, and its V-t tables and C_comp from five runs of the pad at that corner, because the surrogate's delay trends miss the held-out transients (`reports/surrogate.md`).
+`tclsh bin/sovita predict` writes the IBIS model of one pad at a corner that `make surrogate` was not run at. Its I-V tables come from the surrogate's fit, on a grid placed on the predicted state sums. Its V-t tables come from the trends only where their held-out residual is within half the waveform limit, and today from one paired transient of the pad at that corner (both edges into both fixtures in one run), with C_comp from the AC run there, because the surrogate's delay trends miss the held-out transients (`reports/surrogate.md`). The call prints which path each edge took and the residual that decided it.
 
 The pad must be trained first, with `make surrogate PADS=<pad>` (or `tclsh bin/sovita surrogate -pads <pad>`), which writes `build/surrogate/<pad>.sur`. Training sg13g2_IOPadOut4mA alone from an empty build folder started 178 runs and took 412.0 CPU seconds, 229 s wall on 2 workers, with the tcltest suite running beside it on this machine (8 cores), measured on commit 0b4a282 with the uncommitted changes that became commit e768d33. All nine pads took 1723.9 CPU seconds with 976 runs started in `make release JOBS=6` at commit 792bd55, where 662 more runs were found in the cache of an earlier call (`reports/surrogate.md`).
 

@@ -47,7 +47,7 @@ The tables are formed from the three sweeps as follows, with current into the pa
 | [GND Clamp] | V = v | I_z(v) below VDDIO/2, else 0 |
 | [POWER Clamp] | VDDIO - V = v | I_z(VDDIO - v) at or above VDDIO/2, else 0 |
 
-All four tables of all three columns share one voltage grid from -3.6 V to 7.2 V, with a point every 300 mV and a point every 100 mV within 1 V of 0 V and of each column's VDDIO. The grid may hold at most 100 points. Every grid point and every mirrored point VDDIO - v lies on the 10 mV lattice of the sweep, so each table value is a swept point and no I-V value is interpolated. The sweep starts 7.2 V below the lowest VDDIO (min, 3.0 V), so the [Pullup] and [POWER Clamp] rows at 7.2 V are swept in every column. ngspice writes the sweeps as binary raw files of doubles, and values are rounded only when they are written, to six significant digits.
+All four tables of all three columns of a pad share one voltage grid from -3.6 V to 7.2 V on the 10 mV lattice of the sweep, with at most 100 points. The grid is placed on the pad's swept state sums. It starts from both ends, 0 V and each column's VDDIO. Then, as long as the worst miss is 0.2 of the tables row's tolerance (max(5%, 0.5 mA)) or more and the grid holds fewer than 100 points, a point is added where the state sums of the tables, as a reader interpolates them, miss the swept sums (LOW, HIGH and Z of every column, from -VDDIO to 2 VDDIO) by most. The point goes on the axis of the table that carries the miss (v = V for [Pulldown] and [GND Clamp], v = VDDIO - V of that column for [Pullup] and [POWER Clamp]), because a point at the pad voltage can't move a table that is read at VDDIO - V. Every grid point and every mirrored point VDDIO - v lies on the lattice, so each table value is a swept point and no I-V value is interpolated. The report gives each pad's point count and its worst own miss. The sweep starts 7.2 V below the lowest VDDIO (min, 3.0 V), so the [Pullup] and [POWER Clamp] rows at 7.2 V are swept in every column. ngspice writes the sweeps as binary raw files of doubles, and values are rounded only when they are written, to six significant digits.
 
 The secondary protection of the I/O pads (`sg13g2_SecondaryProtection`) leaves the body net `sub!` of its rppd resistor connected to nothing. Every deck of the flow and of the sign-off's tables bench declares `.global sub!` and ties it to ground with a 0 V source, because with the net floating the DC matrix is singular. The kit test dc-floating-bound runs sg13g2_IOPadInOut16mA at min with the net floating, and every retry stops after 0 of 1141 points of its first sweep (the tcltest run of commit 6b72608). The output and 3-state pads do not use the net, and their raw files are the same with and without the tie.
 
@@ -129,8 +129,8 @@ The training set is made of these corners, each process alike:
 |---|---|
 | anchor at 3.3 V, 1.2 V, 25 C (typ for tt), and the min and max columns for ss and ff | the flow's DC sweep, four transients and the AC run |
 | nine sparse corners of the lattice {3.0, 3.3, 3.6} V x {1.08, 1.2, 1.32} V x {-40, 25, 125} C, a Latin square that leaves out the anchor, and three at 75 C, one at each VDDIO | one DC deck of operating points at 32 table voltages, LOW and Z at each, HIGH and Z at VDDIO less each |
-| four corners of a half fraction over the extremes | rising into 50 ohm to ground and falling into 50 ohm to VDDIO |
-| the four corners of the other half fraction, held out | the same two transients |
+| four corners of a half fraction over the extremes | one paired transient (see below) |
+| the four corners of the other half fraction, held out | the same paired transient |
 
 The processes take the two Latin squares that leave out the anchor in turn, so the pooled fit sees 18 of the 27 lattice corners. `build/surrogate/<pad>.training.txt` lists every corner of the pad's training with its roles and runs, and `build/surrogate/<pad>.report.txt` gives its residuals, the runs and CPU seconds of the call that trained it, and every run that needed a retry entry or a second run. `training.txt` and `report.txt` merge those files of every pad trained in the folder, so a call on one pad keeps the reports of the others.
 
@@ -140,7 +140,11 @@ The sparse table voltages are chosen at the bends of the typ anchor's tables and
 
 Each sparse corner is predicted by a fit made without it, and its worst state sum is compared with its own run as a ratio to max(5%, 0.5 mA). A corner past half that limit is swept in full and becomes an anchor, at most three a pad, and a pad still past the limit is left out with its residual, which `sovita predict` then reports.
 
-The V-t tables of a prediction are the part that the trends cannot carry. The delay and edge-time trends of each process are fitted on its transient corners, and the Tcl model (the predicted tables driven by the nearest anchor's K_u and K_d, shifted and stretched to the trend) follows ngspice's playback of the same model within 0.003% of the swing (`surrogate.test` play-second-simulation in the tcltest run of commit 6b72608). The trends still miss the held-out transients by 40.4% to 101.5% of swing (`reports/surrogate.md`), because the level shifter slows steeply at high VDDIO and low VDD. The specification holds predicted waveforms within 5% of the swing at every time point (S10). Where a process's held-out residual is past half that limit, as it is for every process today, `sovita predict` takes the V-t tables and C_comp from five runs of the pad at that corner (four transients and the AC run) and says so in the file.
+The V-t tables of a prediction are the part that the trends cannot carry. The delay and edge-time trends of each process are fitted on its transient corners, and the Tcl model (the predicted tables driven by the nearest anchor's K_u and K_d, shifted and stretched to the trend) follows ngspice's playback of the same model within 0.003% of the swing (`surrogate.test` play-second-simulation in the tcltest run of commit 6b72608). The specification holds predicted waveforms within 5% of the swing at every time point (S10). Each edge of each process takes the trend only where the trend's worst held-out residual of that process and edge is within half that limit (2.5% of swing), and otherwise the corner's own paired transient. The surrogate's report lists the residual and the path of every process and edge, and `sovita predict` prints them and writes them as comments at the model. The trends miss the held-out transients by 40.4% to 101.5% of swing (`reports/surrogate.md`), because the level shifter slows steeply at high VDDIO and low VDD, so today every edge of every corner takes the paired transient, and C_comp then comes from the AC run at the corner.
+
+The paired transient is one run with two copies of the pad, one into 50 ohm to ground and one into 50 ohm to VDDIO, each with its own `p2c` net. One `c2p` pulse rises at 1 ns and falls 10 ns later, and the run ends 10.1 ns after the falling crossing, so each of the four tables covers the window of the flow's own transients from its own stimulus crossing. Every edge must settle within 0.1% of its swing 2 ns before the next edge or the end of the run, as a flow transient must before its end, or the run fails with a message that names the edge. The deck (`decks/vt_pair.sp`) carries the flow's stall rule and retry list, and a step budget of twice the flow's six rounds of 500 points, one for each edge. `pair.test` pair-second-simulation runs it against the four separate transients at one corner of each sample pad: the tables agreed within 0.003% (sg13g2_IOPadOut4mA, ff, 3.6 V, 1.32 V, -40 C), 0.190% (sg13g2_IOPadTriOut16mA, ss, 3.0 V, 1.08 V, 125 C) and 0.021% (sg13g2_IOPadInOut30mA, sf, 3.6 V, 1.08 V, 125 C) of swing, and the last, the slowest settling measured, settled 6.88 ns after its rising crossing (a tcltest run on the issue18 branch at commit cd623da). The training's transient corners run the same paired deck, and the unseen bench compares the predicted waveforms with four separate transients of its own.
+
+The I-V tables of a prediction lie on a grid of their own, placed on the predicted state sums by the rule of the flow's grid (see I-V tables), and `sovita predict` prints its points and its worst own miss.
 
 ## Running the flow
 

@@ -21,6 +21,8 @@ Each finding of the design review of the pad model flow is listed here with the 
 | DR15 | the line-delay check of the paths bench | not built yet | the paths bench is not built (`sovita:unbuilt:bench/paths`, which names the check it needs) |
 | DR16 | a symmetric hand case cannot see a swapped edge | not built yet | the kit bench is not built (`sovita:unbuilt:bench/kit`, which names the hand case it needs) |
 | DR17 | the review table moved away from its named place | closed | the project keeps one folder of documents, `doc/`, with `doc/design_review.rst` where it was and this table at `doc/review.md` |
+| DR23 | the grid rule added points where no table could take them | closed | `lib/grid.tcl` places each pad's grid on its swept state sums and adds each point on the axis of the table that carries the miss. `grid.test` grid-supply-axis shows a miss carried by [POWER Clamp] adding its point at VDDIO - V, and `kit.test` dr23-grid-bound places the grid of sg13g2_IOPadTriOut30mA at max within 100 points and under 0.2 of the tolerance |
+| DR24 | the paired transient's window had a thin margin | closed | the falling edge of `decks/vt_pair.sp` starts 10 ns after the rising one and the run ends 10.1 ns after the falling crossing. `pair.test` pair-second-simulation runs sg13g2_IOPadInOut30mA at sf, 3.6 V, 1.08 V and 125 C, whose rising edge into 50 ohm to ground settled 6.88 ns after its crossing, inside its window, and pair-settle-window fails an edge that is 0.11% of its swing off in the last 2 ns of its window, naming the edge, and passes one at 0.09% |
 
 ## Stall rule and step budget
 
