@@ -127,8 +127,19 @@ proc ::sovita::surrogate::coordinates {{folder {}}} {
 
 # Label of a corner: a column name where it is one, else process and values
 proc ::sovita::surrogate::label {process vddio vdd temp} {
+    variable columnCorners
+
+    # Read the corner table once for each state of its file, because a training set names
+    # a hundred corners
+    set key [list $::sovita::plan::cornerFile [file mtime $::sovita::plan::cornerFile] [file size $::sovita::plan::cornerFile]]
+    if {![info exists columnCorners] || [dict get $columnCorners key] ne $key} {
+        set columnCorners [dict create key $key]
+        foreach column $::sovita::plan::columns {
+            dict set columnCorners $column [::sovita::plan::column $column]
+        }
+    }
     foreach column $::sovita::plan::columns {
-        set corner [::sovita::plan::column $column]
+        set corner [dict get $columnCorners $column]
         if {[dict get $corner process] eq $process && [dict get $corner vddio] == $vddio
                 && [dict get $corner vdd] == $vdd && [dict get $corner temp] == $temp} {
             return $column
