@@ -182,7 +182,8 @@ proc ::sovita::surrogate::stored {model} {
     }
     return [dict create format $format pad [dict get $model pad] axis [dict get $model axis] \
         coordinates [dict get $model coordinates] corners $corners dc [dict create fits $fits] \
-        timing [dict get $model timing] residuals [dict get $model residuals]]
+        timing [dict get $model timing] residuals [dict get $model residuals] \
+        stage [expr {[dict exists $model stage] ? [dict get $model stage] : {}}]]
 }
 
 proc ::sovita::surrogate::modelPath {folder pad} {
@@ -232,6 +233,14 @@ proc ::sovita::surrogate::Train {options} {
     ::sovita::flow::say "surrogate: process coordinates (NMOS, PMOS) [join [lmap {process place} $coordinates {
         format "%s %+.2f %+.2f" $process [dict get $place nmos] [dict get $place pmos]}] {, }]"
     set design [trainingSet]
+
+    # One pad of each output stage is trained, and the others are checked against its fit
+    set stageOf [dict create]
+    if {![dict exists $options share] || [dict get $options share]} {
+        set stageOf [stages $pads]
+    }
+    set requested $pads
+    set pads [lmap pad $pads {expr {[dict exists $stageOf $pad] && [dict get $stageOf $pad] ne $pad ? [continue] : $pad}}]
     foreach pad $pads {
         set sets($pad) $design
         set corners($pad) [dict create]
@@ -305,6 +314,31 @@ proc ::sovita::surrogate::Train {options} {
         }
     }
 
+    # Other pads of each trained stage: their own sparse runs against the stage's fit
+    set retrain {}
+    set siblings [lmap pad $requested {expr {$pad in $pads ? [continue] : $pad}}]
+    if {$siblings ne ""} {
+        set checked [StageCheck $options $models $leftOut $stageOf $siblings $paths counts retries]
+        foreach pad $siblings {
+            set found [dict get $checked $pad]
+            if {[dict get $found shared]} {
+                set from [dict get $found from]
+                set model [dict get $models $from]
+                dict set model pad $pad
+                dict set model stage [dict remove $found shared]
+                dict set models $pad $model
+                set sets($pad) $sets($from)
+                set added($pad) $added($from)
+                lappend pads $pad
+                ::sovita::flow::say "surrogate: $pad takes the fit of $from, its output stage, whose worst state residual\
+                    on its own sparse runs is [format %.3f [dict get $found residual]] of max(5%, 0.5 mA)"
+            } else {
+                lappend retrain $pad
+                ::sovita::flow::say "surrogate: $pad is trained on its own: [dict get $found reason]"
+            }
+        }
+    }
+
     # Write every model, and leave out a pad that still misses a limit
     file mkdir $folder
     foreach pad $pads {
@@ -337,7 +371,129 @@ proc ::sovita::surrogate::Train {options} {
     set report [merge $folder]
     ::sovita::flow::say "surrogate: [expr {[llength $pads] - [dict size $leftOut]}] of [llength $pads] pads trained,\
         [dict get $counts started] runs started, [dict get $counts cached] found in the cache, [format %.1f $cpu] CPU s; report $report"
-    return [dict create leftOut $leftOut counts $counts cpu $cpu]
+    set result [dict create leftOut $leftOut counts $counts cpu $cpu]
+
+    # A pad whose stage's fit misses its own runs is trained on its own
+    if {$retrain ne ""} {
+        set own [Train [dict merge $options [dict create pads $retrain share 0]]]
+        dict set result leftOut [dict merge $leftOut [dict get $own leftOut]]
+        dict set result cpu [expr {$cpu + [dict get $own cpu]}]
+        foreach key {started cached total} {
+            dict set result counts $key [expr {[dict get $counts $key] + [dict get $own counts $key]}]
+        }
+    }
+    return $result
+}
+
+# Trained pad of each pad's output stage, among the pads of a call: the I/O pad of the
+# drive strength where it is given, because only it has input thresholds, else the
+# 3-state pad, else the output pad
+proc ::sovita::surrogate::stages {pads} {
+    set found [dict create]
+    foreach pad $pads {
+        ::sovita::plan::kind $pad
+        regexp {(\d+)mA$} $pad -> drive
+        lappend byDrive($drive) $pad
+    }
+    foreach drive [array names byDrive] {
+        set chosen ""
+        foreach prefix {sg13g2_IOPadInOut sg13g2_IOPadTriOut sg13g2_IOPadOut} {
+            set match [lsearch -inline -exact $byDrive($drive) $prefix${drive}mA]
+            if {$chosen eq "" && $match ne ""} {
+                set chosen $match
+            }
+        }
+        foreach pad $byDrive($drive) {
+            dict set found $pad $chosen
+        }
+    }
+    return $found
+}
+
+# Whether a stage's fit serves a pad, from the worst state residual of the pad's own
+# sparse runs: within half the S9 limit
+proc ::sovita::surrogate::serves {residual} {
+    variable currentLimit
+    if {![string is double -strict $residual] || $residual != $residual || $residual < 0} {
+        error "the stage residual '$residual' is not a ratio"
+    }
+    return [expr {$residual <= 0.5 * $currentLimit}]
+}
+
+# Sparse runs of each other pad of a stage at one sparse corner of each process of the
+# trained pad's set, on its sparse points, and their worst state residual against its fit
+proc ::sovita::surrogate::StageCheck {options models leftOut stageOf siblings paths countsName retriesName} {
+    upvar 1 $countsName counts $retriesName retries
+    set jobs {}
+    set chosen [dict create]
+    foreach pad $siblings {
+        set from [dict get $stageOf $pad]
+        if {![dict exists $models $from] || [dict exists $leftOut $from]} {
+            continue
+        }
+        set model [dict get $models $from]
+        set names {}
+        set seen {}
+        foreach name [lsort [dict keys [dict get $model corners]]] {
+            set data [dict get $model corners $name]
+            set process [dict get $data corner process]
+            if {"sparse" in [dict get $data roles] && "anchor" ni [dict get $data roles] && $process ni $seen} {
+                lappend seen $process
+                lappend names $name
+                lappend jobs [dict create id $pad.$name.stage deck [list ::sovita::surrogate::sparseDeck $pad \
+                    [dict get $data corner] [dict get $model axis] $paths] outputs [dict create sparse.raw \
+                    [list ::sovita::plan::sweepHolds [llength [dict get $model axis]] {axis low high zlow zhigh}]]]
+            }
+        }
+        dict set chosen $pad $names
+    }
+    set results [dict create]
+    if {$jobs ne ""} {
+        ::sovita::flow::say "surrogate: [llength $jobs] sparse runs of [dict size $chosen] pads against the fit of their output stage"
+        set results [RunJobs $options $jobs counts retries]
+    }
+
+    set found [dict create]
+    foreach pad $siblings {
+        set from [dict get $stageOf $pad]
+        if {![dict exists $chosen $pad]} {
+            dict set found $pad [dict create shared 0 reason "its stage's pad $from was not trained"]
+            continue
+        }
+        set model [dict get $models $from]
+        set worst 0.0
+        set where ""
+        set failed ""
+        foreach name [dict get $chosen $pad] {
+            set result [dict get $results $pad.$name.stage]
+            if {[dict get $result status] ne "ok"} {
+                set failed "its sparse run at $name failed: [dict get $result message]"
+                break
+            }
+            set raw [::sovita::spice::readRaw [file join [dict get $result folder] sparse.raw]]
+            set sparse [dict create axis [::sovita::spice::vector $raw axis]]
+            foreach state {low high zlow zhigh} {
+                dict set sparse $state [lmap amp [::sovita::spice::vector $raw $state] {expr {-$amp}}]
+            }
+            set corner [dict get $model corners $name corner]
+            set anchor [nearestAnchor [dict get $model corners] $corner]
+            set residual [stateResidual [dict get $model corners $anchor] [coefficientsOf [dict get $model dc fits]] \
+                [dict get $model axis] [dict get $model coordinates] $corner $sparse]
+            if {[dict get $residual ratio] > $worst} {
+                set worst [dict get $residual ratio]
+                set where $name
+            }
+        }
+        if {$failed ne ""} {
+            dict set found $pad [dict create shared 0 reason $failed]
+        } elseif {![serves $worst]} {
+            dict set found $pad [dict create shared 0 reason "the fit of $from misses its sparse run at $where by\
+                [format %.3f $worst] of max(5%, 0.5 mA), past half the S9 limit"]
+        } else {
+            dict set found $pad [dict create shared 1 from $from residual $worst at $where corners [dict get $chosen $pad]]
+        }
+    }
+    return $found
 }
 
 # report.txt and training.txt of every pad trained in the folder, from the files of each pad
@@ -440,6 +596,12 @@ proc ::sovita::surrogate::padReport {pad models leftOut added counts cpu padCoun
         return "[join $lines \n]\n"
     }
     set model [dict get $models $pad]
+    if {[dict exists $model stage] && [dict get $model stage] ne ""} {
+        set stage [dict get $model stage]
+        lappend lines "  the fit of [dict get $stage from], the same output stage: worst state residual\
+            [format %.3f [dict get $stage residual]] of max(5%, 0.5 mA) over this pad's own sparse runs at\
+            [join [dict get $stage corners] {, }]; the residuals below are those of [dict get $stage from]"
+    }
     lappend lines "  sparse points (V): [join [lmap volt [dict get $model axis] {format %.2f $volt}]]" \
         "  held-out current residual of each sparse corner, ratio to max(5%, 0.5 mA):"
     dict for {name worst} [dict get $model residuals current] {
@@ -761,9 +923,14 @@ proc ::sovita::surrogate::Predict {pad corner build out jobs} {
     set data [dict create iv $tables wave $waves ccomp $ccomp]
     dict set data ramp rise [::sovita::extract::ramp [dict get $waves rise.gnd]]
     dict set data ramp fall [::sovita::extract::ramp [dict get $waves fall.vddio]]
-    if {[dict exists $anchorData input]} {
+    if {[::sovita::plan::kind $pad] eq "io" && [dict exists $anchorData input]} {
         dict set data input [dict get $anchorData input]
         lappend comments "Vinl and Vinh are those of anchor $anchor."
+    }
+    if {[dict exists $model stage] && [dict get $model stage] ne ""} {
+        set stage [dict get $model stage]
+        lappend comments {*}[::sovita::ibis::wrap "The I-V fit is that of [dict get $stage from], the same output stage, whose\
+            worst state residual on this pad's own sparse runs was [format %.3f [dict get $stage residual]] of max(5%, 0.5 mA)." 76]
     }
     set notes [list \
         "The typ column of this file is predicted by the sovita surrogate, which is fitted to ngspice runs of the pad at other corners. The min and max columns are not given." \

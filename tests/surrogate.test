@@ -394,4 +394,19 @@ test repaid-hand {corners after which a training is repaid, by hand from CPU sec
         [catch {::sovita::surrogate::repaid -5 3.0 18.0} message] $message
 } -result {40 41 never never 1 {the CPU seconds of the prediction are not a number of seconds: 'abc'} 1 {the CPU seconds of the training are not a number of seconds: '-5'}}
 
+test stages-chosen {the pad trained for an output stage is the I/O pad where given, else the 3-state pad, in any order} -body {
+    set results {}
+    foreach pads {{sg13g2_IOPadOut4mA sg13g2_IOPadInOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA}
+            {sg13g2_IOPadOut30mA sg13g2_IOPadOut16mA sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut4mA sg13g2_IOPadOut4mA}} {
+        set stages [::sovita::surrogate::stages $pads]
+        lappend results [lmap pad [lsort [dict keys $stages]] {list $pad [dict get $stages $pad]}]
+    }
+    expr {[lindex $results 0] eq [lindex $results 1] ? [lindex $results 0] : $results}
+} -result {{sg13g2_IOPadInOut4mA sg13g2_IOPadInOut4mA} {sg13g2_IOPadOut16mA sg13g2_IOPadTriOut16mA} {sg13g2_IOPadOut30mA sg13g2_IOPadOut30mA} {sg13g2_IOPadOut4mA sg13g2_IOPadInOut4mA} {sg13g2_IOPadTriOut16mA sg13g2_IOPadTriOut16mA}}
+
+test stages-serves {a stage's fit serves a pad within half the S9 limit and not just past it} -body {
+    list [::sovita::surrogate::serves 0.4999] [::sovita::surrogate::serves 0.5] [::sovita::surrogate::serves 0.5001] \
+        [catch {::sovita::surrogate::serves abc} message] $message [catch {::sovita::surrogate::serves NaN}]
+} -result {1 1 0 1 {the stage residual 'abc' is not a ratio} 1}
+
 cleanupTests
