@@ -140,11 +140,17 @@ The sparse table voltages are chosen at the bends of the typ anchor's tables and
 
 Each sparse corner is predicted by a fit made without it, and its worst state sum is compared with its own run as a ratio to max(5%, 0.5 mA). A corner past half that limit is swept in full and becomes an anchor, at most three a pad, and a pad still past the limit is left out with its residual, which `sovita predict` then reports.
 
+The pads of one drive strength share their output stage (`sg13g2_Clamp_N*N*D` and `sg13g2_Clamp_P*N*D`), so one call trains one pad of each stage that it is given: the I/O pad where it is among them, because only its anchors carry input thresholds, else the 3-state pad, else the output pad. Each other pad of that stage then runs its own sparse deck at one sparse corner of each process of the trained set, and where the stage's fit predicts every one of those runs within half the S9 limit, the pad takes the stage's fit and says so in its report and in its predicted files. Otherwise it is trained on its own in the same call. `make bench` on the CI sample measured the other pads of each sample pad's stage against its fit: 0.198 (sg13g2_IOPadTriOut4mA) and 0.246 (sg13g2_IOPadInOut4mA) by sg13g2_IOPadOut4mA, 0.329 (sg13g2_IOPadOut16mA and sg13g2_IOPadInOut16mA) by sg13g2_IOPadTriOut16mA, and 0.329 (sg13g2_IOPadOut30mA and sg13g2_IOPadTriOut30mA) by sg13g2_IOPadInOut30mA (`reports/surrogate.md`). A call of `sovita surrogate` on sg13g2_IOPadOut4mA and sg13g2_IOPadTriOut4mA trained the 3-state pad and gave the output pad its fit at 0.198, with 145 runs and 354.1 CPU seconds for the two. A pad that takes a stage's fit also takes its trends' held-out residuals, which decide the path of its waveforms.
+
 The V-t tables of a prediction are the part that the trends cannot carry. The delay and edge-time trends of each process are fitted on its transient corners, and the Tcl model (the predicted tables driven by the nearest anchor's K_u and K_d, shifted and stretched to the trend) follows ngspice's playback of the same model within 0.003% of the swing (`surrogate.test` play-second-simulation in the tcltest run of commit 6b72608). The specification holds predicted waveforms within 5% of the swing at every time point (S10). Each edge of each process takes the trend only where the trend's worst held-out residual of that process and edge is within half that limit (2.5% of swing), and otherwise the corner's own paired transient. The surrogate's report lists the residual and the path of every process and edge, and `sovita predict` prints them and writes them as comments at the model. The trends miss the held-out transients by 40.4% to 101.5% of swing (`reports/surrogate.md`), because the level shifter slows steeply at high VDDIO and low VDD, so today every edge of every corner takes the paired transient, and C_comp then comes from the AC run at the corner.
 
 The paired transient is one run with two copies of the pad, one into 50 ohm to ground and one into 50 ohm to VDDIO, each with its own `p2c` net. One `c2p` pulse rises at 1 ns and falls 10 ns later, and the run ends 10.1 ns after the falling crossing, so each of the four tables covers the window of the flow's own transients from its own stimulus crossing. Every edge must settle within 0.1% of its swing 2 ns before the next edge or the end of the run, as a flow transient must before its end, or the run fails with a message that names the edge. The deck (`decks/vt_pair.sp`) carries the flow's stall rule and retry list, and a step budget of twice the flow's six rounds of 500 points, one for each edge. `pair.test` pair-second-simulation runs it against the four separate transients at one corner of each sample pad: the tables agreed within 0.003% (sg13g2_IOPadOut4mA, ff, 3.6 V, 1.32 V, -40 C), 0.190% (sg13g2_IOPadTriOut16mA, ss, 3.0 V, 1.08 V, 125 C) and 0.021% (sg13g2_IOPadInOut30mA, sf, 3.6 V, 1.08 V, 125 C) of swing, and the last, the slowest settling measured, settled 6.88 ns after its rising crossing (a tcltest run on the issue18 branch at commit cd623da). The training's transient corners run the same paired deck, and the unseen bench compares the predicted waveforms with four separate transients of its own.
 
 The I-V tables of a prediction lie on a grid of their own, placed on the predicted state sums by the rule of the flow's grid (see I-V tables), and `sovita predict` prints its points and its worst own miss.
+
+### Cost
+
+`make bench` reports, per pad, the CPU seconds of training from an empty build folder, of one prediction and of the full sweeps (DC, four transients and AC) at each of the five unseen corners, and the corners after which the training is repaid: the training's CPU seconds over what one prediction saves against the full sweeps of a corner, rounded up. It also measures the other pads of each pad's output stage against its fit. The figures are in `reports/surrogate.md`. On the CI sample a prediction costs 44% to 54% of the full sweeps of its corner, and a training that serves one pad is repaid after 87 to 153 corners. A training that serves a whole stage of three pads is repaid about three times sooner.
 
 ## Running the flow
 

@@ -70,3 +70,28 @@ The benchmark of `make bench`, run as `tclsh tests/benchmark.tcl -pads "sg13g2_I
 | full sweeps at the unseen corners | 90 | 68.5 | 34.9 |
 
 The training is within the CI budget of 840 CPU seconds. At the five unseen corners the full sweeps cost a ninth of it. Because each prediction also runs its own four transients and AC run, it saves only the DC run of a full sweep, so the training is not repaid over any likely number of corners. The surrogate's use today is the I-V tables at a corner without a DC sweep, not speed.
+
+## Paired transient, placed grid and cost
+
+The figures of this section come from one `make bench` run of the CI sample (`tclsh tests/benchmark.tcl -pads "sg13g2_IOPadOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut30mA"`) on this machine (8 cores), made on the branch of the paired transient before it was rebased onto main (its files name sovita cd623da with uncommitted changes, those of the placed grid and of this bench). Each pad was trained alone from an empty build folder with 2 workers, and predicted and swept in full at the five unseen corners.
+
+| pad | runs started | training (CPU s) | one prediction (CPU s) | full sweeps of a corner (CPU s) | training repaid after |
+|---|---|---|---|---|---|
+| sg13g2_IOPadOut4mA | 140 | 278.0 | 2.93 | 5.40 | 113 corners |
+| sg13g2_IOPadTriOut16mA | 146 | 528.5 | 3.68 | 7.14 | 153 corners |
+| sg13g2_IOPadInOut30mA | 146 | 873.4 | 8.04 | 18.11 | 87 corners |
+
+The repaid count is the training over the saving of one prediction, rounded up: 278.0 / (5.40 - 2.93) = 112.6 gives 113, 528.5 / (7.14 - 3.68) = 152.7 gives 153, and 873.4 / (18.11 - 8.04) = 86.7 gives 87. A prediction runs one paired transient and the AC run at its corner. The rest of it was Tcl: a prediction of sg13g2_IOPadOut4mA with its runs in the cache took 1.5 CPU s, of which 0.4 s went to reading the corner table again for every label of the training set. A later commit reads it once, and the same call then took 1.0 CPU s.
+
+The other pads of each sample pad's output stage ran one sparse deck at one sparse corner of each process of the trained set, and the trained fit predicted them within these worst ratios to max(5%, 0.5 mA), every one within half the S9 limit:
+
+| trained pad | other pads of its stage |
+|---|---|
+| sg13g2_IOPadOut4mA | sg13g2_IOPadTriOut4mA 0.198, sg13g2_IOPadInOut4mA 0.246 |
+| sg13g2_IOPadTriOut16mA | sg13g2_IOPadOut16mA 0.329, sg13g2_IOPadInOut16mA 0.329 |
+| sg13g2_IOPadInOut30mA | sg13g2_IOPadOut30mA 0.329, sg13g2_IOPadTriOut30mA 0.329 |
+
+So `sovita surrogate` trains one pad of each stage that a call names and gives the others its fit where their own runs stay within half the limit. The CI sample holds one pad of each stage, so CI trains all three.
+
+The pool-and-cache part of the same run: `sovita ibis` of the three pads from an empty folder started 54 runs, 91.5 CPU s and 48.7 s wall on 2 workers, and 90.4 CPU s on 1 worker; the repeated call started none (5.4 CPU s).
+
