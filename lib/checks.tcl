@@ -167,7 +167,6 @@ proc ::sovita::checks::addAt {tablesVar name index change} {
 # more than point.
 proc ::sovita::checks::raise {tablesVar layout name point next fall} {
     variable supplyTables
-    variable raiseTries
     upvar 1 $tablesVar tables
     set cells [dict get $layout cells]
     set top [dict get $layout top]
