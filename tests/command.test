@@ -394,6 +394,8 @@ test command-left-out {a pad whose run fails every retry is left out, named on s
 } -result {{1 {sovita: no pad could be modelled, so no IBIS file was written and sg13g2_io.ibs was removed}} {sovita: left out sg13g2_IOPadOut4mA: sg13g2_IOPadOut4mA.typ.rise.gnd: ngspice exited with status 3} {runs: 18, started: 2, found in the cache: 17, failed for good: 1} {  sg13g2_IOPadOut4mA: sg13g2_IOPadOut4mA.typ.rise.gnd: ngspice exited with status 3} 0}
 
 test command-callback-error {an error raised inside a pool callback ends the call with exit 1 and names the run} -body {
+    # Fill the cache first, so that the AC run is the only one to store
+    sovita ibis -pads $pad -build $runs
     file delete -force [entryOf typ.ccomp]
     set script [writeFile [file join $build planted.tcl] [string map [list @HOME@ $::home] {
         lappend auto_path @HOME@/lib
