@@ -106,5 +106,7 @@ test trained-file-changed {the trained file with one fitted coefficient changed 
     string map [list $folder/ {}] $message
 } -result "$pad.sur does not match its digest, so it was changed after training; train again"
 
+# Take the count before cleanupTests, which sets it back to zero
+set failed $::tcltest::numTests(Failed)
 cleanupTests
-exit [expr {$::tcltest::numTests(Failed) > 0}]
+exit [expr {$failed > 0}]
