@@ -70,14 +70,15 @@ test trained-delay {the delay trend at an unseen corner against a direct transie
         direct [format %.1f [expr {[dict get $direct delay] * 1e12}]] ps, allowed [format %.1f [expr {$allowed * 1e12}]] ps"
 } -result within
 
-test trained-predict {sovita predict writes the pad at an unseen corner, typ only, with its comments and swept waveforms} -body {
+test trained-predict {sovita predict writes the pad at an unseen corner, typ only, with its comments and the waveforms of its paired transient} -body {
     set out [file join [scratch trained] predicted.ibs]
     set code [catch {exec tclsh [file join $::home bin sovita] predict -pad $pad -process tt -vddio 3.15 -vdd 1.14 -temp 85 \
         -build $build -out $out 2>@1} said]
     set text [readFile $out]
     set typ [::sovita::ibis::column [::sovita::ibis::read $out] $pad typ]
     list $code [dict get $typ vddio] [llength [dict get $typ rise]] [regexp {I-V tables predicted by the sovita surrogate} $text] \
-        [regexp {The V-t tables and C_comp come from 5 ngspice runs} $text] \
+        [expr {[regexp {Rising edge from the paired transient} $text] && [regexp {Falling edge from the paired transient} $text]
+            && [regexp {C_comp comes from the AC run} $text]}] \
         [catch {::sovita::ibis::column [::sovita::ibis::read $out] $pad max}]
 } -result {0 3.15 2 1 1 1}
 
