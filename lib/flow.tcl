@@ -393,7 +393,9 @@ proc ::sovita::flow::libertyView {corner {folder {}}} {
     return [expr {[file exists $path] ? $path : ""}]
 }
 
-# Pad capacitance of the kit's shipped Liberty view of a column, in farads
+# Pad capacitance of the kit's shipped Liberty view of a column, in farads. The bench
+# benches/kit.py reads the same figure with its own Liberty reader, and
+# tests/bench/test_kit_liberty.py holds both readers to the same cases.
 proc ::sovita::flow::libertyCapacitance {pad column {folder {}}} {
     set corner [::sovita::plan::column $column]
     set path [libertyView $corner $folder]
@@ -401,20 +403,29 @@ proc ::sovita::flow::libertyCapacitance {pad column {folder {}}} {
         error "the kit has no Liberty view at the $column corner"
     }
     set name [file tail $path]
-    set text [::sovita::spice::readText $path]
-    set cell [string first "cell ($pad)" $text]
-    if {$cell < 0} {
+
+    # Drop the comments, so that a group named in one is not taken for the group
+    regsub -all {/\*.*?\*/} [::sovita::spice::readText $path] {} text
+
+    # The cell, up to the next cell; a name may stand in quotes
+    set quoted [regsub -all {\W} $pad {\\&}]
+    if {![regexp -indices "\\mcell\\s*\\(\\s*\"?$quoted\"?\\s*\\)" $text cell]} {
         error "$name has no cell $pad"
     }
-    set pin [string first "pin (pad)" $text $cell]
-    if {$pin < 0 || ([regexp -indices -start [expr {$cell + 1}] {\n\s*cell \(} $text next] && $pin > [lindex $next 0])} {
+    set text [string range $text [lindex $cell 1] end]
+    if {[regexp -indices {\mcell\s*\(} $text next]} {
+        set text [string range $text 0 [lindex $next 0]]
+    }
+
+    # The pad pin, up to the next pin of the cell
+    if {![regexp -indices {\mpin\s*\(\s*"?pad"?\s*\)} $text pin]} {
         error "$name has no pin pad in cell $pad"
     }
-    set block [string range $text $pin end]
-    if {[regexp -indices -start 1 {\n\s*(pg_)?pin \(} $block end]} {
+    set block [string range $text [lindex $pin 1] end]
+    if {[regexp -indices {\m(pg_)?pin\s*\(} $block end]} {
         set block [string range $block 0 [lindex $end 0]]
     }
-    if {![regexp {\n\s*capacitance\s*:\s*([0-9.eE+-]+)\s*;} $block -> picofarads]} {
+    if {![regexp {\mcapacitance\s*:\s*([0-9.eE+-]+)\s*;} $block -> picofarads]} {
         error "$name gives no capacitance of pin pad of $pad"
     }
     return [expr {$picofarads * 1e-12}]

@@ -1,7 +1,15 @@
 # Findings of the report
 source [file join [file dirname [info script]] common.tcl]
 
-set cases [file join $::home tests cases liberty]
+# A made-up Liberty case of tests/cases/liberty in a folder of its own, under
+# the file name of the kit's typ view, which libertyView looks for
+proc caseFolder {case} {
+    set folder [scratch liberty-[file rootname $case]]
+    file copy [file join $::home tests cases liberty $case] [file join $folder sg13g2_io_typ_1p2V_3p3V_25C.lib]
+    return $folder
+}
+set cases [caseFolder pad_pins.lib]
+set quoted [caseFolder pad_quoted.lib]
 
 test liberty-kit {the kit's typ view gives 0.241 pF on the pad of sg13g2_IOPadTriOut16mA} -body {
     format %.5f [expr {[::sovita::flow::libertyCapacitance sg13g2_IOPadTriOut16mA typ] * 1e12}]
@@ -9,7 +17,13 @@ test liberty-kit {the kit's typ view gives 0.241 pF on the pad of sg13g2_IOPadTr
 
 test liberty-pad-after-other-pin {the pad pin is found after another pin of its cell} -body {
     format %.5f [expr {[::sovita::flow::libertyCapacitance sg13g2_IOPadTriOut16mA typ $cases] * 1e12}]
-} -result 0.24106
+} -result 0.31250
+
+test liberty-quoted {names in quotes, groups without a space and a pad pin named in a comment} -body {
+    list [format %.5f [expr {[::sovita::flow::libertyCapacitance sg13g2_IOPadInOut4mA typ $quoted] * 1e12}]] \
+        [catch {::sovita::flow::libertyCapacitance sg13g2_IOPadInOut16mA typ $quoted} message] $message \
+        [catch {::sovita::flow::libertyCapacitance sg13g2_IOPadInOut30mA typ $quoted} message] $message
+} -result {0.27500 1 {sg13g2_io_typ_1p2V_3p3V_25C.lib has no pin pad in cell sg13g2_IOPadInOut16mA} 1 {sg13g2_io_typ_1p2V_3p3V_25C.lib gives no capacitance of pin pad of sg13g2_IOPadInOut30mA}}
 
 test liberty-no-capacitance {a pad pin with no capacitance fails rather than take the next pin's} -body {
     ::sovita::flow::libertyCapacitance sg13g2_IOPadOut16mA typ $cases

@@ -144,3 +144,25 @@ def assert_bench_fails(test, result, bench, words, figure):
     test.assertTrue(lines[0].startswith(f"{bench}: "), msg=lines[0])
     test.assertIn(words, lines[0])
     test.assertNotIn(figure, result.stdout)
+
+
+# The kit bench and its cases
+KIT = os.path.join(BENCHES, "kit.py")
+LIBERTY_CASES = os.path.join(ROOT, "tests", "cases", "liberty")
+KIT_CASES = os.path.join(ROOT, "tests", "cases", "kit")
+
+
+def liberty_case(name):
+    return os.path.join(LIBERTY_CASES, name)
+
+
+def edited_case(folder, name, old, new, count=1):
+    """A copy of a Liberty case with one piece of text replaced, which must be there count times."""
+    with open(liberty_case(name)) as handle:
+        text = handle.read()
+    if text.count(old) != count:
+        raise AssertionError(f"{name} holds '{old}' {text.count(old)} times, not {count}")
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(text.replace(old, new))
+    return path
