@@ -259,9 +259,11 @@ You must set `PDK`, because this machine sets `PDK=sky130A` by default, and with
 
 `signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. `make test` runs the tcltest suite (`tests/all.tcl`) and the bench tests, writes the file of the CI sample afresh in `build/ci`, and then runs `signoff run signoff/sg13g2_io.toml`. Everything that `make test` writes goes into `build/ci`, `build/venv` and the sign-off's own `build/signoff`, and `tests/untouched.tcl` fails the target when any other file under `build` has changed, so your own file and trained surrogate are left as they were. The benches run in a Python environment under `build/venv`, made with `/usr/bin/python3` (3.13) from `benches/requirements.txt`, so the first run needs python3-venv and network access to the Python package registry.
 
-Two benches judge the file at the typ, min and max corners, and a third, the unseen bench (`benches/unseen.py`), judges the surrogate at the five unseen corners of the limits file. Every bench prints a presence figure, `present`, for each expected pad at each corner: 1 when the file (or, for the unseen bench, `sovita predict`) gives the pad's model there and 0 when it does not, and its row requires 1, so a pad that drops out fails. The tables bench reads it through ecdtools and compares the state sums of its I-V tables with direct sweeps of the kit's pad. It also prints the worst load-line end point of each pad, in % of the table's swing, against the intersection of the state sums in its own code, and its row `tables_endpoint` holds it to 2%. Where a sum meets the load line more than once, the crossing farthest from the end point is judged. The playback bench plays Sovita's behavioural model and pybis2spice's model of each pad against the kit's transistor pad into 50 ohm to ground, 50 ohm to VDDIO and 10 pF, both edges, and its rows hold the largest difference to 5% of the transistor pad's swing. The repairs that pybis2spice's model needs to run in ngspice 45 are printed in the bench's log and listed in `reports/playback.md`. The unseen bench calls `sovita predict` for every expected pad at each unseen corner, compares the predicted state sums with direct sweeps of the kit's pad at every pad voltage where all four predicted tables hold a row (-3.6 V to VDDIO + 3.6 V), and the V-t tables with direct transients, and prints a histogram of the errors of that corner. `make test` trains the surrogate for the sample pads in `build/ci` and runs `tests/trained.tcl` before `signoff run`. The benches judge the folder that the `build` entry of `[vars]` names, `build/ci` unless you give another with `-D build=...`.
+The tables and playback benches judge the file at the typ, min and max corners, and the unseen bench, the unseen bench (`benches/unseen.py`), judges the surrogate at the five unseen corners of the limits file. Every bench prints a presence figure, `present`, for each expected pad at each corner: 1 when the file (or, for the unseen bench, `sovita predict`) gives the pad's model there and 0 when it does not, and its row requires 1, so a pad that drops out fails. The tables bench reads it through ecdtools and compares the state sums of its I-V tables with direct sweeps of the kit's pad. It also prints the worst load-line end point of each pad, in % of the table's swing, against the intersection of the state sums in its own code, and its row `tables_endpoint` holds it to 2%. Where a sum meets the load line more than once, the crossing farthest from the end point is judged. The playback bench plays Sovita's behavioural model and pybis2spice's model of each pad against the kit's transistor pad into 50 ohm to ground, 50 ohm to VDDIO and 10 pF, both edges, and its rows hold the largest difference to 5% of the transistor pad's swing. The repairs that pybis2spice's model needs to run in ngspice 45 are printed in the bench's log and listed in `reports/playback.md`. The unseen bench calls `sovita predict` for every expected pad at each unseen corner, compares the predicted state sums with direct sweeps of the kit's pad at every pad voltage where all four predicted tables hold a row (-3.6 V to VDDIO + 3.6 V), and the V-t tables with direct transients, and prints a histogram of the errors of that corner. `make test` trains the surrogate for the sample pads in `build/ci` and runs `tests/trained.tcl` before `signoff run`. The benches judge the folder that the `build` entry of `[vars]` names, `build/ci` unless you give another with `-D build=...`.
 
 Six planted faults, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, must each turn a passing item into a failing one. `signoff run` applies each to a copy of the project, writes the typ, min and max columns of the sample pads there with `sovita ibis` (no surrogate), and runs the tables row alone. The faults are the pullup and pulldown exchanged in the writer, the clamps left unsubtracted in the extraction, currents written in mA, the output NMOS of `sg13g2_Clamp_N*N*D` at twice its length in the netlist copy, and [Pullup] written against the pad voltage in the writer and read back the same way by `lib/ibis.tcl`. The sixth makes each table monotonic on its own, and its own test, `tests/clamp_region.tcl`, fails on the HIGH sum of `tests/cases/pullup_in_clamp_region`, where the pullup falls inside the power clamp's region. The cache key leaves out the path of the build folder, so the copy finds the runs of the CI build and only the netlist fault runs ngspice again.
+
+Two more benches time the behavioural model as a board integrator uses it, at typ, min and max. The kit bench (`benches/kit.py`) reads the kit's shipped Liberty view of the corner (`sg13g2_io_typ_1p2V_3p3V_25C.lib`, `sg13g2_io_slow_1p08V_3p0V_125C.lib`, `sg13g2_io_fast_1p32V_3p6V_m40C.lib`), takes the `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` tables of the arc from `c2p` to `pad`, and interpolates them at the 10% to 90% time of the bench's stimulus (80 ps). It plays the model into every load of the tables' load index and measures with the view's own thresholds. Its row `kit_median` holds the median error of each pad and column over the four tables and six loads to 25%, because the kit's pad netlists are plain schematics, and the architecture measured the kit's views slower than the transistor pad at every point of the nine pads at three columns (median 6.2%). The kit's transistor pad is run into the same loads and printed beside the model as a finding. The paths bench (`benches/paths.py`) drives a lossless, unterminated 50 ohm line of 0.25 ns from the pad into the kit's `sg13g2_IOPadIn` at transistor level and times the path from `c2p` to the receiver's `p2c`, both edges, once with the model and once with the transistor pad as the driver. Its row `paths_delay` holds the model's error to 10% of the transistor path's delay. The line carries `abs=1e7`, because at ngspice's default a settled pad's solver noise sets a breakpoint at every point one line delay later and the run's points double every line delay.
 
 `signoff/pending` lists the open items, and a run that fails only on those ends SIGNOFF OPEN. `signoff run` compares `signoff/sg13g2_io.limits.toml` with its master in the project's shared folder, so your clone needs `../shared` beside it. Without it, `signoff run` prints `N/A lock`.
 
@@ -304,4 +306,3 @@ A call on several pads and `signoff run` take minutes, so run them in the backgr
 - The drive finding shows every pad below its rated drive at 0.4 V (about 42% of it at typ in the CI sample). The name's drive is the kit's, and the tables are those of the kit's netlist.
 - A behavioural model plays one edge a run, chosen by its `rise` parameter, and has no enable input.
 - The surrogate's delay and edge-time trends miss S10, so a prediction's V-t tables come from runs at its corner.
-- The kit and paths benches are not built yet. `signoff/pending` lists what is open.

@@ -18,8 +18,8 @@ Each finding of the design review of the pad model flow is listed here with the 
 | DR12 | a sparse corner with transients costs as much as a full one | closed | a sparse corner is one DC deck (`decks/sparse.sp`) of operating points at 32 table voltages, with no transient (`surrogate.test` sparse-deck). The transients of the training set are the anchors' and two a corner of the half fractions. `make bench` compares the surrogate's runs and CPU seconds with direct sweeps at the unseen corners (`reports/surrogate.md`) |
 | DR13 | behavioural runs spend the step budget | closed | a playback deck (`decks/playback.sp`) allows the model's number of PWL vertices plus the transistor runs' six rounds of 500 points, and keeps the 1 ps stall rule. `behave.test` playback-count-limit plays back a model whose edges each have two waveforms of 1000 rows on time grids that differ, within that limit and within 1% of the swing, and playback-transistor-budget shows that the transistor budget alone is spent before the run ends. K_u and K_d are solved at the rows of the longer waveform of an edge and at the other's rows past its end, not at the union of both grids, because two vertices a fraction of a picosecond apart made ngspice cut its step after each of them. A run of the playback-count-limit case on the union grid, made while the model was written, spent its 22 rounds of 500 points at 10.3 ns of 11 ns. The edge is chosen with `.if`, so the run stops only at the vertices of the edge it plays |
 | DR14 | the monotonic rule hid the unsubtracted clamps | closed | `lib/checks.tcl` forms the state sums from the extracted tables, as a reader interpolates them, so the extraction's subtraction reaches the file. `checks.test` monotonic-unchanged writes tables whose sums already rise unchanged, the pulldown I_low minus I_z at every row. The fault `clamps_unsubtracted` drops the subtraction in the extraction, and the tables row fails on it |
-| DR15 | the line-delay check of the paths bench | not built yet | the paths bench is not built (`sovita:unbuilt:bench/paths`, which names the check it needs) |
-| DR16 | a symmetric hand case cannot see a swapped edge | not built yet | the kit bench is not built (`sovita:unbuilt:bench/kit`, which names the hand case it needs) |
+| DR15 | the line-delay check of the paths bench | closed | the gated path of `benches/paths.py` uses a 0.25 ns line. `test_paths_runs.py` lengthens the line of sg13g2_IOPadOut30mA at typ, which trips on the first arrival, from 1 ns to 2 ns on the transistor driver and requires the path delay to grow by 1 ns within 5% (a run of `test_paths_runs.py` on this machine gave 2.6885 ns and 3.6885 ns), and checks a 0.05 ns line against its lumped pi section within 5% |
+| DR16 | a symmetric hand case cannot see a swapped edge | closed | `test_kit_hand.py` plays a stand-in driver of 50 ohm up and 100 ohm down (`tests/cases/kit/rc_driver.sp`) against a Liberty case written here with its RC delays and transitions (`tests/cases/liberty/rc_driver.lib`, 139 ps and 439 ps rising and 277 ps and 879 ps falling into 4 pF). The kit bench's measurement stays within 2% of it, the same case with its rise and fall tables exchanged gives a median of 75%, and a stand-in whose pad falls when c2p rises is refused |
 | DR17 | the review table moved away from its named place | closed | the project keeps one folder of documents, `doc/`, with `doc/design_review.rst` where it was and this table at `doc/review.md` |
 | DR23 | the grid rule added points where no table could take them | closed | `lib/grid.tcl` places each pad's grid on its swept state sums and adds each point on the axis of the table that carries the miss. `grid.test` grid-supply-axis shows a miss carried by [POWER Clamp] adding its point at VDDIO - V, and `kit.test` dr23-grid-bound places the grid of sg13g2_IOPadTriOut30mA at max within 100 points and under 0.2 of the tolerance |
 | DR24 | the paired transient's window had a thin margin | closed | the falling edge of `decks/vt_pair.sp` starts 10 ns after the rising one and the run ends 10.1 ns after the falling crossing. `pair.test` pair-second-simulation runs sg13g2_IOPadInOut30mA at sf, 3.6 V, 1.08 V and 125 C, whose rising edge into 50 ohm to ground settled 6.88 ns after its crossing, inside its window, and pair-settle-window fails an edge that is 0.11% of its swing off in the last 2 ns of its window, naming the edge, and passes one at 0.09% |
