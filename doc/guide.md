@@ -144,7 +144,7 @@ The pads of one drive strength share their output stage (`sg13g2_Clamp_N*N*D` an
 
 The V-t tables of a prediction are the part that the trends cannot carry. The delay and edge-time trends of each process are fitted on its transient corners, and the Tcl model (the predicted tables driven by the nearest anchor's K_u and K_d, shifted and stretched to the trend) follows ngspice's playback of the same model within 0.003% of the swing (`surrogate.test` play-second-simulation in the tcltest run of commit 6b72608). The specification holds predicted waveforms within 5% of the swing at every time point (S10). Each edge of each process takes the trend only where the trend's worst held-out residual of that process and edge is within half that limit (2.5% of swing), and otherwise the corner's own paired transient. The surrogate's report lists the residual and the path of every process and edge, and `sovita predict` prints them and writes them as comments at the model. The trends miss the held-out transients by 40.4% to 101.5% of swing (`reports/surrogate.md`), because the level shifter slows steeply at high VDDIO and low VDD, so today every edge of every corner takes the paired transient, and C_comp then comes from the AC run at the corner.
 
-The paired transient is one run with two copies of the pad, one into 50 ohm to ground and one into 50 ohm to VDDIO, each with its own `p2c` net. One `c2p` pulse rises at 1 ns and falls 10 ns later, and the run ends 10.1 ns after the falling crossing, so each of the four tables covers the window of the flow's own transients from its own stimulus crossing. Every edge must settle within 0.1% of its swing 2 ns before the next edge or the end of the run, as a flow transient must before its end, or the run fails with a message that names the edge. The deck (`decks/vt_pair.sp`) carries the flow's stall rule and retry list, and a step budget of twice the flow's six rounds of 500 points, one for each edge. `pair.test` pair-second-simulation runs it against the four separate transients at one corner of each sample pad: the tables agreed within 0.003% (sg13g2_IOPadOut4mA, ff, 3.6 V, 1.32 V, -40 C), 0.190% (sg13g2_IOPadTriOut16mA, ss, 3.0 V, 1.08 V, 125 C) and 0.021% (sg13g2_IOPadInOut30mA, sf, 3.6 V, 1.08 V, 125 C) of swing, and the last, the slowest settling measured, settled 6.88 ns after its rising crossing (a tcltest run on the issue18 branch at commit cd623da). The training's transient corners run the same paired deck, and the unseen bench compares the predicted waveforms with four separate transients of its own.
+The paired transient is one run with two copies of the pad, one into 50 ohm to ground and one into 50 ohm to VDDIO, each with its own `p2c` net. One `c2p` pulse rises at 1 ns and falls 10 ns later, and the run ends 10.1 ns after the falling crossing, so each of the four tables covers the window of the flow's own transients from its own stimulus crossing. Every edge must settle within 0.1% of its swing 2 ns before the next edge or the end of the run, as a flow transient must before its end, or the run fails with a message that names the edge. The deck (`decks/vt_pair.sp`) carries the flow's stall rule and retry list, and a step budget of twice the flow's six rounds of 500 points, one for each edge. `pair.test` pair-second-simulation runs it against the four separate transients at one corner of each sample pad: the tables agreed within 0.003% (sg13g2_IOPadOut4mA, ff, 3.6 V, 1.32 V, -40 C), 0.190% (sg13g2_IOPadTriOut16mA, ss, 3.0 V, 1.08 V, 125 C) and 0.021% (sg13g2_IOPadInOut30mA, sf, 3.6 V, 1.08 V, 125 C) of swing, and the last, the slowest settling measured, settled 6.88 ns after its rising crossing (the tcltest run of `.ci/run` at commit a7bb808). The training's transient corners run the same paired deck, and the unseen bench compares the predicted waveforms with four separate transients of its own.
 
 The I-V tables of a prediction lie on a grid of their own, placed on the predicted state sums by the rule of the flow's grid (see I-V tables), and `sovita predict` prints its points and its worst own miss.
 

@@ -95,3 +95,15 @@ So `sovita surrogate` trains one pad of each stage that a call names and gives t
 
 The pool-and-cache part of the same run: `sovita ibis` of the three pads from an empty folder started 54 runs, 91.5 CPU s and 48.7 s wall on 2 workers, and 90.4 CPU s on 1 worker; the repeated call started none (5.4 CPU s).
 
+## Tables and unseen figures with the placed grid and the paired transient
+
+`signoff run signoff/sg13g2_io.toml` on the CI build of a clean clone at commit a7bb808 (its `.ci/run` trained the sample and then stopped in `tests/trained.tcl` on a comment that the next commit updates; the sign-off was run in that clone afterwards and ended SIGNOFF PASS). The CI run of commit d43cc56, with the grid spread by hand, gives the figures before. Worst ratio to max(5%, 0.5 mA) of each pad over its corners:
+
+| pad | grid points | worst own miss of the grid | tables, before | tables, after | unseen current, before | unseen current, after |
+|---|---|---|---|---|---|---|
+| sg13g2_IOPadOut4mA | 28 | 0.197 | 0.212 | 0.197 | 0.240 | 0.244 |
+| sg13g2_IOPadTriOut16mA | 37 | 0.187 | 0.312 | 0.187 | 0.463 | 0.519 |
+| sg13g2_IOPadInOut30mA | 41 | 0.168 | 0.582 | 0.168 | 0.635 | 0.411 |
+
+The grid had 69 points before, for every pad. The tables figure now follows the grid's own miss, which stays under 0.2 of the tolerance. The unseen figure of sg13g2_IOPadTriOut16mA grew at unseen_tt_hot (0.463 to 0.519), where the predicted grid follows the fit's own sums and the fit's error itself is most of the figure. The unseen waveform figure now compares the paired transient of `sovita predict` with the bench's four separate transients, a second simulation, and its worst was 0.462% of swing (sg13g2_IOPadTriOut16mA at unseen_fs), against 0.003% before, when both sides were separate transients.
+
