@@ -177,11 +177,15 @@ proc ::sovita::behave::subckt {models pad column source} {
         "* rise=1 plays the rising edge and rise=0 the falling edge. delay is the instant" \
         "* at which c2p crosses VDD/2, time zero of the V-t tables. The edge is chosen" \
         "* with .if, so ngspice stops only at the PWL vertices of the edge played." \
+        "* drive=0 holds K_u and K_d at zero, so that only the clamps and C_comp remain." \
         "* The model holds $vertices PWL vertices in all." \
-        ".subckt [name $pad $column] pad iovdd iovss params: rise=1 delay=0" \
+        ".subckt [name $pad $column] pad iovdd iovss params: rise=1 delay=0 drive=1" \
         "" \
-        "* switching coefficients"]
-    foreach edge {rise fall} keyword {".if (rise > 0.5)" .else} {
+        "* switching coefficients" \
+        ".if (drive < 0.5)" \
+        "Vku ku 0 0" \
+        "Vkd kd 0 0"]
+    foreach edge {rise fall} keyword {".elseif (rise > 0.5)" .else} {
         set table [dict get $coefficients $edge]
         lappend lines $keyword {*}[coefficient ku $table ku] {*}[coefficient kd $table kd]
     }
@@ -232,25 +236,97 @@ proc ::sovita::behave::deck {model vertices pad column edge load vddio} {
     return [::sovita::spice::fill [::sovita::spice::template playback] $fields]
 }
 
-# sovita spice: one pad and column of a written file as a subcircuit
+# Subcircuit name of a package pin and column
+proc ::sovita::behave::pinName {pin column} {
+    return pin_${pin}_$column
+}
+
+# [Pin] row of a pin that has a model, with its own R_pin, L_pin and C_pin
+proc ::sovita::behave::pinRow {path pin} {
+    set rows [::sovita::ibis::pins $path]
+    set names [lmap row $rows {dict get $row pin}]
+    set at [lsearch -exact $names $pin]
+    if {$at < 0} {
+        error "no pin $pin in the \[Pin\] list of [file tail $path]; it holds [join $names {, }]"
+    }
+    set row [lindex $rows $at]
+    set model [dict get $row model]
+    if {$model in {POWER GND NC}} {
+        error "pin $pin of [file tail $path] is a $model pin, which has no model to write"
+    }
+    if {![dict exists $row resistance]} {
+        error "[file tail $path] gives no R_pin, L_pin and C_pin in its \[Pin\] list, so pin $pin has\
+            no package to add; write the file with sovita ibis -pins"
+    }
+    foreach key {resistance inductance capacitance} label {R_pin L_pin C_pin} {
+        if {[dict get $row $key] eq "NA"} {
+            error "pin $pin of [file tail $path] gives $label as NA"
+        }
+    }
+    return $row
+}
+
+# ngspice subcircuit of a package pin: the die model of its pad with the pin's package.
+# The die model is defined inside, so that the models of two pins of one pad can share
+# a deck.
+proc ::sovita::behave::pinSubckt {models row column source} {
+    set pad [dict get $row model]
+    set die [subckt $models $pad $column $source]
+    set pin [dict get $row pin]
+    set name [pinName $pin $column]
+    lassign [lmap key {resistance inductance capacitance} {dict get $row $key}] resistance inductance capacitance
+    set lines [list \
+        "* Behavioural model of pin $pin ([dict get $row signal]) at $column: the model of $pad" \
+        "* with the pin's package, written by sovita spice from [file tail $source];" \
+        "* do not edit. R_pin [format %.4g $resistance] ohm, L_pin [format %.4g $inductance] H,\
+            C_pin [format %.4g $capacitance] F." \
+        "* rise, delay and drive are passed to the die model, and drive=0 three-states it." \
+        ".subckt $name pin iovdd iovss params: rise=1 delay=0 drive=1" \
+        "" \
+        {*}[split [string trimright [dict get $die text]] \n] \
+        "" \
+        "Xdie die iovdd iovss [name $pad $column] rise=\{rise\} delay=\{delay\} drive=\{drive\}" \
+        "" \
+        "* package, as IBIS 5.1 places it in \[Package\] and \[Pin\]: R_pin and L_pin in series" \
+        "* from the die pad to the pin, C_pin from the pin to ground" \
+        "Rpin die series [format %.6e $resistance]" \
+        "Lpin series pin [format %.6e $inductance]" \
+        "Cpin pin 0 [format %.6e $capacitance]" \
+        ".ends $name"]
+    return [dict create text "[join $lines \n]\n" vertices [dict get $die vertices] name $name]
+}
+
+# sovita spice: one pad, or one package pin, and column of a written file as a subcircuit
 proc ::sovita::behave::command {args} {
-    array set options [::sovita::spice::optionValues {-ibis build/ibis/sg13g2_io.ibs -pad {} -column typ -out {}} $args]
-    if {$options(-pad) eq ""} {
-        error "-pad names no pad"
+    array set options [::sovita::spice::optionValues {-ibis build/ibis/sg13g2_io.ibs -pad {} -pin {} -column typ -out {}} $args]
+    if {$options(-pad) ne "" && $options(-pin) ne ""} {
+        error "give -pad or -pin, not both"
+    }
+    if {$options(-pad) eq "" && $options(-pin) eq ""} {
+        error "-pad names no pad and -pin no pin"
     }
     if {$options(-column) ni {typ min max}} {
         error "unknown column '$options(-column)' (one of typ min max)"
     }
+
     # Without -out the subcircuit goes to standard output, never over the flow's own models
     set models [::sovita::ibis::read $options(-ibis)]
-    set model [subckt $models $options(-pad) $options(-column) $options(-ibis)]
+    if {$options(-pin) ne ""} {
+        set row [pinRow $options(-ibis) $options(-pin)]
+        set model [pinSubckt $models $row $options(-column) $options(-ibis)]
+        set ports "pin iovdd iovss"
+    } else {
+        set model [subckt $models $options(-pad) $options(-column) $options(-ibis)]
+        dict set model name [name $options(-pad) $options(-column)]
+        set ports "pad iovdd iovss"
+    }
     set out $options(-out)
     if {$out eq ""} {
         puts -nonewline [dict get $model text]
         return ""
     }
     ::sovita::spice::writeText $out [dict get $model text]
-    puts "sovita: wrote $out, subcircuit [name $options(-pad) $options(-column)] (pad iovdd iovss),\
+    puts "sovita: wrote $out, subcircuit [dict get $model name] ($ports),\
         [dict get $model vertices] PWL vertices"
     return $out
 }

@@ -8,6 +8,7 @@ package require sovita::cache
 package require sovita::pool
 package require sovita::extract
 package require sovita::ibis
+package require sovita::pins
 package require sovita::checks
 package require sovita::grid
 package require sovita::behave
@@ -77,7 +78,7 @@ proc ::sovita::flow::extractColumn {pad column results grid sweeps} {
 # Options of a call, each checked before the first run
 proc ::sovita::flow::options {arguments} {
     array set options [::sovita::spice::optionValues [list -pads $::sovita::plan::pads \
-        -columns $::sovita::plan::columns -build build -jobs 2 -launch {} -out {} -corners {}] $arguments]
+        -columns $::sovita::plan::columns -build build -jobs 2 -launch {} -out {} -corners {} -pins {}] $arguments]
 
     # Pads and columns
     if {[catch {llength $options(-pads)}] || [llength $options(-pads)] == 0} {
@@ -97,6 +98,12 @@ proc ::sovita::flow::options {arguments} {
     }
     ::sovita::pool::checkJobs $options(-jobs)
     ::sovita::pool::checkLaunch $options(-launch)
+
+    # Package pins
+    set pinList {}
+    if {$options(-pins) ne ""} {
+        set pinList [::sovita::pins::read $options(-pins) $options(-pads)]
+    }
 
     # Kit and corners
     ::sovita::spice::kit
@@ -125,7 +132,7 @@ proc ::sovita::flow::options {arguments} {
         writable $folder
     }
     return [dict create pads $options(-pads) columns $options(-columns) workers $options(-jobs) \
-        launch $options(-launch) build $build out $out report $report behave $behave]
+        launch $options(-launch) build $build out $out report $report behave $behave pinList $pinList]
 }
 
 # A folder that can be made and written, or an error
@@ -315,13 +322,19 @@ proc ::sovita::flow::Run {options} {
     }
     set versions [versions]
     if {$written eq ""} {
-        noneWritten $report $out $versions $leftOut $results $counts $stages $data $findings
+        noneWritten $report $out $versions $leftOut $results $counts $stages $data $findings $pinList
     }
     set notes [list \
         "The transient runs load a copy of the kit's diodes.lib in which the transit time of the dantenna and dpantenna model cards is zero. With the kit's value ngspice 45 stops the pad transients with a time step too small. The pads stay within their rails into every fixture, so the diodes store no diffusion charge there." \
         "I-V tables are taken from 10 mV DC sweeps at exact grid points, clamps measured with the driver off and subtracted. The Z, HIGH and LOW sums of the tables, as a reader interpolates them, are made monotonic per state by a least-squares fit, Z first, and never per curve. The report of the call gives each correction with its size and the load-line end points of every V-t table." \
         "The package is written as zero, because the models are of the bare die."]
-    ::sovita::spice::writeText $out [::sovita::ibis::document [file tail $out] $written $data $corners $notes $versions ibis $comments]
+    if {$pinList ne ""} {
+        lset notes end "The package is that of the pin list [dict get $pinList file]. Each \[Pin\] row gives\
+            its own R_pin, L_pin and C_pin, and \[Package\] gives the median, least and greatest of\
+            the signal pins' values as typ, min and max."
+    }
+    ::sovita::spice::writeText $out [::sovita::ibis::document [file tail $out] $written $data $corners $notes $versions ibis \
+        $comments $pinList]
     say "writer: [file tail $out] holds [llength $written] of [llength $pads] pads"
     dict set stages writer [expr {[cpuSeconds] - $cpu}]
 
@@ -339,21 +352,22 @@ proc ::sovita::flow::Run {options} {
     if {[dict size $failed] > 0} {
         set written $modelled
         if {$written eq ""} {
-            noneWritten $report $out $versions $leftOut $results $counts $stages $data $findings
+            noneWritten $report $out $versions $leftOut $results $counts $stages $data $findings $pinList
         }
-        ::sovita::spice::writeText $out [::sovita::ibis::document [file tail $out] $written $data $corners $notes $versions ibis $comments]
+        ::sovita::spice::writeText $out [::sovita::ibis::document [file tail $out] $written $data $corners $notes $versions ibis \
+            $comments $pinList]
         say "writer: [file tail $out] written again with [llength $written] of [llength $pads] pads"
     }
     say "behave: [expr {[llength $written] * [llength $columns]}] subcircuits in $behave"
     dict set stages behave [expr {[cpuSeconds] - $cpu}]
 
-    report $report $out $versions $written $leftOut $results $counts $stages $data $findings
+    report $report $out $versions $written $leftOut $results $counts $stages $data $findings $pinList
     return [dict create written $written leftOut $leftOut file $out report $report stages $stages counts $counts]
 }
 
 # Report of a call that modelled no pad, with the old file removed so that no bench judges it
-proc ::sovita::flow::noneWritten {path out versions leftOut results counts stages data {findings {}}} {
-    report $path $out $versions {} $leftOut $results $counts $stages $data $findings
+proc ::sovita::flow::noneWritten {path out versions leftOut results counts stages data {findings {}} {pinList {}}} {
+    report $path $out $versions {} $leftOut $results $counts $stages $data $findings $pinList
     file delete $out
     error "no pad could be modelled, so no IBIS file was written and [file tail $out] was removed"
 }
@@ -448,8 +462,30 @@ proc ::sovita::flow::retryLines {results} {
     return $lines
 }
 
+# Report lines of the package pins, as the file gives them
+proc ::sovita::flow::pinReport {pinList written} {
+    set rows [dict get $pinList rows]
+    set lines [list "" "Package pins of [dict get $pinList file], \[Component\] [dict get $pinList component]\
+        (R_pin in ohm, L_pin in H, C_pin in F):" [format "  %-5s %-20s %-24s %-6s %-10s %-10s %s" \
+        pin signal model bus R_pin L_pin C_pin]]
+    foreach row $rows {
+        set model [dict get $row model]
+        if {$model ni {POWER GND NC} && $model ni $written} {
+            set model "NC (left out: $model)"
+        }
+        lappend lines [format "  %-5s %-20s %-24s %-6s %-10s %-10s %s" [dict get $row pin] [dict get $row signal] \
+            $model [dict get $row bus] {*}[lmap key {resistance inductance capacitance} {
+                ::sovita::ibis::packageValue [dict get $row $key]}]]
+    }
+    lappend lines "  \[Package\], the median, least and greatest of the signal pins:"
+    foreach line [lrange [::sovita::ibis::packageLines $rows] 1 end] {
+        lappend lines "  $line"
+    }
+    return $lines
+}
+
 # Short text report of the call
-proc ::sovita::flow::report {path out versions written leftOut results counts stages data {findings {}}} {
+proc ::sovita::flow::report {path out versions written leftOut results counts stages data {findings {}} {pinList {}}} {
     set lines [list "sovita ibis report for [file tail $out]" ""]
     dict for {name version} $versions {
         lappend lines [format "%-8s %s" $name $version]
@@ -469,6 +505,10 @@ proc ::sovita::flow::report {path out versions written leftOut results counts st
         dict for {pad reason} $leftOut {
             lappend lines "  $pad: $reason"
         }
+    }
+
+    if {$pinList ne ""} {
+        lappend lines {*}[pinReport $pinList $written]
     }
 
     lappend lines "" "CPU seconds per stage:"

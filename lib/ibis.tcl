@@ -33,12 +33,108 @@ proc ::sovita::ibis::signal {pad} {
     return [string tolower $short]
 }
 
-# Pin list of the component
-proc ::sovita::ibis::pins {pads} {
+# Pin list of the component, one pin a pad
+proc ::sovita::ibis::pinLines {pads} {
     set lines [list {[Pin]  signal_name  model_name}]
     set index 0
     foreach pad $pads {
         lappend lines [format "%-6s %-12s %s" [incr index] [signal $pad] $pad]
+    }
+    return $lines
+}
+
+# Entry of [Pin] or [Package], four significant digits in nine characters
+proc ::sovita::ibis::packageValue {value} {
+    if {$value eq "NA"} {
+        return NA
+    }
+    return [format %.3e $value]
+}
+
+# Median, least and greatest of a list; an even count takes the mean of the middle two
+proc ::sovita::ibis::spread {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    if {$count == 0} {
+        error "no values to take the median of"
+    }
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        set median [lindex $sorted $middle]
+    } else {
+        set median [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+    }
+    return [list $median [lindex $sorted 0] [lindex $sorted end]]
+}
+
+# POWER, GND and NC, the model names that IBIS reserves for pins without a buffer
+proc ::sovita::ibis::reservedModel {model} {
+    return [expr {$model in {POWER GND NC}}]
+}
+
+# [Package] of a pin list: typ, min and max are the median, least and greatest of its
+# signal pins
+proc ::sovita::ibis::packageLines {rows} {
+    set signals [lmap row $rows {expr {[reservedModel [dict get $row model]] ? [continue] : $row}}]
+    set lines [list {[Package]} "| variable  typ        min        max"]
+    foreach name {R_pkg L_pkg C_pkg} key {resistance inductance capacitance} {
+        set row [format %-11s $name]
+        foreach value [spread [lmap pin $signals {dict get $pin $key}]] {
+            append row [format "%-11s" [packageValue $value]]
+        }
+        lappend lines [string trimright $row]
+    }
+    return $lines
+}
+
+# [Pin] and [Pin Mapping] of a pin list. A pin whose pad is not written is written NC,
+# because a [Pin] row may name only a [Model] of the file.
+proc ::sovita::ibis::pinSections {rows pads} {
+    set rows [lmap row $rows {
+        set model [dict get $row model]
+        if {![reservedModel $model] && $model ni $pads} {
+            dict set row model NC
+            dict set row dropped $model
+        }
+        set row
+    }]
+    set lines {}
+    foreach row $rows {
+        if {[dict exists $row dropped]} {
+            foreach line [wrap "Pin [dict get $row pin] ([dict get $row signal]) is written NC, because\
+                    [dict get $row dropped] is not in this file." 76] {
+                lappend lines "| $line"
+            }
+        }
+    }
+    set signalWidth 0
+    set modelWidth 0
+    foreach row $rows {
+        set signalWidth [expr {max($signalWidth, [string length [dict get $row signal]])}]
+        set modelWidth [expr {max($modelWidth, [string length [dict get $row model]])}]
+    }
+    lappend lines {[Pin]  signal_name  model_name  R_pin  L_pin  C_pin}
+    foreach row $rows {
+        lappend lines [string trimright [format "%-5s %-*s %-*s %-9s %-9s %s" [dict get $row pin] \
+            $signalWidth [dict get $row signal] $modelWidth [dict get $row model] \
+            [packageValue [dict get $row resistance]] [packageValue [dict get $row inductance]] \
+            [packageValue [dict get $row capacitance]]]]
+    }
+
+    # IBIS 5.1, [Pin Mapping]: the columns are pulldown_ref, pullup_ref, gnd_clamp_ref and
+    # power_clamp_ref in that order. A GND pin names its bus under pulldown_ref and a POWER
+    # pin under pullup_ref, and the other of the two must then be NC. The clamp columns of
+    # a supply pin are written NC as well.
+    lappend lines "" {[Pin Mapping]  pulldown_ref  pullup_ref  gnd_clamp_ref  power_clamp_ref}
+    foreach row $rows {
+        set bus [dict get $row bus]
+        switch -- [dict get $row model] {
+            GND {set references [list $bus NC NC NC]}
+            POWER {set references [list NC $bus NC NC]}
+            NC {set references {NC NC NC NC}}
+            default {set references {iovss iovdd iovss iovdd}}
+        }
+        lappend lines [string trimright [format "%-15s%-14s%-12s%-15s%s" [dict get $row pin] {*}$references]]
     }
     return $lines
 }
@@ -206,8 +302,9 @@ proc ::sovita::ibis::model {pad data corners} {
     return $lines
 }
 
-# Whole file text
-proc ::sovita::ibis::document {name pads data corners notes versions {command ibis} {comments {}}} {
+# Whole file text. A pin list, as ::sovita::pins::read gives it, names the component and
+# gives the package and its pins.
+proc ::sovita::ibis::document {name pads data corners notes versions {command ibis} {comments {}} {pinList {}}} {
     variable version
     variable maxLine
     checkFileName $name
@@ -229,9 +326,15 @@ proc ::sovita::ibis::document {name pads data corners notes versions {command ib
     foreach note $notes {
         lappend lines {*}[wrap $note 76]
     }
-    lappend lines "" "\[Component\]          sg13g2_io" "\[Manufacturer\]       IHP open PDK (sg13g2_io)" \
-        "\[Package\]" "| variable  typ  min  max" "R_pkg      0    0    0" "L_pkg      0    0    0" "C_pkg      0    0    0" ""
-    lappend lines {*}[pins $pads]
+    if {$pinList eq ""} {
+        lappend lines "" "\[Component\]          sg13g2_io" "\[Manufacturer\]       IHP open PDK (sg13g2_io)" \
+            "\[Package\]" "| variable  typ  min  max" "R_pkg      0    0    0" "L_pkg      0    0    0" "C_pkg      0    0    0" ""
+        lappend lines {*}[pinLines $pads]
+    } else {
+        lappend lines "" [format "%-21s%s" {[Component]} [dict get $pinList component]] \
+            "\[Manufacturer\]       IHP open PDK (sg13g2_io)" \
+            {*}[packageLines [dict get $pinList rows]] "" {*}[pinSections [dict get $pinList rows] $pads]
+    }
     foreach pad $pads {
         set block [model $pad [dict get $data $pad] $corners]
         if {[dict exists $comments $pad]} {
@@ -431,6 +534,66 @@ proc ::sovita::ibis::read {path} {
         error "$path holds no \[Model\]"
     }
     return $models
+}
+
+# [Pin] rows of an IBIS file, each with its R_pin, L_pin and C_pin where the file gives them
+proc ::sovita::ibis::pins {path} {
+    if {![file readable $path]} {
+        error "can't read the IBIS file $path"
+    }
+    set stream [open $path r]
+    set lines [split [::read $stream] \n]
+    close $stream
+
+    set rows {}
+    set inside 0
+    set found 0
+    set number 0
+    foreach raw $lines {
+        incr number
+        set where "$path line $number"
+        set line [string trim [lindex [split $raw |] 0]]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^\[([^\]]+)\]\s*(.*)$} $line -> keyword rest]} {
+            set inside [expr {[string tolower $keyword] eq "pin"}]
+            if {$inside} {
+                if {$found} {
+                    error "$where: a second \[Pin\] list, which sovita's reader does not take"
+                }
+                set found 1
+                set header [string tolower [regexp -all -inline {\S+} $rest]]
+                if {$header eq "signal_name model_name r_pin l_pin c_pin"} {
+                    set values 1
+                } elseif {$header eq "signal_name model_name"} {
+                    set values 0
+                } else {
+                    error "$where: \[Pin\] has the columns '$rest', neither signal_name model_name\
+                        nor those with R_pin L_pin C_pin"
+                }
+            }
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != ($values ? 6 : 3)} {
+            error "$where: \[Pin\] row '$line' has [llength $words] entries, where the header gives [expr {$values ? 6 : 3}]"
+        }
+        set row [dict create pin [lindex $words 0] signal [lindex $words 1] model [lindex $words 2] line $number]
+        if {$values} {
+            foreach key {resistance inductance capacitance} word [lrange $words 3 5] {
+                dict set row $key [value $word $where]
+            }
+        }
+        lappend rows $row
+    }
+    if {!$found} {
+        error "$path holds no \[Pin\] list"
+    }
+    return $rows
 }
 
 # Entry of one column of a row, refusing NA

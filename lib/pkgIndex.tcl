@@ -7,6 +7,7 @@ foreach {name file} {
     sovita::pool pool.tcl
     sovita::extract extract.tcl
     sovita::ibis ibis.tcl
+    sovita::pins pins.tcl
     sovita::checks checks.tcl
     sovita::grid grid.tcl
     sovita::behave behave.tcl

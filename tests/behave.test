@@ -394,7 +394,7 @@ test spice-command {sovita spice writes the chosen pad and column} -body {
     set out [file join $folder command.sp]
     file delete $out
     list [sovita spice -ibis $sample -pad $samplePad -column min -out $out] \
-        [regexp -line {^\.subckt sg13g2_IOPadTriOut16mA_min pad iovdd iovss params: rise=1 delay=0$} [readFile $out]]
+        [regexp -line {^\.subckt sg13g2_IOPadTriOut16mA_min pad iovdd iovss params: rise=1 delay=0 drive=1$} [readFile $out]]
 } -match glob -result {{0 {sovita: wrote */command.sp, subcircuit sg13g2_IOPadTriOut16mA_min (pad iovdd iovss), 1624 PWL vertices}} 1}
 
 test spice-missing-waveform {a file with a rising waveform missing gives a clear error and no subcircuit} -body {
@@ -415,7 +415,7 @@ test spice-unknown-model {an unknown model name gives a clear error and no subci
 
 test spice-option-bad {an unknown option is named with the known ones} -body {
     sovita spice -pad distinct_driver -edge rise
-} -result {1 {sovita: unknown option -edge (known: -column, -ibis, -out, -pad)}}
+} -result {1 {sovita: unknown option -edge (known: -column, -ibis, -out, -pad, -pin)}}
 
 test spice-column-bad {an unknown column is refused} -body {
     sovita spice -ibis $distinct -pad distinct_driver -column fast
@@ -426,5 +426,92 @@ test spice-input-model {a model without a driver is refused} -body {
     set input [writeFile [file join $folder input.ibs] $text]
     sovita spice -ibis $input -pad distinct_driver -out [file join $folder input.sp]
 } -result {1 {sovita: [Model] distinct_driver is of Model_type Input, which has no driver to model}}
+
+# Package pins
+
+# distinct.ibs with a [Pin] list that gives each pin's package, as sovita ibis -pins writes it
+proc withPins {} {
+    set old "\[Pin\]  signal_name  model_name\n1      out          distinct_driver"
+    set new [join {
+        {[Pin]  signal_name  model_name  R_pin  L_pin  C_pin}
+        {1     out   distinct_driver 1.000e+00 2.500e-09 6.000e-13}
+        {2     out2  distinct_driver 5.000e-02 2.000e-09 4.000e-13}
+        {vio   vddio POWER           5.500e-02 2.100e-09 5.000e-13}
+        {gio   vssio GND             5.500e-02 2.100e-09 5.000e-13}
+        {nc1   spare NC              NA        NA        NA}
+    } \n]
+    set text [readFile $::distinct]
+    if {[string first $old $text] < 0} {
+        error "distinct.ibs has no \[Pin\] list of the form that withPins replaces"
+    }
+    return [writeFile [file join $::folder pins.ibs] [string map [list $old $new] $text]]
+}
+
+test pins-reader {the [Pin] rows of a file are read with their values, and a file without them gives none} -body {
+    list [lmap row [::sovita::ibis::pins [withPins]] {
+        list [dict get $row pin] [dict get $row model] [dict get $row resistance] [dict get $row capacitance]}] \
+        [::sovita::ibis::pins $distinct]
+} -result {{{1 distinct_driver 1.0 6e-13} {2 distinct_driver 0.05 4e-13} {vio POWER 0.055 5e-13} {gio GND 0.055 5e-13} {nc1 NC NA NA}} {{pin 1 signal out model distinct_driver line 14}}}
+
+test pins-reader-garbled {a [Pin] row with a missing entry or a garbled value fails with its line} -body {
+    set text [readFile [withPins]]
+    set said {}
+    foreach {from to} {"1.000e+00 2.500e-09 6.000e-13" "1.000e+00 2.500e-09" "2.500e-09 6.000e-13" "2.5e-0x 6.000e-13"} {
+        set path [writeFile [file join $folder pins-bad.ibs] [string map [list $from $to] $text]]
+        catch {::sovita::ibis::pins $path} message
+        lappend said [string map [list $folder/ {}] $message]
+    }
+    join $said \n
+} -result {pins-bad.ibs line 14: [Pin] row '1     out   distinct_driver 1.000e+00 2.500e-09' has 5 entries, where the header gives 6
+pins-bad.ibs line 14: entry '2.5e-0x' is not a number (a decimal with an exponent or an IBIS scale letter)}
+
+test spice-pin-command {sovita spice -pin writes the pad's model inside the pin's subcircuit with the package between die and pin} -body {
+    set out [file join $folder pin1.sp]
+    file delete $out
+    set said [sovita spice -ibis [withPins] -pin 1 -column min -out $out]
+    set text [readFile $out]
+    list $said [regexp -all -line {^\.subckt .*$} $text] [regexp -inline -all -line {^(?:\.subckt|\.ends|Xdie|Rpin|Lpin|Cpin) .*$} $text]
+} -match glob -result {{0 {sovita: wrote */pin1.sp, subcircuit pin_1_min (pin iovdd iovss), * PWL vertices}} 2 {{.subckt pin_1_min pin iovdd iovss params: rise=1 delay=0 drive=1} {.subckt distinct_driver_min pad iovdd iovss params: rise=1 delay=0 drive=1} {.ends distinct_driver_min} {Xdie die iovdd iovss distinct_driver_min rise={rise} delay={delay} drive={drive}} {Rpin die series 1.000000e+00} {Lpin series pin 2.500000e-09} {Cpin pin 0 6.000000e-13} {.ends pin_1_min}}}
+
+test spice-pin-refused {a pin that the file does not hold, a supply or NC pin, a file without per-pin values and -pin with -pad each stop and write nothing} -body {
+    set pins [withPins]
+    set out [file join $folder refused.sp]
+    file delete $out
+    set said {}
+    foreach arguments [list [list -ibis $pins -pin 9] [list -ibis $pins -pin vio] [list -ibis $pins -pin gio] \
+            [list -ibis $pins -pin nc1] [list -ibis $distinct -pin 1] [list -ibis $pins -pin 1 -pad distinct_driver]] {
+        lappend said [sovita spice {*}$arguments -out $out]
+    }
+    lappend said [file exists $out]
+    join $said \n
+} -result {1 {sovita: no pin 9 in the [Pin] list of pins.ibs; it holds 1, 2, vio, gio, nc1}
+1 {sovita: pin vio of pins.ibs is a POWER pin, which has no model to write}
+1 {sovita: pin gio of pins.ibs is a GND pin, which has no model to write}
+1 {sovita: pin nc1 of pins.ibs is a NC pin, which has no model to write}
+1 {sovita: distinct.ibs gives no R_pin, L_pin and C_pin in its [Pin] list, so pin 1 has no package to add; write the file with sovita ibis -pins}
+1 {sovita: give -pad or -pin, not both}
+0}
+
+test drive-zero {drive=0 holds K_u and K_d at zero, so only the clamps drive the pad, and two pins of one pad share a deck} -body {
+    set pins [withPins]
+    foreach pin {1 2} {
+        writeFile [file join $folder pin$pin-typ.sp] [dict get [::sovita::behave::pinSubckt [::sovita::ibis::read $pins] \
+            [lindex [::sovita::ibis::pins $pins] [expr {$pin - 1}]] typ $pins] text]
+    }
+    set lines [list "drive zero" ".include [file join $folder pin1-typ.sp]" ".include [file join $folder pin2-typ.sp]" \
+        "Viovdd iovdd 0 3.3" "Vone one 0 1.23" "Vtwo two 0 1.23" "X1 one iovdd 0 pin_1_typ rise=0 drive=0" \
+        "X2 two iovdd 0 pin_2_typ rise=0" ".control" "set num_threads=1" "set numdgt=12" "op" \
+        "print v(x1.xdie.ku) v(x1.xdie.kd) v(x2.xdie.ku) @b.x1.b.xdie.bpullup\[i\] @b.x1.b.xdie.bgnd\[i\] @b.x2.b.xdie.bpullup\[i\]" \
+        ".endc" ".end"]
+    runDeck $folder drive [join $lines \n]\n
+    set output [readFile [file join $folder drive.out]]
+    set values [lmap {match value} [regexp -all -line -inline {^(?:@b\S+|v\(\S+\))\s*=\s*(\S+)$} $output] {set value}]
+    if {[llength $values] != 6 || [::sovita::spice::logErrors $output] ne ""} {
+        error "ngspice printed [llength $values] of the 6 values: [lindex [::sovita::spice::logErrors $output] 0]"
+    }
+    lassign $values ku kd kuDriven pullup gnd pullupDriven
+    list [expr {$ku == 0}] [expr {$kd == 0}] [expr {$kuDriven > 0.5}] [expr {$pullup == 0}] [expr {$gnd != 0}] \
+        [expr {abs($pullupDriven) > 1e-4}]
+} -result {1 1 1 1 1 1}
 
 cleanupTests

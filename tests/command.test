@@ -41,7 +41,7 @@ test command-unknown-pad {an unknown pad name stops before any run and writes no
 
 test command-unknown-option {an unknown option is named} -body {
     sovita ibis -pad sg13g2_IOPadOut16mA -build $build
-} -result {1 {sovita: unknown option -pad (known: -build, -columns, -corners, -jobs, -launch, -out, -pads)}}
+} -result {1 {sovita: unknown option -pad (known: -build, -columns, -corners, -jobs, -launch, -out, -pads, -pins)}}
 
 test command-columns {a file without all three columns is refused} -body {
     list [sovita ibis -pads $pad -columns {typ max} -build $build] [sovita ibis -pads $pad -columns {typ min max max} -build $build]
@@ -88,8 +88,8 @@ test command-usage-options {the usage names every option of every subcommand} -b
     lassign [streams help] code out err
     set missing {}
     foreach {command options} {
-        ibis {-pads -build -jobs -launch -out -corners -columns}
-        spice {-pad -column -ibis -out}
+        ibis {-pads -build -jobs -launch -out -corners -columns -pins}
+        spice {-pad -pin -column -ibis -out}
         surrogate {-pads -build -jobs -launch}
         predict {-pad -process -vddio -vdd -temp -build -jobs -out}
     } {
@@ -326,7 +326,7 @@ test command-out-elsewhere {a file written elsewhere has its report and subcircu
 test command-spice-stdout {sovita spice without -out writes the subcircuit to standard output and leaves the flow's own files alone} -body {
     set before [outputs $runs]
     lassign [streams spice -pad $pad -column min -ibis [file join $runs ibis sg13g2_io.ibs]] code out err
-    list $code [regexp -line "^\\.subckt ${pad}_min pad iovdd iovss params: rise=1 delay=0\$" $out] \
+    list $code [regexp -line "^\\.subckt ${pad}_min pad iovdd iovss params: rise=1 delay=0 drive=1\$" $out] \
         [expr {$out eq [string trimright [readFile [file join $runs behave ${pad}_min.sp]]]}] $err [expr {[outputs $runs] eq $before}]
 } -result {0 1 1 {} 1}
 
