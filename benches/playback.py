@@ -15,10 +15,10 @@ import ecdtools.ibis
 import numpy
 from pybis2spice import data_model, subcircuit
 
-from padbench import (NUMBER, OPTRAN_OFF, BenchError, figure_text, find_model, instance_line,
-                      kit_file, KIT_DIODES, kit_subckt, load_ibis, read_environment,
-                      read_waveform, refuse_build_files, run_deck, bounded_transient,
-                      report_cpu, split_pads, write_diode_copy)
+from padbench import (NUMBER, OPTRAN_OFF, BenchError, cpu_seconds, figure_text, find_model,
+                      ibis_number, instance_line, kit_file, KIT_DIODES, kit_subckt, load_ibis,
+                      read_environment, read_waveform, refuse_build_files, run_deck,
+                      bounded_transient, report_cpu, split_pads, write_diode_copy)
 
 LOADS = {
     "gnd50": ("50 ohm to ground", "Rload pad 0 50"),
@@ -39,6 +39,8 @@ PYBIS_OPTIONAL = (
     "c_comp_pullup", "c_comp_pulldown", "c_comp_power_clamp", "c_comp_gnd_clamp",
 )
 PYBIS_PACKAGE = (("c_pkg", "C_pkg", "F"), ("l_pkg", "L_pkg", "H"), ("r_pkg", "R_pkg", "ohm"))
+PIN_VALUES = {"R_pkg": "R_pin", "L_pkg": "L_pin", "C_pkg": "C_pin"}
+PIN_NAME = re.compile(r"^[A-Za-z0-9_]+$")
 
 SOVITA_COMMAND = "tclsh bin/sovita"
 
@@ -166,13 +168,36 @@ def stimulus_line(edge, vdd):
             f"{EDGE_START + EDGE_TIME:g} {high:g})")
 
 
+def load_line(load, node):
+    words = LOADS[load][1].split()
+    return " ".join([words[0], node] + words[2:])
+
+
+def package_lines(pin, die, node):
+    # Short a zero R_pin or L_pin with a 0 V source, because ngspice raises a resistor
+    # of 0 to 1e-12 ohm
+    lines = []
+    for kind, first, second in (("L", die, "mid"), ("R", "mid", node)):
+        value = pin[f"{kind}_pin"]
+        if value == 0.0:
+            lines.append(f"V{kind}pin {first} {second} 0")
+        else:
+            lines.append(f"{kind}pin {first} {second} {value:.9g}")
+    lines.append(f"Cpin {node} 0 {pin['C_pin']:.9g}")
+    return lines
+
+
 def transistor_deck(pad, subckt, environment, diodes, load, edge, data_file, stop=STOP,
-                    bench="playback"):
+                    bench="playback", pin=None):
     vdd = float(environment["SIGNOFF_VDD"])
+    node = "pad" if pin is None else "pin"
     nets = {"vss": "vss", "vdd": "vdd", "iovss": "iovss", "iovdd": "iovdd",
-            "c2p": "c2p", "c2p_en": "vdd", "p2c": "p2c", "pad": "pad"}
+            "c2p": "c2p", "c2p_en": "vdd", "p2c": "p2c", "pad": "pad" if pin is None else "die"}
+    where = "transistor pad" if pin is None else f"transistor pad behind pin {pin['name']}"
+    package = [] if pin is None else [
+        f"* package of pin {pin['name']} ({pin['signal']})", *package_lines(pin, "die", node), ""]
     lines = [
-        f"{bench} bench: {pad} {environment['SIGNOFF_CORNER']}, transistor pad, "
+        f"{bench} bench: {pad} {environment['SIGNOFF_CORNER']}, {where}, "
         f"{EDGES[edge]} edge into {LOADS[load][0]}",
         f".include \"{diodes}\"",
         f".include \"{environment['SIGNOFF_HEADER']}\"",
@@ -194,18 +219,19 @@ def transistor_deck(pad, subckt, environment, diodes, load, edge, data_file, sto
         "",
         "* pad and load",
         instance_line("pad", pad, subckt["ports"], nets),
-        LOADS[load][1],
+        load_line(load, node),
         "",
+        *package,
         "* ngspice 45 falls back to a transient operating point (optran) when gmin and",
         "* source stepping fail. That transient has no count limit, so it is switched off.",
-        bounded_transient(stop, TIME_STEP, TIME_MAX, ROUNDS * CHUNK, data_file, "v(pad)", CHUNK,
+        bounded_transient(stop, TIME_STEP, TIME_MAX, ROUNDS * CHUNK, data_file, f"v({node})", CHUNK,
                           OPTRAN_OFF),
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def behaviour_deck(title, model_file, instance, environment, load, data_file):
+def behaviour_deck(title, model_file, instance, environment, load, data_file, node="pad"):
     lines = [
         title,
         f".include \"{model_file}\"",
@@ -216,7 +242,7 @@ def behaviour_deck(title, model_file, instance, environment, load, data_file):
         "",
         "* model and load",
         instance,
-        LOADS[load][1],
+        load_line(load, node),
         "",
     ]
     with open(model_file) as handle:
@@ -225,70 +251,88 @@ def behaviour_deck(title, model_file, instance, environment, load, data_file):
     # ngspice stops at every PWL vertex, so each vertex adds a point to the budget
     limit = vertices + ROUNDS * CHUNK
     lines += ["* the transient operating point of ngspice 45 has no count limit, so it is switched off",
-              bounded_transient(STOP, TIME_STEP, TIME_MAX, limit, data_file, "v(pad)", CHUNK,
+              bounded_transient(STOP, TIME_STEP, TIME_MAX, limit, data_file, f"v({node})", CHUNK,
                                 OPTRAN_OFF), ".end"]
     return "\n".join(lines) + "\n", vertices, limit
 
 
 # Run the decks
 
-def run_waveform(folder, stem, deck):
+def run_waveform(folder, stem, deck, node="pad"):
     run_deck(folder, stem, deck, [stem + ".txt"])
-    return read_waveform(os.path.join(folder, stem + ".txt"), "v(pad)", STOP)
+    return read_waveform(os.path.join(folder, stem + ".txt"), f"v({node})", STOP)
 
 
-def run_transistor(pad, subckt, environment, diodes, load, edge):
-    stem = f"playback_{environment['SIGNOFF_CORNER']}_{pad}_transistor_{load}_{edge}"
-    deck = transistor_deck(pad, subckt, environment, diodes, load, edge, stem + ".txt")
-    return run_waveform(environment["SIGNOFF_DIR"], stem, deck)
+def run_transistor(pad, subckt, environment, diodes, load, edge, pin=None):
+    where = pad if pin is None else f"pin{pin['name']}"
+    stem = f"playback_{environment['SIGNOFF_CORNER']}_{where}_transistor_{load}_{edge}"
+    deck = transistor_deck(pad, subckt, environment, diodes, load, edge, stem + ".txt", pin=pin)
+    return run_waveform(environment["SIGNOFF_DIR"], stem, deck, "pad" if pin is None else "pin")
 
 
-def run_behaviour(kind, pad, model_file, instance, environment, load, edge):
+def run_behaviour(kind, pad, model_file, instance, environment, load, edge, pin=None):
     column = environment["SIGNOFF_CORNER"]
-    stem = f"playback_{column}_{pad}_{kind}_{load}_{edge}"
-    title = f"playback bench: {pad} {column}, {MODELS[kind]}, {EDGES[edge]} edge into {LOADS[load][0]}"
-    deck, vertices, limit = behaviour_deck(title, model_file, instance, environment, load, stem + ".txt")
-    waveform = run_waveform(environment["SIGNOFF_DIR"], stem, deck)
+    where, node, label = (pad, "pad", pad) if pin is None else \
+        (f"pin{pin['name']}", "pin", f"pin {pin['name']} ({pad})")
+    stem = f"playback_{column}_{where}_{kind}_{load}_{edge}"
+    title = f"playback bench: {label} {column}, {MODELS[kind]}, {EDGES[edge]} edge into {LOADS[load][0]}"
+    deck, vertices, limit = behaviour_deck(title, model_file, instance, environment, load, stem + ".txt",
+                                           node)
+    waveform = run_waveform(environment["SIGNOFF_DIR"], stem, deck, node)
     return waveform, vertices, limit
 
 
 # Write Sovita's model
 
-def sovita_subckt(path, name):
+def sovita_subckt(path, name, ports=("pad", "iovdd", "iovss")):
     with open(path) as handle:
         text = handle.read()
     for line in text.splitlines():
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            ports = [word.lower() for word in words[2:]
+            given = [word.lower() for word in words[2:]
                      if "=" not in word and word.lower() != "params:"]
             parameters = {word.split("=")[0].lower() for word in words[2:] if "=" in word}
-            if ports != ["pad", "iovdd", "iovss"] or not {"rise", "delay"} <= parameters:
-                raise BenchError(f"{path} gives {' '.join(words)}, not ports pad iovdd iovss "
+            if given != list(ports) or not {"rise", "delay"} <= parameters:
+                raise BenchError(f"{path} gives {' '.join(words)}, not ports {' '.join(ports)} "
                                  f"with the parameters rise and delay")
             return name
     raise BenchError(f"{path} holds no .subckt {name}")
 
 
-def write_sovita_model(command, ibis_path, pad, environment, project_root):
+def run_sovita(command, ibis_path, option, name, environment, project_root, target):
     column = environment["SIGNOFF_CORNER"]
-    target = os.path.join(environment["SIGNOFF_DIR"], f"sovita_{pad}_{column}.sp")
     if os.path.exists(target):
         os.remove(target)
 
     arguments = shlex.split(command) + ["spice", "-ibis", os.path.abspath(ibis_path),
-                                        "-pad", pad, "-column", column, "-out", target]
-    print(f"{pad} {column}: writing Sovita's model with {' '.join(arguments)}", flush=True)
+                                        option, name, "-column", column, "-out", target]
+    label = name if option == "-pad" else f"pin {name}"
+    print(f"{label} {column}: writing Sovita's model with {' '.join(arguments)}", flush=True)
     result = subprocess.run(arguments, cwd=project_root, capture_output=True, text=True)
     if result.returncode != 0:
         lines = (result.stderr + result.stdout).strip().splitlines()
         said = [line for line in lines if line.startswith("sovita:")]
         detail = said[0] if said else (lines[-1] if lines else "no message")
-        raise BenchError(f"sovita spice exited with status {result.returncode} on {pad} "
+        raise BenchError(f"sovita spice exited with status {result.returncode} on {label} "
                          f"{column}: {detail}")
     if not os.path.isfile(target):
         raise BenchError(f"sovita spice wrote no {target}")
+    return target
+
+
+def write_sovita_model(command, ibis_path, pad, environment, project_root):
+    column = environment["SIGNOFF_CORNER"]
+    target = os.path.join(environment["SIGNOFF_DIR"], f"sovita_{pad}_{column}.sp")
+    run_sovita(command, ibis_path, "-pad", pad, environment, project_root, target)
     return target, sovita_subckt(target, f"{pad}_{column}")
+
+
+def write_sovita_pin_model(command, ibis_path, pin, environment, project_root):
+    column = environment["SIGNOFF_CORNER"]
+    target = os.path.join(environment["SIGNOFF_DIR"], f"sovita_pin{pin['name']}_{column}.sp")
+    run_sovita(command, ibis_path, "-pin", pin["name"], environment, project_root, target)
+    return target, sovita_subckt(target, f"pin_{pin['name']}_{column}", ("pin", "iovdd", "iovss"))
 
 
 # Write pybis2spice's model
@@ -375,7 +419,10 @@ def repair_subckt_line(text, edge):
     return text[:match.start()] + line + text[match.end():], name, repairs
 
 
-def repair_package(text, data, column):
+def repair_package(text, data, column, pin=None):
+    # pybis2spice takes R, L and C from the component's [Package] at the column and never
+    # from the pin, so both sets write their own values: zero for the bare die, the pin's
+    # R_pin, L_pin and C_pin for the package set
     index = list(PYBIS_CORNERS).index(column)
     repairs = []
     for attribute, parameter, unit in PYBIS_PACKAGE:
@@ -388,17 +435,24 @@ def repair_package(text, data, column):
             value = float(match.group(1))
         except ValueError:
             raise BenchError(f"the pybis2spice export sets {parameter} to {match.group(1)}") from None
-        if written is None or float(written) != 0.0:
-            continue
-        if value != 0.0:
-            text = text[:match.start()] + f".param {parameter} = 0" + text[match.end():]
+
+        # Set the value
+        target = 0.0 if pin is None else pin[PIN_VALUES[parameter]]
+        text = text[:match.start()] + f".param {parameter} = {target:.9g}" + text[match.end():]
+        if pin is not None:
+            repairs.append(f"{parameter} {match.group(1)} {unit} of the component's [Package] "
+                           f"set to pin {pin['name']}'s {PIN_VALUES[parameter]} {target:.9g} {unit}")
+        elif written is not None and float(written) != 0.0:
+            repairs.append(f"{parameter} {match.group(1)} {unit} of the file's [Package] set to 0 "
+                           f"for the bare die")
+        elif value != 0.0:
             repairs.append(f"{parameter} {match.group(1)} {unit} set back to the file's 0 "
                            f"for the bare die")
 
         # Short a series element of zero value with a 0 V source, because ngspice raises a
         # resistor of 0 to 1e-12 ohm, and that conductance beside the model's own ones
         # moved the pad 31 mV before the edge (sg13g2_IOPadOut4mA, min, into 10 pF)
-        if parameter in ("R_pkg", "L_pkg"):
+        if parameter in ("R_pkg", "L_pkg") and target == 0.0:
             element = re.compile(rf"^([RL])(\w*)[ \t]+(\S+)[ \t]+(\S+)[ \t]+\{{{parameter}\}}[ \t]*$",
                                  re.MULTILINE | re.IGNORECASE)
             found = element.search(text)
@@ -453,99 +507,175 @@ def refuse_duplicates(text):
             scope["branch"].add(keyword)
 
 
-def repair_pybis(text, data, column, edge):
+def repair_pybis(text, data, column, edge, pin=None):
     text, name, line_repairs = repair_subckt_line(text, edge)
-    text, package_repairs = repair_package(text, data, column)
+    text, package_repairs = repair_package(text, data, column, pin)
     text, switch_repairs = repair_switches(text, edge)
     refuse_duplicates(text)
     return text, name, line_repairs + package_repairs + switch_repairs
 
 
-def write_pybis_models(ibis, pad, environment):
-    column = environment["SIGNOFF_CORNER"]
-    data = pybis_data(ibis, pad)
-    vddio = float(data.v_range[list(PYBIS_CORNERS).index(column)])
-    if abs(vddio - float(environment["SIGNOFF_VDDIO"])) > 1e-6:
-        print(f"{pad} {column}: note, pybis2spice's model runs at the [Voltage Range] of {vddio} V, "
-              f"the corner at {environment['SIGNOFF_VDDIO']} V")
+def pybis_exports(pad, context):
+    # Export each pad once, because the die and package sets differ only in their repairs
+    if pad not in context["exports"]:
+        environment = context["environment"]
+        column = environment["SIGNOFF_CORNER"]
+        if context["pybis_ibis"] is None:
+            context["pybis_ibis"] = load_pybis_ibis(context["ibis_path"])
+        data = pybis_data(context["pybis_ibis"], pad)
+        vddio = float(data.v_range[list(PYBIS_CORNERS).index(column)])
+        if abs(vddio - float(environment["SIGNOFF_VDDIO"])) > 1e-6:
+            print(f"{pad} {column}: note, pybis2spice's model runs at the [Voltage Range] of {vddio} V, "
+                  f"the corner at {environment['SIGNOFF_VDDIO']} V")
+        context["exports"][pad] = (data, {edge: pybis_export(data, column, edge) for edge in EDGES})
+    return context["exports"][pad]
+
+
+def write_pybis_models(pad, context, pin=None):
+    column = context["environment"]["SIGNOFF_CORNER"]
+    data, exports = pybis_exports(pad, context)
+    label, stem = (pad, pad) if pin is None else (f"pin {pin['name']}", f"pin{pin['name']}")
     models = {}
     for edge in EDGES:
-        text, name, repairs = repair_pybis(pybis_export(data, column, edge), data, column, edge)
+        text, name, repairs = repair_pybis(exports[edge], data, column, edge, pin)
         for repair in repairs:
-            print(f"{pad} {column}: pybis2spice repair, {PYBIS_STIMULI[edge][0]} export: {repair}")
-        path = os.path.join(environment["SIGNOFF_DIR"], f"pybis_{pad}_{column}_{edge}.sp")
+            print(f"{label} {column}: pybis2spice repair, {PYBIS_STIMULI[edge][0]} export: {repair}")
+        path = os.path.join(context["environment"]["SIGNOFF_DIR"], f"pybis_{stem}_{column}_{edge}.sp")
         with open(path, "w") as handle:
             handle.write(text)
         models[edge] = (path, name)
     return models
 
 
-# Judge one pad
+# Judge one pad or pin
 
-def instances(sovita, pybis):
+def instances(sovita, pybis, node="pad"):
     lines = {}
     for edge in EDGES:
         rise = 1 if edge == "rise" else 0
-        lines[("sovita", edge)] = (sovita[0], f"Xmodel pad iovdd iovss {sovita[1]} "
+        lines[("sovita", edge)] = (sovita[0], f"Xmodel {node} iovdd iovss {sovita[1]} "
                                               f"rise={rise} delay={CROSSING:g}")
-        lines[("pybis", edge)] = (pybis[edge][0], f"Xmodel pad {pybis[edge][1]} delay={CROSSING:g}")
+        lines[("pybis", edge)] = (pybis[edge][0], f"Xmodel {node} {pybis[edge][1]} delay={CROSSING:g}")
     return lines
 
 
-def judge_pad(pad, context):
+def play(pad, models, context, pin=None):
     environment = context["environment"]
     column = environment["SIGNOFF_CORNER"]
     subckt = kit_subckt(environment["SIGNOFF_NETLIST"], pad)
+    label, prefix, key = (pad, "", pad) if pin is None else (f"pin {pin['name']}", "pin_", pin["name"])
+    reference_name = "transistor pad" if pin is None else "transistor pad behind the pin's package"
 
-    # Write both behavioural models first, so a failing one stops the bench early
-    sovita = write_sovita_model(context["sovita"], context["ibis_path"], pad, environment,
-                                context["root"])
-    if context["pybis_ibis"] is None:
-        context["pybis_ibis"] = load_pybis_ibis(context["ibis_path"])
-    pybis = write_pybis_models(context["pybis_ibis"], pad, environment)
-    models = instances(sovita, pybis)
+    # Reuse the die's own run for a pin of zero R_pin, L_pin and C_pin, the same circuit
+    bare = pin is None or not any(pin[name] for name in ("R_pin", "L_pin", "C_pin"))
 
     figures = {kind: {} for kind in MODELS}
     for edge in EDGES:
         for load in LOADS:
-            reference = run_transistor(pad, subckt, environment, context["diodes"], load, edge)
-            print(f"{pad} {column}: transistor pad, {EDGES[edge]} edge into {LOADS[load][0]}, "
+            if bare and (pad, load, edge) in context["references"]:
+                reference = context["references"][(pad, load, edge)]
+            else:
+                reference = run_transistor(pad, subckt, environment, context["diodes"], load, edge, pin)
+            if pin is None:
+                context["references"][(pad, load, edge)] = reference
+            print(f"{label} {column}: {reference_name}, {EDGES[edge]} edge into {LOADS[load][0]}, "
                   f"{len(reference[0])} points, {reference[1][0]:.4f} V to {reference[1][-1]:.4f} V",
                   flush=True)
             for kind in MODELS:
                 model_file, instance = models[(kind, edge)]
                 waveform, vertices, limit = run_behaviour(kind, pad, model_file, instance,
-                                                          environment, load, edge)
+                                                          environment, load, edge, pin)
                 figure = difference_pct(waveform, reference)
                 figures[kind][(load, edge)] = figure
-                print(f"{pad} {column}: {MODELS[kind]}, {EDGES[edge]} edge into {LOADS[load][0]}, "
+                print(f"{label} {column}: {MODELS[kind]}, {EDGES[edge]} edge into {LOADS[load][0]}, "
                       f"largest difference {figure['pct']:.3f}% of the {figure['swing']:.4f} V swing "
                       f"at {figure['time'] * 1e9:.3f} ns ({len(waveform[0])} points, limit {limit})")
-                print(f"{kind}_pct_{pad}_{load}_{edge} = {figure_text(figure['pct'])}", flush=True)
+                print(f"{prefix}{kind}_pct_{key}_{load}_{edge} = {figure_text(figure['pct'])}", flush=True)
 
     for kind in MODELS:
         load, edge = worst_item(figures[kind])
         worst = figures[kind][(load, edge)]["pct"]
-        print(f"{pad} {column}: {MODELS[kind]} is worst on the {EDGES[edge]} edge into "
+        print(f"{label} {column}: {MODELS[kind]} is worst on the {EDGES[edge]} edge into "
               f"{LOADS[load][0]}, {worst:.3f}% of the swing")
-        print(f"{kind}_pct = {figure_text(worst)}")
-        print(f"{kind}_pct_{pad} = {figure_text(worst)}", flush=True)
+        print(f"{prefix}{kind}_pct = {figure_text(worst)}")
+        print(f"{prefix}{kind}_pct_{key} = {figure_text(worst)}", flush=True)
+    return figures
+
+
+def judge_pad(pad, context):
+    # Write both behavioural models first, so a failing one stops the bench early
+    sovita = write_sovita_model(context["sovita"], context["ibis_path"], pad, context["environment"],
+                                context["root"])
+    pybis = write_pybis_models(pad, context)
+    return play(pad, instances(sovita, pybis), context)
+
+
+def judge_pin(pin, context):
+    sovita = write_sovita_pin_model(context["sovita"], context["ibis_path"], pin, context["environment"],
+                                    context["root"])
+    pybis = write_pybis_models(pin["model"], context, pin)
+    return play(pin["model"], instances(sovita, pybis, "pin"), context, pin)
+
+
+# Read the pins
+
+def pin_value(pin, name, where):
+    text = getattr(pin, name.lower())
+    if text is None or str(text).upper() == "NA":
+        raise BenchError(f"{where} gives no {name}, and the package set needs the pin's own value")
+    value = ibis_number(str(text), f"{where} {name}")
+    if value < 0.0:
+        raise BenchError(f"{where} gives {name} {text}, a negative value")
+    return value
+
+
+def package_pins(ibis, pads, column):
+    # None when no [Pin] row carries its own R_pin, L_pin and C_pin
+    rows = [(component, pin) for component in ibis.components for pin in component.pins]
+    if not any(value is not None for _, pin in rows for value in (pin.r_pin, pin.l_pin, pin.c_pin)):
+        return None
+
+    pins, seen = [], set()
+    for component, pin in rows:
+        where = f"[Pin] {pin.name} of [Component] {component.name}"
+        if pin.name in seen:
+            raise BenchError(f"{where}: pin {pin.name} is given twice")
+        seen.add(pin.name)
+        values = {name: pin_value(pin, name, where) for name in ("R_pin", "L_pin", "C_pin")}
+        if pin.model_name not in pads:
+            print(f"pin {pin.name} {column}: {pin.model_name} is not an expected pad, not judged")
+            continue
+        if find_model(ibis, pin.model_name) is None:
+            print(f"pin {pin.name} {column}: no [Model] {pin.model_name} in the file, not judged")
+            continue
+        if not PIN_NAME.match(pin.name):
+            raise BenchError(f"{where}: the pin name {pin.name} cannot name a subcircuit")
+        pins.append({"name": pin.name, "signal": pin.signal_name, "model": pin.model_name, **values})
+    return pins
 
 
 # Run the bench
+
+def bench_context(ibis_path, environment, project_root, sovita_command):
+    column = environment["SIGNOFF_CORNER"]
+    os.makedirs(environment["SIGNOFF_DIR"], exist_ok=True)
+    diodes = os.path.join(environment["SIGNOFF_DIR"], "playback_diodes.lib")
+    changed = write_diode_copy(kit_file(KIT_DIODES), diodes)
+    print(f"playback {column}: kit diodes copied to {diodes} with tt=0 on {', '.join(changed)}")
+    return {"environment": environment, "ibis_path": ibis_path, "root": project_root,
+            "sovita": sovita_command, "diodes": diodes, "pybis_ibis": None, "exports": {},
+            "references": {}}
+
 
 def run(ibis_path, pads, environment, project_root, sovita_command):
     column = environment["SIGNOFF_CORNER"]
     ibis = load_ibis(ibis_path)
     refuse_build_files(environment["SIGNOFF_NETLIST"], project_root)
 
-    os.makedirs(environment["SIGNOFF_DIR"], exist_ok=True)
-    diodes = os.path.join(environment["SIGNOFF_DIR"], "playback_diodes.lib")
-    changed = write_diode_copy(kit_file(KIT_DIODES), diodes)
-    print(f"playback {column}: kit diodes copied to {diodes} with tt=0 on {', '.join(changed)}")
+    # Read the pins before the first run, so a garbled value stops the bench early
+    pins = package_pins(ibis, pads, column)
 
-    context = {"environment": environment, "ibis_path": ibis_path, "root": project_root,
-               "sovita": sovita_command, "diodes": diodes, "pybis_ibis": None}
+    context = bench_context(ibis_path, environment, project_root, sovita_command)
     for pad in pads:
         if find_model(ibis, pad) is None:
             print(f"{pad} {column}: no [Model] of that name in {ibis_path}")
@@ -556,6 +686,22 @@ def run(ibis_path, pads, environment, project_root, sovita_command):
               f"VDDIO {environment['SIGNOFF_VDDIO']} V")
         print("present = 1", flush=True)
         judge_pad(pad, context)
+
+    # Play every pin behind its own package
+    if pins is None:
+        print(f"playback {column}: no [Pin] row gives R_pin, L_pin and C_pin, so no pin is played")
+        return
+    die_seconds = sum(cpu_seconds())
+    for pad in pads:
+        carried = [pin for pin in pins if pin["model"] == pad]
+        if not carried:
+            print(f"{pad} {column}: no pin with its own R_pin, L_pin and C_pin carries the pad")
+        print(f"pin_present = {1 if carried else 0}", flush=True)
+        for pin in carried:
+            print(f"pin {pin['name']} {column}: {pin['signal']}, {pad} behind R_pin {pin['R_pin']:.6g} ohm, "
+                  f"L_pin {pin['L_pin']:.6g} H, C_pin {pin['C_pin']:.6g} F", flush=True)
+            judge_pin(pin, context)
+    print(f"playback {column}: the pins took {sum(cpu_seconds()) - die_seconds:.1f} CPU seconds", flush=True)
 
 
 def main(argv=None):

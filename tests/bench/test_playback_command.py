@@ -83,6 +83,9 @@ class WholeRun(unittest.TestCase):
         self.assertIn(f"{MISSING} typ: no [Model] of that name in {bench_support.SAMPLE}", lines)
         self.assertEqual(len(runs), 18)
 
+        # The sample's [Pin] row gives no R_pin, L_pin or C_pin, so no pin is played
+        self.assertEqual([line for line in lines if line.startswith("pin_")], [])
+
         # Eight repairs listed for each export
         repairs = [line for line in lines if "pybis2spice repair" in line]
         self.assertEqual(len(repairs), 16)
