@@ -4,6 +4,7 @@ ALL := sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA \
 	sg13g2_IOPadTriOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadTriOut30mA \
 	sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA
 SAMPLE := sg13g2_IOPadOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut30mA
+PINS ?=
 PADS ?= $(ALL)
 JOBS ?= 2
 PYTHON := build/venv/bin/python
@@ -14,7 +15,7 @@ CI := build/ci
 .PHONY: ibis surrogate test unit venv signoff release bench clean
 
 ibis:
-	tclsh bin/sovita ibis -pads "$(PADS)" -jobs $(JOBS)
+	tclsh bin/sovita ibis -pads "$(PADS)" $(if $(PINS),-pins $(PINS)) -jobs $(JOBS)
 
 surrogate:
 	tclsh bin/sovita surrogate -pads "$(PADS)" -jobs $(JOBS)
@@ -33,7 +34,7 @@ unit: venv
 
 # CI sample, written afresh and signed off
 signoff: venv
-	tclsh bin/sovita ibis -pads "$(SAMPLE)" -jobs $(JOBS) -build $(CI)
+	tclsh bin/sovita ibis -pads "$(SAMPLE)" -pins tests/cases/pins/ci_sample.pins -jobs $(JOBS) -build $(CI)
 	tclsh tests/written.tcl $(CI) $(firstword $(SAMPLE))
 	rm -rf $(CI)/surrogate
 	tclsh bin/sovita surrogate -pads "$(SAMPLE)" -jobs $(JOBS) -build $(CI)
@@ -42,7 +43,7 @@ signoff: venv
 
 # All nine pads in build, judged as a variant of the same configuration
 release: venv
-	tclsh bin/sovita ibis -pads "$(ALL)" -jobs $(JOBS)
+	tclsh bin/sovita ibis -pads "$(ALL)" -pins tests/cases/pins/release.pins -jobs $(JOBS)
 	tclsh bin/sovita surrogate -pads "$(ALL)" -jobs $(JOBS)
 	signoff run signoff/sg13g2_io.toml -D pads="$(ALL)" -D build=build
 

@@ -6,7 +6,7 @@ Sovita writes IBIS models of the output, 3-state and I/O pads of the ihp-sg13g2 
 
 | command | what it does |
 |---|---|
-| `make ibis` | writes `build/ibis/sg13g2_io.ibs` for all nine pads with the machine's kit (set `PADS` for fewer) |
+| `make ibis` | writes `build/ibis/sg13g2_io.ibs` for all nine pads with the machine's kit (set `PADS` for fewer, and `PINS` to a pin list to write the chip's package pins, as in `tests/cases/pins/release.pins`) |
 | `make surrogate` | trains the surrogate that predicts a pad's IBIS model at any corner of the range, for `PADS` (all nine by default); `sovita predict` needs it first |
 | `make test` | runs the tcltest suite and the bench tests, then writes the file of the CI sample (sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut30mA) afresh in `build/ci`, trains the surrogate for the sample pads there, and runs `signoff run signoff/sg13g2_io.toml` |
 | `make release` | writes and trains all nine pads in `build` and signs them off as a variant of the same configuration |
@@ -33,6 +33,12 @@ Cload pad 0 5p
 tran 5p 12n
 .endc
 .end
+```
+
+With a file written from a pin list, `-pin NAME` in place of `-pad` writes the model of that package pin, R_pin and L_pin in series from the die pad to the pin and C_pin from the pin to ground, with the ports `pin iovdd iovss`:
+
+```
+tclsh bin/sovita spice -pin 2 -column typ -ibis build/ci/ibis/sg13g2_io.ibs -out pin2_typ.sp
 ```
 
 ## A model at another corner

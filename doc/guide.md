@@ -4,7 +4,7 @@ Sovita turns the kit's transistor netlist of the sg13g2_io pads into one IBIS fi
 
 ## The IBIS file
 
-The file follows IBIS version 5.1. It holds one [Component] (sg13g2_io) whose [Pin] list has one pin for each pad, and one [Model] for each pad, named after the pad. Its header comment gives the versions that made it: the kit with a digest of its `sg13g2_io.spi`, ngspice, and the sovita commit. The [Notes] state how the tables were taken and the change to the kit's diodes described below.
+The file follows IBIS version 5.1. Without a pin list it holds one [Component] (sg13g2_io) whose [Pin] list has one pin for each pad with [Package] zero, for the bare die, and one [Model] for each pad, named after the pad. With a pin list (see Package) it holds the component of a chip. Its header comment gives the versions that made it: the kit with a digest of its `sg13g2_io.spi`, ngspice, and the sovita commit. The [Notes] state how the tables were taken and the change to the kit's diodes described below.
 
 | pads | Model_type | ports |
 |---|---|---|
@@ -13,6 +13,24 @@ The file follows IBIS version 5.1. It holds one [Component] (sg13g2_io) whose [P
 | sg13g2_IOPadInOut4mA, InOut16mA, InOut30mA | I/O | vss vdd iovss iovdd p2c c2p c2p_en pad |
 
 Each [Model] contains C_comp, [Temperature Range], [Voltage Range] (VDDIO), [Pulldown], [Pullup], [GND Clamp], [POWER Clamp], [Ramp] and four V-t tables, all with typ, min and max columns. The 3-state and I/O models are enabled high (`c2p_en`), and an I/O model also gives Vinl and Vinh.
+
+## Package
+
+`sovita ibis -pins FILE` writes the model of a chip: its package pins, which pad drives each, and the package between die and board. The pin list has one row a package pin, and `#` starts a comment. `tests/cases/pins/ci_sample.pins` is the list that `make test` writes the CI sample with, and `tests/cases/pins/release.pins` the list of all nine pads that `make release` uses.
+
+| column | contents |
+|---|---|
+| pin | the package pin's name (at most five letters, digits or underscores) |
+| signal | the net at the pin |
+| model | a pad of the call, or POWER, GND or NC |
+| bus | for a POWER or GND pin, the supply it feeds (iovdd, iovss, vdd or vss), else `-` |
+| R_pin, L_pin, C_pin | the package of that pin, with IBIS scale letters (47m, 2.2n, 0.44p) |
+
+Every row is checked before the first run. A pad that the call does not model, a pin named twice, a negative, missing or garbled value, a signal pin with no model, a supply pin with no bus or on the wrong kind of bus, and a list without a POWER pin on iovdd and a GND pin on iovss are refused with the file, line and field.
+
+The [Component] is then named after the list's file, and [Pin] gives each package pin its own R_pin, L_pin and C_pin. [Package] holds the median, least and greatest of the signal pins' values as its typ, min and max, a default for a reader that takes no per-pin values. [Pin Mapping] ties every driver pin's pulldown and ground clamp to iovss and its pullup and power clamp to iovdd, and every GND pin to its bus under pulldown_ref and every POWER pin under pullup_ref, in the column order of the IBIS specification. The report lists the pins and the [Package].
+
+`sovita spice -pin NAME -column COL` writes the behavioural model of one pin behind its package, a subcircuit `pin_<NAME>_<column>` with the ports `pin iovdd iovss` and the die model's parameters. R_pin and L_pin lie in series from the die pad to the pin and C_pin from the pin to ground, as the IBIS specification's [Package] and [Pin] sections place them. Both the die model and the pin model take a parameter `drive` (default 1), and `drive=0` holds K_u and K_d at zero, as a 3-state pad with its enable low. `behave.test` holds the network to a hand calculation on the typ column of sg13g2_IOPadOut4mA with R_pin 1 ohm, L_pin 2.5 nH and C_pin 0.6 pF: the DC value at the pin into 50 ohm to ground lay 3.9748 mV below the die pad's, which is the pin current times R_pin, and an AC run with `drive=0` gave 0.7060 pF at 1 MHz (C_pin plus C_comp) and a series resonance at 9.7767 GHz against 9.7761 GHz for L_pin with C_comp. With C_pin doubled, L_pin doubled or C_pin on the die side, the capacitance or the resonance moves by 29% to 85%.
 
 ## Corners
 
@@ -103,6 +121,7 @@ tclsh bin/sovita spice -pad sg13g2_IOPadTriOut16mA -column min -ibis build/ibis/
 | `iovdd`, `iovss` | the I/O supply rails, at the column's VDDIO and 0 V |
 | `rise` | 1 plays the rising edge, 0 the falling edge (default 1) |
 | `delay` | the instant at which the `c2p` stimulus crosses VDD/2, time zero of the V-t tables (default 0) |
+| `drive` | 1 drives the pad, 0 holds K_u and K_d at zero, the driver off (default 1) |
 
 The pad node carries four B-sources, each a `pwl()` of its table: K_u(t) times [Pullup] of `v(iovdd,pad)`, K_d(t) times [Pulldown] of `v(pad,iovss)`, [GND Clamp] and [POWER Clamp]. C_comp is a capacitor from the pad to `iovss`. Outside a table's voltage range ngspice extends its first or last segment. K_u and K_d are PWL sources that start at `delay`. Before it they hold the state before the edge. They are solved at each row of the edge's longer waveform, and at the rows of the other past its end, from the two equations that make each fixture's current equal the model's current, C_comp's current included. Rows of the two waveforms that fall between each other's are not added, because two PWL vertices a fraction of a picosecond apart make ngspice cut its step to a tenth of that gap after each of them. The edge is chosen with `.if`, so a run stops only at the vertices of the edge that it plays.
 
@@ -259,7 +278,7 @@ You must set `PDK`, because this machine sets `PDK=sky130A` by default, and with
 
 `signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. `make test` runs the tcltest suite (`tests/all.tcl`) and the bench tests, writes the file of the CI sample afresh in `build/ci`, and then runs `signoff run signoff/sg13g2_io.toml`. Everything that `make test` writes goes into `build/ci`, `build/venv` and the sign-off's own `build/signoff`, and `tests/untouched.tcl` fails the target when any other file under `build` has changed, so your own file and trained surrogate are left as they were. The benches run in a Python environment under `build/venv`, made with `/usr/bin/python3` (3.13) from `benches/requirements.txt`, so the first run needs python3-venv and network access to the Python package registry.
 
-The tables and playback benches judge the file at the typ, min and max corners, and the unseen bench, the unseen bench (`benches/unseen.py`), judges the surrogate at the five unseen corners of the limits file. Every bench prints a presence figure, `present`, for each expected pad at each corner: 1 when the file (or, for the unseen bench, `sovita predict`) gives the pad's model there and 0 when it does not, and its row requires 1, so a pad that drops out fails. The tables bench reads it through ecdtools and compares the state sums of its I-V tables with direct sweeps of the kit's pad. It also prints the worst load-line end point of each pad, in % of the table's swing, against the intersection of the state sums in its own code, and its row `tables_endpoint` holds it to 2%. Where a sum meets the load line more than once, the crossing farthest from the end point is judged. The playback bench plays Sovita's behavioural model and pybis2spice's model of each pad against the kit's transistor pad into 50 ohm to ground, 50 ohm to VDDIO and 10 pF, both edges, and its rows hold the largest difference to 5% of the transistor pad's swing. The repairs that pybis2spice's model needs to run in ngspice 45 are printed in the bench's log and listed in `reports/playback.md`. The unseen bench calls `sovita predict` for every expected pad at each unseen corner, compares the predicted state sums with direct sweeps of the kit's pad at every pad voltage where all four predicted tables hold a row (-3.6 V to VDDIO + 3.6 V), and the V-t tables with direct transients, and prints a histogram of the errors of that corner. `make test` trains the surrogate for the sample pads in `build/ci` and runs `tests/trained.tcl` before `signoff run`. The benches judge the folder that the `build` entry of `[vars]` names, `build/ci` unless you give another with `-D build=...`.
+The tables and playback benches judge the file at the typ, min and max corners, and the unseen bench, the unseen bench (`benches/unseen.py`), judges the surrogate at the five unseen corners of the limits file. Every bench prints a presence figure, `present`, for each expected pad at each corner: 1 when the file (or, for the unseen bench, `sovita predict`) gives the pad's model there and 0 when it does not, and its row requires 1, so a pad that drops out fails. The tables bench reads it through ecdtools and compares the state sums of its I-V tables with direct sweeps of the kit's pad. It also prints the worst load-line end point of each pad, in % of the table's swing, against the intersection of the state sums in its own code, and its row `tables_endpoint` holds it to 2%. Where a sum meets the load line more than once, the crossing farthest from the end point is judged. The playback bench plays Sovita's behavioural model and pybis2spice's model of each pad against the kit's transistor pad into 50 ohm to ground, 50 ohm to VDDIO and 10 pF, both edges, and its rows hold the largest difference to 5% of the transistor pad's swing. The repairs that pybis2spice's model needs to run in ngspice 45 are printed in the bench's log and listed in `reports/playback.md`. When the file's [Pin] rows carry R_pin, L_pin and C_pin, the playback bench runs a package set as well: the kit's transistor pad behind each pin's own network against Sovita's model of the pin and pybis2spice's model, measured at the pin into the same loads and edges, with the rows `playback_pin_sovita` and `playback_pin_pybis` (5% of swing) and `playback_pin_holds_pad`. pybis2spice 1.3.0rc13 plays every pin with the component's [Package] at the column's index, never with the pin's own values, so the bench sets its package to the pin's values, and for the die sets to zero, as listed repairs printed on every run. The unseen bench calls `sovita predict` for every expected pad at each unseen corner, compares the predicted state sums with direct sweeps of the kit's pad at every pad voltage where all four predicted tables hold a row (-3.6 V to VDDIO + 3.6 V), and the V-t tables with direct transients, and prints a histogram of the errors of that corner. `make test` trains the surrogate for the sample pads in `build/ci` and runs `tests/trained.tcl` before `signoff run`. The benches judge the folder that the `build` entry of `[vars]` names, `build/ci` unless you give another with `-D build=...`.
 
 Six planted faults, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, must each turn a passing item into a failing one. `signoff run` applies each to a copy of the project, writes the typ, min and max columns of the sample pads there with `sovita ibis` (no surrogate), and runs the tables row alone. The faults are the pullup and pulldown exchanged in the writer, the clamps left unsubtracted in the extraction, currents written in mA, the output NMOS of `sg13g2_Clamp_N*N*D` at twice its length in the netlist copy, and [Pullup] written against the pad voltage in the writer and read back the same way by `lib/ibis.tcl`. The sixth makes each table monotonic on its own, and its own test, `tests/clamp_region.tcl`, fails on the HIGH sum of `tests/cases/pullup_in_clamp_region`, where the pullup falls inside the power clamp's region. The cache key leaves out the path of the build folder, so the copy finds the runs of the CI build and only the netlist fault runs ngspice again.
 
@@ -302,7 +321,7 @@ A call on several pads and `signoff run` take minutes, so run them in the backgr
 ## Known limits
 
 - The kit's pad netlists are plain schematics without wiring or bond pad, so C_comp and the edges are those of the schematic.
-- [Package] is written as zero, because the models are of the bare die.
+- Without a pin list, [Package] is written as zero, because the models are of the bare die.
 - The drive finding shows every pad below its rated drive at 0.4 V (about 42% of it at typ in the CI sample). The name's drive is the kit's, and the tables are those of the kit's netlist.
 - A behavioural model plays one edge a run, chosen by its `rise` parameter, and has no enable input.
 - The surrogate's delay and edge-time trends miss S10, so a prediction's V-t tables come from runs at its corner.

@@ -23,6 +23,8 @@ Each finding of the design review of the pad model flow is listed here with the 
 | DR17 | the review table moved away from its named place | closed | the project keeps one folder of documents, `doc/`, with `doc/design_review.rst` where it was and this table at `doc/review.md` |
 | DR23 | the grid rule added points where no table could take them | closed | `lib/grid.tcl` places each pad's grid on its swept state sums and adds each point on the axis of the table that carries the miss. `grid.test` grid-supply-axis shows a miss carried by [POWER Clamp] adding its point at VDDIO - V, and `kit.test` dr23-grid-bound places the grid of sg13g2_IOPadTriOut30mA at max within 100 points and under 0.2 of the tolerance |
 | DR24 | the paired transient's window had a thin margin | closed | the falling edge of `decks/vt_pair.sp` starts 10 ns after the rising one and the run ends 10.1 ns after the falling crossing. `pair.test` pair-second-simulation runs sg13g2_IOPadInOut30mA at sf, 3.6 V, 1.08 V and 125 C, whose rising edge into 50 ohm to ground settled 6.88 ns after its crossing, inside its window, and pair-settle-window fails an edge that is 0.11% of its swing off in the last 2 ns of its window, naming the edge, and passes one at 0.09% |
+| DR19 | pybis2spice plays every pin with the column's [Package] | closed | the playback bench's package set sets pybis2spice's package to each pin's own R_pin, L_pin and C_pin as a listed repair, printed on every run. `test_playback_package_runs.py` plays pin 3 of `tests/cases/playback/package_pins.ibs` (the greatest package) into 50 ohm to VDDIO, rising: 2.950% of swing with the repair and 8.590% without it |
+| DR20 | the ringing check had no ringing to measure | closed | `behave.test` runs the pin model's DC drop across R_pin against the pin current times R_pin (within 0.1 mV) and an AC run with the driver off against C_pin plus C_comp at 1 MHz and the series resonance of L_pin with C_comp (each within 5%), and C_pin doubled, L_pin doubled or C_pin on the die side each move one of them outside its 5% |
 
 ## Stall rule and step budget
 
