@@ -77,6 +77,14 @@ test written-drive {the drive finding of the file against the direct sweeps at 0
     expr {abs($written - $direct) <= max(0.05 * abs($direct), 0.5)}
 } -result 1
 
+test written-ecdtools {ecdtools reads the written file, numbers and all, with Python's warnings raised as errors} -body {
+    set python [file join $::home build venv bin python]
+    set script {import sys, ecdtools.ibis; ibis = ecdtools.ibis.load_file(sys.argv[1], transform=True); print(" ".join(ibis.component_names), len(ibis.models))}
+    set said [exec $python -W error -c $script $path 2>@1]
+    progress "ecdtools: $said"
+    set said
+} -result "[file rootname [file tail [file join $::home tests cases pins ci_sample.pins]]] 3"
+
 # Take the count before cleanupTests, which sets it back to zero
 set failed $::tcltest::numTests(Failed)
 cleanupTests
