@@ -10,7 +10,8 @@ import time
 import playback
 from padbench import (KIT_DIODES, OPTRAN_OFF, BenchError, figure_text, find_model, instance_line,
                       kit_file, kit_subckt, load_ibis, read_columns, read_environment,
-                      refuse_build_files, report_cpu, run_deck, split_pads, write_diode_copy)
+                      refuse_build_files, report_cpu, run_deck, split_pads, transistor_preamble,
+                      write_diode_copy)
 
 SOVITA_COMMAND = "tclsh bin/sovita"
 
@@ -565,23 +566,8 @@ def transistor_deck(pad, subckt, environment, diodes, load, edge, stop, data_fil
     nets = {"vss": "vss", "vdd": "vdd", "iovss": "iovss", "iovdd": "iovdd",
             "c2p": "c2p", "c2p_en": "vdd", "p2c": "p2c", "pad": "pad"}
     lines = [
-        f"kit bench: {pad} {environment['SIGNOFF_CORNER']}, transistor pad, "
-        f"{EDGES[edge]} edge into {load:g} pF",
-        f".include \"{diodes}\"",
-        f".include \"{environment['SIGNOFF_HEADER']}\"",
-        f".include \"{environment['SIGNOFF_NETLIST']}\"",
-        "",
-        "* tie the substrate net to ground, because the kit's I/O pad netlists",
-        "* leave sub! of the rppd resistors floating",
-        ".global sub!",
-        "Vsub sub! 0 0",
-        "",
-        "* supplies",
-        "Vvss vss 0 0",
-        f"Vvdd vdd 0 {vdd:g}",
-        "Viovss iovss 0 0",
-        f"Viovdd iovdd 0 {float(environment['SIGNOFF_VDDIO']):g}",
-        "",
+        *transistor_preamble(f"kit bench: {pad} {environment['SIGNOFF_CORNER']}, transistor pad, "
+                             f"{EDGES[edge]} edge into {load:g} pF", environment, diodes),
         "* stimulus, with c2p_en at VDD and p2c on its own net",
         playback.stimulus_line(edge, vdd),
         "",

@@ -252,6 +252,30 @@ def run_deck(folder, stem, text, outputs):
 
 # Bound a transient by counts
 
+def transistor_preamble(title, environment, diodes):
+    # Title, the diode copy ahead of the kit's header and netlist, the sub! tie and the
+    # supplies of a deck that plays the kit's transistor pads
+    vdd = float(environment["SIGNOFF_VDD"])
+    return [
+        title,
+        f".include \"{diodes}\"",
+        f".include \"{environment['SIGNOFF_HEADER']}\"",
+        f".include \"{environment['SIGNOFF_NETLIST']}\"",
+        "",
+        "* tie the substrate net to ground, because the kit's pad netlists leave sub! of",
+        "* the rppd resistors in the I/O pads' input protection floating",
+        ".global sub!",
+        "Vsub sub! 0 0",
+        "",
+        "* supplies",
+        "Vvss vss 0 0",
+        f"Vvdd vdd 0 {vdd:g}",
+        "Viovss iovss 0 0",
+        f"Viovdd iovdd 0 {float(environment['SIGNOFF_VDDIO']):g}",
+        "",
+    ]
+
+
 def bounded_transient(stop, step, largest, limit, data_file, vector, chunk=500, setup=()):
     # Pause every chunk accepted points and end the run when those points advanced the
     # time by less than 1 ps, or when the limit is spent, because a run that crawls

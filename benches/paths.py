@@ -9,7 +9,7 @@ import time
 from padbench import (OPTRAN_OFF, BenchError, bounded_transient, cpu_seconds, figure_text,
                       find_model, instance_line, kit_file, KIT_DIODES, kit_subckt, load_ibis,
                       read_columns, read_environment, refuse_build_files, report_cpu, run_deck,
-                      split_pads, write_diode_copy)
+                      split_pads, transistor_preamble, write_diode_copy)
 from playback import (CHUNK, CROSSING, EDGES, ROUNDS, SOVITA_COMMAND, TIME_MAX, TIME_STEP,
                       pwl_vertices, stimulus_line, write_sovita_model)
 
@@ -59,24 +59,9 @@ def path_deck(pad, driver, receiver, environment, diodes, edge, data_file,
     receiver_nets = {"vss": "vss", "vdd": "vdd", "iovss": "iovss", "iovdd": "iovdd",
                      "p2c": "p2c", "pad": "far"}
     lines = [
-        f"paths bench: {pad} {environment['SIGNOFF_CORNER']}, {DRIVERS[driver['kind']]}, "
-        f"{EDGES[edge]} edge through a {line_delay * 1e9:g} ns {LINE_IMPEDANCE:g} ohm line "
-        f"into {RECEIVER}",
-        f".include \"{diodes}\"",
-        f".include \"{environment['SIGNOFF_HEADER']}\"",
-        f".include \"{environment['SIGNOFF_NETLIST']}\"",
-        "",
-        "* tie the substrate net to ground, because the kit's pad netlists, the",
-        "* receiver's among them, leave sub! of the rppd resistors floating",
-        ".global sub!",
-        "Vsub sub! 0 0",
-        "",
-        "* supplies",
-        "Vvss vss 0 0",
-        f"Vvdd vdd 0 {vdd:g}",
-        "Viovss iovss 0 0",
-        f"Viovdd iovdd 0 {float(environment['SIGNOFF_VDDIO']):g}",
-        "",
+        *transistor_preamble(f"paths bench: {pad} {environment['SIGNOFF_CORNER']}, {DRIVERS[driver['kind']]}, "
+                             f"{EDGES[edge]} edge through a {line_delay * 1e9:g} ns {LINE_IMPEDANCE:g} ohm "
+                             f"line into {RECEIVER}", environment, diodes),
         "* stimulus",
         stimulus_line(edge, vdd),
         "",

@@ -18,7 +18,8 @@ from pybis2spice import data_model, subcircuit
 from padbench import (NUMBER, OPTRAN_OFF, BenchError, cpu_seconds, figure_text, find_model,
                       ibis_number, instance_line, kit_file, KIT_DIODES, kit_subckt, load_ibis,
                       read_environment, read_waveform, refuse_build_files, run_deck,
-                      bounded_transient, report_cpu, split_pads, write_diode_copy)
+                      bounded_transient, report_cpu, split_pads, transistor_preamble,
+                      write_diode_copy)
 
 LOADS = {
     "gnd50": ("50 ohm to ground", "Rload pad 0 50"),
@@ -197,23 +198,8 @@ def transistor_deck(pad, subckt, environment, diodes, load, edge, data_file, sto
     package = [] if pin is None else [
         f"* package of pin {pin['name']} ({pin['signal']})", *package_lines(pin, "die", node), ""]
     lines = [
-        f"{bench} bench: {pad} {environment['SIGNOFF_CORNER']}, {where}, "
-        f"{EDGES[edge]} edge into {LOADS[load][0]}",
-        f".include \"{diodes}\"",
-        f".include \"{environment['SIGNOFF_HEADER']}\"",
-        f".include \"{environment['SIGNOFF_NETLIST']}\"",
-        "",
-        "* tie the substrate net to ground, because the kit's I/O pad netlists",
-        "* leave sub! of the rppd resistors floating",
-        ".global sub!",
-        "Vsub sub! 0 0",
-        "",
-        "* supplies",
-        "Vvss vss 0 0",
-        f"Vvdd vdd 0 {vdd:g}",
-        "Viovss iovss 0 0",
-        f"Viovdd iovdd 0 {float(environment['SIGNOFF_VDDIO']):g}",
-        "",
+        *transistor_preamble(f"{bench} bench: {pad} {environment['SIGNOFF_CORNER']}, {where}, "
+                             f"{EDGES[edge]} edge into {LOADS[load][0]}", environment, diodes),
         "* stimulus",
         stimulus_line(edge, vdd),
         "",

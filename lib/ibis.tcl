@@ -403,28 +403,35 @@ proc ::sovita::ibis::values {words where} {
     return [lmap word $words {value $word $where}]
 }
 
-# Models of an IBIS file as dicts, each table row as numbers or NA
-proc ::sovita::ibis::read {path} {
-    variable tableKeywords
-    variable refused
+# Line numbers and texts of a file's lines that hold more than a comment
+proc ::sovita::ibis::contentLines {path} {
     if {![file readable $path]} {
         error "can't read the IBIS file $path"
     }
     set stream [open $path r]
     set lines [split [::read $stream] \n]
     close $stream
-
-    set models [dict create]
-    set model ""
-    set section ""
+    set found {}
     set number 0
     foreach raw $lines {
         incr number
-        set where "$path line $number"
         set line [string trim [lindex [split $raw |] 0]]
-        if {$line eq ""} {
-            continue
+        if {$line ne ""} {
+            lappend found $number $line
         }
+    }
+    return $found
+}
+
+# Models of an IBIS file as dicts, each table row as numbers or NA
+proc ::sovita::ibis::read {path} {
+    variable tableKeywords
+    variable refused
+    set models [dict create]
+    set model ""
+    set section ""
+    foreach {number line} [contentLines $path] {
+        set where "$path line $number"
 
         # Keyword lines
         if {[regexp {^\[([^\]]+)\]\s*(.*)$} $line -> keyword rest]} {
@@ -538,24 +545,11 @@ proc ::sovita::ibis::read {path} {
 
 # [Pin] rows of an IBIS file, each with its R_pin, L_pin and C_pin where the file gives them
 proc ::sovita::ibis::pins {path} {
-    if {![file readable $path]} {
-        error "can't read the IBIS file $path"
-    }
-    set stream [open $path r]
-    set lines [split [::read $stream] \n]
-    close $stream
-
     set rows {}
     set inside 0
     set found 0
-    set number 0
-    foreach raw $lines {
-        incr number
+    foreach {number line} [contentLines $path] {
         set where "$path line $number"
-        set line [string trim [lindex [split $raw |] 0]]
-        if {$line eq ""} {
-            continue
-        }
         if {[regexp {^\[([^\]]+)\]\s*(.*)$} $line -> keyword rest]} {
             set inside [expr {[string tolower $keyword] eq "pin"}]
             if {$inside} {
