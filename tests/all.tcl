@@ -15,6 +15,34 @@ proc ::tcltest::cleanupTestsHook {} {
     }
 }
 
+# Keep each failed case's report, to print again at the end where a short tail of the log shows it
+set failures {}
+set failing ""
+set partial ""
+namespace eval ::failwatch {
+    namespace export initialize finalize write
+    namespace ensemble create
+    proc initialize {handle mode} {
+        return {initialize finalize write}
+    }
+    proc finalize {handle} {}
+    proc write {handle data} {
+        append ::partial $data
+        set lines [split $::partial \n]
+        set ::partial [lindex $lines end]
+        foreach line [lrange $lines 0 end-1] {
+            if {[regexp {^==== (\S+) FAILED$} $line -> name]} {
+                lappend ::failures [list $name [file tail [info script]] $::failing]
+                set ::failing ""
+            } elseif {$::failing ne "" || [regexp {^==== \S+ .* FAILED$} $line]} {
+                append ::failing $line \n
+            }
+        }
+        return $data
+    }
+}
+chan push stdout ::failwatch
+
 # Source each file here, so that a file that stops with an error is counted as failed
 set broken {}
 foreach path [lsort [glob -directory $folder *.test]] {
@@ -27,6 +55,22 @@ foreach path [lsort [glob -directory $folder *.test]] {
         puts "tcltest: [file tail $path] stopped with an error: $message"
         lappend broken [file tail $path]
     }
+}
+
+chan pop stdout
+foreach failure $failures {
+    lassign $failure name file text
+    puts "tcltest: $name of $file failed"
+    set lines [split [string trim $text] \n]
+    foreach line [lrange $lines 0 19] {
+        puts "    $line"
+    }
+    if {[llength $lines] > 20} {
+        puts "    ([expr {[llength $lines] - 20}] more lines above, in the case's own report)"
+    }
+}
+foreach file $broken {
+    puts "tcltest: $file stopped with an error (above)"
 }
 
 set failed [expr {$total(Failed) + [llength $broken]}]
