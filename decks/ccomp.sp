@@ -4,20 +4,11 @@
 {options}
 .temp {temp}
 
-* The kit leaves sub!, the body of the rppd resistors in the I/O pads' input
-* protection, unconnected, and that floating node makes the DC matrix singular.
-.global sub!
-Vsub sub! 0 0
-
-* supplies
-Vvss vss 0 0
-Viovss iovss 0 0
-Vvdd vdd 0 {vdd}
-Viovdd iovdd 0 {vddio}
+{supplies}
 
 * driver off
 Vc2p c2p 0 0
-Ven c2p_en 0 0
+Ven c2p_en 0 {enable_off}
 
 * pad under test, biased at half the I/O supply
 Vpad pad 0 dc {bias} ac 1

@@ -5,20 +5,11 @@
 {options}
 .temp {temp}
 
-* The kit leaves sub!, the body of the rppd resistors in the I/O pads' input
-* protection, unconnected, and that floating node makes the DC matrix singular.
-.global sub!
-Vsub sub! 0 0
-
-* supplies
-Vvss vss 0 0
-Viovss iovss 0 0
-Vvdd vdd 0 {vdd}
-Viovdd iovdd 0 {vddio}
+{supplies}
 
 * stimulus: the rising edge, then the falling edge of the same pulse
 Vc2p c2p 0 pwl(0 0 {rise_start} 0 {rise_end} {vdd} {fall_start} {vdd} {fall_end} 0)
-Ven c2p_en 0 {vdd}
+Ven c2p_en 0 {enable_on}
 
 * pads under test, one into each fixture
 {devices}

@@ -298,7 +298,7 @@ proc ::sovita::behave::pinSubckt {models row column source} {
 
 # sovita spice: one pad, or one package pin, and column of a written file as a subcircuit
 proc ::sovita::behave::command {args} {
-    array set options [::sovita::spice::optionValues {-ibis build/ibis/sg13g2_io.ibs -pad {} -pin {} -column typ -out {}} $args]
+    array set options [::sovita::spice::optionValues [list -ibis build/ibis/[::sovita::kit::get name].ibs -pad {} -pin {} -column typ -out {}] $args]
     if {$options(-pad) ne "" && $options(-pin) ne ""} {
         error "give -pad or -pin, not both"
     }

@@ -25,7 +25,7 @@ proc ::sovita::cache::begin {{build {}}} {
     foreach osdi [osdiFiles $spiceinit] {
         lappend lines "osdi $osdi [fileDigest $osdi]"
     }
-    lappend lines "PDK ihp-sg13g2" "PDK_ROOT $::env(PDK_ROOT)" "ngspice [ngspiceVersion]"
+    lappend lines "PDK [::sovita::kit::get pdk]" "PDK_ROOT $::env(PDK_ROOT)" "ngspice [ngspiceVersion]"
     set setting $lines
 }
 
@@ -45,7 +45,7 @@ proc ::sovita::cache::osdiFiles {spiceinit} {
     set found {}
     foreach line [split [::sovita::spice::readText $spiceinit] \n] {
         if {[regexp {^\s*osdi\s+'?([^'\s]+)'?} $line -> path]} {
-            lappend found [string map [list {$PDK_ROOT} $::env(PDK_ROOT) {$PDK} ihp-sg13g2] $path]
+            lappend found [string map [list {$PDK_ROOT} $::env(PDK_ROOT) {$PDK} [::sovita::kit::get pdk]] $path]
         }
     }
     return $found

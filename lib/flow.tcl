@@ -35,12 +35,17 @@ proc ::sovita::flow::say {text} {
 # Netlist copy and diode copy under build
 proc ::sovita::flow::netlists {build} {
     set kit [::sovita::spice::kit]
-    set outputs [lsearch -all -inline -glob $::sovita::plan::pads sg13g2_IOPadOut*]
-    set netlist [file join $build netlist sg13g2_io.spi]
-    set diodes [file join $build netlist diodes.lib]
+    set outputs [lmap pad $::sovita::plan::pads {expr {[::sovita::plan::kind $pad] eq "output" ? $pad : [continue]}}]
+    set name [file tail [dict get $kit netlist]]
+    set netlist [file join $build netlist $name]
     ::sovita::netlist::copy [dict get $kit netlist] $netlist $outputs
-    set changed [::sovita::netlist::diodeCopy [file join [dict get $kit models] diodes.lib] $diodes]
-    say "netlist: copied the kit's sg13g2_io.spi with [llength $outputs] driver-off variants, diode copy with $changed transit times set to zero"
+    if {![::sovita::kit::has diodes]} {
+        say "netlist: copied the kit's $name with [llength $outputs] driver-off variants, kit diodes unchanged"
+        return [dict create netlist [file normalize $netlist] diodes ""]
+    }
+    set diodes [file join $build netlist [file tail [::sovita::kit::get diodes file]]]
+    set changed [::sovita::netlist::diodeCopy [file join [dict get $kit root] [::sovita::kit::get diodes file]] $diodes]
+    say "netlist: copied the kit's $name with [llength $outputs] driver-off variants, diode copy with $changed transit times set to zero"
     return [dict create netlist [file normalize $netlist] diodes [file normalize $diodes]]
 }
 
@@ -77,6 +82,18 @@ proc ::sovita::flow::extractColumn {pad column results grid sweeps} {
 
 # Options of a call, each checked before the first run
 proc ::sovita::flow::options {arguments} {
+    # Take the kit first, because it gives the pads and the corner table
+    set at [lsearch -exact $arguments -kit]
+    if {$at >= 0 && $at % 2 == 0} {
+        if {$at + 1 >= [llength $arguments]} {
+            error "option -kit has no value"
+        }
+        ::sovita::kit::use [lindex $arguments $at+1]
+        set arguments [lreplace $arguments $at $at+1]
+    } else {
+        ::sovita::kit::use sg13g2_io
+    }
+
     array set options [::sovita::spice::optionValues [list -pads $::sovita::plan::pads \
         -columns $::sovita::plan::columns -build build -jobs 2 -launch {} -out {} -corners {} -pins {}] $arguments]
 
@@ -118,7 +135,7 @@ proc ::sovita::flow::options {arguments} {
     # The report and the behavioural models go beside a file written elsewhere, so that
     # such a call leaves the flow's own files alone
     set build [file normalize $options(-build)]
-    set default [file join $build ibis sg13g2_io.ibs]
+    set default [file join $build ibis [::sovita::kit::get name].ibs]
     set out [expr {$options(-out) eq "" ? $default : [file normalize $options(-out)]}]
     ::sovita::ibis::checkFileName [file tail $out]
     if {$out eq $default} {
@@ -383,23 +400,31 @@ proc ::sovita::flow::versions {} {
         append commit " with uncommitted changes"
     }
     return [dict create \
-        kit "ihp-sg13g2 under $::env(PDK_ROOT), sg13g2_io.spi sha256 $digest" \
+        kit "[dict get $kit pdk] under $::env(PDK_ROOT), [file tail [dict get $kit netlist]] sha256 $digest" \
         ngspice [::sovita::cache::ngspiceVersion] \
         sovita $commit]
 }
 
-# Kit's shipped Liberty view at a corner, or "" where the kit ships none there. The views
-# name VDDIO to 0.1 V, so a corner between those steps has none.
+# Kit's shipped Liberty view at a corner, or "" where the kit ships none there. A value
+# that the view's name rounds (VDDIO named to 0.1 V, say) names no view.
 proc ::sovita::flow::libertyView {corner {folder {}}} {
-    set process [dict get $corner process]
-    set vddio [dict get $corner vddio]
-    if {![dict exists {tt typ ss slow ff fast} $process] || abs($vddio * 10 - round($vddio * 10)) > 1e-6} {
+    if {![::sovita::kit::has view]} {
         return ""
     }
-    set name [format "sg13g2_io_%s_%sV_%sV_%sC.lib" [dict get {tt typ ss slow ff fast} $process] \
-        [string map {. p} [format %g [dict get $corner vdd]]] \
-        [string map {. p} [format %.1f [dict get $corner vddio]]] \
-        [string map {- m} [format %g [dict get $corner temp]]]]
+    set view [::sovita::kit::get view]
+    set speeds [dict get $view speed]
+    if {![dict exists $speeds [dict get $corner process]]} {
+        return ""
+    }
+    set name [string map [list "{speed}" [dict get $speeds [dict get $corner process]]] [dict get $view pattern]]
+    foreach field {vdd vddio temp} {
+        lassign [dict get $view $field] pattern point mapped
+        set text [format $pattern [dict get $corner $field]]
+        if {abs($text - [dict get $corner $field]) > 1e-9} {
+            return ""
+        }
+        set name [string map [list "\{$field\}" [string map [list $point $mapped] $text]] $name]
+    }
     if {$folder eq ""} {
         set folder [dict get [::sovita::spice::kit] liberty]
     }

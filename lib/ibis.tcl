@@ -29,7 +29,7 @@ proc ::sovita::ibis::checkFileName {name} {
 }
 
 proc ::sovita::ibis::signal {pad} {
-    regsub {^sg13g2_IOPad} $pad {} short
+    regsub "^[::sovita::kit::get signal]" $pad {} short
     return [string tolower $short]
 }
 
@@ -320,19 +320,20 @@ proc ::sovita::ibis::document {name pads data corners notes versions {command ib
     lappend lines \
         "\[File Name\]          $name" \
         "\[File Rev\]           0.1" \
-        "\[Source\]             sovita, from ngspice runs of the sg13g2_io netlist" \
-        "                     of the ihp-sg13g2 kit" \
+        "\[Source\]             sovita, from ngspice runs of the [::sovita::kit::get name] netlist" \
+        "                     of the [::sovita::kit::get pdk] kit" \
         "\[Notes\]"
     foreach note $notes {
         lappend lines {*}[wrap $note 76]
     }
     if {$pinList eq ""} {
-        lappend lines "" "\[Component\]          sg13g2_io" "\[Manufacturer\]       IHP open PDK (sg13g2_io)" \
+        lappend lines "" [format "%-21s%s" {[Component]} [::sovita::kit::get name]] \
+            [format "%-21s%s" {[Manufacturer]} [::sovita::kit::get manufacturer]] \
             "\[Package\]" "| variable  typ  min  max" "R_pkg      0    0    0" "L_pkg      0    0    0" "C_pkg      0    0    0" ""
         lappend lines {*}[pinLines $pads]
     } else {
         lappend lines "" [format "%-21s%s" {[Component]} [dict get $pinList component]] \
-            "\[Manufacturer\]       IHP open PDK (sg13g2_io)" \
+            [format "%-21s%s" {[Manufacturer]} [::sovita::kit::get manufacturer]] \
             {*}[packageLines [dict get $pinList rows]] "" {*}[pinSections [dict get $pinList rows] $pads]
     }
     foreach pad $pads {

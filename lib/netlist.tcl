@@ -3,10 +3,7 @@
 package require Tcl 8.6
 package require sovita::spice
 
-namespace eval ::sovita::netlist {
-    variable predriver sg13g2_GateLevelUpInv
-    variable antennaDiodes {dantenna dpantenna}
-}
+namespace eval ::sovita::netlist {}
 
 # Body lines of one .subckt, with its port list first
 proc ::sovita::netlist::subckt {text name} {
@@ -40,7 +37,7 @@ proc ::sovita::netlist::ports {text name} {
 
 # Driver-off variant of an output pad
 proc ::sovita::netlist::offVariant {text pad} {
-    variable predriver
+    set predriver [::sovita::kit::get predriver]
     set body [subckt $text $pad]
     set ports [lindex $body 0]
     set gatePorts [ports $text $predriver]
@@ -87,7 +84,7 @@ proc ::sovita::netlist::copy {source target outputPads} {
 
 # Kit diodes with zero transit time
 proc ::sovita::netlist::diodeCopy {source target} {
-    variable antennaDiodes
+    set antennaDiodes [::sovita::kit::get diodes models]
     set text [::sovita::spice::readText $source]
 
     set models {}

@@ -1,5 +1,6 @@
 # Package index of the sovita stages
 foreach {name file} {
+    sovita::kit kit.tcl
     sovita::spice spice.tcl
     sovita::netlist netlist.tcl
     sovita::plan plan.tcl

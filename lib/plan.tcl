@@ -2,30 +2,28 @@
 
 package require Tcl 8.6
 package require sovita::spice
+package require sovita::kit
 
 namespace eval ::sovita::plan {
     variable home [file dirname [file dirname [file normalize [info script]]]]
 
-    variable pads {
-        sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA
-        sg13g2_IOPadTriOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadTriOut30mA
-        sg13g2_IOPadInOut4mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA
-    }
+    # Pads, limits file, sweep and grid of the current kit, set by configure
+    variable pads {}
     variable columns {typ min max}
-    variable specFile [file join $home signoff sg13g2_io.limits.toml]
-    variable cornerFile $specFile
+    variable specFile {}
+    variable cornerFile {}
 
     # Sweep and grid, in volts
-    variable sweepStart -4.2
-    variable sweepStop 7.2
-    variable sweepStep 0.01
-    variable gridLow -3.6
-    variable gridHigh 7.2
+    variable sweepStart
+    variable sweepStop
+    variable sweepStep
+    variable gridLow
+    variable gridHigh
 
     # Fine sweep of the I/O pads' input path, in volts
-    variable inputStart 0.4
-    variable inputStop 0.8
-    variable inputStep 0.00025
+    variable inputStart
+    variable inputStop
+    variable inputStep
 
     # Transient, in seconds
     variable edgeStart 1e-9
@@ -44,22 +42,44 @@ namespace eval ::sovita::plan {
     variable ccompFrequency 10e6
 }
 
-# Kind of a pad, from its name
+# Settings of the current kit; a corner table given with -corners is dropped
+proc ::sovita::plan::configure {} {
+    variable home
+    variable pads
+    variable specFile
+    variable cornerFile
+    variable sweepStart
+    variable sweepStop
+    variable sweepStep
+    variable gridLow
+    variable gridHigh
+    variable inputStart
+    variable inputStop
+    variable inputStep
+    set pads [dict keys [::sovita::kit::get pads]]
+    set specFile [file join $home [::sovita::kit::get limits]]
+    set cornerFile $specFile
+    lassign [lmap key {start stop step} {::sovita::kit::get sweep $key}] sweepStart sweepStop sweepStep
+    lassign [lmap key {low high} {::sovita::kit::get grid $key}] gridLow gridHigh
+    lassign [lmap key {start stop step} {::sovita::kit::get input $key}] inputStart inputStop inputStep
+    if {[namespace exists ::sovita::grid]} {
+        set ::sovita::grid::low [expr {round($gridLow / $sweepStep)}]
+        set ::sovita::grid::high [expr {round($gridHigh / $sweepStep)}]
+    }
+}
+
+# Kind of a pad
 proc ::sovita::plan::kind {pad} {
     variable pads
     if {$pad ni $pads} {
         error "unknown pad '$pad' (known: [join $pads {, }])"
     }
-    switch -glob -- $pad {
-        sg13g2_IOPadOut* {return output}
-        sg13g2_IOPadTriOut* {return 3-state}
-        sg13g2_IOPadInOut* {return io}
-    }
+    return [::sovita::kit::get pads $pad kind]
 }
 
 proc ::sovita::plan::ratedDrive {pad} {
-    regexp {(\d+)mA$} $pad -> milliamps
-    return [expr {$milliamps * 1e-3}]
+    kind $pad
+    return [expr {double([::sovita::kit::get pads $pad rated])}]
 }
 
 # Corners of the locked specification file, or of a table given with -corners, each
@@ -198,12 +218,8 @@ proc ::sovita::plan::column {name {path {}}} {
 # Instance lines of the pad under test
 proc ::sovita::plan::device {pad {state on} {name Xdut} {node pad}} {
     set kind [kind $pad]
-    set ports [dict get {
-        output {vss vdd iovss iovdd c2p pad}
-        3-state {vss vdd iovss iovdd c2p c2p_en pad}
-        io {vss vdd iovss iovdd p2c c2p c2p_en pad}
-    } $kind]
-    set cell $pad
+    set ports [::sovita::kit::get pads $pad ports]
+    set cell [expr {[::sovita::kit::has pads $pad cell] ? [::sovita::kit::get pads $pad cell] : $pad}]
     if {$state eq "off" && $kind eq "output"} {
         set cell ${pad}_off
     }
@@ -226,9 +242,17 @@ proc ::sovita::plan::resolve {corner} {
     return $corner
 }
 
+# Text of the kit description with the corner's {vdd} and {vddio} filled
+proc ::sovita::plan::kitText {text corner} {
+    return [string map [list "{vdd}" [dict get $corner vdd] "{vddio}" [dict get $corner vddio]] $text]
+}
+
 proc ::sovita::plan::common {pad column paths attempt} {
     set corner [resolve $column]
     return [dict create \
+        supplies [kitText [::sovita::kit::get supplies] $corner] \
+        enable_on [kitText [::sovita::kit::get enable on] $corner] \
+        enable_off [kitText [::sovita::kit::get enable off] $corner] \
         libraries [::sovita::spice::libraries [dict get $corner process]] \
         netlist [dict get $paths netlist] \
         options [::sovita::spice::options $attempt] \
@@ -285,7 +309,7 @@ proc ::sovita::plan::ivDeck {pad column paths attempt} {
         set zsweep "dc Vpadoff $sweep"
     } else {
         set device [device $pad]
-        set zsweep "alter Ven dc=0\ndc Vpad $sweep"
+        set zsweep "alter Ven dc=[dict get $fields enable_off]\ndc Vpad $sweep"
     }
     dict set fields title "$pad [dict get $fields label]: LOW, HIGH and Z sweeps of the pad"
     dict set fields device $device
@@ -474,5 +498,7 @@ proc ::sovita::plan::sweepHolds {count vectors raw} {
     }
     return ""
 }
+
+::sovita::plan::configure
 
 package provide sovita::plan 0.1

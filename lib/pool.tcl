@@ -104,7 +104,7 @@ proc ::sovita::pool::run {build jobs args} {
     # Every wake is a finished run or an error, so the starts bound them
     set bound [expr {[llength $jobs] * ([llength $::sovita::spice::retries] + 1) + 1}]
     set saved [expr {[info exists ::env(PDK)] ? $::env(PDK) : ""}]
-    set ::env(PDK) ihp-sg13g2
+    set ::env(PDK) [::sovita::kit::get pdk]
     try {
         Fill
         while {$state(running) > 0} {

@@ -1,6 +1,7 @@
 # ngspice decks and raw files
 
 package require Tcl 8.6
+package require sovita::kit
 
 namespace eval ::sovita::spice {
     variable home [file dirname [file dirname [file normalize [info script]]]]
@@ -20,21 +21,21 @@ namespace eval ::sovita::spice {
     variable errorPattern {(?i)^\s*(error|fatal)\M|simulation\(s\) aborted|interrupted due to error|timestep too small|unable to open|no such command|could not find|unknown subckt|too (few|many) parameters for subcircuit|^sovita: }
 }
 
-# Kit locations
+# Kit locations of the current kit
 proc ::sovita::spice::kit {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set, so the kit can't be found"
     }
-    set root [file join $::env(PDK_ROOT) ihp-sg13g2]
+    set pdk [::sovita::kit::get pdk]
+    set root [file join $::env(PDK_ROOT) $pdk]
     if {![file isdirectory $root]} {
-        error "no ihp-sg13g2 kit under PDK_ROOT ($::env(PDK_ROOT))"
+        error "no $pdk kit under PDK_ROOT ($::env(PDK_ROOT))"
     }
-    return [dict create \
-        root $root \
-        models [file join $root libs.tech ngspice models] \
-        spiceinit [file join $root libs.tech ngspice .spiceinit] \
-        netlist [file join $root libs.ref sg13g2_io spice sg13g2_io.spi] \
-        liberty [file join $root libs.ref sg13g2_io lib]]
+    set found [dict create name [::sovita::kit::get name] pdk $pdk root $root]
+    foreach key {models spiceinit netlist liberty} {
+        dict set found $key [file join $root [::sovita::kit::get $key]]
+    }
+    return $found
 }
 
 # Options of a command as a dict, each name checked against the defaults
@@ -106,17 +107,7 @@ proc ::sovita::spice::writeText {path text} {
 
 # Model library lines of a corner
 proc ::sovita::spice::libraries {process} {
-    set models [dict get [kit] models]
-    switch -- $process {
-        ss - ff {set diode dio_$process}
-        tt - sf - fs {set diode dio_tt}
-        default {error "unknown process '$process' (one of tt ss ff sf fs)"}
-    }
-    return [join [list \
-        ".lib $models/cornerMOSlv.lib mos_$process" \
-        ".lib $models/cornerMOShv.lib mos_$process" \
-        ".lib $models/cornerDIO.lib $diode" \
-        ".lib $models/cornerRES.lib res_typ"] \n]
+    return [::sovita::kit::libraries $process [dict get [kit] models]]
 }
 
 # Options line of one retry

@@ -301,7 +301,7 @@ proc ::sovita::surrogate::sparseDeck {pad corner axis paths attempt} {
         set zSource Vpadoff
     } else {
         set device [::sovita::plan::device $pad]
-        set zSetup "alter Vc2p dc=0\nalter Ven dc=0"
+        set zSetup "alter Vc2p dc=0\nalter Ven dc=[dict get $fields enable_off]"
         set zSource Vpad
     }
     set direct [lmap volt $axis {format %.6f $volt}]

@@ -117,16 +117,17 @@ test deck-io-enable {the I/O pad's transient drives with the enable high, its AC
         [regexp {Xdut vss vdd iovss iovdd p2c c2p c2p_en pad sg13g2_IOPadInOut4mA\n} $ac]
 } -result {1 1 1}
 
-test deck-sub-tie {every deck template holds sub! at ground} -body {
+test deck-sub-tie {every deck template ties sub! itself or takes the kit's supplies, which tie it on sg13g2_io} -body {
     set loose {}
     foreach path [lsort [glob -directory [file join $::home decks] *.sp]] {
         set text [readFile $path]
-        if {![regexp {\n\.global sub!\n} $text] || ![regexp {\nVsub sub! 0 0\n} $text]} {
+        if {[string first "\n\{supplies\}\n" $text] < 0 && (![regexp {\n\.global sub!\n} $text] || ![regexp {\nVsub sub! 0 0\n} $text])} {
             lappend loose [file tail $path]
         }
     }
-    set loose
-} -result {}
+    set supplies [::sovita::kit::get supplies]
+    list $loose [regexp {\n\.global sub!\n} $supplies] [regexp {\nVsub sub! 0 0\n} $supplies]
+} -result {{} 1 1}
 
 test deck-iv-bound {the DC deck switches optran off and stops on a sweep that falls short of its points} -body {
     set deck [::sovita::plan::ivDeck sg13g2_IOPadOut16mA typ $paths 2]

@@ -1,0 +1,144 @@
+# Kit descriptions
+
+package require Tcl 8.6
+
+namespace eval ::sovita::kit {
+    variable home [file dirname [file dirname [file normalize [info script]]]]
+    variable current sg13g2_io
+    variable loaded {}
+
+    variable required {name pdk manufacturer signal limits spiceinit models netlist liberty libraries
+        supplies enable sweep grid input pads}
+    variable kinds {output 3-state io}
+    variable processes {tt ss ff sf fs}
+}
+
+# Names of the kits that the project describes
+proc ::sovita::kit::names {} {
+    variable home
+    return [lsort [lmap path [glob -nocomplain -directory [file join $home kits] *.tcl] {file rootname [file tail $path]}]]
+}
+
+# Description of a kit, read and checked once a call
+proc ::sovita::kit::description {name} {
+    variable home
+    variable loaded
+    if {[dict exists $loaded $name]} {
+        return [dict get $loaded $name]
+    }
+    set path [file join $home kits $name.tcl]
+    if {![regexp {^[A-Za-z0-9_]+$} $name] || ![file isfile $path]} {
+        error "unknown kit '$name' (known: [join [names] {, }])"
+    }
+    set kit [parse $path]
+    if {[dict get $kit name] ne $name} {
+        error "$path describes the kit [dict get $kit name], not $name"
+    }
+    dict set loaded $name $kit
+    return $kit
+}
+
+# Description file read and checked
+proc ::sovita::kit::parse {path} {
+    if {![file readable $path]} {
+        error "can't read the kit description $path"
+    }
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+
+    # Drop comment lines, which a dict can't hold
+    set kit [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    if {[catch {dict size $kit}]} {
+        error "$path is no Tcl dict of keys and values"
+    }
+    check $path $kit
+    return $kit
+}
+
+proc ::sovita::kit::check {path kit} {
+    variable required
+    variable kinds
+    variable processes
+    foreach key $required {
+        if {![dict exists $kit $key]} {
+            error "$path has no $key"
+        }
+    }
+    foreach process $processes {
+        if {![dict exists $kit libraries $process] || [llength [dict get $kit libraries $process]] == 0} {
+            error "$path: libraries has no lines for process $process"
+        }
+    }
+    foreach {group keys} {sweep {start stop step} grid {low high} input {start stop step} enable {on off}} {
+        foreach key $keys {
+            if {[catch {dict get $kit $group $key} value]} {
+                error "$path: $group has no $key"
+            }
+            if {$group ne "enable" && ![string is double -strict $value]} {
+                error "$path: $group $key is no number ('$value')"
+            }
+        }
+    }
+    if {[catch {dict size [dict get $kit pads]}] || [dict size [dict get $kit pads]] == 0} {
+        error "$path: pads holds no pad"
+    }
+    dict for {pad entry} [dict get $kit pads] {
+        foreach key {kind rated ports} {
+            if {[catch {dict get $entry $key}]} {
+                error "$path: pad $pad has no $key"
+            }
+        }
+        if {[dict get $entry kind] ni $kinds} {
+            error "$path: pad $pad has kind '[dict get $entry kind]' (one of [join $kinds {, }])"
+        }
+        if {![string is double -strict [dict get $entry rated]]} {
+            error "$path: pad $pad has rated drive '[dict get $entry rated]', which is no number"
+        }
+        set ports [dict get $entry ports]
+        foreach net [dict get {output {c2p pad} 3-state {c2p c2p_en pad} io {p2c c2p c2p_en pad}} [dict get $entry kind]] {
+            if {$net ni $ports} {
+                error "$path: pad $pad is [dict get $entry kind] but has no port on the deck's net $net"
+            }
+        }
+        if {[lindex $ports end] ne "pad"} {
+            error "$path: pad $pad must list the net pad last in its ports"
+        }
+    }
+    if {[dict exists $kit predriver] != ([lsearch -exact [lmap entry [dict values [dict get $kit pads]] {dict get $entry kind}] output] >= 0)} {
+        error "$path: a kit with output pads names their predriver, and only such a kit"
+    }
+}
+
+# Switch the flow to a kit
+proc ::sovita::kit::use {name} {
+    variable current
+    description $name
+    set current $name
+    if {[namespace exists ::sovita::plan]} {
+        ::sovita::plan::configure
+    }
+    return $name
+}
+
+# Value of the current kit
+proc ::sovita::kit::get {args} {
+    variable current
+    return [dict get [description $current] {*}$args]
+}
+
+proc ::sovita::kit::has {args} {
+    variable current
+    return [dict exists [description $current] {*}$args]
+}
+
+# Model library lines of a process
+proc ::sovita::kit::libraries {process models} {
+    variable processes
+    if {$process ni $processes} {
+        error "unknown process '$process' (one of [join $processes { }])"
+    }
+    return [join [lmap line [get libraries $process] {string map [list "{models}" $models] $line}] \n]
+}
+
+package provide sovita::kit 0.1
