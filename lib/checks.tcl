@@ -457,8 +457,13 @@ proc ::sovita::checks::pad {pad data corners} {
     set rated [::sovita::plan::ratedDrive $pad]
     set found [drive $data]
     set parts [lmap {column amperes} $found {format "%.3f mA %s" [expr {$amperes * 1e3}] $column}]
-    set text "the \[Pulldown\] current at [format %g $driveVoltage] V is [join $parts {, }], beside a rated\
-        drive of [format %g [expr {$rated * 1e3}]] mA"
+    if {$rated eq ""} {
+        set text "the \[Pulldown\] current at [format %g $driveVoltage] V is [join $parts {, }], and the kit names\
+            no rated drive for this pad"
+    } else {
+        set text "the \[Pulldown\] current at [format %g $driveVoltage] V is [join $parts {, }], beside a rated\
+            drive of [format %g [expr {$rated * 1e3}]] mA"
+    }
     lappend comments "Drive finding: $text."
     lappend lines "$pad drive finding: $text"
 

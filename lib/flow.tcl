@@ -419,8 +419,9 @@ proc ::sovita::flow::libertyView {corner {folder {}}} {
     set name [string map [list "{speed}" [dict get $speeds [dict get $corner process]]] [dict get $view pattern]]
     foreach field {vdd vddio temp} {
         lassign [dict get $view $field] pattern point mapped
+        # Read the text back with scan, because Tcl's own rules read 025 as octal
         set text [format $pattern [dict get $corner $field]]
-        if {abs($text - [dict get $corner $field]) > 1e-9} {
+        if {[scan $text %f back] != 1 || abs($back - [dict get $corner $field]) > 1e-9} {
             return ""
         }
         set name [string map [list "\{$field\}" [string map [list $point $mapped] $text]] $name]

@@ -92,8 +92,8 @@ proc ::sovita::kit::check {path kit} {
         if {[dict get $entry kind] ni $kinds} {
             error "$path: pad $pad has kind '[dict get $entry kind]' (one of [join $kinds {, }])"
         }
-        if {![string is double -strict [dict get $entry rated]]} {
-            error "$path: pad $pad has rated drive '[dict get $entry rated]', which is no number"
+        if {![string is double -strict [dict get $entry rated]] && [dict get $entry rated] ne "none"} {
+            error "$path: pad $pad has rated drive '[dict get $entry rated]', which is no number and not none"
         }
         set ports [dict get $entry ports]
         foreach net [dict get {output {c2p pad} 3-state {c2p c2p_en pad} io {p2c c2p c2p_en pad}} [dict get $entry kind]] {
@@ -101,8 +101,8 @@ proc ::sovita::kit::check {path kit} {
                 error "$path: pad $pad is [dict get $entry kind] but has no port on the deck's net $net"
             }
         }
-        if {[lindex $ports end] ne "pad"} {
-            error "$path: pad $pad must list the net pad last in its ports"
+        if {[llength [lsearch -all -exact $ports pad]] != 1 || [llength [lsearch -all -exact $ports p2c]] > 1} {
+            error "$path: pad $pad must have exactly one port on the net pad, and at most one on p2c"
         }
     }
     if {[dict exists $kit predriver] != ([lsearch -exact [lmap entry [dict values [dict get $kit pads]] {dict get $entry kind}] output] >= 0)} {
@@ -139,6 +139,28 @@ proc ::sovita::kit::libraries {process models} {
         error "unknown process '$process' (one of [join $processes { }])"
     }
     return [join [lmap line [get libraries $process] {string map [list "{models}" $models] $line}] \n]
+}
+
+# Worst gap between two model libraries, from pairs of currents of the same device and
+# bias: {device current_a current_b ...}. Returns the gap in % of the first library's
+# current, and the device that gives it.
+proc ::sovita::kit::libraryGap {currents} {
+    if {[llength $currents] == 0 || [llength $currents] % 3 != 0} {
+        error "the library gap needs triples of device and two currents, not '$currents'"
+    }
+    set worst -1.0
+    set device ""
+    foreach {name first second} $currents {
+        if {![string is double -strict $first] || ![string is double -strict $second] || $first == 0} {
+            error "$name: currents '$first' and '$second' can't be compared"
+        }
+        set gap [expr {100.0 * abs($second - $first) / abs($first)}]
+        if {$gap > $worst} {
+            set worst $gap
+            set device $name
+        }
+    }
+    return [list $worst $device]
 }
 
 package provide sovita::kit 0.1

@@ -77,9 +77,11 @@ proc ::sovita::plan::kind {pad} {
     return [::sovita::kit::get pads $pad kind]
 }
 
+# Rated drive in amperes, or "" where the kit names none
 proc ::sovita::plan::ratedDrive {pad} {
     kind $pad
-    return [expr {double([::sovita::kit::get pads $pad rated])}]
+    set rated [::sovita::kit::get pads $pad rated]
+    return [expr {$rated eq "none" ? "" : double($rated)}]
 }
 
 # Corners of the locked specification file, or of a table given with -corners, each
@@ -215,7 +217,8 @@ proc ::sovita::plan::column {name {path {}}} {
     return [dict get $table $name]
 }
 
-# Instance lines of the pad under test
+# Instance lines of the pad under test. A port on a net whose name begins with ~ gets a
+# net of this instance alone, so that two copies of a pad in one deck never share it.
 proc ::sovita::plan::device {pad {state on} {name Xdut} {node pad}} {
     set kind [kind $pad]
     set ports [::sovita::kit::get pads $pad ports]
@@ -223,7 +226,17 @@ proc ::sovita::plan::device {pad {state on} {name Xdut} {node pad}} {
     if {$state eq "off" && $kind eq "output"} {
         set cell ${pad}_off
     }
-    return "$name [lreplace $ports end end $node] $cell"
+    set local [string tolower $name]
+    set nodes [lmap net $ports {
+        if {$net eq "pad"} {
+            set node
+        } elseif {[string index $net 0] eq "~"} {
+            string cat $local _ [string range $net 1 end]
+        } else {
+            set net
+        }
+    }]
+    return "$name $nodes $cell"
 }
 
 # Corner of a deck: a column name, or a dict with a label and the four corner values

@@ -15,7 +15,7 @@ proc variant {name from to} {
 
 test kit-unknown {a kit that the project does not describe is refused with the known ones} -body {
     ::sovita::kit::description nokit
-} -returnCodes error -result {unknown kit 'nokit' (known: sg13g2_io)}
+} -returnCodes error -result {unknown kit 'nokit' (known: sg13g2_io, sky130_fd_io)}
 
 test kit-command-unknown {sovita ibis -kit with an unknown kit fails before any run} -body {
     list [catch {exec tclsh [file join $::home bin sovita] ibis -kit nokit -build $folder 2>@1} output] \
@@ -51,9 +51,9 @@ test kit-port {an I/O pad with no port on p2c fails} -body {
         "ports \{vss vdd iovss iovdd in c2p c2p_en pad\}\}\n    sg13g2_IOPadInOut16mA"]
 } -returnCodes error -match glob -result {*port.tcl: pad sg13g2_IOPadInOut4mA is io but has no port on the deck's net p2c}
 
-test kit-pad-last {a pad whose ports do not end with the net pad fails} -body {
-    ::sovita::kit::parse [variant last "rated 4e-3 ports \{vss vdd iovss iovdd c2p pad\}" "rated 4e-3 ports \{vss vdd iovss iovdd pad c2p\}"]
-} -returnCodes error -match glob -result {*last.tcl: pad sg13g2_IOPadOut4mA must list the net pad last in its ports}
+test kit-pad-twice {a pad with two ports on the net pad fails} -body {
+    ::sovita::kit::parse [variant twice "rated 4e-3 ports \{vss vdd iovss iovdd c2p pad\}" "rated 4e-3 ports \{vss vdd iovss pad c2p pad\}"]
+} -returnCodes error -match glob -result {*twice.tcl: pad sg13g2_IOPadOut4mA must have exactly one port on the net pad, and at most one on p2c}
 
 test kit-predriver {output pads without a predriver fail} -body {
     ::sovita::kit::parse [variant predriver "predriver sg13g2_GateLevelUpInv" ""]
@@ -96,5 +96,116 @@ test kit-view {each column names its shipped Liberty view, and a VDDIO that the 
         [::sovita::flow::libertyView {process tt vdd 1.2 vddio 3.25 temp 25}] \
         [::sovita::flow::libertyView {process sf vdd 1.2 vddio 3.3 temp 25}]
 } -result {sg13g2_io_typ_1p2V_3p3V_25C.lib sg13g2_io_slow_1p08V_3p0V_125C.lib sg13g2_io_fast_1p32V_3p6V_m40C.lib {} {}}
+
+# The second kit
+test kit-rated-bad {a rated drive that is neither a number nor none fails} -body {
+    ::sovita::kit::parse [variant rated "kind output rated 4e-3" "kind output rated 4mA"]
+} -returnCodes error -match glob -result {*rated.tcl: pad sg13g2_IOPadOut4mA has rated drive '4mA', which is no number and not none}
+
+test kit-sky130-switch {switching kits changes the pads, the corner table and the drive, and switching back restores them} -body {
+    ::sovita::kit::use sky130_fd_io
+    try {
+        set seen [list $::sovita::plan::pads [file tail $::sovita::plan::cornerFile] \
+            [dict get [::sovita::plan::column min] vdd] [::sovita::plan::ratedDrive sky130_fd_io__top_gpiov2_strong]]
+    } finally {
+        ::sovita::kit::use sg13g2_io
+    }
+    lappend seen [llength $::sovita::plan::pads] [file tail $::sovita::plan::cornerFile] [::sovita::plan::ratedDrive sg13g2_IOPadOut30mA]
+} -result {{sky130_fd_io__top_gpiov2_strong sky130_fd_io__top_gpiov2_strong_slow} sky130_fd_io.limits.toml 1.6 {} 9 sg13g2_io.limits.toml 0.03}
+
+test kit-sky130-views {sky130's typ and min columns name the gpiov2 views, and the max column none} -body {
+    ::sovita::kit::use sky130_fd_io
+    try {
+        lmap column {typ min max} {file tail [::sovita::flow::libertyView [::sovita::plan::column $column]]}
+    } finally {
+        ::sovita::kit::use sg13g2_io
+    }
+} -result {sky130_ef_io__gpiov2_pad_wrapped_tt_tt_025C_1v80_3v30.lib sky130_ef_io__gpiov2_pad_wrapped_ss_ss_100C_1v60_3v00.lib {}}
+
+test kit-sky130-decks {the gpiov2 decks hold OE_N low to drive and at VCCD to disable, with SLOW by model} -body {
+    ::sovita::kit::use sky130_fd_io
+    try {
+        set paths {netlist /b/netlist/sky130_fd_io.spice diodes {}}
+        set iv [::sovita::plan::ivDeck sky130_fd_io__top_gpiov2_strong min $paths 0]
+        set ccomp [::sovita::plan::ccompDeck sky130_fd_io__top_gpiov2_strong_slow typ $paths 0]
+        set ports [::sovita::kit::get pads sky130_fd_io__top_gpiov2_strong_slow ports]
+    } finally {
+        ::sovita::kit::use sg13g2_io
+    }
+    list [regexp -line {^\.lib \S+/libs\.tech/ngspice/sky130\.lib\.spice ss$} $iv] [regexp -line {^Ven c2p_en 0 0$} $iv] \
+        [regexp -line {^alter Ven dc=1\.6$} $iv] [regexp -line {^Vvdd vdd 0 1\.6$} $iv] [regexp -line {^Viovdd iovdd 0 3\.0$} $iv] \
+        [regexp -line {^Ven c2p_en 0 1\.8$} $ccomp] [lindex $ports 25] [llength $ports]
+} -result {1 1 1 1 1 1 vdd 39}
+
+test kit-local-nets {the two copies of a pad in the paired deck keep their own ~ nets and share the supplies} -body {
+    ::sovita::kit::use sky130_fd_io
+    try {
+        set deck [::sovita::plan::pairDeck sky130_fd_io__top_gpiov2_strong typ {netlist /b/x.spice diodes {}} 0]
+    } finally {
+        ::sovita::kit::use sg13g2_io
+    }
+    set lines [lsearch -all -inline -regexp [split $deck \n] {^Xpad_}]
+    lmap line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        list [lindex $words 0] [lindex $words 1] [lindex $words 17] [lindex $words 18] [lindex $words 22] [lindex $words 29]
+    }
+} -result {{Xpad_gnd xpad_gnd_amuxbus_a p2c_gnd xpad_gnd_in_h pad_gnd vdd} {Xpad_vddio xpad_vddio_amuxbus_a p2c_vddio xpad_vddio_in_h pad_vddio vdd}}
+
+# Combined library against the older one, which the flow loads for sky130_fd_io
+proc libraryDeck {library devices prints} {
+    return "* 5 V devices of the gpiov2 under libs.tech/$library\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/$library/sky130.lib.spice tt\n.temp 25\nVd d 0 3.3\nVg g 0 3.3\nVdp dp 0 0\nVs s 0 3.3\n$devices\n.control\nset num_threads=1\nop\nprint $prints\nquit 0\n.endc\n.end\n"
+}
+
+proc runLibrary {name deck} {
+    set folder [file join $::folder $name]
+    file mkdir $folder
+    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $folder .spiceinit]
+    writeFile [file join $folder deck.sp] $deck
+    set here [pwd]
+    cd $folder
+    try {
+        catch {exec env PDK=sky130A ngspice -b deck.sp 2>@1} output
+    } finally {
+        cd $here
+    }
+    return $output
+}
+
+test library-gap-limit {the library gap picks the worst device in either order, and fails on a garbled current} -body {
+    list [::sovita::kit::libraryGap {a 1.0 1.0499 b 2.0 2.1002}] [::sovita::kit::libraryGap {b 2.0 2.1002 a 1.0 1.0499}] \
+        [catch {::sovita::kit::libraryGap {a 1.0 x}} message] $message [catch {::sovita::kit::libraryGap {a 1.0}}]
+} -match glob -result {{5.01* b} {5.01* b} 1 {a: currents '1.0' and 'x' can't be compared} 1}
+
+test sky130-combined-esd-bin {the combined library has no bin for the gpiov2's ESD NMOS of W 5.4 um and L 0.6 um, and the older library runs it} -body {
+    set device "XMe d g 0 0 sky130_fd_pr__esd_nfet_g5v0d10v5 w=5.4 l=0.6"
+    set combined [runLibrary combined_esd [libraryDeck combined $device i(Vd)]]
+    set older [runLibrary ngspice_esd [libraryDeck ngspice $device i(Vd)]]
+    progress "combined: [lindex [lsearch -all -inline [split $combined \n] *modelname*] 0]"
+    list [string match "*could not find a valid modelname*" $combined] [regexp {i\(vd\) = -?[0-9.]+e-0[0-9]} $older]
+} -result {1 1}
+
+test sky130-library-gap {the older library's 5 V NMOS, PMOS and ESD NMOS lie within 5% of the combined library's at 3.3 V} -body {
+    set devices [join {
+        "XMn d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5"
+        "XMp dp 0 s s sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5"
+        "Vde de 0 3.3"
+        "XMe de g 0 0 sky130_fd_pr__esd_nfet_g5v0d10v5 w=40.31 l=0.55"
+    } \n]
+    set currents {}
+    foreach library {combined ngspice} {
+        set output [runLibrary gap_$library [libraryDeck $library $devices "i(Vd) i(Vdp) i(Vde)"]]
+        foreach vector {vd vdp vde} {
+            if {![regexp "i\\($vector\\) = (\\S+)" $output -> value($library,$vector)]} {
+                error "no i($vector) from the $library library: [string range $output end-400 end]"
+            }
+        }
+    }
+    foreach {name vector} {nfet_g5v0d10v5 vd pfet_g5v0d10v5 vdp esd_nfet_g5v0d10v5 vde} {
+        lappend currents $name $value(combined,$vector) $value(ngspice,$vector)
+    }
+    lassign [::sovita::kit::libraryGap $currents] gap device
+    progress "worst gap [format %.2f $gap]% ($device), currents [join $currents { }]"
+    expr {$gap <= 5.0}
+} -result 1
 
 cleanupTests
