@@ -79,6 +79,10 @@ diodes {file libs.tech/ngspice/models/diodes.lib models {dantenna dpantenna}}
 # Levels of the deck's enable net c2p_en with the driver on and off
 enable {on {{vdd}} off 0}
 
+# Transient window after the stimulus edge, stall rule rounds, and the paired transient's
+# gap between its edges and tail after the falling one, in seconds
+transient {window 10e-9 rounds 6 gap 10e-9 tail 10.1e-9}
+
 sweep {start -4.2 stop 7.2 step 0.01}
 grid {low -3.6 high 7.2}
 input {start 0.4 stop 0.8 step 0.00025}

@@ -42,8 +42,23 @@ supplies {* supplies: VDDA, VDDIO_Q and VSWITCH sit on the VDDIO net and VCCHIB 
 Vvdd vdd 0 {vdd}
 Viovdd iovdd 0 {vddio}}
 
+# Control lines of the DC decks ahead of their first sweep. The kit's spinit sets HSPICE
+# compatibility (ngbehavior=hsa), which the netlist and models need when they are read,
+# but in that mode ngspice 45 starts every point of a DC sweep afresh, at about 70 Newton
+# iterations a point. Unsetting the variable clears the mode only when a file is sourced
+# after it, so the deck writes an empty script and sources it. Each point then starts
+# from the one before, as in the sg13g2_io decks.
+sweeps {
+    {* clear HSPICE compatibility for the sweeps, which then start each point from the last}
+    {unset ngbehavior}
+    {echo "*ng_script" > clear_compat.cmd}
+    {source clear_compat.cmd}
+}
+
 # OE_N is the deck's enable net c2p_en, so the driver is on with it low
 enable {on 0 off {{vdd}}}
+
+transient {window 250e-9 rounds 60 gap 250e-9 tail 250.1e-9}
 
 sweep {start -4.2 stop 7.2 step 0.01}
 grid {low -3.6 high 7.2}

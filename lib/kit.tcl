@@ -8,7 +8,7 @@ namespace eval ::sovita::kit {
     variable loaded {}
 
     variable required {name pdk manufacturer signal limits spiceinit models netlist liberty libraries
-        supplies enable sweep grid input pads}
+        supplies enable sweep grid input transient pads}
     variable kinds {output 3-state io}
     variable processes {tt ss ff sf fs}
 }
@@ -70,7 +70,8 @@ proc ::sovita::kit::check {path kit} {
             error "$path: libraries has no lines for process $process"
         }
     }
-    foreach {group keys} {sweep {start stop step} grid {low high} input {start stop step} enable {on off}} {
+    foreach {group keys} {sweep {start stop step} grid {low high} input {start stop step} enable {on off}
+            transient {window rounds gap tail}} {
         foreach key $keys {
             if {[catch {dict get $kit $group $key} value]} {
                 error "$path: $group has no $key"
@@ -104,6 +105,9 @@ proc ::sovita::kit::check {path kit} {
         if {[llength [lsearch -all -exact $ports pad]] != 1 || [llength [lsearch -all -exact $ports p2c]] > 1} {
             error "$path: pad $pad must have exactly one port on the net pad, and at most one on p2c"
         }
+    }
+    if {[dict exists $kit sweeps] && [catch {llength [dict get $kit sweeps]}]} {
+        error "$path: sweeps is no list of control lines"
     }
     if {[dict exists $kit predriver] != ([lsearch -exact [lmap entry [dict values [dict get $kit pads]] {dict get $entry kind}] output] >= 0)} {
         error "$path: a kit with output pads names their predriver, and only such a kit"

@@ -28,16 +28,17 @@ namespace eval ::sovita::plan {
     # Transient, in seconds
     variable edgeStart 1e-9
     variable edgeTime 100e-12
-    variable settleWindow 10e-9
     variable timeStep 5e-12
     variable timeMax 20e-12
     variable stallChunk 500
-    variable stallRounds 6
 
-    # Paired transient: the falling edge starts this long after the rising one, and the
-    # run ends this long after the falling crossing, the window of the flow's own runs
-    variable pairGap 10e-9
-    variable pairTail 10.1e-9
+    # Window after the edge and rounds of the stall rule, of the current kit. In the paired
+    # transient the falling edge starts pairGap after the rising one, and the run ends
+    # pairTail after the falling crossing, the window of the flow's own runs.
+    variable settleWindow
+    variable stallRounds
+    variable pairGap
+    variable pairTail
 
     variable ccompFrequency 10e6
 }
@@ -56,12 +57,17 @@ proc ::sovita::plan::configure {} {
     variable inputStart
     variable inputStop
     variable inputStep
+    variable settleWindow
+    variable stallRounds
+    variable pairGap
+    variable pairTail
     set pads [dict keys [::sovita::kit::get pads]]
     set specFile [file join $home [::sovita::kit::get limits]]
     set cornerFile $specFile
     lassign [lmap key {start stop step} {::sovita::kit::get sweep $key}] sweepStart sweepStop sweepStep
     lassign [lmap key {low high} {::sovita::kit::get grid $key}] gridLow gridHigh
     lassign [lmap key {start stop step} {::sovita::kit::get input $key}] inputStart inputStop inputStep
+    lassign [lmap key {window rounds gap tail} {::sovita::kit::get transient $key}] settleWindow stallRounds pairGap pairTail
     if {[namespace exists ::sovita::grid]} {
         set ::sovita::grid::low [expr {round($gridLow / $sweepStep)}]
         set ::sovita::grid::high [expr {round($gridHigh / $sweepStep)}]
@@ -255,6 +261,15 @@ proc ::sovita::plan::resolve {corner} {
     return $corner
 }
 
+# Control lines of a DC deck ahead of its first sweep: the retry's optran line, then the
+# kit's own lines, if it has any
+proc ::sovita::plan::sweepControl {optran} {
+    if {![::sovita::kit::has sweeps]} {
+        return $optran
+    }
+    return [join [list $optran {*}[::sovita::kit::get sweeps]] \n]
+}
+
 # Text of the kit description with the corner's {vdd} and {vddio} filled
 proc ::sovita::plan::kitText {text corner} {
     return [string map [list "{vdd}" [dict get $corner vdd] "{vddio}" [dict get $corner vddio]] $text]
@@ -325,6 +340,7 @@ proc ::sovita::plan::ivDeck {pad column paths attempt} {
         set zsweep "alter Ven dc=[dict get $fields enable_off]\ndc Vpad $sweep"
     }
     dict set fields title "$pad [dict get $fields label]: LOW, HIGH and Z sweeps of the pad"
+    dict set fields optran [sweepControl [dict get $fields optran]]
     dict set fields device $device
     dict set fields zsweep $zsweep
     dict set fields zsource [zSource $pad]

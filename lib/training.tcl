@@ -335,6 +335,7 @@ proc ::sovita::surrogate::sparseDeck {pad corner axis paths attempt} {
         incr index
     }
     dict set fields title "$pad [dict get $fields label]: LOW, HIGH and Z at [llength $axis] table voltages"
+    dict set fields optran [::sovita::plan::sweepControl [dict get $fields optran]]
     dict set fields device $device
     dict set fields count [llength $axis]
     dict set fields states [join [list {*}$points "" {*}$states] \n]

@@ -134,8 +134,9 @@ test kit-sky130-decks {the gpiov2 decks hold OE_N low to drive and at VCCD to di
     }
     list [regexp -line {^\.lib \S+/libs\.tech/ngspice/sky130\.lib\.spice ss$} $iv] [regexp -line {^Ven c2p_en 0 0$} $iv] \
         [regexp -line {^alter Ven dc=1\.6$} $iv] [regexp -line {^Vvdd vdd 0 1\.6$} $iv] [regexp -line {^Viovdd iovdd 0 3\.0$} $iv] \
-        [regexp -line {^Ven c2p_en 0 1\.8$} $ccomp] [lindex $ports 25] [llength $ports]
-} -result {1 1 1 1 1 1 vdd 39}
+        [regexp -line {^Ven c2p_en 0 1\.8$} $ccomp] [lindex $ports 25] [llength $ports] \
+        [regexp {\nunset ngbehavior\n(.*\n)*dc Vpad } $iv] [string first ngbehavior $ccomp]
+} -result {1 1 1 1 1 1 vdd 39 1 -1}
 
 test kit-local-nets {the two copies of a pad in the paired deck keep their own ~ nets and share the supplies} -body {
     ::sovita::kit::use sky130_fd_io

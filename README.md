@@ -51,11 +51,15 @@ The pad must be trained first, with `make surrogate PADS=<pad>` (or `tclsh bin/s
 tclsh bin/sovita predict -pad sg13g2_IOPadOut4mA -process tt -vddio 3.15 -vdd 1.14 -temp 85 -out out4ma_hot.ibs
 ```
 
+## Second kit
+
+`tclsh bin/sovita ibis -kit sky130_fd_io` runs the same flow on the sky130A kit's sky130_fd_io__top_gpiov2 in strong push-pull mode, with SLOW low and high as two models of one file, `build/ibis/sky130_fd_io.ibs`. Everything that belongs to a kit is read from its description in `kits/`, and the guide's section Kits describes both. The models of this kit are not signed off yet: its configuration `signoff/sky130_fd_io.toml`, its benches and its CI step are not built, and `signoff/pending` lists them with the kit's other pads.
+
 ## Prerequisites
 
 - ngspice 45
 - Tcl 8.6 with tcllib
-- the ihp-sg13g2 kit under `$PDK_ROOT`
+- the ihp-sg13g2 kit under `$PDK_ROOT`, and the sky130A kit there for `-kit sky130_fd_io` and for the tests of that kit
 - python3-venv and `/usr/bin/python3` (3.13) for the benches' environment in `build/venv`, and network access to the Python package registry to fill it
 - the `signoff` command
 - the project's shared folder `../shared` beside your clone, for the lock check of `signoff run`

@@ -183,12 +183,13 @@ The command prints a line for each run as it finishes or is found in the cache. 
 
 | option | default | meaning |
 |---|---|---|
+| `-kit` | `sg13g2_io` | kit, as described in `kits/<kit>.tcl` (see Kits) |
 | `-pads` | all nine pads | pads to write, as a list |
 | `-build` | `build` | build folder, which holds the netlist copy, run folders, cache, lock and the default file |
 | `-jobs` | 2 | ngspice runs at once, a whole number from 1 to 999 |
 | `-launch` | none | command prefix put in front of every ngspice run (for example `nice -n 10`) |
-| `-out` | `<build>/ibis/sg13g2_io.ibs` | IBIS file to write |
-| `-corners` | `signoff/sg13g2_io.limits.toml` | corner table of the columns, in the same TOML form |
+| `-out` | `<build>/ibis/<kit>.ibs` | IBIS file to write |
+| `-corners` | `signoff/<kit>.limits.toml` | corner table of the columns, in the same TOML form |
 | `-columns` | `typ min max` | columns, which must be exactly typ, min and max |
 
 A prefix given with `-launch` must run ngspice in the current folder and pass its output through, because each run is started in its own worker folder.
@@ -215,7 +216,8 @@ The call checks its input before the first run, and stops with a message and a n
 - a `-columns` value other than typ, min and max
 - a `-jobs` value that is not a plain whole number from 1 to 999
 - a `-launch` command that is not on the PATH, or no ngspice on the PATH
-- a missing kit (`PDK_ROOT` unset, or no `ihp-sg13g2` under it)
+- an unknown kit, or a kit description that can't be read or lacks a key (the message names the file and the key)
+- a missing kit (`PDK_ROOT` unset, or no `ihp-sg13g2` or `sky130A` under it)
 - a corner table that can't be read, a corner name given twice, a field missing or unknown, a value that is not a plain decimal number (`1.2.3`, `0x10`), a process other than tt, ss, ff, sf and fs, VDDIO off the 10 mV lattice, or a VDDIO, VDD or temperature outside the range of the specification's own corners (3.0 V to 3.6 V, 1.08 V to 1.32 V, -40 C to 125 C); the message names the file, the corner and the field
 - an IBIS file name that is not lower case with a base name of at most 40 characters and the extension `.ibs`, as the IBIS specification requires in its General Syntax Rules and Guidelines
 - a build folder, output folder, report folder or folder of the subcircuits that can't be made or written
@@ -223,6 +225,36 @@ The call checks its input before the first run, and stops with a message and a n
 One call of `sovita ibis` or `sovita surrogate` at a time may work in a build folder. The call holds `<build>/sovita.lock` while it runs, and a second call in the same folder is refused with a message that names the running call's process, start time and command. Calls of `sovita predict` may share a build folder with each other, as the unseen bench's do. Each holds `<build>/sovita.predict.<pid>.lock`, and a prediction is refused while `sovita ibis` or `sovita surrogate` runs in the folder, as those are while a prediction runs. A lock left by a call that has ended is taken over. To run other calls at once, give them different `-build` folders.
 
 Each call replaces the file with only the pads that it was given. A pad whose runs fail every retry, or whose tables can't be taken, is left out of the file and named on standard error and in the report, and the call still exits 0. The sign-off's presence figure of that pad (see Sign-off) then fails if the configuration expects the pad. If no pad can be modelled, the call writes the report, removes the file of an earlier call so that no bench can judge it, and exits 1.
+
+## Kits
+
+Everything that belongs to a kit is read from its description, `kits/<kit>.tcl`, a Tcl dict that `lib/kit.tcl` reads and checks when a call starts. `-kit` chooses it, and sg13g2_io is the default.
+
+| key | contents |
+|---|---|
+| `pdk`, `spiceinit`, `models`, `netlist`, `liberty` | the kit's folder under `$PDK_ROOT` (also the value of `PDK` in every run), and the start-up file copied beside every deck, the model folder, the pad netlist and the Liberty folder under it |
+| `limits` | the locked limits file whose corner table gives the columns |
+| `libraries` | the model library lines of each process, tt, ss, ff, sf and fs |
+| `supplies` | the supply lines of every deck, with `{vdd}` and `{vddio}` filled at the corner |
+| `enable` | the levels of the deck's enable net `c2p_en` with the driver on and off |
+| `pads` | each model: its subcircuit, kind (output, 3-state or io), rated drive, and the deck net on each port in the netlist's order |
+| `sweep`, `grid`, `input`, `transient` | the DC sweep, the grid's ends, the fine input sweep, the window after each edge and the stall rule's rounds |
+| `view` | the name of the kit's shipped Liberty view at a corner |
+| `predriver`, `diodes`, `sweeps` | the predriver that the driver-off variant of an output pad leaves out, the diodes whose transit time is set to zero, and the control lines that every DC deck runs ahead of its sweeps |
+
+A port on a net whose name begins with `~` gets a net of that instance alone, so that the two copies of a pad in the paired transient never share an output or an analog pin. The description is checked before the first run: a missing key, a process without library lines, a value that is no number, a pad of unknown kind, or an I/O pad with no port on `p2c` stops the call with the file and the key. The decks of sg13g2_io read from its description are those of the flow before it (`kits.test` kit-decks-unchanged holds their digest).
+
+### sky130_fd_io
+
+`kits/sky130_fd_io.tcl` describes sky130_fd_io__top_gpiov2 in strong push-pull mode (DM = 110) as two models, `sky130_fd_io__top_gpiov2_strong` with SLOW low and `sky130_fd_io__top_gpiov2_strong_slow` with SLOW high, both of Model_type I/O. OUT is the data input, OE_N the enable (low to drive, at VCCD to disable), and IN the input path. The other controls are held as the wrapped pad's Liberty views hold them: ENABLE_H, HLD_H_N, ENABLE_VDDA_H, ENABLE_VSWITCH_H and ENABLE_VDDIO high, and ENABLE_INP_H, INP_DIS, HLD_OVR, VTRIP_SEL, IB_MODE_SEL and the analog controls low. VDDA, VDDIO_Q and VSWITCH sit on the VDDIO net and VCCHIB on the VCCD net. The columns are those of `signoff/sky130_fd_io.limits.toml`, and the corner's vdd is VCCD.
+
+The decks load `libs.tech/ngspice/sky130.lib.spice` at the process's section. The combined library under `libs.tech/combined`, which signoff's own sky130 header loads, can't run this pad: its ESD NMOS (`sky130_fd_pr__esd_nfet_g5v0d10v5`) has a single bin from W = 17.5 um, and the pad holds one at W = 5.4 um, L = 0.6 um, so ngspice stops with "could not find a valid modelname". The kit's per-process ESD files don't mend it. Included after the combined library they are ignored as redefinitions, and ngspice then reports the pad's empty `sky130_fd_io__condiode` as unknown. Included ahead of it they fail on parameters that only the older library defines. `kits.test` sky130-combined-esd-bin holds that failure, and sky130-library-gap holds the two libraries' 5 V NMOS, PMOS and ESD NMOS within 5% of each other (2.86% worst, the PMOS at tt, 3.3 V).
+
+The kit's start-up file sets HSPICE compatibility, which the netlist and models need when they are read. In that mode ngspice 45 starts every point of a DC sweep afresh, so the DC decks of this kit clear it once the circuit is loaded. A sweep of 1081 points then took 80 to 86 CPU seconds instead of 650 to 810 (`reports/sky130-gpiov2.md`).
+
+The strong driver reaches about 80% of its swing within 5 ns of the edge and then creeps to its DC level with a time constant of about 20 ns, because the gate of its pull-up is still pulled slowly 30 ns after the edge. With SLOW high the edge takes over 100 ns. The window after each edge is therefore 250 ns for this kit, against 10 ns for sg13g2_io.
+
+This kit's models are not signed off. Its configuration, its benches, its CI step and its surrogate are not built, and stand on `signoff/pending` with the kit's other pads.
 
 ## Report
 
