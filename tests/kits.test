@@ -193,16 +193,17 @@ test sky130-library-gap {the older library's 5 V NMOS, PMOS and ESD NMOS lie wit
         "XMe de g 0 0 sky130_fd_pr__esd_nfet_g5v0d10v5 w=40.31 l=0.55"
     } \n]
     set currents {}
+    array unset gapCurrent
     foreach library {combined ngspice} {
         set output [runLibrary gap_$library [libraryDeck $library $devices "i(Vd) i(Vdp) i(Vde)"]]
         foreach vector {vd vdp vde} {
-            if {![regexp "i\\($vector\\) = (\\S+)" $output -> value($library,$vector)]} {
+            if {![regexp "i\\($vector\\) = (\\S+)" $output -> gapCurrent($library,$vector)]} {
                 error "no i($vector) from the $library library: [string range $output end-400 end]"
             }
         }
     }
     foreach {name vector} {nfet_g5v0d10v5 vd pfet_g5v0d10v5 vdp esd_nfet_g5v0d10v5 vde} {
-        lappend currents $name $value(combined,$vector) $value(ngspice,$vector)
+        lappend currents $name $gapCurrent(combined,$vector) $gapCurrent(ngspice,$vector)
     }
     lassign [::sovita::kit::libraryGap $currents] gap device
     progress "worst gap [format %.2f $gap]% ($device), currents [join $currents { }]"
