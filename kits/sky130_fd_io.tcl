@@ -27,6 +27,8 @@ view {
     vdd {%.2f . v}
     vddio {%.2f . v}
     temp {%03.0f - n}
+    cell sky130_ef_io__gpiov2_pad_wrapped
+    pin PAD
 }
 
 libraries {
@@ -53,6 +55,11 @@ sweeps {
     {unset ngbehavior}
     {echo "*ng_script" > clear_compat.cmd}
     {source clear_compat.cmd}
+}
+
+# Notes of the IBIS file that belong to this kit
+notes {
+    {The decks load the kit's libs.tech/ngspice/sky130.lib.spice, because the combined library has no bin of the ESD NMOS at W 5.4 um, L 0.6 um that the pad holds. The DC sweeps run with the kit's HSPICE compatibility cleared once the circuit is loaded, so that each point starts from the one before.}
 }
 
 # OE_N is the deck's enable net c2p_en, so the driver is on with it low

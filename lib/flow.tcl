@@ -341,10 +341,19 @@ proc ::sovita::flow::Run {options} {
     if {$written eq ""} {
         noneWritten $report $out $versions $leftOut $results $counts $stages $data $findings $pinList
     }
-    set notes [list \
-        "The transient runs load a copy of the kit's diodes.lib in which the transit time of the dantenna and dpantenna model cards is zero. With the kit's value ngspice 45 stops the pad transients with a time step too small. The pads stay within their rails into every fixture, so the diodes store no diffusion charge there." \
+    set notes {}
+    if {[::sovita::kit::has diodes]} {
+        lappend notes "The transient runs load a copy of the kit's [file tail [::sovita::kit::get diodes file]] in which the transit time\
+            of the [join [::sovita::kit::get diodes models] { and }] model cards is zero. With the kit's value ngspice 45 stops\
+            the pad transients with a time step too small. The pads stay within their rails into every fixture, so the diodes\
+            store no diffusion charge there."
+    }
+    if {[::sovita::kit::has notes]} {
+        lappend notes {*}[::sovita::kit::get notes]
+    }
+    lappend notes \
         "I-V tables are taken from 10 mV DC sweeps at exact grid points, clamps measured with the driver off and subtracted. The Z, HIGH and LOW sums of the tables, as a reader interpolates them, are made monotonic per state by a least-squares fit, Z first, and never per curve. The report of the call gives each correction with its size and the load-line end points of every V-t table." \
-        "The package is written as zero, because the models are of the bare die."]
+        "The package is written as zero, because the models are of the bare die."
     if {$pinList ne ""} {
         lset notes end "The package is that of the pin list [dict get $pinList file]. Each \[Pin\] row gives\
             its own R_pin, L_pin and C_pin, and \[Package\] gives the median, least and greatest of\
@@ -444,29 +453,33 @@ proc ::sovita::flow::libertyCapacitance {pad column {folder {}}} {
     }
     set name [file tail $path]
 
+    # The kit's view may hold every pad under one cell of its own, with its own pin name
+    set cell [expr {[::sovita::kit::has view cell] ? [::sovita::kit::get view cell] : $pad}]
+    set pinName [expr {[::sovita::kit::has view pin] ? [::sovita::kit::get view pin] : "pad"}]
+
     # Drop the comments, so that a group named in one is not taken for the group
     regsub -all {/\*.*?\*/} [::sovita::spice::readText $path] {} text
 
     # The cell, up to the next cell; a name may stand in quotes
-    set quoted [regsub -all {\W} $pad {\\&}]
-    if {![regexp -indices "\\mcell\\s*\\(\\s*\"?$quoted\"?\\s*\\)" $text cell]} {
-        error "$name has no cell $pad"
+    set quoted [regsub -all {\W} $cell {\\&}]
+    if {![regexp -indices "\\mcell\\s*\\(\\s*\"?$quoted\"?\\s*\\)" $text found]} {
+        error "$name has no cell $cell"
     }
-    set text [string range $text [lindex $cell 1] end]
+    set text [string range $text [lindex $found 1] end]
     if {[regexp -indices {\mcell\s*\(} $text next]} {
         set text [string range $text 0 [lindex $next 0]]
     }
 
     # The pad pin, up to the next pin of the cell
-    if {![regexp -indices {\mpin\s*\(\s*"?pad"?\s*\)} $text pin]} {
-        error "$name has no pin pad in cell $pad"
+    if {![regexp -indices "\\mpin\\s*\\(\\s*\"?$pinName\"?\\s*\\)" $text pin]} {
+        error "$name has no pin $pinName in cell $cell"
     }
     set block [string range $text [lindex $pin 1] end]
     if {[regexp -indices {\m(pg_)?pin\s*\(} $block end]} {
         set block [string range $block 0 [lindex $end 0]]
     }
     if {![regexp {\mcapacitance\s*:\s*([0-9.eE+-]+)\s*;} $block -> picofarads]} {
-        error "$name gives no capacitance of pin pad of $pad"
+        error "$name gives no capacitance of pin $pinName of $cell"
     }
     return [expr {$picofarads * 1e-12}]
 }

@@ -229,6 +229,11 @@ proc ::sovita::ibis::range {keyword corners key} {
     return [string trimright $row]
 }
 
+# Enable line of the current kit: active low where its enable net drives at 0 V
+proc ::sovita::ibis::enableLine {} {
+    return "Enable               [expr {[::sovita::kit::get enable on] eq "0" ? "Active-Low" : "Active-High"}]"
+}
+
 # One [Model] of a pad from its three columns
 proc ::sovita::ibis::model {pad data corners} {
     variable modelTypes
@@ -236,7 +241,7 @@ proc ::sovita::ibis::model {pad data corners} {
     set lines [list "" "\[Model\]              $pad" "Model_type           [dict get $modelTypes $kind]" \
         "Polarity             Non-Inverting"]
     if {$kind ne "output"} {
-        lappend lines "Enable               Active-High"
+        lappend lines [enableLine]
     }
     set given [lmap column {typ min max} {expr {[dict exists $data $column] ? $column : [continue]}}]
     if {"typ" ni $given} {

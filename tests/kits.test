@@ -152,6 +152,27 @@ test kit-local-nets {the two copies of a pad in the paired deck keep their own ~
     }
 } -result {{Xpad_gnd xpad_gnd_amuxbus_a p2c_gnd xpad_gnd_in_h pad_gnd vdd} {Xpad_vddio xpad_vddio_amuxbus_a p2c_vddio xpad_vddio_in_h pad_vddio vdd}}
 
+test kit-sky130-liberty {the pad capacitance is read from the PAD pin of the wrapped cell that the sky130 description names} -body {
+    ::sovita::kit::use sky130_fd_io
+    try {
+        set found [lmap column {typ min} {format %.5f [expr {[::sovita::flow::libertyCapacitance sky130_fd_io__top_gpiov2_strong $column] * 1e12}]}]
+        lappend found [catch {::sovita::flow::libertyCapacitance sky130_fd_io__top_gpiov2_strong max} message] $message
+    } finally {
+        ::sovita::kit::use sg13g2_io
+    }
+    set found
+} -result {1.11722 1.16301 1 {the kit has no Liberty view at the max corner}}
+
+test kit-enable {the enable is active low on sky130_fd_io, whose OE_N drives at 0 V, and active high on sg13g2_io} -body {
+    ::sovita::kit::use sky130_fd_io
+    try {
+        set low [::sovita::ibis::enableLine]
+    } finally {
+        ::sovita::kit::use sg13g2_io
+    }
+    list $low [::sovita::ibis::enableLine]
+} -result {{Enable               Active-Low} {Enable               Active-High}}
+
 # Combined library against the older one, which the flow loads for sky130_fd_io
 proc libraryDeck {library devices prints} {
     return "* 5 V devices of the gpiov2 under libs.tech/$library\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/$library/sky130.lib.spice tt\n.temp 25\nVd d 0 3.3\nVg g 0 3.3\nVdp dp 0 0\nVs s 0 3.3\n$devices\n.control\nset num_threads=1\nop\nprint $prints\nquit 0\n.endc\n.end\n"

@@ -1,0 +1,49 @@
+# sky130_fd_io__top_gpiov2 through the flow
+
+The figures below come from runs on this project's machine (8 cores, ngspice 45, the sky130A kit under `/opt/pdk`, `sky130_fd_io.spice` sha256 8fa914959027cf69) on 2026-12-21. The flow's own run used the code of commit b297911. The cost runs used hand decks of the pad at tt, 3.3 V, 1.8 V and 25 C with the controls of `kits/sky130_fd_io.tcl`, which are not committed, while three other processes kept three cores busy, so their CPU seconds varied by up to 15% between repeats.
+
+## Model library
+
+signoff's sky130 header and the kit's `libs.tech/combined/sky130.lib.spice` can't run the gpiov2. The combined library's `sky130_fd_pr__esd_nfet_g5v0d10v5` is a subcircuit with one model bin, W from 17.495 um to 105 um and L from 0.545 um to 1.05 um (`continuous/models_fet.spice`). The gpiov2 holds that device at W = 5.4 um, L = 0.6 um in its input path, so ngspice finds no bin and stops with "could not find a valid modelname". The same device alone in a deck fails the same way (`kits.test` sky130-combined-esd-bin).
+
+The kit's per-process ESD files (`libs.ref/sky130_fd_pr/spice/sky130_fd_pr__esd_nfet_g5v0d10v5__tt.corner.spice` and the PMOS file) have a bin of exactly that size, but they can't be added to the combined library. Included after it, ngspice ignores them as redefinitions of subcircuits that it already holds, and then reports the pad's empty subcircuit `sky130_fd_io__condiode` as unknown, whichever subcircuit is redefined (a one-resistor stand-in does the same). Included ahead of it, they fail on parameters that only the older library defines. The older library `libs.tech/ngspice/sky130.lib.spice` includes those files itself and runs the pad, so the flow loads it. Its 5 V NMOS, PMOS and ESD NMOS lie within 2.86% of the combined library's at 3.3 V (`kits.test` sky130-library-gap).
+
+## Run costs
+
+| run (hand decks, tt) | CPU s |
+|---|---|
+| loading the models and the pad, then quit | 39 to 46 |
+| one operating point | 40 to 42 |
+| LOW, Z or HIGH sweep of 1081 points in the kit's HSPICE compatibility mode | 647 to 806 each |
+| the three sweeps in one session, in that mode | 2207 |
+| the LOW sweep with the mode cleared after loading | 80 to 86 |
+| the three sweeps in one session with the mode cleared | 150 to 160 |
+| rising edge into 50 ohm to ground, SLOW low, 125 ns | 154 to 166 |
+| rising edge into 50 ohm to ground, SLOW high, 175 ns | 205 to 236 |
+
+In HSPICE compatibility mode ngspice 45 solves each sweep point afresh, at 75 to 83 Newton iterations a point, and falls back to gmin stepping at 45 to 52 points of each sweep. Cleared once the circuit is loaded, each point starts from the one before, at about 5 iterations. The two sets of sweeps agree within 0.136 mA (LOW), 0.149 mA (Z) and 0.162 mA (HIGH), all near 4.3 V, which is at most 0.018 of the tables' tolerance of max(5%, 0.5 mA). Near a pad voltage of 1.58 V the input receiver has more than one DC solution: two decks that differ only in their order of lines gave VDDIO currents 0.2 mA apart.
+
+## Edges
+
+Into 50 ohm to ground at typ, with SLOW low, the pad reaches 80% of its swing within 5 ns of the stimulus and then creeps towards its DC level (1.58 V) with a time constant of about 20 ns, because the gate of the strong pull-up is still being pulled slowly 30 ns after the edge. Its 20% to 80% time is 1.86 ns, its 10% to 90% time 17.45 ns, and it settles within 0.1% of its swing after 114 ns. With SLOW high it steps to 0.27 V, stays there until about 12 ns and rises over the next 150 ns (20% to 80% in 39.04 ns, settled after 164 ns). The window after each edge of this kit is therefore 250 ns, against 10 ns for sg13g2_io.
+
+## The flow's run
+
+`tclsh bin/sovita ibis -kit sky130_fd_io -jobs 6` wrote both models' columns in 28 min wall. Of 36 runs, 30 were started (the strong model's 12 transients and all 18 runs of the slow model), 6 were found in the cache of an earlier call, and none failed. The pool took 9096.9 CPU s.
+
+| figure | sky130_fd_io__top_gpiov2_strong |
+|---|---|
+| grid | 92 points, worst own miss 0.198 of the tolerance (HIGH at min, 0.65 V) |
+| monotonic corrections | Z sums only, all under 0.1 mA (at most 3.1 nA) |
+| worst load-line end point | 0.214% of swing (typ, falling into 50 ohm to ground), limit 2% |
+| [Pulldown] at 0.4 V | 33.803 mA typ, 21.544 mA min, 50.106 mA max (the kit names no rated drive) |
+| C_comp of the netlist | 0.608 pF typ, 0.663 pF min, 0.555 pF max, against 1.117 pF and 1.163 pF for the PAD pin of the kit's wrapped-pad views at typ and min |
+| input thresholds (10% and 90% of IN) | 1.952 V and 1.953 V typ, 1.799 V and 1.800 V min, 2.082 V and 2.083 V max |
+
+sky130_fd_io__top_gpiov2_strong_slow was left out of the file, because its min column's falling edge into 50 ohm to VDDIO was still moving 249.8 ns after the edge, too close to the end of its 250 ns window to call it settled. No bench judged the written model: the configuration and the benches of this kit are not built.
+
+The 30 runs of this call took 303 CPU s each on average, 24 of them 250 ns transients. At that average the 18 runs of one model's columns (twelve transients, three DC runs and three AC runs) take about 5500 CPU s, more than the 3000 CPU s that the architecture gives the whole CI step of this kit before any bench.
+
+## Not run
+
+Cost runs at ss, ff, sf or fs, falling edges and capacitive loads in the hand decks, a longer window for the slow model, the paired transient for this kit, and any bench or signoff run of it.
