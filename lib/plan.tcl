@@ -270,9 +270,10 @@ proc ::sovita::plan::sweepControl {optran} {
     return [join [list $optran {*}[::sovita::kit::get sweeps]] \n]
 }
 
-# Text of the kit description with the corner's {vdd} and {vddio} filled
+# Text of the kit description with the corner's {vdd} and {vddio} filled, through the
+# decks' own filler, so that any other field fails
 proc ::sovita::plan::kitText {text corner} {
-    return [string map [list "{vdd}" [dict get $corner vdd] "{vddio}" [dict get $corner vddio]] $text]
+    return [::sovita::spice::fill $text [dict create vdd [dict get $corner vdd] vddio [dict get $corner vddio]]]
 }
 
 proc ::sovita::plan::common {pad column paths attempt} {

@@ -97,6 +97,16 @@ test kit-view {each column names its shipped Liberty view, and a VDDIO that the 
         [::sovita::flow::libertyView {process sf vdd 1.2 vddio 3.3 temp 25}]
 } -result {sg13g2_io_typ_1p2V_3p3V_25C.lib sg13g2_io_slow_1p08V_3p0V_125C.lib sg13g2_io_fast_1p32V_3p6V_m40C.lib {} {}}
 
+test kit-text-field {a supply line with a field other than vdd and vddio fails when a deck is made} -body {
+    set saved $::sovita::kit::loaded
+    dict set ::sovita::kit::loaded sg13g2_io [::sovita::kit::parse [variant field "Viovdd iovdd 0 \{vddio\}" "Viovdd iovdd 0 \{vdio\}"]]
+    try {
+        ::sovita::plan::ivDeck sg13g2_IOPadOut4mA typ {netlist /b/x.spi diodes /b/d.lib} 0
+    } finally {
+        set ::sovita::kit::loaded $saved
+    }
+} -returnCodes error -result {deck template has no value for the field {vdio}}
+
 # The second kit
 test kit-rated-bad {a rated drive that is neither a number nor none fails} -body {
     ::sovita::kit::parse [variant rated "kind output rated 4e-3" "kind output rated 4mA"]
