@@ -12,7 +12,10 @@ PYTHON := build/venv/bin/python
 # The CI sample is written and trained here, so that make test leaves a user's build alone
 CI := build/ci
 
-.PHONY: ibis surrogate test unit venv signoff release bench clean
+# Models of the second kit are written and signed off here
+SKY130 := build/sky130
+
+.PHONY: ibis surrogate test unit venv signoff sky130 release bench clean
 
 ibis:
 	tclsh bin/sovita ibis -pads "$(PADS)" $(if $(PINS),-pins $(PINS)) -jobs $(JOBS)
@@ -41,11 +44,20 @@ signoff: venv
 	tclsh tests/trained.tcl $(CI) $(firstword $(SAMPLE))
 	signoff run signoff/sg13g2_io.toml
 
-# All nine pads in build, judged as a variant of the same configuration
+# The gpiov2 models of sky130_fd_io, written and signed off. It is not part of make test,
+# because its runs take more CPU than the CI step's budget (signoff/pending).
+sky130: venv
+	tclsh bin/sovita ibis -kit sky130_fd_io -jobs $(JOBS) -build $(SKY130)
+	signoff run signoff/sky130_fd_io.toml
+
+# All nine pads in build, judged as a variant of the same configuration, and the models
+# of sky130_fd_io beside them
 release: venv
 	tclsh bin/sovita ibis -pads "$(ALL)" -pins tests/cases/pins/release.pins -jobs $(JOBS)
 	tclsh bin/sovita surrogate -pads "$(ALL)" -jobs $(JOBS)
 	signoff run signoff/sg13g2_io.toml -D pads="$(ALL)" -D build=build
+	tclsh bin/sovita ibis -kit sky130_fd_io -jobs $(JOBS)
+	signoff run signoff/sky130_fd_io.toml -D build=build
 
 test:
 	tclsh tests/untouched.tcl record $(CI)/untouched.txt

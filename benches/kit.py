@@ -6,12 +6,13 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import playback
-from padbench import (KIT_DIODES, OPTRAN_OFF, BenchError, figure_text, find_model, instance_line,
-                      kit_file, kit_subckt, load_ibis, read_columns, read_environment,
-                      refuse_build_files, report_cpu, run_deck, split_pads, transistor_preamble,
-                      write_diode_copy)
+from padbench import (KIT_DIODES, OPTRAN_OFF, BenchError, bounded_transient, figure_text, find_model,
+                      instance_line, kit_file, kit_subckt, load_ibis, read_columns, read_environment,
+                      refuse_build_files, report_cpu, run_deck, split_pads, write_diode_copy)
+from padkits import pad_kit
 
 SOVITA_COMMAND = "tclsh bin/sovita"
 
@@ -22,6 +23,19 @@ LIBERTY_VIEWS = {
     "min": "sg13g2_io_slow_1p08V_3p0V_125C.lib",
     "max": "sg13g2_io_fast_1p32V_3p6V_m40C.lib",
 }
+
+# sky130_fd_io ships the wrapped gpiov2 pad's views at typ and min only. Its PAD pin holds one
+# OUT arc for each drive mode, told apart by the arc's condition. The load index of its timing
+# tables is the load of the power tables plus the PAD pin's own capacitance (0.01 pF and
+# 1.117215 pF give 1.12721 pF at typ), so that capacitance is taken off each load placed.
+SKY130_FOLDER = "sky130A/libs.ref/sky130_fd_io/lib"
+SKY130_VIEWS = {
+    "typ": "sky130_ef_io__gpiov2_pad_wrapped_tt_tt_025C_1v80_3v30.lib",
+    "min": "sky130_ef_io__gpiov2_pad_wrapped_ss_ss_100C_1v60_3v00.lib",
+}
+SKY130_CELL = "sky130_ef_io__gpiov2_pad_wrapped"
+STRONG = (("OE_N", False), ("DM[2]", True), ("DM[1]", True), ("DM[0]", False))
+
 TIME_UNIT = "1ns"
 LOAD_UNIT = (1.0, "pf")
 THRESHOLDS = (
@@ -57,6 +71,71 @@ ROUNDS = playback.ROUNDS
 # A run lasts this many times the kit's delay plus transition at its load after the edge,
 # so a pad that takes twice the kit's time to its upper threshold is still measured
 RUN_FACTOR = 2.0
+
+
+class KitViews:
+    """A kit's Liberty views, and the pin, arc and supplies of each model in them."""
+
+    def __init__(self, kit, folder, files, absent=None, cells=None, modes=None, pin="pad",
+                 related="c2p", supplies=("vdd", "iovdd"), stimulus="* stimulus", pin_in_load=False):
+        self.kit = kit
+        self.folder = folder
+        self.files = files
+        self.absent = absent or {}
+        self.cells = cells
+        self.modes = modes or {}
+        self.pin = pin
+        self.related = related
+        self.supplies = supplies
+        self.stimulus = stimulus
+        self.pin_in_load = pin_in_load
+
+    def cell(self, model):
+        if self.cells is None:
+            return model
+        if model not in self.cells:
+            raise BenchError(f"the {self.kit} views hold no cell of {model} that the kit bench knows")
+        return self.cells[model]
+
+    def arc(self, model):
+        return {"pin": self.pin, "related": self.related, "mode": self.modes.get(model)}
+
+    def pin_load(self, library, model):
+        # The pad pin's own capacitance in pF where the view's load index holds it
+        if not self.pin_in_load:
+            return 0.0
+        return pad_capacitance(library, self.cell(model), self.pin) * 1e12
+
+    def path(self, column, liberty=None):
+        # None when the kit ships no view of the column and none is named
+        if liberty:
+            return liberty
+        if column in self.absent:
+            return None
+        return kit_file(os.path.join(self.folder, self.files[column]))
+
+
+KIT_VIEWS = {
+    "sg13g2_io": KitViews("sg13g2_io", LIBERTY_FOLDER, LIBERTY_VIEWS,
+                          stimulus="* stimulus, with c2p_en at VDD and p2c on its own net"),
+    "sky130_fd_io": KitViews(
+        "sky130_fd_io", SKY130_FOLDER, SKY130_VIEWS,
+        absent={"max": "sky130_fd_io ships no Liberty view of the gpiov2 pad at the max corner "
+                       "(ff, VCCD 1.95 V, VDDIO 3.6 V, -40 C), only ff views at VDDIO 5.5 V, "
+                       "so the kit bench judges nothing at max"},
+        cells={"sky130_fd_io__top_gpiov2_strong": SKY130_CELL,
+               "sky130_fd_io__top_gpiov2_strong_slow": SKY130_CELL},
+        modes={"sky130_fd_io__top_gpiov2_strong": STRONG + (("SLOW", False),),
+               "sky130_fd_io__top_gpiov2_strong_slow": STRONG + (("SLOW", True),)},
+        pin="PAD", related="OUT", supplies=("vccd", "vddio"), pin_in_load=True,
+        stimulus="* stimulus on OUT, with OE_N at VSS, DM at 110 and IN on its own net"),
+}
+
+
+def kit_views(kit):
+    if kit.name not in KIT_VIEWS:
+        raise BenchError(f"the kit bench knows no Liberty views of {kit.name}")
+    return KIT_VIEWS[kit.name]
 
 
 # Read a Liberty file
@@ -216,7 +295,7 @@ def liberty_number(text, where):
 
 # The view's header
 
-def view_header(library):
+def view_header(library, supplies=("vdd", "iovdd")):
     where = library.name
     unit = (library.attribute("time_unit") or "").replace(" ", "")
     if unit != TIME_UNIT:
@@ -247,14 +326,14 @@ def view_header(library):
     for args in library.complex_values("voltage_map"):
         if len(args) == 2:
             voltages[args[0].lower()] = liberty_number(args[1], f"{where} voltage_map of {args[0]}")
-    for supply in ("vdd", "iovdd"):
+    for supply in supplies:
         if supply not in voltages:
             raise BenchError(f"{where} gives no voltage_map of {supply}")
     temperature = library.attribute("nom_temperature")
     if temperature is None:
         raise BenchError(f"{where} gives no nom_temperature")
-    header["vdd"] = voltages["vdd"]
-    header["vddio"] = voltages["iovdd"]
+    header["vdd"] = voltages[supplies[0]]
+    header["vddio"] = voltages[supplies[1]]
     header["temp"] = liberty_number(temperature, f"{where} nom_temperature")
     return header
 
@@ -280,40 +359,72 @@ def find_cell(library, cell):
     return found[0]
 
 
-def pad_pin(library, cell):
-    found = find_cell(library, cell).children("pin", "pad")
+def pad_pin(library, cell, pin="pad"):
+    found = find_cell(library, cell).children("pin", pin)
     if not found:
-        raise BenchError(f"{library.name} has no pin pad in cell {cell}")
+        raise BenchError(f"{library.name} has no pin {pin} in cell {cell}")
     if len(found) > 1:
-        raise BenchError(f"{library.name} has {len(found)} pins pad in cell {cell}")
+        raise BenchError(f"{library.name} has {len(found)} pins {pin} in cell {cell}")
     return found[0]
 
 
-def pad_capacitance(library, cell):
+def pad_capacitance(library, cell, pin="pad"):
     # The same figure as ::sovita::flow::libertyCapacitance, in farads
-    text = pad_pin(library, cell).attribute("capacitance")
+    text = pad_pin(library, cell, pin).attribute("capacitance")
     if text is None:
-        raise BenchError(f"{library.name} gives no capacitance of pin pad of {cell}")
-    return liberty_number(text, f"{library.name} capacitance of pin pad of {cell}") * 1e-12
+        raise BenchError(f"{library.name} gives no capacitance of pin {pin} of {cell}")
+    return liberty_number(text, f"{library.name} capacitance of pin {pin} of {cell}") * 1e-12
 
 
-def c2p_arc(library, cell):
-    where = f"{library.name} cell {cell} pin pad"
+CONDITION_TERM = re.compile(r"^(!?)\s*([A-Za-z_][A-Za-z0-9_]*(?:\[\d+\])?)\s*(')?$")
+
+
+def condition_text(literals):
+    return " & ".join(("" if asserted else "!") + name for name, asserted in literals)
+
+
+def condition_literals(text, where):
+    """The pins of a when condition that ANDs single pins, each asserted or negated."""
+    body = text.strip()
+    while body.startswith("(") and body.endswith(")") and "(" not in body[1:-1] and ")" not in body[1:-1]:
+        body = body[1:-1].strip()
+    literals = {}
+    for term in re.split(r"[&*]", body):
+        match = CONDITION_TERM.match(term.strip())
+        if not match:
+            raise BenchError(f"{where} gives the condition '{text}', which is not an AND of pins")
+        name, asserted = match.group(2), not (bool(match.group(1)) ^ bool(match.group(3)))
+        if literals.get(name, asserted) != asserted:
+            raise BenchError(f"{where} gives the condition '{text}', which asserts and negates {name}")
+        literals[name] = asserted
+    return frozenset(literals.items())
+
+
+def c2p_arc(library, cell, pin="pad", related="c2p", mode=None):
+    """The combinational arc from the related pin, and of the mode's condition when one is given."""
+    where = f"{library.name} cell {cell} pin {pin}"
+    wanted = f" when {condition_text(mode)}" if mode else ""
     arcs = []
-    for timing in pad_pin(library, cell).children("timing"):
-        related = (timing.attribute("related_pin") or "").split()
+    for timing in pad_pin(library, cell, pin).children("timing"):
+        pins = (timing.attribute("related_pin") or "").split()
         # Liberty takes a timing group without timing_type as combinational
-        if related == ["c2p"] and (timing.attribute("timing_type") or "combinational") == "combinational":
-            arcs.append(timing)
+        if pins != [related] or (timing.attribute("timing_type") or "combinational") != "combinational":
+            continue
+        condition = timing.attribute("when")
+        # An arc without a condition holds in every mode
+        if mode and condition is not None and \
+                condition_literals(condition, f"{library.name} line {timing.line}") != frozenset(mode):
+            continue
+        arcs.append(timing)
     if not arcs:
-        raise BenchError(f"{where} has no combinational timing arc of related_pin c2p")
+        raise BenchError(f"{where} has no combinational timing arc of related_pin {related}{wanted}")
     if len(arcs) > 1:
-        raise BenchError(f"{where} has {len(arcs)} combinational timing arcs of related_pin c2p, "
-                         f"at lines {', '.join(str(arc.line) for arc in arcs)}")
+        raise BenchError(f"{where} has {len(arcs)} combinational timing arcs of related_pin {related}"
+                         f"{wanted}, at lines {', '.join(str(arc.line) for arc in arcs)}")
     sense = arcs[0].attribute("timing_sense")
     if sense != "positive_unate":
-        raise BenchError(f"{where}: the c2p arc at line {arcs[0].line} gives timing_sense "
-                         f"{sense or 'nowhere'}, not positive_unate (c2p rising gives pad rising)")
+        raise BenchError(f"{where}: the {related} arc at line {arcs[0].line} gives timing_sense "
+                         f"{sense or 'nowhere'}, not positive_unate ({related} rising gives {pin} rising)")
     return arcs[0]
 
 
@@ -368,8 +479,8 @@ def read_table(library, arc, kind, cell):
     return {"transitions": transitions, "loads": loads, "values": values, "where": where}
 
 
-def arc_tables(library, cell):
-    arc = c2p_arc(library, cell)
+def arc_tables(library, cell, pin="pad", related="c2p", mode=None):
+    arc = c2p_arc(library, cell, pin, related, mode)
     return {kind: read_table(library, arc, kind, cell) for kind in TABLES}
 
 
@@ -524,7 +635,7 @@ def all_errors(errors):
 
 # Write and run the decks
 
-def model_deck(title, model_file, subckt, environment, loads, edge, stop, data_file):
+def model_deck(title, model_file, subckt, environment, loads, edge, stop, data_file, pin_load=0.0):
     rise = 1 if edge == "rise" else 0
     lines = [
         title,
@@ -538,59 +649,74 @@ def model_deck(title, model_file, subckt, environment, loads, edge, stop, data_f
     ]
     for index, load in enumerate(loads):
         lines += [f"Xmodel{index} pad{index} iovdd iovss {subckt} rise={rise} delay={CROSSING:g}",
-                  f"Cload{index} pad{index} 0 {load:g}p"]
+                  f"Cload{index} pad{index} 0 {external_load(load, pin_load):g}p"]
     lines.append("")
     with open(model_file) as handle:
         vertices = len(loads) * playback.pwl_vertices(handle.read()) + playback.pwl_vertices("\n".join(lines))
 
     # ngspice may stop at every PWL vertex of every copy, so each one adds a point to the budget,
     # and a run longer than playback's adds its points at the largest step
-    limit = vertices + math.ceil(stop / TIME_MAX) + ROUNDS * CHUNK
+    limit = vertices + run_budget(stop)
     vectors = [f"v(pad{index})" for index in range(len(loads))]
     lines += ["* the transient operating point of ngspice 45 has no count limit, so it is switched off",
-              playback.bounded_transient(stop, TIME_STEP, TIME_MAX, limit, data_file, " ".join(vectors),
-                                         CHUNK, OPTRAN_OFF), ".end"]
+              bounded_transient(stop, TIME_STEP, TIME_MAX, limit, data_file, " ".join(vectors), CHUNK,
+                                OPTRAN_OFF), ".end"]
     return "\n".join(lines) + "\n", vectors, limit
 
 
-def play_model(stem, model_file, subckt, environment, loads, edge, stop, title):
+def run_budget(stop):
+    # Points at the largest step to the stop, and playback's rounds for the edge itself
+    return math.ceil(stop / TIME_MAX) + ROUNDS * CHUNK
+
+
+def external_load(load, pin_load):
+    if load - pin_load <= 0.0:
+        raise BenchError(f"the load of {load:g} pF does not exceed the pad pin's own {pin_load:g} pF")
+    return load - pin_load
+
+
+def play_model(stem, model_file, subckt, environment, loads, edge, stop, title, kit=None, pin_load=0.0):
+    kit = kit or pad_kit("sg13g2_io")
     deck, vectors, limit = model_deck(title, model_file, subckt, environment, loads, edge, stop,
-                                      stem + ".txt")
-    run_deck(environment["SIGNOFF_DIR"], stem, deck, [stem + ".txt"])
+                                      stem + ".txt", pin_load)
+    run_deck(environment["SIGNOFF_DIR"], stem, deck, [stem + ".txt"], kit.spiceinit)
     waveforms = read_waveforms(os.path.join(environment["SIGNOFF_DIR"], stem + ".txt"), vectors, stop)
     return {load: waveforms[vector] for load, vector in zip(loads, vectors)}, limit
 
 
-def transistor_deck(pad, subckt, environment, diodes, load, edge, stop, data_file):
+def transistor_deck(pad, subckt, environment, diodes, load, edge, stop, data_file, kit=None,
+                    pin_load=0.0):
+    kit = kit or pad_kit("sg13g2_io")
     vdd = float(environment["SIGNOFF_VDD"])
-    nets = {"vss": "vss", "vdd": "vdd", "iovss": "iovss", "iovdd": "iovdd",
-            "c2p": "c2p", "c2p_en": "vdd", "p2c": "p2c", "pad": "pad"}
+    roles = {"c2p": "c2p", "p2c": "p2c", "pad": "pad"}
+    nets = kit.nets(pad, subckt["ports"], "pad", roles, enabled=True)
     lines = [
-        *transistor_preamble(f"kit bench: {pad} {environment['SIGNOFF_CORNER']}, transistor pad, "
-                             f"{EDGES[edge]} edge into {load:g} pF", environment, diodes),
-        "* stimulus, with c2p_en at VDD and p2c on its own net",
+        *kit.preamble(f"kit bench: {pad} {environment['SIGNOFF_CORNER']}, transistor pad, "
+                      f"{EDGES[edge]} edge into {load:g} pF", environment, diodes),
+        kit_views(kit).stimulus,
         playback.stimulus_line(edge, vdd),
         "",
         "* pad and load",
-        instance_line("pad", pad, subckt["ports"], nets),
-        f"Cload pad 0 {load:g}p",
+        instance_line("pad", kit.cell(pad), subckt["ports"], nets),
+        f"Cload pad 0 {external_load(load, pin_load):g}p",
         "",
         "* the transient operating point of ngspice 45 has no count limit, so it is switched off",
-        playback.bounded_transient(stop, TIME_STEP, TIME_MAX, math.ceil(stop / TIME_MAX) + ROUNDS * CHUNK,
-                                   data_file, "v(pad)", CHUNK, OPTRAN_OFF),
+        bounded_transient(stop, TIME_STEP, TIME_MAX, run_budget(stop), data_file, "v(pad)",
+                          CHUNK, OPTRAN_OFF),
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def play_transistor(pad, subckt, environment, diodes, load, edge, stop):
+def play_transistor(pad, subckt, environment, diodes, load, edge, stop, kit=None, pin_load=0.0):
+    kit = kit or pad_kit("sg13g2_io")
     stem = f"kit_{environment['SIGNOFF_CORNER']}_{pad}_transistor_{load:g}pF_{edge}"
-    deck = transistor_deck(pad, subckt, environment, diodes, load, edge, stop, stem + ".txt")
-    run_deck(environment["SIGNOFF_DIR"], stem, deck, [stem + ".txt"])
+    deck = transistor_deck(pad, subckt, environment, diodes, load, edge, stop, stem + ".txt", kit, pin_load)
+    run_deck(environment["SIGNOFF_DIR"], stem, deck, [stem + ".txt"], kit.spiceinit)
     return read_waveforms(os.path.join(environment["SIGNOFF_DIR"], stem + ".txt"), ["v(pad)"], stop)["v(pad)"]
 
 
-def measure_model(name, model_file, subckt, environment, header, points, stops):
+def measure_model(name, model_file, subckt, environment, header, points, stops, kit=None, pin_load=0.0):
     """Delay and transition of the behavioural model into every load, both edges."""
     column = environment["SIGNOFF_CORNER"]
     vddio = float(environment["SIGNOFF_VDDIO"])
@@ -601,7 +727,8 @@ def measure_model(name, model_file, subckt, environment, header, points, stops):
         stem = f"kit_{column}_{name}_model_{edge}"
         title = (f"kit bench: {name} {column}, {RUNS['model']}, {EDGES[edge]} edge into "
                  f"{', '.join(f'{load:g}' for load in loads)} pF")
-        waveforms, limit = play_model(stem, model_file, subckt, environment, loads, edge, stop, title)
+        waveforms, limit = play_model(stem, model_file, subckt, environment, loads, edge, stop, title, kit,
+                                      pin_load)
         print(f"{name} {column}: {RUNS['model']}, {EDGES[edge]} edge, {len(loads)} copies to "
               f"{stop * 1e9:.1f} ns, {len(waveforms[loads[0]][0])} points (limit {limit})", flush=True)
         for load in loads:
@@ -610,25 +737,33 @@ def measure_model(name, model_file, subckt, environment, header, points, stops):
     return measured
 
 
-def measure_transistor(pad, subckt, environment, diodes, header, stops):
+def measure_transistor(pad, subckt, environment, diodes, header, stops, kit=None, pin_load=0.0, workers=1):
     column = environment["SIGNOFF_CORNER"]
     vddio = float(environment["SIGNOFF_VDDIO"])
     measured = {}
-    for (edge, load), stop in sorted(stops.items()):
-        waveform = play_transistor(pad, subckt, environment, diodes, load, edge, stop)
+    runs = sorted(stops.items())
+
+    # Run the transistor pad into every load side by side, one ngspice thread a run
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        waveforms = list(pool.map(lambda item: play_transistor(pad, subckt, environment, diodes, item[0][1],
+                                                               item[0][0], item[1], kit, pin_load), runs))
+    for ((edge, load), stop), waveform in zip(runs, waveforms):
         where = f"{pad} {column}, {RUNS['transistor']}, {EDGES[edge]} edge into {load:g} pF"
         measured[(edge, load)] = measure_edge(waveform, edge, header, vddio, where)
         print(f"{where}: {len(waveform[0])} points to {stop * 1e9:.1f} ns", flush=True)
     return measured
 
 
-def model_errors(view_path, cell, model_file, subckt, environment):
+def model_errors(view_path, cell, model_file, subckt, environment, kit=None):
     """Errors of a behavioural model against a Liberty view, as the bench judges it."""
+    kit = kit or pad_kit("sg13g2_io")
+    views = kit_views(kit)
     library = read_liberty(view_path)
-    header = view_header(library)
+    header = view_header(library, views.supplies)
     check_corner(header, environment, library.name)
-    points = kit_points(arc_tables(library, cell), header)
-    measured = measure_model(cell, model_file, subckt, environment, header, points, run_stops(points))
+    points = kit_points(arc_tables(library, views.cell(cell), **views.arc(cell)), header)
+    measured = measure_model(cell, model_file, subckt, environment, header, points, run_stops(points), kit,
+                             views.pin_load(library, cell))
     return table_errors(points, measured), measured, points
 
 
@@ -666,31 +801,43 @@ def report_pad(pad, column, points, measured, errors, transition):
 # Run the bench
 
 def view_path(column, liberty=None):
-    if liberty:
-        return liberty
-    return kit_file(os.path.join(LIBERTY_FOLDER, LIBERTY_VIEWS[column]))
+    return KIT_VIEWS["sg13g2_io"].path(column, liberty)
 
 
-def run(ibis_path, pads, environment, project_root, sovita_command, liberty=None):
+def run(ibis_path, pads, environment, project_root, sovita_command, liberty=None, kit=None, workers=1):
+    kit = kit or pad_kit("sg13g2_io")
+    views = kit_views(kit)
     column = environment["SIGNOFF_CORNER"]
     ibis = load_ibis(ibis_path)
     refuse_build_files(environment["SIGNOFF_NETLIST"], project_root)
 
+    # Refuse a pad that the kit does not know, at every corner
+    for pad in pads:
+        kit.cell(pad)
+        views.cell(pad)
+
+    path = views.path(column, liberty)
+    if path is None:
+        print(f"kit {column}: {views.absent[column]}", flush=True)
+        return
+
     # Read the view and every present pad's tables before the first run
-    library = read_liberty(view_path(column, liberty))
-    header = view_header(library)
+    library = read_liberty(path)
+    header = view_header(library, views.supplies)
     check_corner(header, environment, library.name)
     present = {}
     for pad in pads:
         if find_model(ibis, pad) is not None:
-            present[pad] = kit_points(arc_tables(library, pad), header)
+            present[pad] = kit_points(arc_tables(library, views.cell(pad), **views.arc(pad)), header)
     print(f"kit {column}: {library.name}, thresholds "
           + ", ".join(f"{name} {header[name]:g}" for name in THRESHOLDS + (DERATE,)), flush=True)
 
     os.makedirs(environment["SIGNOFF_DIR"], exist_ok=True)
-    diodes = os.path.join(environment["SIGNOFF_DIR"], "kit_diodes.lib")
-    changed = write_diode_copy(kit_file(KIT_DIODES), diodes)
-    print(f"kit {column}: kit diodes copied to {diodes} with tt=0 on {', '.join(changed)}")
+    diodes = None
+    if kit.diodes:
+        diodes = os.path.join(environment["SIGNOFF_DIR"], "kit_diodes.lib")
+        changed = write_diode_copy(kit_file(KIT_DIODES), diodes)
+        print(f"kit {column}: kit diodes copied to {diodes} with tt=0 on {', '.join(changed)}")
 
     transition = {edge: stimulus_transition(header, edge) for edge in EDGES}
     for pad in pads:
@@ -704,11 +851,17 @@ def run(ibis_path, pads, environment, project_root, sovita_command, liberty=None
         print("present = 1", flush=True)
         points = present[pad]
         stops = run_stops(points)
-        subckt = kit_subckt(environment["SIGNOFF_NETLIST"], pad)
+        subckt = kit_subckt(environment["SIGNOFF_NETLIST"], kit.cell(pad))
         model_file, name = playback.write_sovita_model(sovita_command, ibis_path, pad, environment,
                                                        project_root)
-        measured = {"model": measure_model(pad, model_file, name, environment, header, points, stops),
-                    "transistor": measure_transistor(pad, subckt, environment, diodes, header, stops)}
+        pin_load = views.pin_load(library, pad)
+        if pin_load:
+            print(f"{pad} {column}: each load of the view less the {views.pin} pin's own {pin_load:g} pF "
+                  f"is placed on the pad", flush=True)
+        measured = {"model": measure_model(pad, model_file, name, environment, header, points, stops, kit,
+                                           pin_load),
+                    "transistor": measure_transistor(pad, subckt, environment, diodes, header, stops, kit,
+                                                     pin_load, workers)}
         errors = {run: table_errors(points, measured[run]) for run in RUNS}
         report_pad(pad, column, points, measured, errors, transition)
 
@@ -720,15 +873,22 @@ def main(argv=None):
     parser.add_argument("--pads", required=True, help="expected pads, separated by spaces or commas")
     parser.add_argument("--sovita", default=SOVITA_COMMAND, help="command that runs sovita")
     parser.add_argument("--liberty", help="Liberty view to judge against instead of the kit's view of the corner")
+    parser.add_argument("--kit", default="sg13g2_io", help="kit of the pads (default sg13g2_io)")
+    parser.add_argument("--workers", type=int, default=1, help="transistor runs side by side (default 1)")
     arguments = parser.parse_args(argv)
 
     pads = split_pads(arguments.pads)
     started = time.monotonic()
     try:
+        kit = pad_kit(arguments.kit)
+        kit_views(kit)
         if not pads:
             raise BenchError("--pads names no pad")
+        if arguments.workers < 1:
+            raise BenchError(f"--workers is {arguments.workers}, not 1 or more")
         environment = read_environment()
-        run(arguments.ibis, pads, environment, os.getcwd(), arguments.sovita, arguments.liberty)
+        run(arguments.ibis, pads, environment, os.getcwd(), arguments.sovita, arguments.liberty, kit,
+            arguments.workers)
     except (BenchError, OSError) as error:
         sys.stdout.flush()
         print(f"kit: {error}", file=sys.stderr)

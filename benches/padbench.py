@@ -214,18 +214,19 @@ def spice_errors(log):
     return [line.strip() for line in log.splitlines() if SPICE_ERROR.search(line)]
 
 
-def prepare_folder(folder):
+def prepare_folder(folder, spiceinit=KIT_SPICEINIT):
     os.makedirs(folder, exist_ok=True)
 
-    # Copy kit .spiceinit when signoff gives none, because ngspice loads the OSDI models from it
+    # Copy the kit's start-up file when signoff gives none, because ngspice loads the OSDI
+    # models or the compatibility mode from it
     if not os.environ.get("SPICE_USERINIT_DIR"):
-        spiceinit = os.path.join(folder, ".spiceinit")
-        if not os.path.exists(spiceinit):
-            shutil.copyfile(kit_file(KIT_SPICEINIT), spiceinit)
+        target = os.path.join(folder, ".spiceinit")
+        if not os.path.exists(target):
+            shutil.copyfile(kit_file(spiceinit), target)
 
 
-def run_deck(folder, stem, text, outputs):
-    prepare_folder(folder)
+def run_deck(folder, stem, text, outputs, spiceinit=KIT_SPICEINIT):
+    prepare_folder(folder, spiceinit)
     deck = os.path.join(folder, stem + ".cir")
 
     # Remove stale data so a failed run cannot be read as a good one

@@ -10,6 +10,7 @@ import shlex
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import ecdtools.ibis
 import numpy
@@ -18,8 +19,8 @@ from pybis2spice import data_model, subcircuit
 from padbench import (NUMBER, OPTRAN_OFF, BenchError, cpu_seconds, figure_text, find_model,
                       ibis_number, instance_line, kit_file, KIT_DIODES, kit_subckt, load_ibis,
                       read_environment, read_waveform, refuse_build_files, run_deck,
-                      bounded_transient, report_cpu, split_pads, transistor_preamble,
-                      write_diode_copy)
+                      bounded_transient, report_cpu, split_pads, write_diode_copy)
+from padkits import pad_kit
 
 LOADS = {
     "gnd50": ("50 ohm to ground", "Rload pad 0 50"),
@@ -48,12 +49,15 @@ SOVITA_COMMAND = "tclsh bin/sovita"
 EDGE_START = 1e-9
 EDGE_TIME = 100e-12
 CROSSING = EDGE_START + EDGE_TIME / 2
-STOP = 11e-9
 TIME_STEP = 5e-12
 TIME_MAX = 20e-12
 CHUNK = 500
-ROUNDS = 6
 SMALLEST_SWING = 1e-3
+
+# Stop and budget of the default kit, which the kit bench takes over
+DEFAULT_KIT = "sg13g2_io"
+STOP = pad_kit(DEFAULT_KIT).stop
+ROUNDS = pad_kit(DEFAULT_KIT).rounds
 
 
 # Compare two waveforms
@@ -188,36 +192,40 @@ def package_lines(pin, die, node):
     return lines
 
 
-def transistor_deck(pad, subckt, environment, diodes, load, edge, data_file, stop=STOP,
-                    bench="playback", pin=None):
+def transistor_deck(pad, subckt, environment, diodes, load, edge, data_file, stop=None,
+                    bench="playback", pin=None, kit=None):
+    kit = kit or pad_kit(DEFAULT_KIT)
+    stop = kit.stop if stop is None else stop
+    cell = kit.cell(pad)
     vdd = float(environment["SIGNOFF_VDD"])
     node = "pad" if pin is None else "pin"
-    nets = {"vss": "vss", "vdd": "vdd", "iovss": "iovss", "iovdd": "iovdd",
-            "c2p": "c2p", "c2p_en": "vdd", "p2c": "p2c", "pad": "pad" if pin is None else "die"}
+    roles = {"c2p": "c2p", "p2c": "p2c", "pad": "pad" if pin is None else "die"}
+    nets = kit.nets(pad, subckt["ports"], "pad", roles, enabled=True)
     where = "transistor pad" if pin is None else f"transistor pad behind pin {pin['name']}"
     package = [] if pin is None else [
         f"* package of pin {pin['name']} ({pin['signal']})", *package_lines(pin, "die", node), ""]
     lines = [
-        *transistor_preamble(f"{bench} bench: {pad} {environment['SIGNOFF_CORNER']}, {where}, "
-                             f"{EDGES[edge]} edge into {LOADS[load][0]}", environment, diodes),
+        *kit.preamble(f"{bench} bench: {pad} {environment['SIGNOFF_CORNER']}, {where}, "
+                      f"{EDGES[edge]} edge into {LOADS[load][0]}", environment, diodes),
         "* stimulus",
         stimulus_line(edge, vdd),
         "",
         "* pad and load",
-        instance_line("pad", pad, subckt["ports"], nets),
+        instance_line("pad", cell, subckt["ports"], nets),
         load_line(load, node),
         "",
         *package,
         "* ngspice 45 falls back to a transient operating point (optran) when gmin and",
         "* source stepping fail. That transient has no count limit, so it is switched off.",
-        bounded_transient(stop, TIME_STEP, TIME_MAX, ROUNDS * CHUNK, data_file, f"v({node})", CHUNK,
-                          OPTRAN_OFF),
+        bounded_transient(stop, TIME_STEP, TIME_MAX, kit.rounds * CHUNK, data_file, f"v({node})",
+                          CHUNK, OPTRAN_OFF),
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def behaviour_deck(title, model_file, instance, environment, load, data_file, node="pad"):
+def behaviour_deck(title, model_file, instance, environment, load, data_file, node="pad", kit=None):
+    kit = kit or pad_kit(DEFAULT_KIT)
     lines = [
         title,
         f".include \"{model_file}\"",
@@ -235,36 +243,37 @@ def behaviour_deck(title, model_file, instance, environment, load, data_file, no
         vertices = pwl_vertices(handle.read()) + pwl_vertices("\n".join(lines))
 
     # ngspice stops at every PWL vertex, so each vertex adds a point to the budget
-    limit = vertices + ROUNDS * CHUNK
+    limit = vertices + kit.rounds * CHUNK
     lines += ["* the transient operating point of ngspice 45 has no count limit, so it is switched off",
-              bounded_transient(STOP, TIME_STEP, TIME_MAX, limit, data_file, f"v({node})", CHUNK,
+              bounded_transient(kit.stop, TIME_STEP, TIME_MAX, limit, data_file, f"v({node})", CHUNK,
                                 OPTRAN_OFF), ".end"]
     return "\n".join(lines) + "\n", vertices, limit
 
 
 # Run the decks
 
-def run_waveform(folder, stem, deck, node="pad"):
-    run_deck(folder, stem, deck, [stem + ".txt"])
-    return read_waveform(os.path.join(folder, stem + ".txt"), f"v({node})", STOP)
+def run_waveform(folder, stem, deck, node="pad", kit=None):
+    kit = kit or pad_kit(DEFAULT_KIT)
+    run_deck(folder, stem, deck, [stem + ".txt"], kit.spiceinit)
+    return read_waveform(os.path.join(folder, stem + ".txt"), f"v({node})", kit.stop)
 
 
-def run_transistor(pad, subckt, environment, diodes, load, edge, pin=None):
+def run_transistor(pad, subckt, environment, diodes, load, edge, pin=None, kit=None):
     where = pad if pin is None else f"pin{pin['name']}"
     stem = f"playback_{environment['SIGNOFF_CORNER']}_{where}_transistor_{load}_{edge}"
-    deck = transistor_deck(pad, subckt, environment, diodes, load, edge, stem + ".txt", pin=pin)
-    return run_waveform(environment["SIGNOFF_DIR"], stem, deck, "pad" if pin is None else "pin")
+    deck = transistor_deck(pad, subckt, environment, diodes, load, edge, stem + ".txt", pin=pin, kit=kit)
+    return run_waveform(environment["SIGNOFF_DIR"], stem, deck, "pad" if pin is None else "pin", kit)
 
 
-def run_behaviour(kind, pad, model_file, instance, environment, load, edge, pin=None):
+def run_behaviour(kind, pad, model_file, instance, environment, load, edge, pin=None, kit=None):
     column = environment["SIGNOFF_CORNER"]
     where, node, label = (pad, "pad", pad) if pin is None else \
         (f"pin{pin['name']}", "pin", f"pin {pin['name']} ({pad})")
     stem = f"playback_{column}_{where}_{kind}_{load}_{edge}"
     title = f"playback bench: {label} {column}, {MODELS[kind]}, {EDGES[edge]} edge into {LOADS[load][0]}"
     deck, vertices, limit = behaviour_deck(title, model_file, instance, environment, load, stem + ".txt",
-                                           node)
-    waveform = run_waveform(environment["SIGNOFF_DIR"], stem, deck, node)
+                                           node, kit)
+    waveform = run_waveform(environment["SIGNOFF_DIR"], stem, deck, node, kit)
     return waveform, vertices, limit
 
 
@@ -548,20 +557,33 @@ def instances(sovita, pybis, node="pad"):
 def play(pad, models, context, pin=None):
     environment = context["environment"]
     column = environment["SIGNOFF_CORNER"]
-    subckt = kit_subckt(environment["SIGNOFF_NETLIST"], pad)
+
+    # Pass the kit on only when the context holds one, so the runs of a context without it
+    # keep their sg13g2_io default
+    chosen = {"kit": context["kit"].for_pad(pad)} if "kit" in context else {}
+    kit = context.get("kit") or pad_kit(DEFAULT_KIT)
+    subckt = kit_subckt(environment["SIGNOFF_NETLIST"], kit.cell(pad))
     label, prefix, key = (pad, "", pad) if pin is None else (f"pin {pin['name']}", "pin_", pin["name"])
     reference_name = "transistor pad" if pin is None else "transistor pad behind the pin's package"
 
     # Reuse the die's own run for a pin of zero R_pin, L_pin and C_pin, the same circuit
     bare = pin is None or not any(pin[name] for name in ("R_pin", "L_pin", "C_pin"))
 
+    # Run the transistor pad into every load side by side, one ngspice thread a run
+    wanted = [(edge, load) for edge in EDGES for load in LOADS
+              if not (bare and (pad, load, edge) in context["references"])]
+    with ThreadPoolExecutor(max(1, context.get("workers", 1))) as pool:
+        runs = dict(zip(wanted, pool.map(
+            lambda item: run_transistor(pad, subckt, environment, context["diodes"], item[1], item[0], pin,
+                                        **chosen), wanted)))
+
     figures = {kind: {} for kind in MODELS}
     for edge in EDGES:
         for load in LOADS:
-            if bare and (pad, load, edge) in context["references"]:
-                reference = context["references"][(pad, load, edge)]
+            if (edge, load) in runs:
+                reference = runs[(edge, load)]
             else:
-                reference = run_transistor(pad, subckt, environment, context["diodes"], load, edge, pin)
+                reference = context["references"][(pad, load, edge)]
             if pin is None:
                 context["references"][(pad, load, edge)] = reference
             print(f"{label} {column}: {reference_name}, {EDGES[edge]} edge into {LOADS[load][0]}, "
@@ -570,7 +592,7 @@ def play(pad, models, context, pin=None):
             for kind in MODELS:
                 model_file, instance = models[(kind, edge)]
                 waveform, vertices, limit = run_behaviour(kind, pad, model_file, instance,
-                                                          environment, load, edge, pin)
+                                                          environment, load, edge, pin, **chosen)
                 figure = difference_pct(waveform, reference)
                 figures[kind][(load, edge)] = figure
                 print(f"{label} {column}: {MODELS[kind]}, {EDGES[edge]} edge into {LOADS[load][0]}, "
@@ -642,26 +664,37 @@ def package_pins(ibis, pads, column):
 
 # Run the bench
 
-def bench_context(ibis_path, environment, project_root, sovita_command):
+def bench_context(ibis_path, environment, project_root, sovita_command, kit=None):
+    kit = kit or pad_kit(DEFAULT_KIT)
     column = environment["SIGNOFF_CORNER"]
     os.makedirs(environment["SIGNOFF_DIR"], exist_ok=True)
-    diodes = os.path.join(environment["SIGNOFF_DIR"], "playback_diodes.lib")
-    changed = write_diode_copy(kit_file(KIT_DIODES), diodes)
-    print(f"playback {column}: kit diodes copied to {diodes} with tt=0 on {', '.join(changed)}")
+
+    # Copy the diodes of a kit that needs it
+    diodes = None
+    if kit.diodes:
+        diodes = os.path.join(environment["SIGNOFF_DIR"], "playback_diodes.lib")
+        changed = write_diode_copy(kit_file(KIT_DIODES), diodes)
+        print(f"playback {column}: kit diodes copied to {diodes} with tt=0 on {', '.join(changed)}")
     return {"environment": environment, "ibis_path": ibis_path, "root": project_root,
-            "sovita": sovita_command, "diodes": diodes, "pybis_ibis": None, "exports": {},
+            "sovita": sovita_command, "kit": kit, "diodes": diodes, "pybis_ibis": None, "exports": {},
             "references": {}}
 
 
-def run(ibis_path, pads, environment, project_root, sovita_command):
+def run(ibis_path, pads, environment, project_root, sovita_command, kit=None, workers=1):
+    kit = kit or pad_kit(DEFAULT_KIT)
     column = environment["SIGNOFF_CORNER"]
+
+    # Refuse a pad that the kit does not know before reading anything
+    for pad in pads:
+        kit.cell(pad)
     ibis = load_ibis(ibis_path)
     refuse_build_files(environment["SIGNOFF_NETLIST"], project_root)
 
     # Read the pins before the first run, so a garbled value stops the bench early
     pins = package_pins(ibis, pads, column)
 
-    context = bench_context(ibis_path, environment, project_root, sovita_command)
+    context = bench_context(ibis_path, environment, project_root, sovita_command, kit)
+    context["workers"] = workers
     for pad in pads:
         if find_model(ibis, pad) is None:
             print(f"{pad} {column}: no [Model] of that name in {ibis_path}")
@@ -695,15 +728,20 @@ def main(argv=None):
     parser.add_argument("--ibis", required=True, help="IBIS file to judge")
     parser.add_argument("--pads", required=True, help="expected pads, separated by spaces or commas")
     parser.add_argument("--sovita", default=SOVITA_COMMAND, help="command that runs sovita")
+    parser.add_argument("--kit", default=DEFAULT_KIT, help="pad kit of the netlist (default sg13g2_io)")
+    parser.add_argument("--workers", type=int, default=1, help="transistor runs side by side (default 1)")
     arguments = parser.parse_args(argv)
 
     pads = split_pads(arguments.pads)
     started = time.monotonic()
     try:
+        kit = pad_kit(arguments.kit)
         if not pads:
             raise BenchError("--pads names no pad")
+        if arguments.workers < 1:
+            raise BenchError(f"--workers is {arguments.workers}, not 1 or more")
         environment = read_environment()
-        run(arguments.ibis, pads, environment, os.getcwd(), arguments.sovita)
+        run(arguments.ibis, pads, environment, os.getcwd(), arguments.sovita, kit, arguments.workers)
     except (BenchError, OSError) as error:
         sys.stdout.flush()
         print(f"playback: {error}", file=sys.stderr)

@@ -8,6 +8,7 @@ import sys
 from padbench import (COLUMNS, OPTRAN_OFF, BenchError, figure_text, find_model, ibis_number,
                       instance_line, kit_subckt, load_ibis, read_columns, read_environment,
                       refuse_build_files, run_deck, split_pads)
+from padkits import KITS, Sg13g2, pad_kit
 
 STATES = ("LOW", "HIGH", "Z")
 TABLES = ("[Pulldown]", "[Pullup]", "[GND Clamp]", "[POWER Clamp]")
@@ -26,6 +27,7 @@ RELATIVE_TOLERANCE = 0.05
 ABSOLUTE_TOLERANCE = 0.5e-3
 
 PREDRIVER = "sg13g2_GateLevelUpInv"
+DEFAULT_KIT = "sg13g2_io"
 
 EDGE_STATES = {
     "[Rising Waveform]": ("rising_waveforms", "LOW", "HIGH"),
@@ -297,44 +299,65 @@ def driver_off_subckt(subckt, name):
 
 # Write and run the sweep deck
 
-def sweep_deck(pad, subckt, environment, data_file, bench="tables"):
+def supply_levels(kit, environment):
+    # sg13g2's header sets the params vdd and vddio, and the other kits load no header
+    if isinstance(kit, Sg13g2):
+        return "{vdd}", "{vddio}"
+    return f"{float(environment['SIGNOFF_VDD']):g}", f"{float(environment['SIGNOFF_VDDIO']):g}"
+
+
+def sweep_deck(pad, subckt, environment, data_file, bench="tables", kit=None):
+    kit = kit or KITS[DEFAULT_KIT]
+    cell = kit.cell(pad)
     ports = subckt["ports"]
-    enabled = "c2p_en" in ports
-    nets = {
-        "LOW": {"c2p": "zero", "c2p_en": "one", "p2c": "p2c_low", "pad": "pad_low"},
-        "HIGH": {"c2p": "one", "c2p_en": "one", "p2c": "p2c_high", "pad": "pad_high"},
-        "Z": {"c2p": "zero", "c2p_en": "zero", "p2c": "p2c_z", "pad": "pad_z"},
+    enabled = kit.enable is not None and kit.enable in ports
+    sg13g2 = isinstance(kit, Sg13g2)
+    if not enabled and not sg13g2:
+        raise BenchError(f"{cell} has no enable port {kit.enable}, and only sg13g2 pads "
+                         f"get a driver-off copy")
+
+    # Drive c2p per state, and assert the enable in LOW and HIGH only
+    levels = {"high": "one", "low": "zero"}
+    roles = {
+        "LOW": {"c2p": "zero", "p2c": "p2c_low", "pad": "pad_low", **levels},
+        "HIGH": {"c2p": "one", "p2c": "p2c_high", "pad": "pad_high", **levels},
+        "Z": {"c2p": "zero", "p2c": "p2c_z", "pad": "pad_z", **levels},
     }
-    for state in STATES:
-        nets[state].update({"vss": "vss", "vdd": "vdd", "iovss": "iovss", "iovdd": "iovdd"})
+    nets = {state: kit.nets(pad, ports, state.lower(), roles[state], state != "Z")
+            for state in STATES}
 
     lines = [
         f"{bench} bench DC sweeps of {pad} at {environment['SIGNOFF_CORNER']}",
-        f".include \"{environment['SIGNOFF_HEADER']}\"",
+        *kit.model_lines(environment),
         f".include \"{environment['SIGNOFF_NETLIST']}\"",
         "",
     ]
 
     # Build a driver-off copy for pads without an enable
-    z_cell = pad
+    z_cell = cell
     if not enabled:
         z_cell = f"{bench}_off_{pad}"
         lines.append("* pad with its predriver left out, ngate held at iovss, pgate at iovdd")
         lines += driver_off_subckt(subckt, z_cell)
         lines.append("")
 
+    if sg13g2:
+        lines += [
+            "* tie the substrate net to ground, because the kit's pad netlists leave sub!",
+            "* local to each rppd resistor, where it floats and the sweep fails to converge",
+            ".global sub!",
+            "Vsub sub! 0 0",
+            "",
+        ]
+
+    vdd, vddio = supply_levels(kit, environment)
     lines += [
-        "* tie the substrate net to ground, because the kit's pad netlists leave sub!",
-        "* local to each rppd resistor, where it floats and the sweep fails to converge",
-        ".global sub!",
-        "Vsub sub! 0 0",
-        "",
         "* supplies and levels",
         "Vvss vss 0 0",
-        "Vvdd vdd 0 {vdd}",
+        f"Vvdd vdd 0 {vdd}",
         "Viovss iovss 0 0",
-        "Viovdd iovdd 0 {vddio}",
-        "Vone one 0 {vdd}",
+        f"Viovdd iovdd 0 {vddio}",
+        f"Vone one 0 {vdd}",
         "Vzero zero 0 0",
         "",
         "* pad voltage and current meters, current into each pad",
@@ -344,8 +367,8 @@ def sweep_deck(pad, subckt, environment, data_file, bench="tables"):
         "Vz sweep pad_z 0",
         "",
         "* pads",
-        instance_line("low", pad, ports, nets["LOW"]),
-        instance_line("high", pad, ports, nets["HIGH"]),
+        instance_line("low", cell, ports, nets["LOW"]),
+        instance_line("high", cell, ports, nets["HIGH"]),
         instance_line("z", z_cell, ports, nets["Z"]),
         "",
         ".control",
@@ -353,6 +376,7 @@ def sweep_deck(pad, subckt, environment, data_file, bench="tables"):
         *OPTRAN_OFF,
         "set wr_singlescale",
         "set wr_vecnames",
+        *kit.sweep_setup(),
         f"dc Vsweep {SWEEP_START_MV / 1000:.2f} {SWEEP_STOP_MV / 1000:.2f} {SWEEP_STEP_MV / 1000:.2f}",
         f"wrdata {data_file} i(Vlow) i(Vhigh) i(Vz)",
         ".endc",
@@ -376,10 +400,11 @@ def read_sweep(path):
     return sweep
 
 
-def run_sweep(pad, subckt, environment, bench="tables"):
+def run_sweep(pad, subckt, environment, bench="tables", kit=None):
+    kit = kit or KITS[DEFAULT_KIT]
     stem = f"{bench}_{environment['SIGNOFF_CORNER']}_{pad}"
-    deck = sweep_deck(pad, subckt, environment, stem + ".txt", bench)
-    run_deck(environment["SIGNOFF_DIR"], stem, deck, [stem + ".txt"])
+    deck = sweep_deck(pad, subckt, environment, stem + ".txt", bench, kit)
+    run_deck(environment["SIGNOFF_DIR"], stem, deck, [stem + ".txt"], spiceinit=kit.spiceinit)
     return read_sweep(os.path.join(environment["SIGNOFF_DIR"], stem + ".txt"))
 
 
@@ -406,8 +431,13 @@ def report_end(pad, column, worst):
     print(f"endpoint_{pad} = {figure_text(worst['pct'])}", flush=True)
 
 
-def run(ibis_path, pads, environment, project_root):
+def run(ibis_path, pads, environment, project_root, kit=None):
+    kit = kit or KITS[DEFAULT_KIT]
     column = environment["SIGNOFF_CORNER"]
+
+    # Refuse a pad that the kit does not know before reading anything
+    cells = {pad: kit.cell(pad) for pad in pads}
+
     ibis = load_ibis(ibis_path)
     refuse_build_files(environment["SIGNOFF_NETLIST"], project_root)
 
@@ -439,8 +469,8 @@ def run(ibis_path, pads, environment, project_root):
               f"{environment['SIGNOFF_TEMP']} C, VDD {environment['SIGNOFF_VDD']} V", flush=True)
         print("present = 1")
         report_end(pad, column, ends[pad])
-        subckt = kit_subckt(environment["SIGNOFF_NETLIST"], pad)
-        sweep = run_sweep(pad, subckt, environment)
+        subckt = kit_subckt(environment["SIGNOFF_NETLIST"], cells[pad])
+        sweep = run_sweep(pad, subckt, environment, kit=kit)
         worst, by_state = compare(tables, sweep, low, high)
         report_pad(pad, column, worst, by_state)
         sys.stdout.flush()
@@ -450,14 +480,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Compare the written I-V tables with direct sweeps of the kit pads.")
     parser.add_argument("--ibis", required=True, help="IBIS file to judge")
     parser.add_argument("--pads", required=True, help="expected pads, separated by spaces or commas")
+    parser.add_argument("--kit", default=DEFAULT_KIT, help=f"kit of the pads (default {DEFAULT_KIT})")
     arguments = parser.parse_args(argv)
 
     pads = split_pads(arguments.pads)
     try:
+        kit = pad_kit(arguments.kit)
         if not pads:
             raise BenchError("--pads names no pad")
         environment = read_environment()
-        run(arguments.ibis, pads, environment, os.getcwd())
+        run(arguments.ibis, pads, environment, os.getcwd(), kit)
     except (BenchError, OSError) as error:
         sys.stdout.flush()
         print(f"tables: {error}", file=sys.stderr)

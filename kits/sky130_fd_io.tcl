@@ -75,7 +75,8 @@ input {start 0.4 stop 2.4 step 0.001}
 # controls are held as the wrapped pad's Liberty view holds them for its arcs (ENABLE_H,
 # HLD_H_N, ENABLE_VDDA_H, ENABLE_VSWITCH_H and ENABLE_VDDIO high, ENABLE_INP_H, INP_DIS,
 # HLD_OVR, VTRIP_SEL, IB_MODE_SEL and the analog controls low), with DM = 110 for the
-# strong push-pull mode. Nets that begin with ~ belong to one instance.
+# strong push-pull mode. Nets that begin with ~ belong to one instance. A pad's own
+# transient replaces the kit's window and rounds for its single-edge runs.
 pads {
     sky130_fd_io__top_gpiov2_strong {
         cell sky130_fd_io__top_gpiov2 kind io rated none
@@ -96,6 +97,9 @@ pads {
     }
     sky130_fd_io__top_gpiov2_strong_slow {
         cell sky130_fd_io__top_gpiov2 kind io rated none
+        # At min the falling edge into 50 ohm to VDDIO still moved 36 mV in the last 20 ns
+        # of a 250 ns window, so this model waits 500 ns after each edge
+        transient {window 500e-9 rounds 120}
         ports {
             ~amuxbus_a ~amuxbus_b 0 0 0
             vdd vdd 0

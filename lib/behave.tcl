@@ -203,9 +203,9 @@ proc ::sovita::behave::subckt {models pad column source} {
 }
 
 # Transient count limit of a run of a model, in rounds of the stall check
-proc ::sovita::behave::rounds {vertices} {
+proc ::sovita::behave::rounds {vertices {pad {}}} {
     set chunk $::sovita::plan::stallChunk
-    set budget [expr {$vertices + $::sovita::plan::stallRounds * $chunk}]
+    set budget [expr {$vertices + [::sovita::plan::runRounds $pad] * $chunk}]
     return [expr {($budget + $chunk - 1) / $chunk}]
 }
 
@@ -229,10 +229,10 @@ proc ::sovita::behave::deck {model vertices pad column edge load vddio} {
         load [dict get $loads $load] \
         tstep [format %g $::sovita::plan::timeStep] \
         tmax [format %g $::sovita::plan::timeMax] \
-        tstop [format %g [::sovita::plan::runEnd]] \
+        tstop [format %g [::sovita::plan::runEnd $pad]] \
         optran [::sovita::spice::optran 0] \
         chunk $::sovita::plan::stallChunk \
-        rounds [rounds $vertices]]
+        rounds [rounds $vertices $pad]]
     return [::sovita::spice::fill [::sovita::spice::template playback] $fields]
 }
 

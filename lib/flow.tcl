@@ -67,7 +67,7 @@ proc ::sovita::flow::extractColumn {pad column results grid sweeps} {
         foreach fixture {gnd vddio} {
             set path [file join [dict get $results $pad.$column.$edge.$fixture folder] vt.raw]
             dict set data wave $edge.$fixture [::sovita::extract::waveform $path \
-                [::sovita::plan::stimulusCross] [::sovita::plan::runEnd]]
+                [::sovita::plan::stimulusCross] [::sovita::plan::runEnd $pad]]
         }
     }
     dict set data ramp rise [::sovita::extract::ramp [dict get $data wave rise.gnd]]

@@ -105,6 +105,16 @@ proc ::sovita::kit::check {path kit} {
         if {[llength [lsearch -all -exact $ports pad]] != 1 || [llength [lsearch -all -exact $ports p2c]] > 1} {
             error "$path: pad $pad must have exactly one port on the net pad, and at most one on p2c"
         }
+        if {[dict exists $entry transient]} {
+            foreach key {window rounds} {
+                if {[catch {dict get $entry transient $key} value]} {
+                    error "$path: pad $pad has a transient without $key"
+                }
+                if {![string is double -strict $value] || $value <= 0} {
+                    error "$path: pad $pad transient $key is no positive number ('$value')"
+                }
+            }
+        }
     }
     if {[dict exists $kit sweeps] && [catch {llength [dict get $kit sweeps]}]} {
         error "$path: sweeps is no list of control lines"

@@ -3,7 +3,11 @@
 package require Tcl 8.6
 package require sovita::spice
 
-namespace eval ::sovita::netlist {}
+namespace eval ::sovita::netlist {
+    # Nets that a deck drives, and the nets it only watches
+    variable drivenNets {0 vss vdd iovss iovdd c2p c2p_en}
+    variable watchedNets {p2c pad}
+}
 
 # Body lines of one .subckt, with its port list first
 proc ::sovita::netlist::subckt {text name} {
@@ -33,6 +37,52 @@ proc ::sovita::netlist::subckt {text name} {
 
 proc ::sovita::netlist::ports {text name} {
     return [lindex [subckt $text $name] 0]
+}
+
+# Directions of a subcircuit's ports from its *.PININFO lines, none where the netlist gives none
+proc ::sovita::netlist::directions {text name} {
+    set inside 0
+    set found [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [string equal -nocase [lindex $words 1] $name]
+        } elseif {$inside && $first eq ".ends"} {
+            break
+        } elseif {$inside && $first eq "*.pininfo"} {
+            foreach word [lrange $words 1 end] {
+                if {[regexp {^(.+):([A-Za-z])$} $word -> port direction]} {
+                    dict set found [string tolower $port] [string toupper $direction]
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# Port nets of a description against the netlist: one net a port, each a net that the
+# decks know, and every input held at a level that a deck drives
+proc ::sovita::netlist::checkPorts {text pad} {
+    variable drivenNets
+    variable watchedNets
+    set cell [expr {[::sovita::kit::has pads $pad cell] ? [::sovita::kit::get pads $pad cell] : $pad}]
+    set nets [::sovita::kit::get pads $pad ports]
+    set ports [ports $text $cell]
+    if {[llength $nets] != [llength $ports]} {
+        error "pad $pad: the kit description gives [llength $nets] port nets, but $cell has [llength $ports] ports ([join $ports { }])"
+    }
+    set directions [directions $text $cell]
+    foreach port $ports net $nets {
+        set local [expr {[string index $net 0] eq "~"}]
+        if {!$local && $net ni [concat $drivenNets $watchedNets]} {
+            error "pad $pad: port $port of $cell is on net '$net', which no deck has"
+        }
+        set key [string tolower $port]
+        if {[dict exists $directions $key] && [dict get $directions $key] eq "I" && $net ni $drivenNets} {
+            error "pad $pad: input $port of $cell is on net '$net', so nothing holds it at a level"
+        }
+    }
 }
 
 # Driver-off variant of an output pad
@@ -73,6 +123,9 @@ proc ::sovita::netlist::offVariant {text pad} {
 # Netlist copy with the variants appended
 proc ::sovita::netlist::copy {source target outputPads} {
     set text [::sovita::spice::readText $source]
+    foreach pad [dict keys [::sovita::kit::get pads]] {
+        checkPorts $text $pad
+    }
     set variants {}
     foreach pad $outputPads {
         lappend variants [offVariant $text $pad]

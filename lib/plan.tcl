@@ -379,9 +379,9 @@ proc ::sovita::plan::vtDeck {pad column edge fixture paths attempt} {
     dict set fields fixture [expr {$fixture eq "gnd" ? 0 : "iovdd"}]
     dict set fields tstep [format %g $timeStep]
     dict set fields tmax [format %g $timeMax]
-    dict set fields tstop [format %g [runEnd]]
+    dict set fields tstop [format %g [runEnd $pad]]
     dict set fields chunk $stallChunk
-    dict set fields rounds $stallRounds
+    dict set fields rounds [runRounds $pad]
     return [::sovita::spice::fill [::sovita::spice::template vt] $fields]
 }
 
@@ -437,11 +437,25 @@ proc ::sovita::plan::pairEnd {} {
     return [expr {[lindex [pairTimes] 1] + $edgeTime / 2.0 + $pairTail}]
 }
 
-proc ::sovita::plan::runEnd {} {
+# End of a single-edge run, and its budget in rounds of the stall check. A pad whose
+# description gives a transient of its own has a longer window than the kit's.
+proc ::sovita::plan::runEnd {{pad {}}} {
     variable edgeStart
     variable edgeTime
     variable settleWindow
-    return [expr {$edgeStart + $edgeTime + $settleWindow}]
+    set window $settleWindow
+    if {$pad ne "" && [::sovita::kit::has pads $pad transient]} {
+        set window [::sovita::kit::get pads $pad transient window]
+    }
+    return [expr {$edgeStart + $edgeTime + $window}]
+}
+
+proc ::sovita::plan::runRounds {{pad {}}} {
+    variable stallRounds
+    if {$pad ne "" && [::sovita::kit::has pads $pad transient]} {
+        return [::sovita::kit::get pads $pad transient rounds]
+    }
+    return $stallRounds
 }
 
 # Instant the stimulus crosses VDD/2
@@ -509,7 +523,7 @@ proc ::sovita::plan::job {pad corner run paths} {
         rise.gnd - rise.vddio - fall.gnd - fall.vddio {
             lassign [split $run .] edge fixture
             return [dict create id $id deck [list ::sovita::plan::vtDeck $pad $corner $edge $fixture $paths] \
-                outputs [dict create vt.raw [list ::sovita::pool::reaches [runEnd]]]]
+                outputs [dict create vt.raw [list ::sovita::pool::reaches [runEnd $pad]]]]
         }
     }
     error "unknown run '$run'"

@@ -383,7 +383,7 @@ proc ::sovita::surrogate::cornerData {pad name entry results} {
             set waves [dict merge $waves [::sovita::extract::pairWaves [file join $folder(pair) vt_pair.raw]]]
         } elseif {[string match *.* $run]} {
             dict set waves $run [::sovita::extract::waveform [file join $folder($run) vt.raw] \
-                [::sovita::plan::stimulusCross] [::sovita::plan::runEnd]]
+                [::sovita::plan::stimulusCross] [::sovita::plan::runEnd $pad]]
         }
     }
     dict set data waves $waves

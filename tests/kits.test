@@ -183,6 +183,129 @@ test kit-enable {the enable is active low on sky130_fd_io, whose OE_N drives at 
     list $low [::sovita::ibis::enableLine]
 } -result {{Enable               Active-Low} {Enable               Active-High}}
 
+# Descriptions of sky130_fd_io against its netlist, each refused before the first run
+set skyDescribed [readFile [file join $::home kits sky130_fd_io.tcl]]
+set skyNetlist [::sovita::spice::readText [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_io spice sky130_fd_io.spice]]
+
+proc skyVariant {from to script} {
+    set text [string map [list $from $to] $::skyDescribed]
+    if {$text eq $::skyDescribed} {
+        error "the sky130 variant changes nothing"
+    }
+    set saved [list $::sovita::kit::home $::sovita::kit::loaded]
+    set ::sovita::kit::home [file join $::folder sky]
+    set ::sovita::kit::loaded [dict remove $::sovita::kit::loaded sky130_fd_io]
+    writeFile [file join $::folder sky kits sky130_fd_io.tcl] $text
+    try {
+        ::sovita::kit::use sky130_fd_io
+        uplevel 1 $script
+    } finally {
+        lassign $saved ::sovita::kit::home ::sovita::kit::loaded
+        ::sovita::kit::use sg13g2_io
+    }
+}
+
+test kit-ports-netlist {both kits' descriptions match their netlists port for port} -body {
+    set checked {}
+    foreach kit {sg13g2_io sky130_fd_io} {
+        ::sovita::kit::use $kit
+        try {
+            set text [::sovita::spice::readText [dict get [::sovita::spice::kit] netlist]]
+            foreach pad $::sovita::plan::pads {
+                ::sovita::netlist::checkPorts $text $pad
+                lappend checked $pad
+            }
+        } finally {
+            ::sovita::kit::use sg13g2_io
+        }
+    }
+    llength $checked
+} -result 11
+
+test kit-missing-port {a description one port short of the netlist's gpiov2 is refused} -body {
+    skyVariant "~amuxbus_a ~amuxbus_b 0 0 0" "~amuxbus_a 0 0 0" {
+        ::sovita::netlist::checkPorts $::skyNetlist sky130_fd_io__top_gpiov2_strong
+    }
+} -returnCodes error -match glob -result {pad sky130_fd_io__top_gpiov2_strong: the kit description gives 38 port nets, but sky130_fd_io__top_gpiov2 has 39 ports (AMUXBUS_A *)}
+
+test kit-control-level {a control input on a net of its own, at no level, is refused} -body {
+    skyVariant "~pad_a_noesd_h\n            vdd\n" "~pad_a_noesd_h\n            ~slow\n" {
+        ::sovita::netlist::checkPorts $::skyNetlist sky130_fd_io__top_gpiov2_strong_slow
+    }
+} -returnCodes error -result {pad sky130_fd_io__top_gpiov2_strong_slow: input SLOW of sky130_fd_io__top_gpiov2 is on net '~slow', so nothing holds it at a level}
+
+test kit-control-watched {a control input on the watched net p2c is refused} -body {
+    skyVariant "p2c ~in_h\n            0 c2p_en" "~in ~in_h\n            p2c c2p_en" {
+        ::sovita::netlist::checkPorts $::skyNetlist sky130_fd_io__top_gpiov2_strong
+    }
+} -returnCodes error -result {pad sky130_fd_io__top_gpiov2_strong: input INP_DIS of sky130_fd_io__top_gpiov2 is on net 'p2c', so nothing holds it at a level}
+
+test kit-unknown-net {a port on a net that no deck has is refused} -body {
+    skyVariant "\n            vdd vdd 0\n" "\n            vdd dm1 0\n" {
+        ::sovita::netlist::checkPorts $::skyNetlist sky130_fd_io__top_gpiov2_strong
+    }
+} -returnCodes error -result {pad sky130_fd_io__top_gpiov2_strong: port DM[1] of sky130_fd_io__top_gpiov2 is on net 'dm1', which no deck has}
+
+test kit-refused-before-run {the netlist copy refuses a short description, and no run is started} -body {
+    set build [file join $folder shortbuild]
+    file delete -force $build
+    skyVariant "~amuxbus_a ~amuxbus_b 0 0 0" "~amuxbus_a 0 0 0" {
+        set code [catch {::sovita::flow::netlists $build} message]
+    }
+    list $code [string match "*gives 38 port nets*" $message] [file exists [file join $build cache]] \
+        [file exists [file join $build netlist sky130_fd_io.spice]]
+} -result {1 1 0 0}
+
+test kit-corner-outside {a corner table without the max column is refused before any run} -body {
+    set table [writeFile [file join $folder nomax.toml] [string map {{name = "max"} {name = "fast"}} \
+        [readFile [file join $::home signoff sky130_fd_io.limits.toml]]]]
+    set build [file join $folder nomaxbuild]
+    file delete -force $build
+    list [catch {exec tclsh [file join $::home bin sovita] ibis -kit sky130_fd_io -corners $table -build $build 2>@1} output] \
+        [string match "*the corner table has no corner max*" $output] [file exists [file join $build cache]]
+} -result {1 1 0}
+
+test kit-corner-unknown {a column outside the table's names is refused before any run} -body {
+    set build [file join $folder fastbuild]
+    file delete -force $build
+    list [catch {exec tclsh [file join $::home bin sovita] ibis -kit sky130_fd_io -columns {typ min fast} -build $build 2>@1} output] \
+        [string match "*needs the columns typ, min and max*" $output] [file exists [file join $build cache]]
+} -result {1 1 0}
+
+test kit-pad-window {the slow model's single-edge runs and behavioural decks wait 500 ns, the strong model's the kit's 250 ns} -body {
+    ::sovita::kit::use sky130_fd_io
+    try {
+        set found {}
+        foreach pad {sky130_fd_io__top_gpiov2_strong sky130_fd_io__top_gpiov2_strong_slow} {
+            set deck [::sovita::plan::vtDeck $pad min fall vddio {netlist /b/x.spice diodes {}} 0]
+            set model [::sovita::behave::deck /b/model.sp 10 $pad min fall gnd 3.0]
+            lappend found [lindex [regexp -inline -line {^tran \S+ (\S+) } $deck] 1] \
+                [lindex [regexp -inline -line {^while rounds < (\d+)$} $deck] 1] \
+                [lindex [regexp -inline -line {^tran \S+ (\S+) } $model] 1]
+        }
+    } finally {
+        ::sovita::kit::use sg13g2_io
+    }
+    set found
+} -result {2.511e-07 60 2.511e-07 5.011e-07 120 5.011e-07}
+
+test kit-pad-window-bad {a pad's transient without rounds, or with a window that is no number, fails} -body {
+    set saved $::sovita::kit::home
+    set ::sovita::kit::home [file join $folder sky]
+    try {
+        lmap {from to} {
+            "transient \{window 500e-9 rounds 120\}" "transient \{window 500e-9\}"
+            "transient \{window 500e-9 rounds 120\}" "transient \{window long rounds 120\}"
+        } {
+            writeFile [file join $folder sky kits sky130_fd_io.tcl] [string map [list $from $to] $::skyDescribed]
+            catch {::sovita::kit::parse [file join $folder sky kits sky130_fd_io.tcl]} message
+            lindex [split $message :] end
+        }
+    } finally {
+        set ::sovita::kit::home $saved
+    }
+} -result {{ pad sky130_fd_io__top_gpiov2_strong_slow has a transient without rounds} { pad sky130_fd_io__top_gpiov2_strong_slow transient window is no positive number ('long')}}
+
 # Combined library against the older one, which the flow loads for sky130_fd_io
 proc libraryDeck {library devices prints} {
     return "* 5 V devices of the gpiov2 under libs.tech/$library\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/$library/sky130.lib.spice tt\n.temp 25\nVd d 0 3.3\nVg g 0 3.3\nVdp dp 0 0\nVs s 0 3.3\n$devices\n.control\nset num_threads=1\nop\nprint $prints\nquit 0\n.endc\n.end\n"

@@ -9,7 +9,8 @@ Sovita writes IBIS models of the output, 3-state and I/O pads of the ihp-sg13g2 
 | `make ibis` | writes `build/ibis/sg13g2_io.ibs` for all nine pads with the machine's kit (set `PADS` for fewer, and `PINS` to a pin list to write the chip's package pins, as in `tests/cases/pins/release.pins`) |
 | `make surrogate` | trains the surrogate that predicts a pad's IBIS model at any corner of the range, for `PADS` (all nine by default); `sovita predict` needs it first |
 | `make test` | runs the tcltest suite and the bench tests, then writes the file of the CI sample (sg13g2_IOPadOut4mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut30mA) afresh in `build/ci`, trains the surrogate for the sample pads there, and runs `signoff run signoff/sg13g2_io.toml` |
-| `make release` | writes and trains all nine pads in `build` and signs them off as a variant of the same configuration |
+| `make sky130` | writes the gpiov2 models of sky130_fd_io in `build/sky130` and runs `signoff run signoff/sky130_fd_io.toml` on them |
+| `make release` | writes and trains all nine pads in `build` and signs them off as a variant of the same configuration, then writes and signs off the sky130_fd_io models there |
 
 `make test` works in `build/ci` and checks at its end that every other file under `build` (outside `build/venv`, the benches' Python, and `build/signoff`, the sign-off's own reports) is as it was, so your written file and trained surrogate survive it. `tclsh bin/sovita help` lists every option of every subcommand.
 
@@ -53,7 +54,7 @@ tclsh bin/sovita predict -pad sg13g2_IOPadOut4mA -process tt -vddio 3.15 -vdd 1.
 
 ## Second kit
 
-`tclsh bin/sovita ibis -kit sky130_fd_io` runs the same flow on the sky130A kit's sky130_fd_io__top_gpiov2 in strong push-pull mode, with SLOW low and high as two models of one file, `build/ibis/sky130_fd_io.ibs`. Everything that belongs to a kit is read from its description in `kits/`, and the guide's section Kits describes both. The models of this kit are not signed off yet: its configuration `signoff/sky130_fd_io.toml`, its benches and its CI step are not built, and `signoff/pending` lists them with the kit's other pads.
+`tclsh bin/sovita ibis -kit sky130_fd_io` runs the same flow on the sky130A kit's sky130_fd_io__top_gpiov2 in strong push-pull mode, with SLOW low and high as two models of one file, `build/ibis/sky130_fd_io.ibs`. Everything that belongs to a kit is read from its description in `kits/`, and the guide's section Kits describes both. `make sky130` writes both models in `build/sky130` and judges them with `signoff run signoff/sky130_fd_io.toml` (tables, playback and kit benches). It is not part of `make test`, because its runs take more CPU than the CI step's budget, and `signoff/pending` says so with the kit's other pads. `tests/sky130.test`, which `make test` runs, holds one operating point and three short transients of the gpiov2 against the description and the sample model `models/sky130_fd_io_gpiov2_strong.ibs`.
 
 ## Prerequisites
 

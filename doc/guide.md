@@ -237,7 +237,7 @@ Everything that belongs to a kit is read from its description, `kits/<kit>.tcl`,
 | `libraries` | the model library lines of each process, tt, ss, ff, sf and fs |
 | `supplies` | the supply lines of every deck, with `{vdd}` and `{vddio}` filled at the corner |
 | `enable` | the levels of the deck's enable net `c2p_en` with the driver on and off |
-| `pads` | each model: its subcircuit, kind (output, 3-state or io), rated drive, and the deck net on each port in the netlist's order |
+| `pads` | each model: its subcircuit, kind (output, 3-state or io), rated drive, the deck net on each port in the netlist's order, and a transient window and rounds of its own where the kit's are too short |
 | `sweep`, `grid`, `input`, `transient` | the DC sweep, the grid's ends, the fine input sweep, the window after each edge and the stall rule's rounds |
 | `view` | the name of the kit's shipped Liberty view at a corner |
 | `predriver`, `diodes`, `sweeps` | the predriver that the driver-off variant of an output pad leaves out, the diodes whose transit time is set to zero, and the control lines that every DC deck runs ahead of its sweeps |
@@ -254,7 +254,13 @@ The kit's start-up file sets HSPICE compatibility, which the netlist and models 
 
 The strong driver reaches about 80% of its swing within 5 ns of the edge and then creeps to its DC level with a time constant of about 20 ns, because the gate of its pull-up is still pulled slowly 30 ns after the edge. With SLOW high the edge takes over 100 ns. The window after each edge is therefore 250 ns for this kit, against 10 ns for sg13g2_io.
 
-This kit's models are not signed off. Its configuration, its benches, its CI step and its surrogate are not built, and stand on `signoff/pending` with the kit's other pads.
+The slow model's falling edge at min into 50 ohm to VDDIO still moved 36 mV in the last 20 ns of a 250 ns window, so its description gives it a transient of its own, a window of 500 ns and 120 rounds of the stall rule. A pad's own transient replaces the kit's for its single-edge runs and its behavioural decks.
+
+The description is checked against the netlist when the netlist is copied, before the first run. Its port list must give one net for each port of the subcircuit, every net must be one that the decks drive (`0`, `vss`, `vdd`, `iovss`, `iovdd`, `c2p`, `c2p_en`), one they watch (`p2c`, `pad`) or a `~` net, and every port that the netlist's `*.PININFO` marks as an input must sit on a driven net, so that no control pin is left without a level.
+
+`signoff/sky130_fd_io.toml` judges the file with the tables, playback and kit benches, each given `--kit sky130_fd_io`. The benches wire the gpiov2 by its port names with the same levels, and they load `libs.tech/ngspice/sky130.lib.spice` at the corner's process themselves, because signoff's header loads the combined library (`signoff/pending`, `sovita:tool/sky130-header`). The playback bench runs the transistor pad for 251 ns after the edge, and for 501 ns with the slow model. The kit bench reads the OUT to PAD arc of the wrapped pad's view whose `when` condition names the model's mode (OE_N low, DM = 110, SLOW low or high), compared as a set of pins, each asserted or negated, and it fails when no arc or more than one matches. The load index of that view's timing tables holds the PAD pin's own capacitance (the power tables' 0.01 pF is 1.12721 pF there at typ), so each load is placed less that capacitance. The kit ships views at typ and min only, so the kit rows name those two columns. `--workers 3` lets the playback and kit benches run three transistor decks side by side.
+
+`make sky130` writes both models in `build/sky130` and runs this configuration. It is not part of `make test`, because one model's columns take about 5500 CPU seconds before any bench, more than the 3000 CPU seconds that the architecture gives the whole CI step of this kit (`signoff/pending`, `sovita:budget/sky130-ci`). The surrogate, unseen and paths benches of this kit are not built, and stand on `signoff/pending` with the kit's other pads. `make test` runs `tests/sky130.test`: the strong model's [Pulldown] at 1.06 V at typ against one operating point of the transistor pad (LOW less Z current, within 0.1%), the same with DM[0] inverted, which must move it by more than the tables' tolerance, and the rising 50% delay into 50 ohm to ground with SLOW high against SLOW low at each column.
 
 ## Report
 
