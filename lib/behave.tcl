@@ -13,17 +13,31 @@ namespace eval ::sovita::behave {
     variable singular 1e-9
 }
 
-# Time grid of an edge: the rows of its longer waveform, then the other's rows past its end.
+# Time grid of an edge: the rows of its finer waveform, then the other's rows past its end.
 # A union of two grids that nearly coincide puts PWL vertices a fraction of a picosecond
-# apart, and ngspice then cuts its step to a tenth of that gap after each of them.
+# apart, and ngspice then cuts its step to a tenth of that gap after each of them. The
+# coarser rows of a long, slowly settling waveform would step over the other's fast edge
+# (0.16 ns rows against a fall of 0.3 ns on sky130_fd_io), so a waveform more than 1%
+# finer is taken first, and of two alike the one with more rows.
 proc ::sovita::behave::timeGrid {waves} {
-    set longest {}
+    set chosen {}
+    set chosenStep 0.0
     foreach wave $waves {
-        if {[llength [dict get $wave times]] > [llength $longest]} {
-            set longest [dict get $wave times]
+        set times [dict get $wave times]
+        set step [expr {([lindex $times end] - [lindex $times 0]) / double(max([llength $times] - 1, 1))}]
+        if {$chosen eq ""} {
+            set finer 1
+        } elseif {abs($step - $chosenStep) > 0.01 * $chosenStep} {
+            set finer [expr {$step < $chosenStep}]
+        } else {
+            set finer [expr {[llength $times] > [llength $chosen]}]
+        }
+        if {$finer} {
+            set chosen $times
+            set chosenStep $step
         }
     }
-    set times $longest
+    set times $chosen
     foreach wave $waves {
         foreach time [dict get $wave times] {
             if {$time > [lindex $times end]} {

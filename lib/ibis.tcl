@@ -168,7 +168,10 @@ proc ::sovita::ibis::ivTable {keyword name columns} {
     return $lines
 }
 
-# Time grid shared by the three columns of a waveform
+# Time grid shared by the three columns of a waveform: 10 ps rows to the latest settling
+# column. A waveform too slow for that keeps 10 ps rows for its first half, over the edge
+# itself, and spreads the other half evenly to the end, because rows spread evenly over
+# a sky130_fd_io edge that creeps for 100 ns stepped over its first 0.2 ns.
 proc ::sovita::ibis::timeGrid {waves} {
     variable vtStep
     variable maxVtRows
@@ -177,14 +180,21 @@ proc ::sovita::ibis::timeGrid {waves} {
         set settle [expr {max($settle, [dict get $wave settle])}]
     }
     set rows [expr {int(ceil($settle / $vtStep)) + 2}]
-    set step $vtStep
-    if {$rows > $maxVtRows} {
-        set rows $maxVtRows
-        set step [expr {($settle + $vtStep) / ($rows - 1)}]
+    set fine [expr {min($rows, $maxVtRows / 2)}]
+    if {$rows <= $maxVtRows} {
+        set fine $rows
     }
     set times {}
-    for {set index 0} {$index < $rows} {incr index} {
-        lappend times [expr {$index * $step}]
+    for {set index 0} {$index < $fine} {incr index} {
+        lappend times [expr {$index * $vtStep}]
+    }
+    if {$fine < $rows} {
+        set start [lindex $times end]
+        set coarse [expr {$maxVtRows - $fine}]
+        set step [expr {($settle + $vtStep - $start) / $coarse}]
+        for {set index 1} {$index <= $coarse} {incr index} {
+            lappend times [expr {$start + $index * $step}]
+        }
     }
     return $times
 }

@@ -208,6 +208,27 @@ test solve-grid {the solve takes the rows of the longer waveform and the other's
     list [::sovita::behave::timeGrid [list $short $long]] [::sovita::behave::timeGrid [list $long $short]]
 } -result {{0.0 1e-9 2e-9 3e-9 4e-9 5e-9 6e-9} {0.0 1e-9 2e-9 3e-9 4e-9 5e-9 6e-9}}
 
+test solve-grid-finer {a waveform of finer rows is taken first, so a slow waveform's coarse rows do not step over the other's fast edge, in either order} -body {
+    set fine [dict create times {0.0 1e-9 2e-9 3e-9 4e-9 5e-9}]
+    set coarse [dict create times {0.0 10e-9 20e-9 30e-9 40e-9 50e-9 60e-9 70e-9}]
+    list [::sovita::behave::timeGrid [list $coarse $fine]] [::sovita::behave::timeGrid [list $fine $coarse]]
+} -result {{0.0 1e-9 2e-9 3e-9 4e-9 5e-9 10e-9 20e-9 30e-9 40e-9 50e-9 60e-9 70e-9} {0.0 1e-9 2e-9 3e-9 4e-9 5e-9 10e-9 20e-9 30e-9 40e-9 50e-9 60e-9 70e-9}}
+
+test solve-grid-alike {steps 0.9% apart count as alike and the waveform of more rows is taken, 1.1% apart the finer one with the other's rows past its end} -body {
+    set rows {}
+    foreach step {1e-9 1.009e-9 1.011e-9} count {4 6 6} {
+        set times {}
+        for {set index 0} {$index < $count} {incr index} {
+            lappend times [expr {$index * $step}]
+        }
+        lappend rows [dict create times $times]
+    }
+    lassign $rows base alike apart
+    lmap pair [list [list $base $alike] [list $alike $base] [list $base $apart] [list $apart $base]] {
+        llength [::sovita::behave::timeGrid $pair]
+    }
+} -result {6 6 7 7}
+
 test solve-one-wave {an edge with one waveform fails} -body {
     ::sovita::behave::solve [linearTables] [list [ramp 0.0 0.4 0.0]]
 } -returnCodes error -result {the edge has 1 waveforms, and the solve needs two}

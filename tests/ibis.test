@@ -47,6 +47,23 @@ test time-grid-rows {a slow edge is spread over 1000 rows at most} -body {
     list [llength $times] [format %.4g [lindex $times end]]
 } -result {1000 2.001e-08}
 
+test time-grid-two-part {a waveform too slow for 10 ps rows keeps them for its first 500 rows and spreads the other 500 evenly to the end} -body {
+    set times [::sovita::ibis::timeGrid [list [dict create settle 100e-9]]]
+    set rising 1
+    foreach earlier [lrange $times 0 end-1] later [lrange $times 1 end] {
+        set rising [expr {$rising && $later > $earlier}]
+    }
+    list [llength $times] [format %.4g [lindex $times 499]] [format %.4g [expr {[lindex $times 499] - [lindex $times 498]}]] \
+        [format %.5g [expr {[lindex $times 500] - [lindex $times 499]}]] [format %.6g [lindex $times end]] $rising
+} -result {1000 4.99e-09 1e-11 1.9004e-10 1.0001e-07 1}
+
+test time-grid-limit {a waveform that 1000 rows of 10 ps hold keeps them, and one 10 ps longer is split} -body {
+    set held [::sovita::ibis::timeGrid [list [dict create settle 9.98e-9]]]
+    set split [::sovita::ibis::timeGrid [list [dict create settle 9.99e-9]]]
+    list [llength $held] [format %.4g [expr {[lindex $held end] - [lindex $held end-1]}]] \
+        [llength $split] [format %.4g [expr {[lindex $split end] - [lindex $split end-1]}]]
+} -result {1000 1e-11 1000 1.002e-11}
+
 test iv-rows {a table of more than 100 rows fails} -body {
     set grid {}
     for {set index 0} {$index < 101} {incr index} {
