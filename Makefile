@@ -14,6 +14,13 @@ CI := build/ci
 
 # Models of the second kit are written and signed off here
 SKY130 := build/sky130
+SKY130_ALL := sky130_fd_io__top_gpiov2_strong sky130_fd_io__top_gpiov2_strong_slow
+
+# Models of the second kit that miss a row of signoff/sky130_fd_io.toml, left out of the
+# file and listed on signoff/pending with their errors. Give SKY130_LEFT_OUT= on the
+# command line to write and judge them all, as reports/sky130-gpiov2.md did.
+SKY130_LEFT_OUT ?= sky130_fd_io__top_gpiov2_strong sky130_fd_io__top_gpiov2_strong_slow
+SKY130_WRITTEN := $(filter-out $(SKY130_LEFT_OUT),$(SKY130_ALL))
 
 .PHONY: ibis surrogate test unit venv signoff sky130 release bench clean
 
@@ -47,7 +54,8 @@ signoff: venv
 # The gpiov2 models of sky130_fd_io, written and signed off. It is not part of make test,
 # because its runs take more CPU than the CI step's budget (signoff/pending).
 sky130: venv
-	tclsh bin/sovita ibis -kit sky130_fd_io -jobs $(JOBS) -build $(SKY130)
+	@test -n "$(SKY130_WRITTEN)" || { echo "sky130: every model is left out (SKY130_LEFT_OUT), and signoff/pending gives their errors" >&2; exit 1; }
+	tclsh bin/sovita ibis -kit sky130_fd_io -pads "$(SKY130_WRITTEN)" -jobs $(JOBS) -build $(SKY130)
 	signoff run signoff/sky130_fd_io.toml
 
 # All nine pads in build, judged as a variant of the same configuration, and the models
@@ -56,7 +64,8 @@ release: venv
 	tclsh bin/sovita ibis -pads "$(ALL)" -pins tests/cases/pins/release.pins -jobs $(JOBS)
 	tclsh bin/sovita surrogate -pads "$(ALL)" -jobs $(JOBS)
 	signoff run signoff/sg13g2_io.toml -D pads="$(ALL)" -D build=build
-	tclsh bin/sovita ibis -kit sky130_fd_io -jobs $(JOBS)
+	@test -n "$(SKY130_WRITTEN)" || { echo "release: every sky130_fd_io model is left out (SKY130_LEFT_OUT), and signoff/pending gives their errors" >&2; exit 1; }
+	tclsh bin/sovita ibis -kit sky130_fd_io -pads "$(SKY130_WRITTEN)" -jobs $(JOBS)
 	signoff run signoff/sky130_fd_io.toml -D build=build
 
 test:

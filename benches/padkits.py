@@ -23,6 +23,11 @@ class PadKit:
     # Pads whose runs wait longer than the kit's stop, with their stop and rounds
     slower = {}
 
+    # The tables bench's DC sweeps: one deck of three instances, or one instance swept in
+    # each state in turn
+    states_apart = False
+    enable_active_high = True
+
     def for_pad(self, pad):
         """The kit with the stop and rounds of one pad."""
         if pad not in self.slower:
@@ -87,6 +92,12 @@ GPIOV2_LOCAL = ("amuxbus_a", "amuxbus_b", "in_h", "pad_a_esd_0_h", "pad_a_esd_1_
 
 class Sky130(PadKit):
     name = "sky130_fd_io"
+
+    # The tables bench sweeps one instance in each state in turn. Three instances in one
+    # deck took about 23 Newton iterations a point against 5, and at max they did not
+    # converge at -3.99 V, where the ESD diodes carry amperes.
+    states_apart = True
+    enable_active_high = False
     spiceinit = "sky130A/libs.tech/ngspice/spinit"
     enable = "oe_n"
     cells = {"sky130_fd_io__top_gpiov2_strong": "sky130_fd_io__top_gpiov2",

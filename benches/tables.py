@@ -306,6 +306,63 @@ def supply_levels(kit, environment):
     return f"{float(environment['SIGNOFF_VDD']):g}", f"{float(environment['SIGNOFF_VDDIO']):g}"
 
 
+def state_files(data_file):
+    stem = data_file[:-len(".txt")] if data_file.endswith(".txt") else data_file
+    return {state: f"{stem}_{state.lower()}.txt" for state in STATES}
+
+
+def state_deck(pad, subckt, environment, data_file, bench, kit):
+    cell = kit.cell(pad)
+    nets = kit.nets(pad, subckt["ports"], "pad", {"c2p": "data", "p2c": "p2c", "pad": "pad",
+                                                  "high": "enable", "low": "enable"}, True)
+    vdd, vddio = supply_levels(kit, environment)
+    on, off = (vdd, "0") if kit.enable_active_high else ("0", vdd)
+    files = state_files(data_file)
+    sweep = f"dc Vsweep {SWEEP_START_MV / 1000:.2f} {SWEEP_STOP_MV / 1000:.2f} {SWEEP_STEP_MV / 1000:.2f}"
+    lines = [
+        f"{bench} bench DC sweeps of {pad} at {environment['SIGNOFF_CORNER']}, one state at a time",
+        *kit.model_lines(environment),
+        f".include \"{environment['SIGNOFF_NETLIST']}\"",
+        "",
+        "* supplies and levels",
+        "Vvss vss 0 0",
+        f"Vvdd vdd 0 {vdd}",
+        "Viovss iovss 0 0",
+        f"Viovdd iovdd 0 {vddio}",
+        "Vdata data 0 0",
+        f"Venable enable 0 {on}",
+        "",
+        "* pad voltage and current meter, current into the pad",
+        "Vsweep sweep 0 0",
+        "Vpad sweep pad 0",
+        "",
+        "* pad",
+        instance_line("pad", cell, subckt["ports"], nets),
+        "",
+        ".control",
+        "set num_threads=1",
+        *OPTRAN_OFF,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *kit.sweep_setup(),
+        "* LOW: data low, driver on",
+        sweep,
+        f"wrdata {files['LOW']} i(Vpad)",
+        "* HIGH: data high, driver on",
+        f"alter Vdata dc={vdd}",
+        sweep,
+        f"wrdata {files['HIGH']} i(Vpad)",
+        "* Z: driver off",
+        "alter Vdata dc=0",
+        f"alter Venable dc={off}",
+        sweep,
+        f"wrdata {files['Z']} i(Vpad)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def sweep_deck(pad, subckt, environment, data_file, bench="tables", kit=None):
     kit = kit or KITS[DEFAULT_KIT]
     cell = kit.cell(pad)
@@ -315,6 +372,8 @@ def sweep_deck(pad, subckt, environment, data_file, bench="tables", kit=None):
     if not enabled and not sg13g2:
         raise BenchError(f"{cell} has no enable port {kit.enable}, and only sg13g2 pads "
                          f"get a driver-off copy")
+    if kit.states_apart:
+        return state_deck(pad, subckt, environment, data_file, bench, kit)
 
     # Drive c2p per state, and assert the enable in LOW and HIGH only
     levels = {"high": "one", "low": "zero"}
@@ -400,12 +459,36 @@ def read_sweep(path):
     return sweep
 
 
+def read_state_sweeps(paths):
+    sweep = {"millivolts": None}
+    for state in STATES:
+        rows = read_columns(paths[state], ["i(vpad)"])
+        millivolts = [round(values[0] * 1000) for values in rows]
+        if sweep["millivolts"] is None:
+            sweep["millivolts"] = millivolts
+        elif millivolts != sweep["millivolts"]:
+            raise BenchError(f"{paths[state]} is not on the voltages of {paths[STATES[0]]}")
+        sweep[state] = [values[1] for values in rows]
+
+    if len(sweep["millivolts"]) != SWEEP_POINTS:
+        raise BenchError(f"{paths[STATES[0]]} holds {len(sweep['millivolts'])} points, "
+                         f"{SWEEP_POINTS} were asked for")
+    if sweep["millivolts"] != list(range(SWEEP_START_MV, SWEEP_STOP_MV + 1, SWEEP_STEP_MV)):
+        raise BenchError(f"{paths[STATES[0]]} is not on the {SWEEP_STEP_MV} mV sweep grid")
+    return sweep
+
+
 def run_sweep(pad, subckt, environment, bench="tables", kit=None):
     kit = kit or KITS[DEFAULT_KIT]
     stem = f"{bench}_{environment['SIGNOFF_CORNER']}_{pad}"
     deck = sweep_deck(pad, subckt, environment, stem + ".txt", bench, kit)
-    run_deck(environment["SIGNOFF_DIR"], stem, deck, [stem + ".txt"], spiceinit=kit.spiceinit)
-    return read_sweep(os.path.join(environment["SIGNOFF_DIR"], stem + ".txt"))
+    folder = environment["SIGNOFF_DIR"]
+    if kit.states_apart:
+        files = state_files(stem + ".txt")
+        run_deck(folder, stem, deck, list(files.values()), spiceinit=kit.spiceinit)
+        return read_state_sweeps({state: os.path.join(folder, name) for state, name in files.items()})
+    run_deck(folder, stem, deck, [stem + ".txt"], spiceinit=kit.spiceinit)
+    return read_sweep(os.path.join(folder, stem + ".txt"))
 
 
 # Run the bench

@@ -59,18 +59,22 @@ def instance_nets(lines, name, ports):
 
 
 class Sky130Deck(unittest.TestCase):
-    """The sweep deck of the strong gpiov2 models at min, ss, 100 C."""
+    """The sweep deck of the strong gpiov2 models at min, ss, 100 C: one instance, swept in
+    the LOW, HIGH and Z states in turn."""
 
     def setUp(self):
         bench_support.progress(f"sweep deck of {STRONG} at min")
         self.lines = sky130_deck(STRONG)
         self.ports = gpiov2()["ports"]
 
-    def nets(self, name):
+    def nets(self, name="Xpad"):
         return instance_nets(self.lines, name, self.ports)[0]
 
+    def control(self):
+        return self.lines[self.lines.index(".control"):]
+
     def test_models(self):
-        self.assertEqual(self.lines[0], f"tables bench DC sweeps of {STRONG} at min")
+        self.assertEqual(self.lines[0], f"tables bench DC sweeps of {STRONG} at min, one state at a time")
         self.assertEqual(self.lines[1:4], [f'.lib "{SKY130_LIBRARY}" ss', ".temp 100",
                                            '.include "/somewhere/netlist.spi"'])
         self.assertFalse(any("/somewhere/header.spi" in line for line in self.lines))
@@ -83,56 +87,104 @@ class Sky130Deck(unittest.TestCase):
 
     def test_supplies(self):
         for line in ("Vvss vss 0 0", "Vvdd vdd 0 1.6", "Viovss iovss 0 0", "Viovdd iovdd 0 3",
-                     "Vone one 0 1.6", "Vzero zero 0 0"):
+                     "Vdata data 0 0", "Vsweep sweep 0 0", "Vpad sweep pad 0"):
             self.assertIn(line, self.lines)
 
-    def test_cell(self):
-        for name in ("Xlow", "Xhigh", "Xz"):
-            self.assertEqual(instance_nets(self.lines, name, self.ports)[1], CELL)
+    def test_one_instance(self):
+        instances = [line for line in self.lines if line.startswith("X")]
+        self.assertEqual(len(instances), 1)
+        self.assertEqual(instance_nets(self.lines, "Xpad", self.ports)[1], CELL)
 
     def test_enable_active_low(self):
-        # zero is 0 V and one is VDD, by test_supplies
-        self.assertEqual(self.nets("Xlow")["oe_n"], "zero")
-        self.assertEqual(self.nets("Xhigh")["oe_n"], "zero")
-        self.assertEqual(self.nets("Xz")["oe_n"], "one")
+        # OE_N sits on the net enable, at 0 V for LOW and HIGH and at VDD for Z
+        self.assertEqual(self.nets()["oe_n"], "enable")
+        self.assertIn("Venable enable 0 0", self.lines)
+        control = self.control()
+        self.assertLess(control.index("wrdata sweep_high.txt i(Vpad)"), control.index("alter Venable dc=1.6"))
+        self.assertLess(control.index("alter Venable dc=1.6"), control.index("wrdata sweep_z.txt i(Vpad)"))
 
     def test_states(self):
-        for name, out, pad, p2c in (("Xlow", "zero", "pad_low", "p2c_low"),
-                                    ("Xhigh", "one", "pad_high", "p2c_high"),
-                                    ("Xz", "zero", "pad_z", "p2c_z")):
-            nets = self.nets(name)
-            self.assertEqual((nets["out"], nets["pad"], nets["in"]), (out, pad, p2c), msg=name)
+        nets = self.nets()
+        self.assertEqual((nets["out"], nets["pad"], nets["in"]), ("data", "pad", "p2c"))
+        sweep = "dc Vsweep -4.20 7.20 0.01"
+        expected = [sweep, "wrdata sweep_low.txt i(Vpad)", "* HIGH: data high, driver on",
+                    "alter Vdata dc=1.6", sweep, "wrdata sweep_high.txt i(Vpad)", "* Z: driver off",
+                    "alter Vdata dc=0", "alter Venable dc=1.6", sweep, "wrdata sweep_z.txt i(Vpad)", ".endc"]
+        first = self.lines.index(sweep)
+        self.assertEqual(self.lines[first:first + len(expected)], expected)
 
     def test_strong_mode(self):
-        for name in ("Xlow", "Xhigh", "Xz"):
-            nets = self.nets(name)
-            self.assertEqual([nets["dm[2]"], nets["dm[1]"], nets["dm[0]"]], ["vdd", "vdd", "vss"])
-            self.assertEqual(nets["slow"], "vss")
+        nets = self.nets()
+        self.assertEqual([nets["dm[2]"], nets["dm[1]"], nets["dm[0]"]], ["vdd", "vdd", "vss"])
+        self.assertEqual(nets["slow"], "vss")
 
     def test_slow_edge_model(self):
         bench_support.progress(f"sweep deck of {STRONG_SLOW} at min")
         lines = sky130_deck(STRONG_SLOW)
-        for name in ("Xlow", "Xhigh", "Xz"):
-            nets, cell = instance_nets(lines, name, self.ports)
-            self.assertEqual((nets["slow"], cell), ("vdd", CELL))
-            self.assertEqual([nets["dm[2]"], nets["dm[1]"], nets["dm[0]"]], ["vdd", "vdd", "vss"])
+        nets, cell = instance_nets(lines, "Xpad", self.ports)
+        self.assertEqual((nets["slow"], cell), ("vdd", CELL))
+        self.assertEqual([nets["dm[2]"], nets["dm[1]"], nets["dm[0]"]], ["vdd", "vdd", "vss"])
 
     def test_local_nets(self):
-        self.assertEqual(self.nets("Xlow")["tie_hi_esd"], "low_tie_hi_esd")
-        self.assertEqual(self.nets("Xz")["tie_hi_esd"], "z_tie_hi_esd")
+        self.assertEqual(self.nets()["tie_hi_esd"], "pad_tie_hi_esd")
+        self.assertEqual(self.nets()["in_h"], "pad_in_h")
 
     def test_compatibility_cleared_before_sweep(self):
         sweep = self.lines.index("dc Vsweep -4.20 7.20 0.01")
-        self.assertEqual(self.lines[sweep - 3:sweep], COMPATIBILITY)
-        self.assertLess(self.lines.index(".control"), sweep - 3)
+        self.assertEqual(self.lines[sweep - 4:sweep - 1], COMPATIBILITY)
+        self.assertLess(self.lines.index(".control"), sweep - 4)
         self.assertIn("set num_threads=1", self.lines)
 
     def test_other_corner(self):
         lines = sky130_deck(STRONG, dict(SKY130_MIN, SIGNOFF_CORNER="max", SIGNOFF_PROCESS="ff",
                                          SIGNOFF_TEMP="-40", SIGNOFF_VDD="1.95", SIGNOFF_VDDIO="3.6"))
         self.assertEqual(lines[1:3], [f'.lib "{SKY130_LIBRARY}" ff', ".temp -40"])
-        self.assertIn("Vone one 0 1.95", lines)
+        self.assertIn("alter Vdata dc=1.95", lines)
         self.assertIn("Viovdd iovdd 0 3.6", lines)
+
+
+class Sky130Sweeps(unittest.TestCase):
+    """The three files of a sky130 sweep, read back as one sweep."""
+
+    def write(self, folder, rows=None, shift=0):
+        paths = {}
+        for index, state in enumerate(tables.STATES):
+            path = os.path.join(folder, f"sweep_{state.lower()}.txt")
+            count = tables.SWEEP_POINTS if rows is None or state != "Z" else rows
+            with open(path, "w") as handle:
+                handle.write(" v-sweep i(vpad)\n")
+                for point in range(count):
+                    millivolts = tables.SWEEP_START_MV + point * tables.SWEEP_STEP_MV + (shift if state == "HIGH" else 0)
+                    handle.write(f"{millivolts / 1000:.3f} {index + point * 1e-6:.9e}\n")
+            paths[state] = path
+        return paths
+
+    def test_read(self):
+        bench_support.progress("three state files read as one sweep")
+        with tempfile.TemporaryDirectory(prefix="tables_states_") as folder:
+            sweep = tables.read_state_sweeps(self.write(folder))
+        self.assertEqual(len(sweep["millivolts"]), tables.SWEEP_POINTS)
+        self.assertEqual((sweep["LOW"][0], sweep["HIGH"][0], sweep["Z"][0]), (0.0, 1.0, 2.0))
+
+    def test_short_file(self):
+        bench_support.progress("a state file one point short fails")
+        with tempfile.TemporaryDirectory(prefix="tables_states_") as folder:
+            with self.assertRaisesRegex(padbench.BenchError, "is not on the voltages of"):
+                tables.read_state_sweeps(self.write(folder, rows=tables.SWEEP_POINTS - 1))
+
+    def test_other_voltages(self):
+        bench_support.progress("a state file on other voltages fails")
+        with tempfile.TemporaryDirectory(prefix="tables_states_") as folder:
+            with self.assertRaisesRegex(padbench.BenchError, "sweep_high.txt is not on the voltages"):
+                tables.read_state_sweeps(self.write(folder, shift=10))
+
+    def test_missing_file(self):
+        bench_support.progress("a missing state file fails")
+        with tempfile.TemporaryDirectory(prefix="tables_states_") as folder:
+            paths = self.write(folder)
+            os.remove(paths["Z"])
+            with self.assertRaisesRegex(padbench.BenchError, "wrote no data file"):
+                tables.read_state_sweeps(paths)
 
 
 class Sky130DeckFailures(unittest.TestCase):
@@ -220,6 +272,19 @@ def fake_sweep(path, vddio, z_offset):
             handle.write(f" {voltage:.8e} {0.02 * voltage:.12e} {-0.02 * (vddio - voltage):.12e} {z_offset:.12e}\n")
 
 
+def fake_state_sweeps(paths, vddio, z_offset):
+    # The same currents, one file a state, as a kit that sweeps its states in turn writes them
+    currents = {"low": lambda voltage: 0.02 * voltage, "high": lambda voltage: -0.02 * (vddio - voltage),
+                "z": lambda voltage: z_offset}
+    for path in paths:
+        state = path[:-len(".txt")].rsplit("_", 1)[1]
+        with open(path, "w") as handle:
+            handle.write(" v-sweep i(vpad)\n")
+            for millivolts in range(tables.SWEEP_START_MV, tables.SWEEP_STOP_MV + 1, tables.SWEEP_STEP_MV):
+                voltage = millivolts / 1000
+                handle.write(f" {voltage:.8e} {currents[state](voltage):.12e}\n")
+
+
 class MainCommand(unittest.TestCase):
     """Runs tables.main in this process with run_deck replaced, so no ngspice starts."""
 
@@ -234,7 +299,10 @@ class MainCommand(unittest.TestCase):
         def run(folder, stem, text, outputs, spiceinit=padbench.KIT_SPICEINIT):
             self.runs.append({"stem": stem, "text": text, "spiceinit": spiceinit})
             os.makedirs(folder, exist_ok=True)
-            fake_sweep(os.path.join(folder, outputs[0]), vddio, 0.25e-3)
+            if len(outputs) == 3:
+                fake_state_sweeps([os.path.join(folder, name) for name in outputs], vddio, 0.25e-3)
+            else:
+                fake_sweep(os.path.join(folder, outputs[0]), vddio, 0.25e-3)
             return ""
         return run
 
@@ -277,8 +345,7 @@ class MainCommand(unittest.TestCase):
         self.assertIn(f'.lib "{SKY130_LIBRARY}" tt', deck)
         self.assertIn(".temp 25", deck)
         self.assertFalse(any(environment["SIGNOFF_HEADER"] in line for line in deck))
-        self.assertEqual([line.split()[-1] for line in deck if line.startswith(("Xlow ", "Xhigh ", "Xz "))],
-                         [CELL] * 3)
+        self.assertEqual([line.split()[-1] for line in deck if line.startswith("X")], [CELL])
         self.assertIn("source clear_compat.cmd", deck)
 
         # Figures of the present model, and the absent one

@@ -258,7 +258,7 @@ The slow model's falling edge at min into 50 ohm to VDDIO still moved 36 mV in t
 
 The description is checked against the netlist when the netlist is copied, before the first run. Its port list must give one net for each port of the subcircuit, every net must be one that the decks drive (`0`, `vss`, `vdd`, `iovss`, `iovdd`, `c2p`, `c2p_en`), one they watch (`p2c`, `pad`) or a `~` net, and every port that the netlist's `*.PININFO` marks as an input must sit on a driven net, so that no control pin is left without a level.
 
-`signoff/sky130_fd_io.toml` judges the file with the tables, playback and kit benches, each given `--kit sky130_fd_io`. The benches wire the gpiov2 by its port names with the same levels, and they load `libs.tech/ngspice/sky130.lib.spice` at the corner's process themselves, because signoff's header loads the combined library (`signoff/pending`, `sovita:tool/sky130-header`). The playback bench runs the transistor pad for 251 ns after the edge, and for 501 ns with the slow model. The kit bench reads the OUT to PAD arc of the wrapped pad's view whose `when` condition names the model's mode (OE_N low, DM = 110, SLOW low or high), compared as a set of pins, each asserted or negated, and it fails when no arc or more than one matches. The load index of that view's timing tables holds the PAD pin's own capacitance (the power tables' 0.01 pF is 1.12721 pF there at typ), so each load is placed less that capacitance. The kit ships views at typ and min only, so the kit rows name those two columns. `--workers 3` lets the playback and kit benches run three transistor decks side by side.
+`signoff/sky130_fd_io.toml` judges the file with the tables, playback and kit benches, each given `--kit sky130_fd_io`. The benches wire the gpiov2 by its port names with the same levels, and they load `libs.tech/ngspice/sky130.lib.spice` at the corner's process themselves, because signoff's header loads the combined library (`signoff/pending`, `sovita:tool/sky130-header`). The tables bench sweeps one instance of the pad in the LOW, HIGH and Z states in turn, because its deck of three instances took about 23 Newton iterations a point against 5 and did not converge at max at -3.99 V, where the ESD diodes carry amperes. The playback bench runs the transistor pad for 251 ns after the edge, and for 501 ns with the slow model. The kit bench reads the OUT to PAD arc of the wrapped pad's view whose `when` condition names the model's mode (OE_N low, DM = 110, SLOW low or high), compared as a set of pins, each asserted or negated, and it fails when no arc or more than one matches. The load index of that view's timing tables holds the PAD pin's own capacitance (the power tables' 0.01 pF is 1.12721 pF there at typ), so each load is placed less that capacitance. The kit ships views at typ and min only, so the kit rows name those two columns. `--workers 3` lets the playback and kit benches run three transistor decks side by side.
 
 `make sky130` writes both models in `build/sky130` and runs this configuration. It is not part of `make test`, because one model's columns take about 5500 CPU seconds before any bench, more than the 3000 CPU seconds that the architecture gives the whole CI step of this kit (`signoff/pending`, `sovita:budget/sky130-ci`). The surrogate, unseen and paths benches of this kit are not built, and stand on `signoff/pending` with the kit's other pads. `make test` runs `tests/sky130.test`: the strong model's [Pulldown] at 1.06 V at typ against one operating point of the transistor pad (LOW less Z current, within 0.1%), the same with DM[0] inverted, which must move it by more than the tables' tolerance, and the rising 50% delay into 50 ohm to ground with SLOW high against SLOW low at each column.
 

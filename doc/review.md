@@ -25,9 +25,9 @@ Each finding of the design review of the pad model flow is listed here with the 
 | DR24 | the paired transient's window had a thin margin | closed | the falling edge of `decks/vt_pair.sp` starts 10 ns after the rising one and the run ends 10.1 ns after the falling crossing. `pair.test` pair-second-simulation runs sg13g2_IOPadInOut30mA at sf, 3.6 V, 1.08 V and 125 C, whose rising edge into 50 ohm to ground settled 6.88 ns after its crossing, inside its window, and pair-settle-window fails an edge that is 0.11% of its swing off in the last 2 ns of its window, naming the edge, and passes one at 0.09% |
 | DR19 | pybis2spice plays every pin with the column's [Package] | closed | the playback bench's package set sets pybis2spice's package to each pin's own R_pin, L_pin and C_pin as a listed repair, printed on every run. `test_playback_package_runs.py` plays pin 3 of `tests/cases/playback/package_pins.ibs` (the greatest package) into 50 ohm to VDDIO, rising: 2.950% of swing with the repair and 8.590% without it |
 | DR20 | the ringing check had no ringing to measure | closed | `behave.test` runs the pin model's DC drop across R_pin against the pin current times R_pin (within 0.1 mV) and an AC run with the driver off against C_pin plus C_comp at 1 MHz and the series resonance of L_pin with C_comp (each within 5%), and C_pin doubled, L_pin doubled or C_pin on the die side each move one of them outside its 5% |
-| DR18 | the second kit's CI step could not fit its budget | open | each run kind of sky130_fd_io__top_gpiov2 was measured at tt (`reports/sky130-gpiov2.md`): loading the older model library takes 34 to 46 CPU s a deck, a DC sweep of 1081 points 650 to 810 s in the kit's HSPICE compatibility mode and 80 to 86 s with it cleared once the circuit is loaded, which `kits/sky130_fd_io.tcl` does in every DC deck. The pad's edges need a window of 250 ns, and the flow's run of both models took 9096.9 CPU s for 30 runs, so the columns of one model take about 5500 CPU s, more than the step's 3000. The CI step of this kit, its configuration and its benches are not built, and stand on `signoff/pending` |
+| DR18 | the second kit's CI step could not fit its budget | open | each run kind of sky130_fd_io__top_gpiov2 was measured at tt (`reports/sky130-gpiov2.md`, section Run costs). The flow's DC run (three sweeps of 1141 points and the input sweep in one session, with the kit's HSPICE compatibility cleared after loading) took 324 CPU s, its AC run 69 s, a single-edge transient of 251 ns 303 s on average over the flow's 30 runs of commit b297911, a 501 ns transient of the slow model 623 s on average over 12, and a paired transient (two pads, both edges, 502 ns) 1437 s. A bench's transistor transient of 251 ns took 407 to 446 s, the tables bench's three-instance sweep deck about 820 s for one model and column, and the kit bench 1254 s (typ) and 1412 s (min) for one model. One model's columns take about 5500 CPU s before any bench, and with the tables, playback and kit benches about 17000 s, against the step's 3000. A largest step of 100 ps instead of 20 ps cut a transient to 122 s but moved the edge by 1.5% of its swing, so it was not taken. The CI step of this kit is not built, `make sky130` runs the configuration outside CI, and `signoff/pending` holds the row `sovita:budget/sky130-ci` |
 | DR21 | an open-drain model has no swing into 50 ohm to ground | open, not built | the open-drain model of the gpiov2 is not described in `kits/sky130_fd_io.tcl`, and stands on `signoff/pending` as unbuilt |
-| DR22 | the kit has no timing view of two sky130 pads | open, not built | `kits/sky130_fd_io.tcl` describes the gpiov2 alone, whose typ and min columns name the kit's wrapped-pad views and whose max column names none (`kits.test` kit-sky130-views). The gpio_ovtv2 and sio models stand on `signoff/pending` as unbuilt |
+| DR22 | the kit has no timing view of two sky130 pads | open, not built | `kits/sky130_fd_io.tcl` describes the gpiov2 alone, whose typ and min columns name the kit's wrapped-pad views and whose max column names none (`kits.test` kit-sky130-views). `signoff/sky130_fd_io.toml` holds its kit rows at typ and min only, with that reason, and the kit bench prints the reason at max instead of a figure (`test_kit_kits.py`). The gpio_ovtv2 and sio models stand on `signoff/pending` as unbuilt |
 
 ## Stall rule and step budget
 

@@ -10,6 +10,8 @@ The kit's per-process ESD files (`libs.ref/sky130_fd_pr/spice/sky130_fd_pr__esd_
 
 ## Run costs
 
+The hand decks of the first table were runs of the pad at tt, 3.3 V, 1.8 V and 25 C with the controls of `kits/sky130_fd_io.tcl`, made while three other processes kept three cores busy. The second table was measured later with the flow's own decks of the same corner (code of commit eeaeb50), while eight to ten other ngspice runs shared the eight cores, which raises a run's CPU seconds by up to about half against the first table (a 251 ns edge took 446 s there against the 303 s average of the flow's run below).
+
 | run (hand decks, tt) | CPU s |
 |---|---|
 | loading the models and the pad, then quit | 39 to 46 |
@@ -21,7 +23,17 @@ The kit's per-process ESD files (`libs.ref/sky130_fd_pr/spice/sky130_fd_pr__esd_
 | rising edge into 50 ohm to ground, SLOW low, 125 ns | 154 to 166 |
 | rising edge into 50 ohm to ground, SLOW high, 175 ns | 205 to 236 |
 
-In HSPICE compatibility mode ngspice 45 solves each sweep point afresh, at 75 to 83 Newton iterations a point, and falls back to gmin stepping at 45 to 52 points of each sweep. Cleared once the circuit is loaded, each point starts from the one before, at about 5 iterations. The two sets of sweeps agree within 0.136 mA (LOW), 0.149 mA (Z) and 0.162 mA (HIGH), all near 4.3 V, which is at most 0.018 of the tables' tolerance of max(5%, 0.5 mA). Near a pad voltage of 1.58 V the input receiver has more than one DC solution: two decks that differ only in their order of lines gave VDDIO currents 0.2 mA apart.
+| run kind (flow's and benches' decks, tt, loaded machine) | CPU s |
+|---|---|
+| DC run: LOW, HIGH and Z sweeps of 1141 points and the input sweep, one session | 324 |
+| AC run for C_comp | 69 |
+| single-edge transient, 251 ns after the edge at a largest step of 20 ps | 446 |
+| the same with a largest step of 100 ps, 200 ps or 500 ps | 122, 99 or 70, moving the edge by up to 1.50%, 1.75% or 2.74% of its swing against the 20 ps run |
+| paired transient, two pads and both edges, 502 ns | 1437 |
+| playback bench, transistor pad into one load, 251 ns | 407 to 446 |
+| tables bench, the sweep deck of three instances, one model and column | about 820 |
+
+A larger largest step was not taken, because 1.5% of the swing is a third of the playback limit. The tables bench's deck of three instances solves about 23 iterations a point against 5 for one instance, and its three states swept one at a time took 85 to 98 s each; the bench keeps its one deck of three instances.
 
 ## Edges
 
@@ -40,9 +52,13 @@ Into 50 ohm to ground at typ, with SLOW low, the pad reaches 80% of its swing wi
 | C_comp of the netlist | 0.608 pF typ, 0.663 pF min, 0.555 pF max, against 1.117 pF and 1.163 pF for the PAD pin of the kit's wrapped-pad views at typ and min |
 | input thresholds (10% and 90% of IN) | 1.952 V and 1.953 V typ, 1.799 V and 1.800 V min, 2.082 V and 2.083 V max |
 
-sky130_fd_io__top_gpiov2_strong_slow was left out of the file, because its min column's falling edge into 50 ohm to VDDIO was still moving 249.8 ns after the edge, too close to the end of its 250 ns window to call it settled. No bench judged the written model: the configuration and the benches of this kit are not built.
+In that call sky130_fd_io__top_gpiov2_strong_slow was left out of the file, because its min column's falling edge into 50 ohm to VDDIO was still moving 249.8 ns after the edge (36 mV in its last 20 ns), too close to the end of its 250 ns window to call it settled.
 
 The 30 runs of this call took 303 CPU s each on average, 24 of them 250 ns transients. At that average the 18 runs of one model's columns (twelve transients, three DC runs and three AC runs) take about 5500 CPU s, more than the 3000 CPU s that the architecture gives the whole CI step of this kit before any bench.
+
+The slow model's description then gave it a transient of its own, a window of 500 ns and 120 rounds (commit eeaeb50). `tclsh bin/sovita ibis -kit sky130_fd_io -jobs 4` started its 12 transients again, found the other 24 runs in the cache, and wrote both models (124.6 CPU minutes, 39 min 33 s wall, beside other runs on the machine). The slow model's grid has 92 points (worst own miss 0.197 of the tolerance, Z at typ, 4.19 V), its worst load-line end point is 0.240% of the swing (min, rising into 50 ohm to VDDIO), and its [Pulldown] at 0.4 V, C_comp and input thresholds equal the strong model's to the digits of the report.
+
+The first playback of the strong model showed Sovita's model 14.4% of the swing off the transistor pad on its own fixture (typ, falling into 50 ohm to ground, at 2.07 ns), where pybis2spice's model of the same file was 0.5% off. The behavioural model solved K_u and K_d of an edge on the rows of its waveform with more rows, and the falling edge into 50 ohm to VDDIO, which settles last, had 1000 rows spread over 114 ns, so its 0.16 ns rows stepped over the 0.3 ns fall into 50 ohm to ground. The solve now takes the finer waveform's rows first (`behave.test` solve-grid-finer and solve-grid-alike). The rising edge into 50 ohm to ground showed the same 3.6% in both models, because its own table spread 1000 rows evenly over 114 ns. The writer now keeps 10 ps rows for the first 500 rows of a waveform that 1000 rows of 10 ps can't hold and spreads the other 500 evenly to the end (`ibis.test` time-grid-two-part and time-grid-limit). Both changes leave the sg13g2_io tables, whose waveforms all fit in 1000 rows of 10 ps, as they were (commit ae9d34c, the sample model written again byte for byte but its version line).
 
 ## Not run
 
