@@ -260,7 +260,7 @@ The description is checked against the netlist when the netlist is copied, befor
 
 `signoff/sky130_fd_io.toml` judges the file with the tables, playback and kit benches, each given `--kit sky130_fd_io`. The benches wire the gpiov2 by its port names with the same levels, and they load `libs.tech/ngspice/sky130.lib.spice` at the corner's process themselves, because signoff's header loads the combined library (`signoff/pending`, `sovita:tool/sky130-header`). The tables bench sweeps one instance of the pad in the LOW, HIGH and Z states in turn, because its deck of three instances took about 23 Newton iterations a point against 5 and did not converge at max at -3.99 V, where the ESD diodes carry amperes. The playback bench runs the transistor pad for 251 ns after the edge, and for 501 ns with the slow model. The kit bench reads the OUT to PAD arc of the wrapped pad's view whose `when` condition names the model's mode (OE_N low, DM = 110, SLOW low or high), compared as a set of pins, each asserted or negated, and it fails when no arc or more than one matches. The load index of that view's timing tables holds the PAD pin's own capacitance (the power tables' 0.01 pF is 1.12721 pF there at typ), so each load is placed less that capacitance. The kit ships views at typ and min only, so the kit rows name those two columns. `--workers 3` lets the playback and kit benches run three transistor decks side by side.
 
-`make sky130` writes both models in `build/sky130` and runs this configuration. It is not part of `make test`, because one model's columns take about 5500 CPU seconds before any bench, more than the 3000 CPU seconds that the architecture gives the whole CI step of this kit (`signoff/pending`, `sovita:budget/sky130-ci`). The surrogate, unseen and paths benches of this kit are not built, and stand on `signoff/pending` with the kit's other pads. `make test` runs `tests/sky130.test`: the strong model's [Pulldown] at 1.06 V at typ against one operating point of the transistor pad (LOW less Z current, within 0.1%), the same with DM[0] inverted, which must move it by more than the tables' tolerance, and the rising 50% delay into 50 ohm to ground with SLOW high against SLOW low at each column.
+`make sky130` writes the models that are not left out in `build/sky130` and runs this configuration. Both are left out now (`SKY130_LEFT_OUT` in the Makefile), because they miss S11 into 10 pF and S18, with the figures on `signoff/pending` and in `reports/sky130-gpiov2.md`, so the target stops with that message. `make sky130 SKY130_LEFT_OUT=` writes and judges both. It is not part of `make test`, because one model's columns take about 5500 CPU seconds before any bench, more than the 3000 CPU seconds that the architecture gives the whole CI step of this kit (`signoff/pending`, `sovita:budget/sky130-ci`). The surrogate, unseen and paths benches of this kit are not built, and stand on `signoff/pending` with the kit's other pads. `make test` runs `tests/sky130.test`: the strong model's [Pulldown] at 1.06 V at typ against one operating point of the transistor pad (LOW less Z current, within 0.1%), the same with DM[0] inverted, which must move it by more than the tables' tolerance, and the rising 50% delay into 50 ohm to ground with SLOW high against SLOW low at each column.
 
 ## Report
 
@@ -355,6 +355,8 @@ A call on several pads and `signoff run` take minutes, so run them in the backgr
 | `sovita surrogate` of the CI sample in that run, 2 workers | 488 runs started, 2136.5 CPU seconds, with ngspice slower on the machine that day (`signoff/pending`, `sovita:budget/ci-cpu`) |
 | the unseen bench and the playback bench of the CI sample in that run | 313.3 and 105.7 CPU seconds |
 | `sovita surrogate -pads sg13g2_IOPadOut4mA -jobs 2` from an empty build folder, this machine loaded by the tcltest suite, commit 0b4a282 with the changes of e768d33 | 178 runs started, 412.0 CPU seconds, 229 s wall |
+| `tclsh bin/sovita ibis -kit sky130_fd_io -jobs 6`, commit b297911 (`reports/sky130-gpiov2.md`) | 30 runs started, 9096.9 CPU seconds, 28 min wall |
+| `signoff run signoff/sky130_fd_io.toml` of both gpiov2 models, commit ae9d34c | 29296 CPU seconds, 66 min 44 s wall on 8 cores |
 
 ## Known limits
 
@@ -363,3 +365,5 @@ A call on several pads and `signoff run` take minutes, so run them in the backgr
 - The drive finding shows every pad below its rated drive at 0.4 V (about 42% of it at typ in the CI sample). The name's drive is the kit's, and the tables are those of the kit's netlist.
 - A behavioural model plays one edge a run, chosen by its `rise` parameter, and has no enable input.
 - The surrogate's delay and edge-time trends miss S10, so a prediction's V-t tables come from runs at its corner.
+- The two V-t tables an edge into 50 ohm do not describe the sky130_fd_io gpiov2's edge into 10 pF: its strong model misses by 5.1% to 6.1% of the swing falling at typ and max, and its slow model by 12% to 22%.
+- The kit's Liberty views of the wrapped gpiov2 lie 32% (strong) and 39% to 41% (slow) by the median from the kit's own transistor netlist, more than the 25% of S18.

@@ -1,6 +1,6 @@
 # sky130_fd_io__top_gpiov2 through the flow
 
-The figures below come from runs on this project's machine (8 cores, ngspice 45, the sky130A kit under `/opt/pdk`, `sky130_fd_io.spice` sha256 8fa914959027cf69) on 2026-12-21. The flow's own run used the code of commit b297911. The cost runs used hand decks of the pad at tt, 3.3 V, 1.8 V and 25 C with the controls of `kits/sky130_fd_io.tcl`, which are not committed, while three other processes kept three cores busy, so their CPU seconds varied by up to 15% between repeats.
+The figures below come from runs on this project's machine (8 cores, ngspice 45, the sky130A kit under `/opt/pdk`, `sky130_fd_io.spice` sha256 8fa914959027cf69) on 2026-12-21. The flow's first run used the code of commit b297911, the slow model's runs of 500 ns that of eeaeb50, and the judged file that of ae9d34c, each section naming its own. The hand decks of the first cost table are not committed.
 
 ## Model library
 
@@ -60,6 +60,29 @@ The slow model's description then gave it a transient of its own, a window of 50
 
 The first playback of the strong model showed Sovita's model 14.4% of the swing off the transistor pad on its own fixture (typ, falling into 50 ohm to ground, at 2.07 ns), where pybis2spice's model of the same file was 0.5% off. The behavioural model solved K_u and K_d of an edge on the rows of its waveform with more rows, and the falling edge into 50 ohm to VDDIO, which settles last, had 1000 rows spread over 114 ns, so its 0.16 ns rows stepped over the 0.3 ns fall into 50 ohm to ground. The solve now takes the finer waveform's rows first (`behave.test` solve-grid-finer and solve-grid-alike). The rising edge into 50 ohm to ground showed the same 3.6% in both models, because its own table spread 1000 rows evenly over 114 ns. The writer now keeps 10 ps rows for the first 500 rows of a waveform that 1000 rows of 10 ps can't hold and spreads the other 500 evenly to the end (`ibis.test` time-grid-two-part and time-grid-limit). Both changes leave the sg13g2_io tables, whose waveforms all fit in 1000 rows of 10 ps, as they were (commit ae9d34c, the sample model written again byte for byte but its version line).
 
+## Sign-off
+
+`signoff run signoff/sky130_fd_io.toml -D build=/tmp/skybuild` judged both models of the file written by the code of commit ae9d34c. It ran 66 min 44 s on the 8 cores and took 29296 CPU s: the playback bench 6544, 6569 and 6701 CPU s at typ, min and max, and the kit bench 3772 and 4584 at typ and min, for the two models together. Its tables bench, a deck of three instances at that commit, finished at min only. At typ it had not finished after 30 minutes, and at max the deck did not converge at -3.99 V. The bench then swept one instance in each state in turn (commit 7182a3f), and `signoff sim signoff/sky130_fd_io.toml tables -D build=/tmp/skybuild` ran it at the three columns in 9 min 51 s and 1254 CPU s. Its min figures are the same as those of the three instances. The run ended SIGNOFF FAIL on the playback and kit rows, so both models are left out of the file (`SKY130_LEFT_OUT` in the Makefile) and stand on `signoff/pending`.
+
+| row (limit) | model | typ | min | max |
+|---|---|---|---|---|
+| tables_current (1) | strong | 0.197 | 0.198 | 0.196 |
+| | slow | 0.197 | 0.193 | 0.196 |
+| tables_endpoint (2%) | strong | 0.214 | 0.204 | 0.191 |
+| | slow | 0.213 | 0.240 | 0.196 |
+| playback_sovita (5%) | strong | 5.131 (10 pF falling) | 4.371 | 6.111 (10 pF falling) |
+| | slow | 19.390 (10 pF falling) | 15.562 (10 pF falling) | 22.106 (10 pF falling) |
+| playback_pybis (5%) | strong | 5.132 | 4.371 | 6.115 |
+| | slow | 19.391 | 15.564 | 22.107 |
+| kit_median (25%) | strong | 34.94 | 34.45 | no view |
+| | slow | 43.65 | 43.75 | no view |
+| transistor pad against the view (a finding) | strong | 31.87 | 31.89 | no view |
+| | slow | 41.31 | 38.50 | no view |
+
+Into 50 ohm to ground and to VDDIO both models follow the transistor pad within 0.44% of the swing (Sovita's) and 1.15% (pybis2spice's) at every column and edge. The misses are into 10 pF. The strong model's falling edge into 10 pF reaches 0 V ahead of the transistor pad (at typ 5.1% of the swing lower at 5.58 ns, near the foot of the edge), and the slow model misses by 12% to 22% on both edges, in both behavioural models alike, so the V-t tables into the two 50 ohm fixtures do not describe the pad's edge into a capacitive load. A larger C_comp narrowed the strong model's miss in a trial outside the flow, made with the model of the V-t grid before commit ae9d34c (5.29% with the netlist's 0.608 pF, 4.24% with 1.0 pF, at typ). The flow keeps the netlist's C_comp of 0.608 pF from its AC run, because a value chosen to meet the row is not a measurement. An AC run with the driver on at half VDDIO gave 15.2 pF, the driver fighting the source, which is no C_comp either.
+
+The kit's Liberty views of the wrapped gpiov2 are slower than the kit's own transistor netlist throughout: at typ into the smallest load the view gives a rising delay of 3.11 ns at the bench's input transition and the transistor pad 1.74 ns, and into 551 pF 40.3 ns against 32.8 ns. The transistor pad lies 31.9% (strong) and 38.5% to 41.3% (slow) from the views by the median, which alone exceeds the 25% of S18, so no model that follows the netlist can meet that row against these views. The kit bench places each load of the view less the PAD pin's own 1.117 pF (1.163 pF at min), because the timing tables' load index holds it.
+
 ## Not run
 
-Cost runs at ss, ff, sf or fs, falling edges and capacitive loads in the hand decks, a longer window for the slow model, the paired transient for this kit, and any bench or signoff run of it.
+Cost runs at ss, ff, sf or fs, the paired transient of this kit beyond the one cost run, a behavioural model with more than two V-t tables an edge, and the surrogate, unseen and paths benches of this kit. No signoff run judged the file with the tables bench of one instance in the same run as the other benches.
