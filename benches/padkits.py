@@ -92,12 +92,6 @@ GPIOV2_LOCAL = ("amuxbus_a", "amuxbus_b", "in_h", "pad_a_esd_0_h", "pad_a_esd_1_
 
 class Sky130(PadKit):
     name = "sky130_fd_io"
-
-    # The tables bench sweeps one instance in each state in turn. Three instances in one
-    # deck took about 23 Newton iterations a point against 5, and at max they did not
-    # converge at -3.99 V, where the ESD diodes carry amperes.
-    states_apart = True
-    enable_active_high = False
     spiceinit = "sky130A/libs.tech/ngspice/spinit"
     enable = "oe_n"
     cells = {"sky130_fd_io__top_gpiov2_strong": "sky130_fd_io__top_gpiov2",
@@ -110,6 +104,12 @@ class Sky130(PadKit):
     stop = 251e-9
     rounds = 40
     slower = {"sky130_fd_io__top_gpiov2_strong_slow": (501e-9, 80)}
+
+    # The tables bench sweeps one instance in each state in turn. Three instances in one
+    # deck took about 23 Newton iterations a point against 5, and at max they did not
+    # converge at -3.99 V, where the ESD diodes carry amperes.
+    states_apart = True
+    enable_active_high = False
 
     def model_lines(self, environment):
         # signoff's header loads libs.tech/combined, which has no bin of the pad's ESD NMOS

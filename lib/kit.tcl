@@ -141,6 +141,14 @@ proc ::sovita::kit::get {args} {
     return [dict get [description $current] {*}$args]
 }
 
+# Netlist subcircuit of a pad, which is the pad's own name unless the description gives one
+proc ::sovita::kit::cell {pad} {
+    if {[has pads $pad cell]} {
+        return [get pads $pad cell]
+    }
+    return $pad
+}
+
 proc ::sovita::kit::has {args} {
     variable current
     return [dict exists [description $current] {*}$args]

@@ -66,7 +66,7 @@ proc ::sovita::netlist::directions {text name} {
 proc ::sovita::netlist::checkPorts {text pad} {
     variable drivenNets
     variable watchedNets
-    set cell [expr {[::sovita::kit::has pads $pad cell] ? [::sovita::kit::get pads $pad cell] : $pad}]
+    set cell [::sovita::kit::cell $pad]
     set nets [::sovita::kit::get pads $pad ports]
     set ports [ports $text $cell]
     if {[llength $nets] != [llength $ports]} {

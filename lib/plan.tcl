@@ -228,7 +228,7 @@ proc ::sovita::plan::column {name {path {}}} {
 proc ::sovita::plan::device {pad {state on} {name Xdut} {node pad}} {
     set kind [kind $pad]
     set ports [::sovita::kit::get pads $pad ports]
-    set cell [expr {[::sovita::kit::has pads $pad cell] ? [::sovita::kit::get pads $pad cell] : $pad}]
+    set cell [::sovita::kit::cell $pad]
     if {$state eq "off" && $kind eq "output"} {
         set cell ${pad}_off
     }
@@ -357,11 +357,9 @@ proc ::sovita::plan::ivDeck {pad column paths attempt} {
 proc ::sovita::plan::vtDeck {pad column edge fixture paths attempt} {
     variable edgeStart
     variable edgeTime
-    variable settleWindow
     variable timeStep
     variable timeMax
     variable stallChunk
-    variable stallRounds
     set fields [common $pad $column $paths $attempt]
     set vdd [dict get $fields vdd]
     lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
