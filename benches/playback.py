@@ -558,10 +558,7 @@ def play(pad, models, context, pin=None):
     environment = context["environment"]
     column = environment["SIGNOFF_CORNER"]
 
-    # Pass the kit on only when the context holds one, so the runs of a context without it
-    # keep their sg13g2_io default
-    chosen = {"kit": context["kit"].for_pad(pad)} if "kit" in context else {}
-    kit = context.get("kit") or pad_kit(DEFAULT_KIT)
+    kit = (context.get("kit") or pad_kit(DEFAULT_KIT)).for_pad(pad)
     subckt = kit_subckt(environment["SIGNOFF_NETLIST"], kit.cell(pad))
     label, prefix, key = (pad, "", pad) if pin is None else (f"pin {pin['name']}", "pin_", pin["name"])
     reference_name = "transistor pad" if pin is None else "transistor pad behind the pin's package"
@@ -575,7 +572,7 @@ def play(pad, models, context, pin=None):
     with ThreadPoolExecutor(max(1, context.get("workers", 1))) as pool:
         runs = dict(zip(wanted, pool.map(
             lambda item: run_transistor(pad, subckt, environment, context["diodes"], item[1], item[0], pin,
-                                        **chosen), wanted)))
+                                        kit=kit), wanted)))
 
     figures = {kind: {} for kind in MODELS}
     for edge in EDGES:
@@ -592,7 +589,7 @@ def play(pad, models, context, pin=None):
             for kind in MODELS:
                 model_file, instance = models[(kind, edge)]
                 waveform, vertices, limit = run_behaviour(kind, pad, model_file, instance,
-                                                          environment, load, edge, pin, **chosen)
+                                                          environment, load, edge, pin, kit=kit)
                 figure = difference_pct(waveform, reference)
                 figures[kind][(load, edge)] = figure
                 print(f"{label} {column}: {MODELS[kind]}, {EDGES[edge]} edge into {LOADS[load][0]}, "

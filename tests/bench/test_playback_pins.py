@@ -180,7 +180,7 @@ class WorstPin(bench_support.RunFolderTest):
         models = playback.instances(("sovita.sp", "pin_3_typ"), {"rise": ("rise.sp", "r"), "fall": ("fall.sp", "f")},
                                     "pin")
 
-        def behaviour(kind, pad, model_file, instance, environment, load, edge, pin):
+        def behaviour(kind, pad, model_file, instance, environment, load, edge, pin, kit=None):
             return self.ramp(shorts[(kind, load, edge)]), 0, 3000
 
         environment = dict(self.environment, SIGNOFF_NETLIST=bench_support.KIT_NETLIST)
