@@ -24,3 +24,6 @@ These cases came from a second reading of the architecture and its specification
    * - 5. Correcting the Z state alone can make HIGH or LOW fall
      - The three-point example of the case, computed from its own numbers: the written HIGH sum becomes 0.5, 1.6, 1.2.
      - Fixed. Z is fitted first, and the pullup and pulldown are then set to the fitted HIGH and LOW sums less the corrected Z (``lib/checks.tcl``). ``checks.test`` monotonic-case5 puts the case's currents at pad 3.9 V, 4.2 V and 4.5 V: Z becomes 4.5, 4.5, 6 and the written HIGH sum stays 1.0, 1.1, 1.2.
+   * - 6. Documents promised more than playback holds
+     - Read from the playback bench, no run.
+     - Fixed in README and guide: ``delay`` assumes the tables' 100 ps ramp, the model holds into 50 ohm and 10 pF, release pin 7 fails.

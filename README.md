@@ -18,23 +18,25 @@ Sovita writes IBIS models of the output, 3-state and I/O pads of the ihp-sg13g2 
 
 ## Behavioural model for your own deck
 
-`tclsh bin/sovita spice` writes one pad and column of the IBIS file that `make ibis` wrote as an ngspice subcircuit with the ports `pad iovdd iovss`, into the file that `-out` names, or to standard output without it. The parameter `rise` chooses the edge (1 rising, 0 falling), and `delay` is the instant at which your `c2p` stimulus would cross VDD/2.
+`tclsh bin/sovita spice` writes one pad and column of the IBIS file that `make ibis` wrote as an ngspice subcircuit with the ports `pad iovdd iovss`, into the file that `-out` names, or to standard output without it. The parameter `rise` chooses the edge (1 rising, 0 falling), and `delay` is time zero of the V-t tables, the instant at which their 100 ps `c2p` ramp would cross VDD/2. A slower `c2p` edge delays the transistor pad's edge, the Output pads' most, and the model does not follow it, because no IBIS table carries the `c2p` edge.
 
 ```
 tclsh bin/sovita spice -pad sg13g2_IOPadOut16mA -column typ -out out16_typ.sp
 ```
 
 ```
-* Out16mA at typ into 5 pF, rising at 2 ns
+* Out16mA at typ into 10 pF, rising at 2 ns
 .include out16_typ.sp
 Viovdd iovdd 0 3.3
 Xpad pad iovdd 0 sg13g2_IOPadOut16mA_typ rise=1 delay=2n
-Cload pad 0 5p
+Cload pad 0 10p
 .control
 tran 5p 12n
 .endc
 .end
 ```
+
+The playback bench holds the model within 5% of the transistor pad's swing into 50 ohm to ground, 50 ohm to VDDIO and 10 pF. Into lighter capacitors it fails that limit: at 2 pF the falling edges of the 30 mA models, and of the 16 mA models at typ and min, lead the pad's by more than 5% of the swing, and at 5 pF those of the 30 mA models at typ and min still do.
 
 With a file written from a pin list, `-pin NAME` in place of `-pad` writes the model of that package pin, R_pin and L_pin in series from the die pad to the pin and C_pin from the pin to ground, with the ports `pin iovdd iovss`:
 

@@ -120,7 +120,7 @@ tclsh bin/sovita spice -pad sg13g2_IOPadTriOut16mA -column min -ibis build/ibis/
 | `pad` | the pad node |
 | `iovdd`, `iovss` | the I/O supply rails, at the column's VDDIO and 0 V |
 | `rise` | 1 plays the rising edge, 0 the falling edge (default 1) |
-| `delay` | the instant at which the `c2p` stimulus crosses VDD/2, time zero of the V-t tables (default 0) |
+| `delay` | time zero of the V-t tables, the instant at which their 100 ps `c2p` ramp crosses VDD/2 (default 0). A slower `c2p` edge delays the transistor pad's edge, the Output pads' most, and the model does not follow it |
 | `drive` | 1 drives the pad, 0 holds K_u and K_d at zero, the driver off (default 1) |
 
 The pad node carries four B-sources, each a `pwl()` of its table: K_u(t) times [Pullup] of `v(iovdd,pad)`, K_d(t) times [Pulldown] of `v(pad,iovss)`, [GND Clamp] and [POWER Clamp]. C_comp is a capacitor from the pad to `iovss`. Outside a table's voltage range ngspice extends its first or last segment. K_u and K_d are PWL sources that start at `delay`. Before it they hold the state before the edge. They are solved at each row of the edge's longer waveform, and at the rows of the other past its end, from the two equations that make each fixture's current equal the model's current, C_comp's current included. Rows of the two waveforms that fall between each other's are not added, because two PWL vertices a fraction of a picosecond apart make ngspice cut its step to a tenth of that gap after each of them. The edge is chosen with `.if`, so a run stops only at the vertices of the edge that it plays.
@@ -128,6 +128,8 @@ The pad node carries four B-sources, each a `pwl()` of its table: K_u(t) times [
 `sovita spice` stops with a message and writes nothing when the file can't be read, when an entry of a table is not a decimal number with an optional exponent or IBIS scale letter (the message names the file, line and entry, so that an exponent cut to `-4.66163e` is never read as -4.66163), when it has no [Model] of that name, when a model has no driver (Model_type Input), or when an edge lacks one of its two waveforms into a fixture at ground and at VDDIO. A pad whose model can't be made in the flow is left out of the file and named in the report.
 
 ngspice stops at every PWL vertex and takes several accepted points between two of them, so a behavioural transient takes far more points than a transistor one. The playback decks of the flow (`decks/playback.sp`) therefore allow the model's number of PWL vertices plus the transistor runs' six rounds of 500 points, and keep the 1 ps stall rule. Played back into its own fixtures, the sample model `models/sg13g2_io_triout16ma.ibs` follows its V-t tables within 1% of the swing (`behave.test` playback-fixtures).
+
+The model is held within 5% of the transistor pad's swing into 50 ohm to ground, 50 ohm to VDDIO and 10 pF, with the V-t tables' own 100 ps `c2p` ramp, which are the loads and the stimulus of the playback bench. Into lighter capacitors it fails that limit. At 2 pF the falling edges of the 30 mA models, and of the 16 mA models at typ and min, lead the transistor pad's by more than 5% of the swing, and at 5 pF those of the 30 mA models at typ and min still do, because the pad's output NMOS is only partly on while it crosses most of a light load's swing and the scaled [Pulldown] is not.
 
 ## Surrogate
 
@@ -316,7 +318,7 @@ You must set `PDK`, because this machine sets `PDK=sky130A` by default, and with
 
 `signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. `make test` runs the tcltest suite (`tests/all.tcl`) and the bench tests, writes the file of the CI sample afresh in `build/ci`, and then runs `signoff run signoff/sg13g2_io.toml`. Everything that `make test` writes goes into `build/ci`, `build/venv` and the sign-off's own `build/signoff`, and `tests/untouched.tcl` fails the target when any other file under `build` has changed, so your own file and trained surrogate are left as they were. The benches run in a Python environment under `build/venv`, made with `/usr/bin/python3` (3.13) from `benches/requirements.txt`, so the first run needs python3-venv and network access to the Python package registry.
 
-The tables and playback benches judge the file at the typ, min and max corners, and the unseen bench, the unseen bench (`benches/unseen.py`), judges the surrogate at the five unseen corners of the limits file. Every bench prints a presence figure, `present`, for each expected pad at each corner: 1 when the file (or, for the unseen bench, `sovita predict`) gives the pad's model there and 0 when it does not, and its row requires 1, so a pad that drops out fails. The tables bench reads it through ecdtools and compares the state sums of its I-V tables with direct sweeps of the kit's pad. It also prints the worst load-line end point of each pad, in % of the table's swing, against the intersection of the state sums in its own code, and its row `tables_endpoint` holds it to 2%. Where a sum meets the load line more than once, the crossing farthest from the end point is judged. The playback bench plays Sovita's behavioural model and pybis2spice's model of each pad against the kit's transistor pad into 50 ohm to ground, 50 ohm to VDDIO and 10 pF, both edges, and its rows hold the largest difference to 5% of the transistor pad's swing. The repairs that pybis2spice's model needs to run in ngspice 45 are printed in the bench's log and listed in `reports/playback.md`. When the file's [Pin] rows carry R_pin, L_pin and C_pin, the playback bench runs a package set as well: the kit's transistor pad behind each pin's own network against Sovita's model of the pin and pybis2spice's model, measured at the pin into the same loads and edges, with the rows `playback_pin_sovita` and `playback_pin_pybis` (5% of swing) and `playback_pin_holds_pad`. pybis2spice 1.3.0rc13 plays every pin with the component's [Package] at the column's index, never with the pin's own values, so the bench sets its package to the pin's values, and for the die sets to zero, as listed repairs printed on every run. The unseen bench calls `sovita predict` for every expected pad at each unseen corner, compares the predicted state sums with direct sweeps of the kit's pad at every pad voltage where all four predicted tables hold a row (-3.6 V to VDDIO + 3.6 V), and the V-t tables with direct transients, and prints a histogram of the errors of that corner. `make test` trains the surrogate for the sample pads in `build/ci` and runs `tests/trained.tcl` before `signoff run`. The benches judge the folder that the `build` entry of `[vars]` names, `build/ci` unless you give another with `-D build=...`.
+The tables and playback benches judge the file at the typ, min and max corners, and the unseen bench (`benches/unseen.py`) judges the surrogate at the five unseen corners of the limits file. Every bench prints a presence figure, `present`, for each expected pad at each corner: 1 when the file (or, for the unseen bench, `sovita predict`) gives the pad's model there and 0 when it does not, and its row requires 1, so a pad that drops out fails. The tables bench reads it through ecdtools and compares the state sums of its I-V tables with direct sweeps of the kit's pad. It also prints the worst load-line end point of each pad, in % of the table's swing, against the intersection of the state sums in its own code, and its row `tables_endpoint` holds it to 2%. Where a sum meets the load line more than once, the crossing farthest from the end point is judged. The playback bench plays Sovita's behavioural model and pybis2spice's model of each pad against the kit's transistor pad into 50 ohm to ground, 50 ohm to VDDIO and 10 pF, both edges, and its rows hold the largest difference to 5% of the transistor pad's swing. The repairs that pybis2spice's model needs to run in ngspice 45 are printed in the bench's log and listed in `reports/playback.md`. When the file's [Pin] rows carry R_pin, L_pin and C_pin, the playback bench runs a package set as well: the kit's transistor pad behind each pin's own network against Sovita's model of the pin and pybis2spice's model, measured at the pin into the same loads and edges, with the rows `playback_pin_sovita` and `playback_pin_pybis` (5% of swing) and `playback_pin_holds_pad`. pybis2spice 1.3.0rc13 plays every pin with the component's [Package] at the column's index, never with the pin's own values, so the bench sets its package to the pin's values, and for the die sets to zero, as listed repairs printed on every run. The model of a 4 mA pad behind the larger packages of the release pin list fails `playback_pin_sovita` into 50 ohm at typ and max (pin 7, sg13g2_IOPadInOut4mA behind 6.5 nH), because its die voltage then leaves the levels at which the two fixtures held it, so the sign-off of `make release` fails on that row. The CI pin list puts its 4 mA pad behind 2.2 nH only. The unseen bench calls `sovita predict` for every expected pad at each unseen corner, compares the predicted state sums with direct sweeps of the kit's pad at every pad voltage where all four predicted tables hold a row (-3.6 V to VDDIO + 3.6 V), and the V-t tables with direct transients, and prints a histogram of the errors of that corner. `make test` trains the surrogate for the sample pads in `build/ci` and runs `tests/trained.tcl` before `signoff run`. The benches judge the folder that the `build` entry of `[vars]` names, `build/ci` unless you give another with `-D build=...`.
 
 Six planted faults, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, must each turn a passing item into a failing one. `signoff run` applies each to a copy of the project, writes the typ, min and max columns of the sample pads there with `sovita ibis` (no surrogate), and runs the tables row alone. The faults are the pullup and pulldown exchanged in the writer, the clamps left unsubtracted in the extraction, currents written in mA, the output NMOS of `sg13g2_Clamp_N*N*D` at twice its length in the netlist copy, and [Pullup] written against the pad voltage in the writer and read back the same way by `lib/ibis.tcl`. The sixth makes each table monotonic on its own, and its own test, `tests/clamp_region.tcl`, fails on the HIGH sum of `tests/cases/pullup_in_clamp_region`, where the pullup falls inside the power clamp's region. The cache key leaves out the path of the build folder, so the copy finds the runs of the CI build and only the netlist fault runs ngspice again.
 
