@@ -840,6 +840,12 @@ proc ::sovita::surrogate::neighbourhood {model corner anchor} {
     return $lines
 }
 
+# Default file of a prediction: the pad's signal name, process and corner, with . as p and - as m
+proc ::sovita::surrogate::predictName {pad process corner} {
+    return [string map {. p - m} [format "%s_%s_%.2f_%.2f_%g" [::sovita::ibis::signal $pad] \
+        $process [dict get $corner vddio] [dict get $corner vdd] [dict get $corner temp]]].ibs
+}
+
 # sovita predict: the IBIS model of one pad at one corner
 proc ::sovita::surrogate::command {args} {
     array set options [::sovita::spice::optionValues {-pad {} -process {} -vddio {} -vdd {} -temp {} -build build -out {} -jobs 1} $args]
@@ -853,11 +859,12 @@ proc ::sovita::surrogate::command {args} {
     set pad $options(-pad)
     ::sovita::plan::kind $pad
     set build [file normalize $options(-build)]
+    if {![file isdirectory $build]} {
+        error "the build folder $build does not exist; train $pad there first with sovita surrogate -pads $pad -build $options(-build)"
+    }
     set out $options(-out)
     if {$out eq ""} {
-        set name [string map {. p - m} [format "%s_%s_%.2f_%.2f_%g" [::sovita::ibis::signal $pad] \
-            $options(-process) [dict get $corner vddio] [dict get $corner vdd] [dict get $corner temp]]]
-        set out [file join $build predict $name.ibs]
+        set out [file join $build predict [predictName $pad $options(-process) $corner]]
     }
     set out [file normalize $out]
     ::sovita::ibis::checkFileName [file tail $out]

@@ -162,6 +162,21 @@ test command-predict-out {sovita predict refuses an output it can't write before
         [lsort [lmap item [glob -directory $folder *] {file tail $item}]]
 } -match glob -result {{1 {sovita: can't make the folder */plain: *}} plain}
 
+test command-predict-no-build {sovita predict refuses a build folder that does not exist and makes nothing there} -body {
+    set folder [file join $others predict-nobuild]
+    file delete -force $folder
+    set said [sovita predict -pad $pad -process tt -vddio 3.15 -vdd 1.14 -temp 85 -build [file join $folder absent]]
+    progress "refused: [lindex $said 1]"
+    list [string map [list $folder/ {}] $said] [file exists $folder]
+} -match glob -result {{1 {sovita: the build folder absent does not exist; train sg13g2_IOPadOut4mA there first with sovita surrogate -pads sg13g2_IOPadOut4mA -build absent}} 0}
+
+test command-predict-name {the default name of a prediction is the pad's signal name, process and corner, as the usage gives it} -body {
+    set name [::sovita::surrogate::predictName $pad tt [dict create vddio 3.15 vdd 1.14 temp -20]]
+    lassign [streams help] code usage
+    list $name [string match "*DIR/predict/<signal>_<process>_<vddio>_<vdd>_<temp>.ibs*" $usage] \
+        [string match "*`<build>/predict/<signal>_<process>_<vddio>_<vdd>_<temp>.ibs`*" [readFile [file join $::home doc guide.md]]]
+} -result {out4ma_tt_3p15_1p14_m20.ibs 1 1}
+
 test command-predict-lock {sovita predict is refused while sovita ibis or surrogate holds the build folder, and they are refused while a prediction runs} -body {
     set folder [file join $others predict-lock]
     file delete -force $folder

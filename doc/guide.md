@@ -140,7 +140,7 @@ tclsh bin/sovita surrogate -pads sg13g2_IOPadOut4mA -jobs 4
 tclsh bin/sovita predict -pad sg13g2_IOPadOut4mA -process tt -vddio 3.15 -vdd 1.14 -temp 85 -out out4ma_hot.ibs
 ```
 
-`sovita predict` writes an IBIS file whose one [Model] holds the predicted corner in the typ column and NA in min and max, with comment lines at the model that name the anchor it started from and the held-out residual near it. Without `-out` the file is `<build>/predict/<pad>_<process>_<vddio>_<vdd>_<temp>.ibs`, with `.` written as `p` and `-` as `m`. The call checks its options and that it can write the file before it reads the surrogate or starts a run. `-vddio`, `-vdd` and `-temp` take plain decimal numbers, and a value such as `0x10`, `NaN` or ` 25 ` is refused with the option's name. `-jobs` (default 1) sets how many of its runs go at once.
+`sovita predict` writes an IBIS file whose one [Model] holds the predicted corner in the typ column and NA in min and max, with comment lines at the model that name the anchor it started from and the held-out residual near it. Without `-out` the file is `<build>/predict/<signal>_<process>_<vddio>_<vdd>_<temp>.ibs`, where `<signal>` is the pad's signal name of the [Pin] list (`out4ma` for sg13g2_IOPadOut4mA) and `.` is written as `p` and `-` as `m`. The build folder must exist and hold the pad's trained surrogate, and a call that names a folder that does not exist is refused before it makes anything. The call checks its options and that it can write the file before it reads the surrogate or starts a run. `-vddio`, `-vdd` and `-temp` take plain decimal numbers, and a value such as `0x10`, `NaN` or ` 25 ` is refused with the option's name. `-jobs` (default 1) sets how many of its runs go at once.
 
 Each trained pad has its own file, `<build>/surrogate/<pad>.sur`. Its second line holds the SHA-256 digest of the rest, and the record holds the digest of the pad's training set. Every load checks both, checks that every fitted value is a number, and checks that the training set is the one that this sovita trains. A file that was changed after training, that lost a line, that belongs to another pad or to an older training set is refused with its name, and you must train again.
 
@@ -209,7 +209,7 @@ The other subcommands take these options. `tclsh bin/sovita help` prints them al
 | | `-process`, `-vddio`, `-vdd`, `-temp` | none, must be given | corner, in V and C, as plain decimal numbers |
 | | `-build` | `build` | build folder whose `surrogate/<pad>.sur` is read |
 | | `-jobs` | 1 | ngspice runs at once |
-| | `-out` | `<build>/predict/<pad>_<process>_<vddio>_<vdd>_<temp>.ibs` | IBIS file to write |
+| | `-out` | `<build>/predict/<signal>_<process>_<vddio>_<vdd>_<temp>.ibs` | IBIS file to write |
 
 The call checks its input before the first run, and stops with a message and a non-zero exit status when it finds:
 
