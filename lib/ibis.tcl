@@ -419,7 +419,7 @@ proc ::sovita::ibis::values {words where} {
     return [lmap word $words {value $word $where}]
 }
 
-# Line numbers and texts of a file's lines that hold more than a comment
+# Line numbers and texts of a file's lines that hold more than a comment, up to [End]
 proc ::sovita::ibis::contentLines {path} {
     if {![file readable $path]} {
         error "can't read the IBIS file $path"
@@ -429,14 +429,33 @@ proc ::sovita::ibis::contentLines {path} {
     close $stream
     set found {}
     set number 0
+    set last 0
+    set keyword ""
     foreach raw $lines {
         incr number
         set line [string trim [lindex [split $raw |] 0]]
-        if {$line ne ""} {
-            lappend found $number $line
+        if {$line eq ""} {
+            continue
         }
+        if {[regexp -nocase {^\[\s*end\s*\]} $line]} {
+            return $found
+        }
+        if {[regexp {^(\[[^\]]+\])} $line -> name]} {
+            set keyword "$name of line $number"
+        }
+        lappend found $number $line
+        set last $number
     }
-    return $found
+
+    # Refuse a file without [End]. A copy that was killed ends in the middle of a table,
+    # and its last row can still read as four numbers.
+    if {$last == 0} {
+        error "$path holds no IBIS line and no \[End\]"
+    }
+    if {$keyword eq ""} {
+        error "$path line $last: the file ends here without \[End\], before any keyword, so it is cut short"
+    }
+    error "$path line $last: the file ends here without \[End\], inside $keyword, so it is cut short"
 }
 
 # Models of an IBIS file as dicts, each table row as numbers or NA
@@ -465,7 +484,7 @@ proc ::sovita::ibis::read {path} {
                 set section model
                 continue
             }
-            if {$model eq "" || $keyword in {end component {model selector} {define package model}}} {
+            if {$model eq "" || $keyword in {component {model selector} {define package model}}} {
                 set model ""
                 set section skip
                 continue

@@ -11,6 +11,56 @@ namespace eval ::sovita::pins {
     # Keep a [Pin] row within 80 characters: pin 5, model 22, three values of 9 and
     # the blanks between them leave 21 for the signal name
     variable signalLength 20
+
+    # Units that may follow the scale letter, and the quantity each belongs to
+    variable units {R_pin {Ohm ohm O} L_pin H C_pin F}
+    variable quantities {Ohm resistance ohm resistance O resistance H inductance F capacitance
+        V voltage A current s time}
+
+    # Plausible package values: least, greatest, their text, and the unit of a message
+    variable ranges {
+        R_pin {1e-3 10 {1 mohm} {10 ohm} 1 ohm}
+        L_pin {1e-11 1e-7 {0.01 nH} {100 nH} 1e-9 nH}
+        C_pin {1e-14 1e-10 {0.01 pF} {100 pF} 1e-12 pF}
+    }
+}
+
+# Value of one package entry, in the unit of its field and within the range of a package
+proc ::sovita::pins::packageValue {word field where} {
+    variable units
+    variable quantities
+    variable ranges
+    set number $word
+
+    # Check the unit after the scale letter
+    if {[regexp {^(.*[0-9.][TGMkmunpf]?)(Ohm|ohm|O|H|F|V|A|s)$} $word -> number unit]} {
+        set allowed [dict get $units $field]
+        if {$unit ni $allowed} {
+            error "$where: $word is given in $unit, a unit of [dict get $quantities $unit], where $field\
+                takes [join $allowed {, }] or no unit"
+        }
+    }
+
+    # Read the number and its scale letter
+    set value [::sovita::ibis::value $number $where]
+    if {$value eq "NA"} {
+        error "$where: missing"
+    }
+    if {$value < 0} {
+        error "$where: $word is negative"
+    }
+    if {$value > 1e30} {
+        error "$where: $word is no finite package value"
+    }
+
+    # Check the range. The bounds themselves are taken, and a scale letter gives them only
+    # to rounding (0.01n reads as 1.0000000000000001e-11), so they are widened by 1e-9.
+    lassign [dict get $ranges $field] least greatest leastText greatestText scale unitName
+    if {$value < $least * (1 - 1e-9) || $value > $greatest * (1 + 1e-9)} {
+        error "$where: $word reads as [format %.4g [expr {$value / $scale}]] $unitName, outside\
+            $leastText to $greatestText, the plausible range of a package's $field"
+    }
+    return $value
 }
 
 # Rows of a pin list, each checked against the pads of the call
@@ -98,14 +148,7 @@ proc ::sovita::pins::read {path pads} {
             if {$word in {- NA na}} {
                 error "$where, $field: missing"
             }
-            set value [::sovita::ibis::value $word "$where, $field"]
-            if {$value < 0} {
-                error "$where, $field: $word is negative"
-            }
-            if {$value > 1e30} {
-                error "$where, $field: $word is no finite package value"
-            }
-            dict set row $key $value
+            dict set row $key [packageValue $word $field "$where, $field"]
         }
         lappend rows $row
     }
@@ -114,6 +157,19 @@ proc ::sovita::pins::read {path pads} {
     set signals [lmap row $rows {expr {[dict get $row model] in $pads ? $row : [continue]}}]
     if {$signals eq ""} {
         error "$path holds no signal pin of the pads of this call"
+    }
+
+    # Every pad of the call must have a pin, because a model without one would be written
+    # with no [Pin] row and no word of it
+    set used [lmap row $signals {dict get $row model}]
+    set unused [lmap pad $pads {expr {$pad in $used ? [continue] : $pad}}]
+    if {[llength $unused] == 1} {
+        error "$path has no pin for the pad $unused of -pads; add a pin for it to the list or leave\
+            it out of -pads"
+    }
+    if {[llength $unused] > 1} {
+        error "$path has no pin for the pads [join $unused {, }] of -pads; add a pin for each to the\
+            list or leave them out of -pads"
     }
     foreach {model bus} {POWER iovdd GND iovss} {
         if {![llength [lmap row $rows {expr {[dict get $row model] eq $model && [dict get $row bus] eq $bus ? 1 : [continue]}}]]} {

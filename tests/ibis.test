@@ -169,4 +169,94 @@ test model-thresholds-missing {an I/O pad without input thresholds fails} -body 
     ::sovita::ibis::model sg13g2_IOPadInOut30mA [dict get $data $pad] $corners
 } -returnCodes error -result {the I/O pad sg13g2_IOPadInOut30mA has no input thresholds in its min column}
 
+# Reader, on copies of the committed sample
+
+set sample [file join $::home models sg13g2_io_triout16ma.ibs]
+set samplePad sg13g2_IOPadTriOut16mA
+set copies [scratch ibis-copies]
+
+proc sovita {args} {
+    set code [catch {exec tclsh [file join $::home bin sovita] {*}$args 2>@1} output]
+    set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
+    return [list $code [lindex $lines end]]
+}
+
+# Lines of the sample, without the newline that ends it
+proc sampleLines {} {
+    return [split [string trimright [readFile $::sample] \n] \n]
+}
+
+# What the reader and sovita spice say of one copy, and whether -out was written
+proc refusals {name text} {
+    set path [writeFile [file join $::copies $name] $text]
+    set out [file join $::copies [file rootname $name].sp]
+    file delete $out
+    if {[catch {::sovita::ibis::read $path} message]} {
+        set read [string map [list $::copies/ {}] $message]
+    } else {
+        set read taken
+    }
+    lassign [sovita spice -pad $::samplePad -column typ -ibis $path -out $out] code said
+    return [list $read $code [string map [list $::copies/ {}] $said] [file exists $out]]
+}
+
+test read-sample {the committed sample is read whole, to the last row of its last V-t table, and sovita spice writes it} -body {
+    progress "reading [file tail $sample]"
+    set models [::sovita::ibis::read $sample]
+    set last [lindex [dict get $models $samplePad fall] end]
+    set out [file join $copies sample.sp]
+    file delete $out
+    list [dict keys $models] [dict get $last line] [llength [dict get $last rows]] [lindex [dict get $last rows] end] \
+        [lindex [sovita spice -pad $samplePad -column typ -ibis $sample -out $out] 0] [file exists $out]
+} -result {sg13g2_IOPadTriOut16mA 1366 379 {3.78e-9 2.51831 2.53471 2.42759} 0 1}
+
+test read-cut-line {a copy cut in the middle of a row of its last V-t table, whose last row still holds four numbers, is refused at its last line} -body {
+    set lines [sampleLines]
+    set row [expr {[lsearch -exact $lines {[End]}] - 10}]
+    set cut [string range [lindex $lines $row] 0 end-6]
+    progress "cutting the sample at line [expr {$row + 1}], which ends in '$cut'"
+    refusals cut.ibs [join [concat [lrange $lines 0 [expr {$row - 1}]] [list $cut]] \n]
+} -result {{cut.ibs line 1742: the file ends here without [End], inside [Falling Waveform] of line 1366, so it is cut short} 1 {sovita: cut.ibs line 1742: the file ends here without [End], inside [Falling Waveform] of line 1366, so it is cut short} 0}
+
+test read-no-end {a copy with only its [End] line removed is refused at its last line} -body {
+    progress "removing \[End\] from the sample"
+    set lines [sampleLines]
+    set at [lsearch -exact $lines {[End]}]
+    refusals no_end.ibs [join [lreplace $lines $at $at] \n]\n
+} -result {{no_end.ibs line 1750: the file ends here without [End], inside [Falling Waveform] of line 1366, so it is cut short} 1 {sovita: no_end.ibs line 1750: the file ends here without [End], inside [Falling Waveform] of line 1366, so it is cut short} 0}
+
+test read-short-row {a row one entry short in any table of the model, in C_comp or in a range is refused with its line, by the reader and by sovita spice} -body {
+    set lines [sampleLines]
+    set targets [lsearch -all -regexp $lines {^(C_comp|\[Temperature Range\]|\[Voltage Range\])}]
+    foreach at [lsearch -all -regexp $lines {^\[(Pulldown|Pullup|GND Clamp|POWER Clamp|Rising Waveform|Falling Waveform)\]}] {
+        lappend targets [expr {$at + [lindex [lsearch -all -regexp [lrange $lines $at end] {^\s*[-+0-9.]}] 4]}]
+    }
+    set said {}
+    foreach row $targets {
+        regsub {\s+\S+\s*$} [lindex $lines $row] {} short
+        progress "line [expr {$row + 1}] cut to '$short'"
+        lassign [refusals short.ibs [join [lreplace $lines $row $row $short] \n]\n] read code command written
+        lappend said [list $read $code [expr {$command eq "sovita: $read"}] $written]
+    }
+    join $said \n
+} -result {{short.ibs line 42: C_comp needs typ, min and max} 1 1 0
+{short.ibs line 43: [Temperature range] needs typ, min and max} 1 1 0
+{short.ibs line 44: [Voltage range] needs typ, min and max} 1 1 0
+{short.ibs line 52: unparsed table line '-1.14  -1.61744e-02  -1.07724e-02'} 1 1 0
+{short.ibs line 92: unparsed table line '-1.14  1.67121e-02  9.70544e-03'} 1 1 0
+{short.ibs line 132: unparsed table line '-1.14  -3.83052e-03  -4.03209e-03'} 1 1 0
+{short.ibs line 172: unparsed table line '-1.14  9.32756e-03  1.26026e-02'} 1 1 0
+{short.ibs line 222: unparsed waveform line '4.00000e-11  -2.84094e-04  -1.79758e-04'} 1 1 0
+{short.ibs line 662: unparsed waveform line '4.00000e-11  2.51883e+00  2.53446e+00'} 1 1 0
+{short.ibs line 1042: unparsed waveform line '4.00000e-11  7.76408e-01  4.64410e-01'} 1 1 0
+{short.ibs line 1376: unparsed waveform line '4.00000e-11  3.30004e+00  3.00002e+00'} 1 1 0}
+
+test read-end-forms {[end] in lower case ends the file, text after [End] is not read, and an empty file is refused} -body {
+    progress "a second model after \[End\], and an empty file"
+    set text [string map [list {[End]} "\[end\]\n\n\[Model\]              after_end\nModel_type           Output"] [readFile $sample]]
+    set models [::sovita::ibis::read [writeFile [file join $copies after_end.ibs] $text]]
+    catch {::sovita::ibis::read [writeFile [file join $copies empty.ibs] ""]} message
+    list [dict keys $models] [string map [list $copies/ {}] $message]
+} -result {sg13g2_IOPadTriOut16mA {empty.ibs holds no IBIS line and no [End]}}
+
 cleanupTests

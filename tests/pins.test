@@ -71,14 +71,16 @@ test pins-order {pins in another order than the pads are taken in the list's ord
         [lmap line [lrange $lines 1 7] {lindex $line 0}] [lmap line $mapping {lrange $line 0 2}]
 } -result {{3 7 4 1 5 2 8} 1 {3 7 4 1 5 2 8} {{3 iovss iovdd} {7 vss NC} {4 NC iovdd} {1 iovss iovdd} {5 iovss NC} {2 iovss iovdd} {8 NC NC}}}
 
-test pins-scales {a value takes each IBIS scale letter} -body {
+test pins-scales {a value takes each IBIS scale letter, each here giving R_pin 2.5 ohm} -body {
+    progress "R_pin of 2.5 ohm written with each scale letter"
     set rows [lrange $goodRows 1 2]
-    foreach letter {T G M k m u n p f} {
-        lappend rows "p$letter  s$letter  $pad  -  2.5$letter  1n  1p"
+    foreach letter {T G M k m u n p f} mantissa {0.0000000000025 0.0000000025 0.0000025 0.0025 2500 2500000 \
+            2500000000 2500000000000 2500000000000000} {
+        lappend rows "p$letter  s$letter  $pad  -  $mantissa$letter  1n  1p"
     }
     set path [writeFile [file join $folder scales.pins] [join $rows \n]\n]
     lmap row [lrange [dict get [::sovita::pins::read $path [list $pad]] rows] 2 end] {format %.4g [dict get $row resistance]}
-} -result {2.5e+12 2.5e+09 2.5e+06 2500 0.0025 2.5e-06 2.5e-09 2.5e-12 2.5e-15}
+} -result {2.5 2.5 2.5 2.5 2.5 2.5 2.5 2.5 2.5}
 
 test pins-good {the good list, a pin name of 5 characters, a signal name of 20 and an NC pin without values are taken} -body {
     list [refusal keep {} good.pins] [refusal 0 "abcde out4 $pad - 47m 2.2n 0.44p" good.pins] \
@@ -140,6 +142,142 @@ test pins-command-refused {sovita ibis stops on a bad pin list before any run an
     set build [file join $folder refused-build]
     list [sovita ibis -pads $pad -pins [file join $cases ci_sample.pins] -build $build] [file exists $build]
 } -match glob -result {{1 {sovita: */ci_sample.pins line 6, model: sg13g2_IOPadTriOut16mA is not a pad of this call (-pads sg13g2_IOPadOut4mA)}} 0}
+
+# Units and package ranges
+
+# Message of the good list with one value of its signal pin replaced, or "taken" and
+# the value read
+proc valueRefusal {field word} {
+    set index [lsearch -exact {R_pin L_pin C_pin} $field]
+    set row [lindex $::goodRows 0]
+    lset row [expr {4 + $index}] $word
+    set said [refusal 0 $row]
+    if {$said ne "taken"} {
+        return $said
+    }
+    set rows [dict get [::sovita::pins::read [file join $::folder bad.pins] [list $::pad]] rows]
+    set key [lindex {resistance inductance capacitance} $index]
+    return "taken [format %.6g [dict get [lindex $rows 0] $key]]"
+}
+
+test pins-unit-other {a unit of another quantity after the scale letter is refused} -body {
+    set said {}
+    foreach {field word} {L_pin 0.6F L_pin 2.5nF L_pin 2.5nOhm C_pin 3nH C_pin 0.6pohm C_pin 0.6pO R_pin 1pF
+            R_pin 47mH R_pin 47mV L_pin 2.5nA C_pin 1ps} {
+        progress "$field $word"
+        lappend said [valueRefusal $field $word]
+    }
+    join $said \n
+} -result {bad.pins line 2, L_pin: 0.6F is given in F, a unit of capacitance, where L_pin takes H or no unit
+bad.pins line 2, L_pin: 2.5nF is given in F, a unit of capacitance, where L_pin takes H or no unit
+bad.pins line 2, L_pin: 2.5nOhm is given in Ohm, a unit of resistance, where L_pin takes H or no unit
+bad.pins line 2, C_pin: 3nH is given in H, a unit of inductance, where C_pin takes F or no unit
+bad.pins line 2, C_pin: 0.6pohm is given in ohm, a unit of resistance, where C_pin takes F or no unit
+bad.pins line 2, C_pin: 0.6pO is given in O, a unit of resistance, where C_pin takes F or no unit
+bad.pins line 2, R_pin: 1pF is given in F, a unit of capacitance, where R_pin takes Ohm, ohm, O or no unit
+bad.pins line 2, R_pin: 47mH is given in H, a unit of inductance, where R_pin takes Ohm, ohm, O or no unit
+bad.pins line 2, R_pin: 47mV is given in V, a unit of voltage, where R_pin takes Ohm, ohm, O or no unit
+bad.pins line 2, L_pin: 2.5nA is given in A, a unit of current, where L_pin takes H or no unit
+bad.pins line 2, C_pin: 1ps is given in s, a unit of time, where C_pin takes F or no unit}
+
+test pins-unit-own {the unit of its own quantity, after the scale letter or alone, is taken, and a second scale letter is no unit} -body {
+    set said {}
+    foreach {field word} {R_pin 47mOhm R_pin 47mohm R_pin 47mO R_pin 2Ohm L_pin 2.5nH C_pin 0.6pF C_pin 0.6pf} {
+        progress "$field $word"
+        lappend said "$word [valueRefusal $field $word]"
+    }
+    join $said \n
+} -result {47mOhm taken 0.047
+47mohm taken 0.047
+47mO taken 0.047
+2Ohm taken 2
+2.5nH taken 2.5e-09
+0.6pF taken 6e-13
+0.6pf bad.pins line 2, C_pin: entry '0.6pf' is not a number (a decimal with an exponent or an IBIS scale letter)}
+
+test pins-range {a value just past either bound of its package range is refused and the bounds and values just inside are taken} -body {
+    set said {}
+    foreach {field word} {C_pin 0.0099p C_pin 0.01p C_pin 0.0101p C_pin 99.9p C_pin 100p C_pin 100.1p C_pin 0.6
+            L_pin 0.0099n L_pin 0.01n L_pin 0.0101n L_pin 99.9n L_pin 100n L_pin 100.1n L_pin 2.5
+            R_pin 0.99m R_pin 1m R_pin 1.01m R_pin 9.99 R_pin 10 R_pin 10.01 R_pin 0} {
+        progress "$field $word"
+        lappend said [valueRefusal $field $word]
+    }
+    join $said \n
+} -result {bad.pins line 2, C_pin: 0.0099p reads as 0.0099 pF, outside 0.01 pF to 100 pF, the plausible range of a package's C_pin
+taken 1e-14
+taken 1.01e-14
+taken 9.99e-11
+taken 1e-10
+bad.pins line 2, C_pin: 100.1p reads as 100.1 pF, outside 0.01 pF to 100 pF, the plausible range of a package's C_pin
+bad.pins line 2, C_pin: 0.6 reads as 6e+11 pF, outside 0.01 pF to 100 pF, the plausible range of a package's C_pin
+bad.pins line 2, L_pin: 0.0099n reads as 0.0099 nH, outside 0.01 nH to 100 nH, the plausible range of a package's L_pin
+taken 1e-11
+taken 1.01e-11
+taken 9.99e-08
+taken 1e-07
+bad.pins line 2, L_pin: 100.1n reads as 100.1 nH, outside 0.01 nH to 100 nH, the plausible range of a package's L_pin
+bad.pins line 2, L_pin: 2.5 reads as 2.5e+09 nH, outside 0.01 nH to 100 nH, the plausible range of a package's L_pin
+bad.pins line 2, R_pin: 0.99m reads as 0.00099 ohm, outside 1 mohm to 10 ohm, the plausible range of a package's R_pin
+taken 0.001
+taken 0.00101
+taken 9.99
+taken 10
+bad.pins line 2, R_pin: 10.01 reads as 10.01 ohm, outside 1 mohm to 10 ohm, the plausible range of a package's R_pin
+bad.pins line 2, R_pin: 0 reads as 0 ohm, outside 1 mohm to 10 ohm, the plausible range of a package's R_pin}
+
+test pins-range-nc {an NC pin may leave its values out, and values it gives are held to the same ranges} -body {
+    progress "NC pins with and without values"
+    list [refusal add "nc1 spare NC - - - -"] [refusal add "nc1 spare NC - NA NA NA"] [refusal add "nc1 spare NC - 47m 2.2n 0.44p"] \
+        [refusal add "nc1 spare NC - 47m 2.2nF 0.44p"] [refusal add "nc1 spare NC - 47m 2.2n 0.6"]
+} -result {taken taken taken {bad.pins line 5, L_pin: 2.2nF is given in F, a unit of capacitance, where L_pin takes H or no unit} {bad.pins line 5, C_pin: 0.6 reads as 6e+11 pF, outside 0.01 pF to 100 pF, the plausible range of a package's C_pin}}
+
+# Pads of the call without a pin
+
+test pins-unused-pad {a pad of the call that the list does not use is refused, alone or with others, with the list named} -body {
+    progress "ci_sample.pins read for the CI sample and one or two pads more"
+    set path [file join $cases ci_sample.pins]
+    set said {}
+    foreach pads [list [linsert $samplePads 1 sg13g2_IOPadOut16mA] [concat sg13g2_IOPadTriOut4mA $samplePads sg13g2_IOPadInOut4mA]] {
+        catch {::sovita::pins::read $path $pads} message
+        lappend said [string map [list $cases/ {}] $message]
+    }
+    lappend said [refusal keep {} good.pins]
+    catch {::sovita::pins::read [file join $folder good.pins] [list $pad sg13g2_IOPadOut30mA]} message
+    lappend said [string map [list $folder/ {}] $message]
+    join $said \n
+} -result {ci_sample.pins has no pin for the pad sg13g2_IOPadOut16mA of -pads; add a pin for it to the list or leave it out of -pads
+ci_sample.pins has no pin for the pads sg13g2_IOPadTriOut4mA, sg13g2_IOPadInOut4mA of -pads; add a pin for each to the list or leave them out of -pads
+taken
+good.pins has no pin for the pad sg13g2_IOPadOut30mA of -pads; add a pin for it to the list or leave it out of -pads}
+
+test pins-unused-pad-command {sovita ibis refuses a pad without a pin before any run and makes no build folder} -body {
+    progress "sovita ibis with the CI sample and sg13g2_IOPadOut16mA, ci_sample.pins"
+    set build [file join $folder unused-build]
+    file delete -force $build
+    list {*}[sovita ibis -pads [concat $samplePads sg13g2_IOPadOut16mA] -pins [file join $cases ci_sample.pins] -build $build] \
+        [file exists $build]
+} -match glob -result {1 {sovita: */ci_sample.pins has no pin for the pad sg13g2_IOPadOut16mA of -pads; add a pin for it to the list or leave it out of -pads} 0}
+
+# Pads of a Makefile variable, with its continued lines joined
+proc makePads {name} {
+    set text [string map [list \\\n { }] [readFile [file join $::home Makefile]]]
+    if {![regexp -line "^$name := (.*)$" $text -> pads] || [llength $pads] == 0} {
+        error "the Makefile gives no pads in $name"
+    }
+    return $pads
+}
+
+test pins-make-lists {the lists of make signoff and make release are taken with the pads that the Makefile passes with them} -body {
+    set said {}
+    foreach {list variable} {ci_sample.pins SAMPLE release.pins ALL} {
+        set pads [makePads $variable]
+        progress "$list with \$($variable), [llength $pads] pads"
+        set rows [dict get [::sovita::pins::read [file join $cases $list] $pads] rows]
+        lappend said [llength $pads] [expr {[lsort $pads] eq [lsort $::sovita::plan::pads]}] [llength $rows]
+    }
+    set said
+} -result {3 0 7 9 1 13}
 
 # [Package]
 

@@ -26,7 +26,7 @@ Each [Model] contains C_comp, [Temperature Range], [Voltage Range] (VDDIO), [Pul
 | bus | for a POWER or GND pin, the supply it feeds (iovdd, iovss, vdd or vss), else `-` |
 | R_pin, L_pin, C_pin | the package of that pin, with IBIS scale letters (47m, 2.2n, 0.44p) |
 
-Every row is checked before the first run. A pad that the call does not model, a pin named twice, a negative, missing or garbled value, a signal pin with no model, a supply pin with no bus or on the wrong kind of bus, and a list without a POWER pin on iovdd and a GND pin on iovss are refused with the file, line and field.
+Every row is checked before the first run. A pad that the call does not model, a pin named twice, a negative, missing or garbled value, a signal pin with no model, a supply pin with no bus or on the wrong kind of bus, and a list without a POWER pin on iovdd and a GND pin on iovss are refused with the file, line and field. A unit may follow a value's scale letter only where it belongs to the column (Ohm, ohm or O for R_pin, H for L_pin, F for C_pin), so `2.5nF` in L_pin is refused. A value outside 1 mohm to 10 ohm (R_pin), 0.01 nH to 100 nH (L_pin) or 0.01 pF to 100 pF (C_pin) is refused too, because a bare `0.6` in C_pin reads as 0.6 F. Every pad of `-pads` must have a pin in the list, and a call whose pad has none is refused, so you must add a pin for it or leave it out of `-pads`.
 
 The [Component] is then named after the list's file, and [Pin] gives each package pin its own R_pin, L_pin and C_pin. [Package] holds the median, least and greatest of the signal pins' values as its typ, min and max, a default for a reader that takes no per-pin values. [Pin Mapping] ties every driver pin's pulldown and ground clamp to iovss and its pullup and power clamp to iovdd, and every GND pin to its bus under pulldown_ref and every POWER pin under pullup_ref, in the column order of the IBIS specification. The report lists the pins and the [Package].
 
@@ -125,7 +125,7 @@ tclsh bin/sovita spice -pad sg13g2_IOPadTriOut16mA -column min -ibis build/ibis/
 
 The pad node carries four B-sources, each a `pwl()` of its table: K_u(t) times [Pullup] of `v(iovdd,pad)`, K_d(t) times [Pulldown] of `v(pad,iovss)`, [GND Clamp] and [POWER Clamp]. C_comp is a capacitor from the pad to `iovss`. Outside a table's voltage range ngspice extends its first or last segment. K_u and K_d are PWL sources that start at `delay`. Before it they hold the state before the edge. They are solved at each row of the edge's longer waveform, and at the rows of the other past its end, from the two equations that make each fixture's current equal the model's current, C_comp's current included. Rows of the two waveforms that fall between each other's are not added, because two PWL vertices a fraction of a picosecond apart make ngspice cut its step to a tenth of that gap after each of them. The edge is chosen with `.if`, so a run stops only at the vertices of the edge that it plays.
 
-`sovita spice` stops with a message and writes nothing when the file can't be read, when an entry of a table is not a decimal number with an optional exponent or IBIS scale letter (the message names the file, line and entry, so that an exponent cut to `-4.66163e` is never read as -4.66163), when it has no [Model] of that name, when a model has no driver (Model_type Input), or when an edge lacks one of its two waveforms into a fixture at ground and at VDDIO. A pad whose model can't be made in the flow is left out of the file and named in the report.
+`sovita spice` reads the file up to its `[End]` line. It stops with a message and writes nothing when the file has no `[End]` (a copy cut short, whose last row may still read as numbers), when a table row holds fewer than its four entries, when the file can't be read, when an entry of a table is not a decimal number with an optional exponent or IBIS scale letter (the message names the file, line and entry, so that an exponent cut to `-4.66163e` is never read as -4.66163), when it has no [Model] of that name, when a model has no driver (Model_type Input), or when an edge lacks one of its two waveforms into a fixture at ground and at VDDIO. A pad whose model can't be made in the flow is left out of the file and named in the report.
 
 ngspice stops at every PWL vertex and takes several accepted points between two of them, so a behavioural transient takes far more points than a transistor one. The playback decks of the flow (`decks/playback.sp`) therefore allow the model's number of PWL vertices plus the transistor runs' six rounds of 500 points, and keep the 1 ps stall rule. Played back into its own fixtures, the sample model `models/sg13g2_io_triout16ma.ibs` follows its V-t tables within 1% of the swing (`behave.test` playback-fixtures).
 
