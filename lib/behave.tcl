@@ -323,6 +323,20 @@ proc ::sovita::behave::command {args} {
         error "unknown column '$options(-column)' (one of typ min max)"
     }
 
+    # Refuse an -out that names the -ibis file, also through a link or another spelling
+    set out $options(-out)
+    if {$out ne ""} {
+        set same [expr {[file normalize $out] eq [file normalize $options(-ibis)]}]
+        if {!$same && [file exists $out] && [file exists $options(-ibis)]} {
+            file stat $out one
+            file stat $options(-ibis) two
+            set same [expr {$one(dev) == $two(dev) && $one(ino) == $two(ino)}]
+        }
+        if {$same} {
+            error "$out is the -ibis file $options(-ibis), which the subcircuit would replace; give another -out"
+        }
+    }
+
     # Without -out the subcircuit goes to standard output, never over the flow's own models
     set models [::sovita::ibis::read $options(-ibis)]
     if {$options(-pin) ne ""} {
@@ -334,7 +348,6 @@ proc ::sovita::behave::command {args} {
         dict set model name [name $options(-pad) $options(-column)]
         set ports "pad iovdd iovss"
     }
-    set out $options(-out)
     if {$out eq ""} {
         puts -nonewline [dict get $model text]
         return ""

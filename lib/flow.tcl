@@ -145,11 +145,118 @@ proc ::sovita::flow::options {arguments} {
         set report "[file rootname $out].txt"
         set behave "[file rootname $out]_behave"
     }
+
+    # Refuse to write over an input or over a file that sovita did not write
+    foreach {option input} [list -pins $options(-pins) -corners $options(-corners)] {
+        foreach output [list $out $report] {
+            if {$input ne "" && [sameFile $input $output]} {
+                error "$output is the $option file $input, which the call would replace; give another -out"
+            }
+        }
+    }
+    claim $build $report $behave $options(-pads) $options(-columns)
+
     foreach folder [list $build [file dirname $out] [file dirname $report] [file dirname $behave]] {
         writable $folder
     }
     return [dict create pads $options(-pads) columns $options(-columns) workers $options(-jobs) \
         launch $options(-launch) build $build out $out report $report behave $behave pinList $pinList]
+}
+
+# Whether two paths name one file, also through a link or another spelling of the path
+proc ::sovita::flow::sameFile {first second} {
+    if {[file normalize $first] eq [file normalize $second]} {
+        return 1
+    }
+    if {![file exists $first] || ![file exists $second]} {
+        return 0
+    }
+    file stat $first one
+    file stat $second two
+    return [expr {$one(dev) == $two(dev) && $one(ino) == $two(ino)}]
+}
+
+# First line of a file, or "" where it can't be read
+proc ::sovita::flow::firstLine {path} {
+    if {![file isfile $path] || [catch {open $path r} stream]} {
+        return ""
+    }
+    chan configure $stream -encoding iso8859-1
+    set failed [catch {gets $stream} line]
+    close $stream
+    return [expr {$failed ? "" : $line}]
+}
+
+# Whether a file holds a subcircuit that ::sovita::behave::subckt wrote, by its header
+proc ::sovita::flow::ownSubckt {path} {
+    return [regexp {^\* Behavioural model of \S+ at \S+, written by sovita spice from$} [firstLine $path]]
+}
+
+# List of the subcircuits that sovita ibis wrote in a folder, each call rewriting it
+proc ::sovita::flow::listPath {folder} {
+    return [file join $folder written.txt]
+}
+
+proc ::sovita::flow::listHeader {} {
+    return "# Subcircuits written in this folder by sovita ibis, one file a line"
+}
+
+# File names on the list of a folder, "" where it has none
+proc ::sovita::flow::listed {folder} {
+    set path [listPath $folder]
+    if {![file exists $path]} {
+        return {}
+    }
+    set names {}
+    foreach line [lrange [split [::sovita::spice::readText $path] \n] 1 end] {
+        # Take bare names only, so that a garbled line can't point outside the folder
+        if {[regexp {^[^/\\]+\.sp$} $line] && $line ni $names} {
+            lappend names $line
+        }
+    }
+    return $names
+}
+
+proc ::sovita::flow::writeList {folder names} {
+    ::sovita::spice::writeText [listPath $folder] "[join [linsert $names 0 [listHeader]] \n]\n"
+}
+
+# Whether a lock file is one that lockText writes. An empty file is taken for a lock that
+# a call had made but not yet filled when it ended.
+proc ::sovita::flow::lockShaped {path} {
+    if {![file isfile $path] || [catch {::sovita::spice::readText $path} text]} {
+        return 0
+    }
+    if {[string trim $text] eq ""} {
+        return 1
+    }
+    return [expr {![catch {llength $text} count] && $count == 4
+        && [string is integer -strict [lindex $text 0]] && [string is integer [lindex $text 1]]
+        && [string match "sovita *" [lindex $text 3]]}]
+}
+
+# Refusal of a call that would replace or remove a file sovita did not write
+proc ::sovita::flow::claim {build report behave pads columns} {
+    foreach path [list [file join $build sovita.lock] {*}[glob -nocomplain -directory $build sovita.predict.*.lock]] {
+        if {[file exists $path] && ![lockShaped $path]} {
+            error "$path is no lock of sovita, and the call would remove it; move it out of the build folder"
+        }
+    }
+    if {[file exists $report] && ![string match "sovita ibis report for *" [firstLine $report]]} {
+        error "$report is no report of sovita ibis, and the call would replace it with its report; move it or give another -out"
+    }
+    set list [listPath $behave]
+    if {[file exists $list] && [firstLine $list] ne [listHeader]} {
+        error "$list is no list of sovita ibis, and the call would replace it with its list of subcircuits; move it or give another -out"
+    }
+    foreach pad $pads {
+        foreach column $columns {
+            set path [file join $behave [::sovita::behave::name $pad $column].sp]
+            if {[file exists $path] && ![ownSubckt $path]} {
+                error "$path is no subcircuit written by sovita, and the call would replace it; move it or give another -out"
+            }
+        }
+    }
 }
 
 # A folder that can be made and written, or an error
@@ -365,12 +472,25 @@ proc ::sovita::flow::Run {options} {
     dict set stages writer [expr {[cpuSeconds] - $cpu}]
 
     # Read the written file back into behavioural models, and leave out a pad that gives none.
-    # Only the subcircuits of an earlier call are removed from the folder.
+    # Check the folder again, because a user's file may have been placed there during the runs.
+    # The list names every file about to be written before the first is written, so that a
+    # call that stops halfway leaves none of its files unlisted.
     set cpu [cpuSeconds]
-    foreach path [glob -nocomplain -types f -directory $behave *.sp] {
-        file delete $path
-    }
+    claim $build $report $behave $written $columns
+    set earlier [listed $behave]
+    set names [concat {*}[lmap pad $written {lmap column $columns {string cat [::sovita::behave::name $pad $column] .sp}}]]
+    writeList $behave [lsort -unique [concat $earlier $names]]
     lassign [::sovita::behave::writeAll $out $written $columns $behave] modelled failed
+
+    # Remove the listed subcircuits of an earlier call that this call did not write again
+    set names [concat {*}[lmap pad $modelled {lmap column $columns {string cat [::sovita::behave::name $pad $column] .sp}}]]
+    foreach name $earlier {
+        set path [file join $behave $name]
+        if {$name ni $names && [ownSubckt $path]} {
+            file delete $path
+        }
+    }
+    writeList $behave $names
     dict for {pad reason} $failed {
         puts stderr "sovita: left out $pad: its behavioural model can't be made: $reason"
         dict set leftOut $pad "its behavioural model can't be made: $reason"

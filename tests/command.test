@@ -268,11 +268,14 @@ test command-repeat {a repeated call starts no run} -body {
 } -result {runs: 18, started: 0, found in the cache: 18, failed for good: 0}
 
 test command-behave {the flow writes the behavioural model of each column, and no model of an earlier call stays} -setup {
-    writeFile [file join $runs behave sg13g2_IOPadOut16mA_typ.sp] "* model of an earlier call\n"
+    writeFile [file join $runs behave sg13g2_IOPadOut16mA_typ.sp] \
+        "* Behavioural model of sg13g2_IOPadOut16mA at typ, written by sovita spice from\n* model of an earlier call\n"
+    set list [file join $runs behave written.txt]
+    writeFile $list "[readFile $list]sg13g2_IOPadOut16mA_typ.sp\n"
 } -body {
     sovita ibis -pads $pad -build $runs
     lsort [lmap path [glob -directory [file join $runs behave] *] {file tail $path}]
-} -result {sg13g2_IOPadOut4mA_max.sp sg13g2_IOPadOut4mA_min.sp sg13g2_IOPadOut4mA_typ.sp}
+} -result {sg13g2_IOPadOut4mA_max.sp sg13g2_IOPadOut4mA_min.sp sg13g2_IOPadOut4mA_typ.sp written.txt}
 
 test command-bad-input-cache {bad input leaves the cache as it was} -setup {
     set saved $::env(PDK_ROOT)
@@ -336,7 +339,7 @@ test command-out-elsewhere {a file written elsewhere has its report and subcircu
         [lindex [split [readFile [file join $runs other pads.txt]] \n] 0] \
         [reportLine [file join $runs other pads.ibs] {\[File Name\]*}] \
         [lsort [lmap path [glob -directory [file join $runs other pads_behave] *] {file tail $path}]]
-} -match glob -result {{0 {sovita: report: */other/pads.txt}} 1 1 {sovita ibis report for pads.ibs} {?File Name?          pads.ibs} {sg13g2_IOPadOut4mA_max.sp sg13g2_IOPadOut4mA_min.sp sg13g2_IOPadOut4mA_typ.sp}}
+} -match glob -result {{0 {sovita: report: */other/pads.txt}} 1 1 {sovita ibis report for pads.ibs} {?File Name?          pads.ibs} {sg13g2_IOPadOut4mA_max.sp sg13g2_IOPadOut4mA_min.sp sg13g2_IOPadOut4mA_typ.sp written.txt}}
 
 test command-spice-stdout {sovita spice without -out writes the subcircuit to standard output and leaves the flow's own files alone} -body {
     set before [outputs $runs]

@@ -107,9 +107,9 @@ The fine steps are needed because `p2c` makes almost its whole swing within 10 m
 
 ## Behavioural model
 
-After writing the file, the flow reads it back and turns every pad and column into an ngspice subcircuit named `<pad>_<column>`, in `build/behave/<pad>_<column>.sp` for the default file. For a file written elsewhere with `-out`, the subcircuits go beside it, into the folder `<name>_behave/`, so that such a call leaves `build/behave/` alone. Each call removes the subcircuit files of an earlier call from that folder and nothing else.
+After writing the file, the flow reads it back and turns every pad and column into an ngspice subcircuit named `<pad>_<column>`, in `build/behave/<pad>_<column>.sp` for the default file. For a file written elsewhere with `-out`, the subcircuits go beside it, into the folder `<name>_behave/`, so that such a call leaves `build/behave/` alone. Each call keeps the names of the subcircuits it wrote in `written.txt` in that folder. The next call removes only subcircuits on that list that still begin with sovita's header line, and never any other file, so your own decks and a subcircuit of another pad that you wrote with `sovita spice` stay. A call that would replace a file that sovita did not write (your own `<pad>_<column>.sp`, report, `written.txt` or `sovita.lock`), or whose `-out` names its own `-pins` or `-corners` file, stops before the first run with a message that names the file.
 
-You can write one yourself from any file that holds the pad's tables. Without `-out`, `sovita spice` writes the subcircuit to standard output, and it never writes into the flow's folders unless you name a file there.
+You can write one yourself from any file that holds the pad's tables. Without `-out`, `sovita spice` writes the subcircuit to standard output, and it never writes into the flow's folders unless you name a file there. An `-out` that names the `-ibis` file, also through a link or another spelling of its path, is refused.
 
 ```
 tclsh bin/sovita spice -pad sg13g2_IOPadTriOut16mA -column min -ibis build/ibis/sg13g2_io.ibs -out tri16_min.sp
