@@ -57,6 +57,9 @@ sweeps {
     {source clear_compat.cmd}
 }
 
+# The decks load the kit's models unchanged, so there is no diode copy
+diodes none
+
 # Notes of the IBIS file that belong to this kit
 notes {
     {The decks load the kit's libs.tech/ngspice/sky130.lib.spice, because the combined library has no bin of the ESD NMOS at W 5.4 um, L 0.6 um that the pad holds. The DC sweeps run with the kit's HSPICE compatibility cleared once the circuit is loaded, so that each point starts from the one before.}

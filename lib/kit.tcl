@@ -7,10 +7,13 @@ namespace eval ::sovita::kit {
     variable current sg13g2_io
     variable loaded {}
 
-    variable required {name pdk manufacturer signal limits spiceinit models netlist liberty libraries
-        supplies enable sweep grid input transient pads}
+    variable required {name pdk manufacturer signal limits spiceinit models netlist liberty view libraries
+        supplies diodes enable sweep grid input transient pads}
     variable kinds {output 3-state io}
     variable processes {tt ss ff sf fs}
+
+    # Step of the DC sweep in volts, which the tables' grid takes as its lattice
+    variable lattice 0.01
 }
 
 # Names of the kits that the project describes
@@ -21,12 +24,11 @@ proc ::sovita::kit::names {} {
 
 # Description of a kit, read and checked once a call
 proc ::sovita::kit::description {name} {
-    variable home
     variable loaded
     if {[dict exists $loaded $name]} {
         return [dict get $loaded $name]
     }
-    set path [file join $home kits $name.tcl]
+    set path [path $name]
     if {![regexp {^[A-Za-z0-9_]+$} $name] || ![file isfile $path]} {
         error "unknown kit '$name' (known: [join [names] {, }])"
     }
@@ -36,6 +38,12 @@ proc ::sovita::kit::description {name} {
     }
     dict set loaded $name $kit
     return $kit
+}
+
+# Path of a kit's description
+proc ::sovita::kit::path {name} {
+    variable home
+    return [file join $home kits $name.tcl]
 }
 
 # Description file read and checked
@@ -53,7 +61,24 @@ proc ::sovita::kit::parse {path} {
         error "$path is no Tcl dict of keys and values"
     }
     check $path $kit
+
+    # Drop a diodes entry of none, so that the flow makes no diode copy
+    if {[dict get $kit diodes] eq "none"} {
+        set kit [dict remove $kit diodes]
+    }
     return $kit
+}
+
+# A voltage on the lattice of the tables' grid, within 1 nV
+proc ::sovita::kit::onLattice {volt} {
+    variable lattice
+    set steps [expr {$volt / $lattice}]
+    return [expr {abs($steps - round($steps)) * $lattice <= 1e-9}]
+}
+
+# A whole number of at least 1, written as such
+proc ::sovita::kit::isCount {value} {
+    return [regexp {^[1-9][0-9]*$} $value]
 }
 
 proc ::sovita::kit::check {path kit} {
@@ -81,6 +106,27 @@ proc ::sovita::kit::check {path kit} {
             }
         }
     }
+    checkSweeps $path $kit
+    checkTransient $path $kit
+
+    # Check the Liberty view and the diode copy
+    foreach key {pattern speed vdd vddio temp} {
+        if {[catch {dict get $kit view $key}]} {
+            error "$path: view has no $key"
+        }
+    }
+    set diodes [dict get $kit diodes]
+    if {$diodes ne "none"} {
+        if {[catch {dict size $diodes}]} {
+            error "$path: diodes is neither none nor a dict of file and models ('$diodes')"
+        }
+        foreach key {file models} {
+            if {![dict exists $diodes $key] || [llength [dict get $diodes $key]] == 0} {
+                error "$path: diodes has no $key"
+            }
+        }
+    }
+
     if {[catch {dict size [dict get $kit pads]}] || [dict size [dict get $kit pads]] == 0} {
         error "$path: pads holds no pad"
     }
@@ -93,8 +139,12 @@ proc ::sovita::kit::check {path kit} {
         if {[dict get $entry kind] ni $kinds} {
             error "$path: pad $pad has kind '[dict get $entry kind]' (one of [join $kinds {, }])"
         }
-        if {![string is double -strict [dict get $entry rated]] && [dict get $entry rated] ne "none"} {
-            error "$path: pad $pad has rated drive '[dict get $entry rated]', which is no number and not none"
+        set rated [dict get $entry rated]
+        if {![string is double -strict $rated] && $rated ne "none"} {
+            error "$path: pad $pad has rated drive '$rated', which is no number and not none"
+        }
+        if {$rated ne "none" && $rated <= 0} {
+            error "$path: pad $pad has rated drive $rated, which is not above zero"
         }
         set ports [dict get $entry ports]
         foreach net [dict get {output {c2p pad} 3-state {c2p c2p_en pad} io {p2c c2p c2p_en pad}} [dict get $entry kind]] {
@@ -110,9 +160,14 @@ proc ::sovita::kit::check {path kit} {
                 if {[catch {dict get $entry transient $key} value]} {
                     error "$path: pad $pad has a transient without $key"
                 }
-                if {![string is double -strict $value] || $value <= 0} {
-                    error "$path: pad $pad transient $key is no positive number ('$value')"
-                }
+            }
+            set window [dict get $entry transient window]
+            if {![string is double -strict $window] || $window <= 0} {
+                error "$path: pad $pad transient window is no positive number ('$window')"
+            }
+            set rounds [dict get $entry transient rounds]
+            if {![isCount $rounds]} {
+                error "$path: pad $pad transient rounds $rounds is no whole number of at least 1"
             }
         }
     }
@@ -121,6 +176,80 @@ proc ::sovita::kit::check {path kit} {
     }
     if {[dict exists $kit predriver] != ([lsearch -exact [lmap entry [dict values [dict get $kit pads]] {dict get $entry kind}] output] >= 0)} {
         error "$path: a kit with output pads names their predriver, and only such a kit"
+    }
+}
+
+# Sweep, grid and input sweep against each other and the tables' lattice
+proc ::sovita::kit::checkSweeps {path kit} {
+    variable lattice
+    lassign [lmap key {start stop step} {dict get $kit sweep $key}] start stop step
+    if {$step <= 0} {
+        error "$path: sweep step $step is not above zero"
+    }
+    if {abs($step - $lattice) > 1e-9} {
+        error "$path: sweep step $step is not $lattice V, the 10 mV lattice on which the tables' grid lies"
+    }
+    foreach key {start stop} {
+        if {![onLattice [set $key]]} {
+            error "$path: sweep $key [set $key] is off the 10 mV lattice on which the tables' grid lies"
+        }
+    }
+    if {$start >= $stop} {
+        error "$path: sweep start $start is not below the sweep stop $stop"
+    }
+
+    # Check the grid against the lattice and the sweep
+    lassign [lmap key {low high} {dict get $kit grid $key}] low high
+    foreach key {low high} {
+        if {![onLattice [set $key]]} {
+            error "$path: grid $key [set $key] is off the 10 mV lattice on which the tables' grid lies"
+        }
+    }
+    if {$low >= $high} {
+        error "$path: grid low $low is not below the grid high $high"
+    }
+    foreach key {low high} {
+        if {[set $key] < $start - 1e-9 || [set $key] > $stop + 1e-9} {
+            error "$path: grid $key [set $key] lies outside the sweep from $start to $stop"
+        }
+    }
+
+    # Check that the input step divides its span. A span that it does not divide can end
+    # the ngspice sweep one point short of the count that the deck checks.
+    lassign [lmap key {start stop step} {dict get $kit input $key}] start stop step
+    if {$step <= 0} {
+        error "$path: input step $step is not above zero"
+    }
+    if {$start >= $stop} {
+        error "$path: input start $start is not below the input stop $stop"
+    }
+    set steps [expr {($stop - $start) / $step}]
+    if {$steps < 1.0 - 1e-9} {
+        error "$path: input step $step is larger than the input span from $start to $stop"
+    }
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "$path: input step $step does not divide the input span from $start to $stop into whole steps"
+    }
+}
+
+# Transient window, rounds, gap and tail
+proc ::sovita::kit::checkTransient {path kit} {
+    lassign [lmap key {window rounds gap tail} {dict get $kit transient $key}] window rounds gap tail
+    foreach key {window gap tail} {
+        if {[set $key] <= 0} {
+            error "$path: transient $key [set $key] is not above zero"
+        }
+    }
+    if {![isCount $rounds]} {
+        error "$path: transient rounds $rounds is no whole number of at least 1"
+    }
+    if {$gap < $window} {
+        error "$path: transient gap $gap is shorter than the window $window, so the paired transient's\
+            rising edge can't settle before its falling edge starts"
+    }
+    if {$tail < $window} {
+        error "$path: transient tail $tail is shorter than the window $window, so the paired transient's\
+            falling edge can't settle before the run ends"
     }
 }
 

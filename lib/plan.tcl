@@ -116,7 +116,31 @@ proc ::sovita::plan::corners {{path {}}} {
             error "$path: corner $name has vddio [format %g [dict get $corner vddio]] V, which is not on the 10 mV lattice of the tables"
         }
     }
+    sweepReaches $path $found
     return $found
+}
+
+# The supply-referenced tables take the sweep at VDDIO - v for every grid voltage v, so the
+# kit's sweep must reach those points at every corner of a table
+proc ::sovita::plan::sweepReaches {path table} {
+    variable sweepStart
+    variable sweepStop
+    variable gridLow
+    variable gridHigh
+    set description [::sovita::kit::path [::sovita::kit::get name]]
+    dict for {name corner} $table {
+        set vddio [dict get $corner vddio]
+        set lowest [expr {$vddio - $gridHigh}]
+        if {$sweepStart > $lowest + 1e-9} {
+            error "$description: sweep start $sweepStart lies above [format %.2f $lowest] V, VDDIO - grid high at\
+                corner $name (VDDIO $vddio V) of $path, so the sweep misses rows that the tables take about VDDIO"
+        }
+        set highest [expr {$vddio - $gridLow}]
+        if {$sweepStop < $highest - 1e-9} {
+            error "$description: sweep stop $sweepStop lies below [format %.2f $highest] V, VDDIO - grid low at\
+                corner $name (VDDIO $vddio V) of $path, so the sweep misses rows that the tables take about VDDIO"
+        }
+    }
 }
 
 # Least and greatest VDDIO, VDD and temperature of a corner table

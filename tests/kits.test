@@ -306,6 +306,226 @@ test kit-pad-window-bad {a pad's transient without rounds, or with a window that
     }
 } -result {{ pad sky130_fd_io__top_gpiov2_strong_slow has a transient without rounds} { pad sky130_fd_io__top_gpiov2_strong_slow transient window is no positive number ('long')}}
 
+# Ranges of the description's numbers, its view and its diode copy
+proc parseVariant {name from to} {
+    progress "$name: '[string trim $from]' becomes '[string trim $to]'"
+    return [::sovita::kit::parse [variant $name $from $to]]
+}
+
+# Run a script with sg13g2_io read from a scratch home that holds one variant of it
+proc sgVariant {from to script} {
+    progress "sg13g2_io from a scratch home: '[string trim $from]' becomes '[string trim $to]'"
+    set text [string map [list $from $to] $::described]
+    if {$text eq $::described} {
+        error "the sg13g2 variant changes nothing"
+    }
+    set saved [list $::sovita::kit::home $::sovita::kit::loaded]
+    set ::sovita::kit::home [file join $::folder sg]
+    set ::sovita::kit::loaded [dict remove $::sovita::kit::loaded sg13g2_io]
+    writeFile [file join $::folder sg kits sg13g2_io.tcl] $text
+    try {
+        ::sovita::kit::use sg13g2_io
+        uplevel 1 $script
+    } finally {
+        lassign $saved ::sovita::kit::home ::sovita::kit::loaded
+        ::sovita::kit::use sg13g2_io
+    }
+}
+
+test kit-sweep-step-taken {a sweep step of 10 mV is taken however it is written} -body {
+    lmap step {0.010 10e-3 0.0100000000001} {
+        dict get [parseVariant steptaken "step 0.01\}" "step $step\}"] sweep step
+    }
+} -result {0.010 10e-3 0.0100000000001}
+
+test kit-sweep-step-15mv {a sweep step of 15 mV, off the tables' lattice, is refused} -body {
+    parseVariant step15 "step 0.01\}" "step 0.015\}"
+} -returnCodes error -match glob -result {*/step15.tcl: sweep step 0.015 is not 0.01 V, the 10 mV lattice on which the tables' grid lies}
+
+test kit-sweep-step-near {a sweep step 2 nV off 10 mV is refused} -body {
+    parseVariant stepnear "step 0.01\}" "step 0.010000002\}"
+} -returnCodes error -match glob -result {*/stepnear.tcl: sweep step 0.010000002 is not 0.01 V, the 10 mV lattice on which the tables' grid lies}
+
+test kit-sweep-step-zero {a sweep step of zero is refused} -body {
+    parseVariant stepzero "step 0.01\}" "step 0\}"
+} -returnCodes error -match glob -result {*/stepzero.tcl: sweep step 0 is not above zero}
+
+test kit-sweep-step-negative {a negative sweep step is refused} -body {
+    parseVariant stepnegative "step 0.01\}" "step -0.01\}"
+} -returnCodes error -match glob -result {*/stepnegative.tcl: sweep step -0.01 is not above zero}
+
+test kit-sweep-swapped {a sweep that starts above its stop is refused} -body {
+    parseVariant sweepswapped "sweep \{start -4.2 stop 7.2" "sweep \{start 7.2 stop -4.2"
+} -returnCodes error -match glob -result {*/sweepswapped.tcl: sweep start 7.2 is not below the sweep stop -4.2}
+
+test kit-sweep-off-lattice {a sweep start of -4.205 V, between two lattice points, is refused} -body {
+    parseVariant sweepoff "sweep \{start -4.2 " "sweep \{start -4.205 "
+} -returnCodes error -match glob -result {*/sweepoff.tcl: sweep start -4.205 is off the 10 mV lattice on which the tables' grid lies}
+
+test kit-grid-swapped {a grid whose low lies above its high is refused} -body {
+    parseVariant gridswapped "grid \{low -3.6 high 7.2\}" "grid \{low 7.2 high -3.6\}"
+} -returnCodes error -match glob -result {*/gridswapped.tcl: grid low 7.2 is not below the grid high -3.6}
+
+test kit-grid-taken {a grid high of 7.2 V or 7.19 V and a grid low at the sweep start are taken} -body {
+    list [dict get [parseVariant gridtaken "high 7.2\}" "high 7.20\}"] grid high] \
+        [dict get [parseVariant gridtaken "high 7.2\}" "high 7.19\}"] grid high] \
+        [dict get [parseVariant gridtaken "low -3.6 " "low -4.2 "] grid low]
+} -result {7.20 7.19 -4.2}
+
+test kit-grid-past-sweep {a grid high of 7.25 V, past the sweep stop, is refused} -body {
+    parseVariant gridpast "high 7.2\}" "high 7.25\}"
+} -returnCodes error -match glob -result {*/gridpast.tcl: grid high 7.25 lies outside the sweep from -4.2 to 7.2}
+
+test kit-grid-off-lattice {a grid high of 7.195 V, between two lattice points, is refused} -body {
+    parseVariant gridoff "high 7.2\}" "high 7.195\}"
+} -returnCodes error -match glob -result {*/gridoff.tcl: grid high 7.195 is off the 10 mV lattice on which the tables' grid lies}
+
+test kit-grid-above-sweep {a grid high of 7.21 V, past the sweep stop, is refused} -body {
+    parseVariant gridabove "high 7.2\}" "high 7.21\}"
+} -returnCodes error -match glob -result {*/gridabove.tcl: grid high 7.21 lies outside the sweep from -4.2 to 7.2}
+
+test kit-grid-below-sweep {a grid low of -4.21 V, below the sweep start, is refused} -body {
+    parseVariant gridbelow "low -3.6 " "low -4.21 "
+} -returnCodes error -match glob -result {*/gridbelow.tcl: grid low -4.21 lies outside the sweep from -4.2 to 7.2}
+
+test kit-sweep-reach-taken {a sweep start of -4.2 V reaches VDDIO - grid high at the min column's 3.0 V} -body {
+    sgVariant "sweep \{start -4.2 " "sweep \{start -4.20 " {
+        set found [list $::sovita::plan::sweepStart [dict get [::sovita::plan::column min] vddio]]
+    }
+    set found
+} -result {-4.20 3.0}
+
+test kit-sweep-reach-start {a sweep start of -4.19 V misses VDDIO - grid high at the min column} -body {
+    sgVariant "sweep \{start -4.2 " "sweep \{start -4.19 " {
+        ::sovita::plan::column typ
+    }
+} -returnCodes error -match glob -result {*/sg/kits/sg13g2_io.tcl: sweep start -4.19 lies above -4.20 V, VDDIO - grid high at corner min (VDDIO 3.0 V) of */signoff/sg13g2_io.limits.toml, so the sweep misses rows that the tables take about VDDIO}
+
+test kit-sweep-reach-stop {a grid low of -3.61 V puts VDDIO - grid low at the max column past the sweep stop} -body {
+    sgVariant "low -3.6 " "low -3.61 " {
+        ::sovita::plan::column max
+    }
+} -returnCodes error -match glob -result {*/sg/kits/sg13g2_io.tcl: sweep stop 7.2 lies below 7.21 V, VDDIO - grid low at corner max (VDDIO 3.6 V) of */signoff/sg13g2_io.limits.toml, so the sweep misses rows that the tables take about VDDIO}
+
+test kit-sweep-reach-command {sovita ibis refuses a sweep start of -4.0 V before any run} -body {
+    set project [file join $folder project]
+    file delete -force $project
+    file mkdir $project
+    foreach name {bin lib kits signoff decks} {
+        file copy [file join $::home $name] $project
+    }
+    writeFile [file join $project kits sg13g2_io.tcl] [string map {"sweep \{start -4.2 " "sweep \{start -4.0 "} $::described]
+    set build [file join $folder reachbuild]
+    file delete -force $build
+    progress "sovita ibis of a copy whose sg13g2_io sweep starts at -4.0 V"
+    set code [catch {exec tclsh [file join $project bin sovita] ibis -kit sg13g2_io -pads sg13g2_IOPadOut4mA -build $build 2>@1} output]
+    progress [lindex [split $output \n] 0]
+    list $code [string match "*sg13g2_io.tcl: sweep start -4.0 lies above -4.20 V, VDDIO - grid high at corner min (VDDIO 3.0 V)*" $output] \
+        [file exists [file join $build cache]] [file exists [file join $build sovita.lock]]
+} -result {1 1 0 0}
+
+test kit-input-taken {an input step of the whole input span is taken} -body {
+    dict get [parseVariant inputtaken "step 0.00025\}" "step 0.4\}"] input
+} -result {start 0.4 stop 0.8 step 0.4}
+
+test kit-input-step-zero {an input step of zero is refused} -body {
+    parseVariant inputzero "step 0.00025\}" "step 0\}"
+} -returnCodes error -match glob -result {*/inputzero.tcl: input step 0 is not above zero}
+
+test kit-input-swapped {an input sweep that starts above its stop is refused} -body {
+    parseVariant inputswapped "input \{start 0.4 stop 0.8" "input \{start 0.8 stop 0.4"
+} -returnCodes error -match glob -result {*/inputswapped.tcl: input start 0.8 is not below the input stop 0.4}
+
+test kit-input-step-wide {an input step larger than the input span is refused} -body {
+    parseVariant inputwide "step 0.00025\}" "step 0.41\}"
+} -returnCodes error -match glob -result {*/inputwide.tcl: input step 0.41 is larger than the input span from 0.4 to 0.8}
+
+test kit-input-step-split {an input step that leaves a part step at the stop is refused} -body {
+    parseVariant inputsplit "step 0.00025\}" "step 0.0003\}"
+} -returnCodes error -match glob -result {*/inputsplit.tcl: input step 0.0003 does not divide the input span from 0.4 to 0.8 into whole steps}
+
+test kit-window-negative {a negative transient window is refused} -body {
+    parseVariant windownegative "window 10e-9 rounds" "window -10e-9 rounds"
+} -returnCodes error -match glob -result {*/windownegative.tcl: transient window -10e-9 is not above zero}
+
+test kit-rounds-taken {a single round of the stall rule is taken} -body {
+    dict get [parseVariant roundstaken "rounds 6 gap" "rounds 1 gap"] transient rounds
+} -result 1
+
+test kit-rounds-zero {zero rounds of the stall rule are refused} -body {
+    parseVariant roundszero "rounds 6 gap" "rounds 0 gap"
+} -returnCodes error -match glob -result {*/roundszero.tcl: transient rounds 0 is no whole number of at least 1}
+
+test kit-rounds-fraction {a fraction of a round is refused} -body {
+    parseVariant roundsfraction "rounds 6 gap" "rounds 1.5 gap"
+} -returnCodes error -match glob -result {*/roundsfraction.tcl: transient rounds 1.5 is no whole number of at least 1}
+
+test kit-gap-taken {a gap and a tail each equal to the window are taken} -body {
+    dict get [parseVariant gaptaken "tail 10.1e-9\}" "tail 10e-9\}"] transient
+} -result {window 10e-9 rounds 6 gap 10e-9 tail 10e-9}
+
+test kit-gap-short {a gap shorter than the window is refused} -body {
+    parseVariant gapshort "gap 10e-9" "gap 9.9e-9"
+} -returnCodes error -match glob -result {*/gapshort.tcl: transient gap 9.9e-9 is shorter than the window 10e-9, so the paired transient's rising edge can't settle before its falling edge starts}
+
+test kit-tail-short {a tail shorter than the window is refused} -body {
+    parseVariant tailshort "tail 10.1e-9" "tail 9.9e-9"
+} -returnCodes error -match glob -result {*/tailshort.tcl: transient tail 9.9e-9 is shorter than the window 10e-9, so the paired transient's falling edge can't settle before the run ends}
+
+test kit-gap-zero {a gap of zero is refused} -body {
+    parseVariant gapzero "gap 10e-9" "gap 0"
+} -returnCodes error -match glob -result {*/gapzero.tcl: transient gap 0 is not above zero}
+
+test kit-pad-rounds {a pad's own transient with zero or a fraction of rounds, or a negative window, is refused} -body {
+    lmap to {
+        "transient \{window 500e-9 rounds 0\}"
+        "transient \{window 500e-9 rounds 1.5\}"
+        "transient \{window -500e-9 rounds 120\}"
+    } {
+        catch {skyVariant "transient \{window 500e-9 rounds 120\}" $to {}} message
+        progress $message
+        lindex [split $message :] end
+    }
+} -result {{ pad sky130_fd_io__top_gpiov2_strong_slow transient rounds 0 is no whole number of at least 1} { pad sky130_fd_io__top_gpiov2_strong_slow transient rounds 1.5 is no whole number of at least 1} { pad sky130_fd_io__top_gpiov2_strong_slow transient window is no positive number ('-500e-9')}}
+
+test kit-rated-zero {a rated drive of zero is refused} -body {
+    parseVariant ratedzero "kind output rated 4e-3" "kind output rated 0"
+} -returnCodes error -match glob -result {*/ratedzero.tcl: pad sg13g2_IOPadOut4mA has rated drive 0, which is not above zero}
+
+test kit-view-missing {a description without its Liberty view is refused} -body {
+    regexp {\nview \{.*?\n\}\n} $::described block
+    parseVariant noview $block "\n"
+} -returnCodes error -match glob -result {*/noview.tcl has no view}
+
+test kit-view-pattern {a view without its name pattern is refused} -body {
+    parseVariant nopattern "    pattern \{sg13g2_io_\{speed\}_\{vdd\}V_\{vddio\}V_\{temp\}C.lib\}\n" ""
+} -returnCodes error -match glob -result {*/nopattern.tcl: view has no pattern}
+
+test kit-diodes-missing {a description without its diodes entry is refused} -body {
+    parseVariant nodiodes "diodes \{file libs.tech/ngspice/models/diodes.lib models \{dantenna dpantenna\}\}" ""
+} -returnCodes error -match glob -result {*/nodiodes.tcl has no diodes}
+
+test kit-diodes-models {a diode copy without its model names is refused} -body {
+    parseVariant diodemodels " models \{dantenna dpantenna\}\}" "\}"
+} -returnCodes error -match glob -result {*/diodemodels.tcl: diodes has no models}
+
+test kit-diodes-word {a diodes entry that is neither none nor a dict is refused} -body {
+    parseVariant diodeword "diodes \{file libs.tech/ngspice/models/diodes.lib models \{dantenna dpantenna\}\}" "diodes nothing"
+} -returnCodes error -match glob -result {*/diodeword.tcl: diodes is neither none nor a dict of file and models ('nothing')}
+
+test kit-diodes-none {sky130_fd_io writes diodes none, reads, and has no diode copy, while sg13g2_io keeps its copy} -body {
+    set written [regexp -line {^diodes none$} $::skyDescribed]
+    set kit [::sovita::kit::parse [file join $::home kits sky130_fd_io.tcl]]
+    ::sovita::kit::use sky130_fd_io
+    try {
+        set sky [::sovita::kit::has diodes]
+    } finally {
+        ::sovita::kit::use sg13g2_io
+    }
+    progress "sky130_fd_io: diodes none written $written, diode copy $sky; sg13g2_io: diode copy [::sovita::kit::has diodes]"
+    list $written [dict exists $kit diodes] $sky [::sovita::kit::has diodes]
+} -result {1 0 0 1}
+
 # Combined library against the older one, which the flow loads for sky130_fd_io
 proc libraryDeck {library devices prints} {
     return "* 5 V devices of the gpiov2 under libs.tech/$library\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/$library/sky130.lib.spice tt\n.temp 25\nVd d 0 3.3\nVg g 0 3.3\nVdp dp 0 0\nVs s 0 3.3\n$devices\n.control\nset num_threads=1\nop\nprint $prints\nquit 0\n.endc\n.end\n"

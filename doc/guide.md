@@ -242,9 +242,19 @@ Everything that belongs to a kit is read from its description, `kits/<kit>.tcl`,
 | `pads` | each model: its subcircuit, kind (output, 3-state or io), rated drive, the deck net on each port in the netlist's order, and a transient window and rounds of its own where the kit's are too short |
 | `sweep`, `grid`, `input`, `transient` | the DC sweep, the grid's ends, the fine input sweep, the window after each edge and the stall rule's rounds |
 | `view` | the name of the kit's shipped Liberty view at a corner |
-| `predriver`, `diodes`, `sweeps` | the predriver that the driver-off variant of an output pad leaves out, the diodes whose transit time is set to zero, and the control lines that every DC deck runs ahead of its sweeps |
+| `predriver`, `diodes`, `sweeps` | the predriver that the driver-off variant of an output pad leaves out, the diodes whose transit time is set to zero (`none` for a kit whose decks load its models unchanged), and the control lines that every DC deck runs ahead of its sweeps |
 
-A port on a net whose name begins with `~` gets a net of that instance alone, so that the two copies of a pad in the paired transient never share an output or an analog pin. The description is checked before the first run: a missing key, a process without library lines, a value that is no number, a pad of unknown kind, or an I/O pad with no port on `p2c` stops the call with the file and the key. The decks of sg13g2_io read from its description are those of the flow before it (`kits.test` kit-decks-unchanged holds their digest).
+A port on a net whose name begins with `~` gets a net of that instance alone, so that the two copies of a pad in the paired transient never share an output or an analog pin. The description is checked before the first run: a missing key (`view` and `diodes` included), a process without library lines, a value that is no number, a pad of unknown kind, or an I/O pad with no port on `p2c` stops the call with the file and the key. Each number must also lie in its range, and the message names the file, the key and the value:
+
+| key | rule |
+|---|---|
+| `sweep` | step exactly 10 mV, the lattice of the tables' grid; start and stop on that lattice, start below stop |
+| `grid` | low and high on the lattice, low below high, both within the sweep |
+| `sweep` and the corner table | at every corner the sweep reaches VDDIO less the grid's high end and VDDIO less its low end, the pad voltages of the [Pullup] and [POWER Clamp] rows |
+| `input` | step above zero and dividing the span from start to stop into whole steps |
+| `transient` | window, gap and tail above zero, gap and tail at least the window, rounds a whole number of at least 1, and the same for a pad's own window and rounds |
+| `rated` | above zero, or `none` |
+ The decks of sg13g2_io read from its description are those of the flow before it (`kits.test` kit-decks-unchanged holds their digest).
 
 ### sky130_fd_io
 
