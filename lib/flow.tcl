@@ -537,9 +537,6 @@ proc ::sovita::flow::versions {} {
 # Kit's shipped Liberty view at a corner, or "" where the kit ships none there. A value
 # that the view's name rounds (VDDIO named to 0.1 V, say) names no view.
 proc ::sovita::flow::libertyView {corner {folder {}}} {
-    if {![::sovita::kit::has view]} {
-        return ""
-    }
     set view [::sovita::kit::get view]
     set speeds [dict get $view speed]
     if {![dict exists $speeds [dict get $corner process]]} {
