@@ -328,7 +328,7 @@ You must set `PDK`, because this machine sets `PDK=sky130A` by default, and with
 
 `signoff` is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off. `make test` runs the tcltest suite (`tests/all.tcl`) and the bench tests, writes the file of the CI sample afresh in `build/ci`, and then runs `signoff run signoff/sg13g2_io.toml`. Everything that `make test` writes goes into `build/ci`, `build/venv` and the sign-off's own `build/signoff`, and `tests/untouched.tcl` fails the target when any other file under `build` has changed, so your own file and trained surrogate are left as they were. The benches run in a Python environment under `build/venv`, made with `/usr/bin/python3` (3.13) from `benches/requirements.txt`, so the first run needs python3-venv and network access to the Python package registry.
 
-The tables and playback benches judge the file at the typ, min and max corners, and the unseen bench (`benches/unseen.py`) judges the surrogate at the five unseen corners of the limits file. Every bench prints a presence figure, `present`, for each expected pad at each corner: 1 when the file (or, for the unseen bench, `sovita predict`) gives the pad's model there and 0 when it does not, and its row requires 1, so a pad that drops out fails. The tables bench reads it through ecdtools and compares the state sums of its I-V tables with direct sweeps of the kit's pad. It also prints the worst load-line end point of each pad, in % of the table's swing, against the intersection of the state sums in its own code, and its row `tables_endpoint` holds it to 2%. Where a sum meets the load line more than once, the crossing farthest from the end point is judged. The playback bench plays Sovita's behavioural model and pybis2spice's model of each pad against the kit's transistor pad into 50 ohm to ground, 50 ohm to VDDIO and 10 pF, both edges, and its rows hold the largest difference to 5% of the transistor pad's swing. The repairs that pybis2spice's model needs to run in ngspice 45 are printed in the bench's log and listed in `reports/playback.md`. When the file's [Pin] rows carry R_pin, L_pin and C_pin, the playback bench runs a package set as well: the kit's transistor pad behind each pin's own network against Sovita's model of the pin and pybis2spice's model, measured at the pin into the same loads and edges, with the rows `playback_pin_sovita` and `playback_pin_pybis` (5% of swing) and `playback_pin_holds_pad`. pybis2spice 1.3.0rc13 plays every pin with the component's [Package] at the column's index, never with the pin's own values, so the bench sets its package to the pin's values, and for the die sets to zero, as listed repairs printed on every run. The model of a 4 mA pad behind the larger packages of the release pin list fails `playback_pin_sovita` into 50 ohm at typ and max (pin 7, sg13g2_IOPadInOut4mA behind 6.5 nH), because its die voltage then leaves the levels at which the two fixtures held it, so the sign-off of `make release` fails on that row. The CI pin list puts its 4 mA pad behind 2.2 nH only. The unseen bench calls `sovita predict` for every expected pad at each unseen corner, compares the predicted state sums with direct sweeps of the kit's pad at every pad voltage where all four predicted tables hold a row (-3.6 V to VDDIO + 3.6 V), and the V-t tables with direct transients, and prints a histogram of the errors of that corner. `make test` trains the surrogate for the sample pads in `build/ci` and runs `tests/trained.tcl` before `signoff run`. The benches judge the folder that the `build` entry of `[vars]` names, `build/ci` unless you give another with `-D build=...`.
+The tables and playback benches judge the file at the typ, min and max corners, and the unseen bench (`benches/unseen.py`) judges the surrogate at the five unseen corners of the limits file. Every bench prints a presence figure, `present`, for each expected pad at each corner: 1 when the file (or, for the unseen bench, `sovita predict`) gives the pad's model there and 0 when it does not, and its row requires 1, so a pad that drops out fails. The tables bench reads it through ecdtools and compares the state sums of its I-V tables with direct sweeps of the kit's pad. It also prints the worst load-line end point of each pad, in % of the table's swing, against the intersection of the state sums in its own code, and its row `tables_endpoint` holds it to 2%. Where a sum meets the load line more than once, the crossing farthest from the end point is judged. The playback bench plays Sovita's behavioural model and pybis2spice's model of each pad against the kit's transistor pad into 50 ohm to ground, 50 ohm to VDDIO and 10 pF, both edges, and its rows hold the largest difference to 5% of the transistor pad's swing. The repairs that pybis2spice's model needs to run in ngspice 45 are printed in the bench's log and listed in `reports/playback.md`. When the file's [Pin] rows carry R_pin, L_pin and C_pin, the playback bench runs a package set as well: the kit's transistor pad behind each pin's own network against Sovita's model of the pin and pybis2spice's model, measured at the pin into the same loads and edges, with the rows `playback_pin_sovita` and `playback_pin_pybis` (5% of swing) and `playback_pin_holds_pad`. pybis2spice 1.3.0rc13 plays every pin with the component's [Package] at the column's index, never with the pin's own values, so the bench sets its package to the pin's values, and for the die sets to zero, as listed repairs printed on every run. The model of a 4 mA pad behind the larger packages of the release pin list fails `playback_pin_sovita` and `playback_pin_pybis` into 50 ohm at typ and max (pin 7, sg13g2_IOPadInOut4mA behind 6.5 nH), because its die voltage then leaves the levels at which the two fixtures held it, so the sign-off of `make release` fails on those rows (`signoff/pending`, `sovita:release/package-pin7`). The CI pin list puts its 4 mA pad behind 2.2 nH only. The unseen bench calls `sovita predict` for every expected pad at each unseen corner, compares the predicted state sums with direct sweeps of the kit's pad at every pad voltage where all four predicted tables hold a row (-3.6 V to VDDIO + 3.6 V), and the V-t tables with direct transients, and prints a histogram of the errors of that corner. `make test` trains the surrogate for the sample pads in `build/ci` and runs `tests/trained.tcl` before `signoff run`. The benches judge the folder that the `build` entry of `[vars]` names, `build/ci` unless you give another with `-D build=...`.
 
 Six planted faults, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, must each turn a passing item into a failing one. `signoff run` applies each to a copy of the project, writes the typ, min and max columns of the sample pads there with `sovita ibis` (no surrogate), and runs the tables row alone. The faults are the pullup and pulldown exchanged in the writer, the clamps left unsubtracted in the extraction, currents written in mA, the output NMOS of `sg13g2_Clamp_N*N*D` at twice its length in the netlist copy, and [Pullup] written against the pad voltage in the writer and read back the same way by `lib/ibis.tcl`. The sixth makes each table monotonic on its own, and its own test, `tests/clamp_region.tcl`, fails on the HIGH sum of `tests/cases/pullup_in_clamp_region`, where the pullup falls inside the power clamp's region. The cache key leaves out the path of the build folder, so the copy finds the runs of the CI build and only the netlist fault runs ngspice again.
 
