@@ -325,16 +325,8 @@ proc ::sovita::behave::command {args} {
 
     # Refuse an -out that names the -ibis file, also through a link or another spelling
     set out $options(-out)
-    if {$out ne ""} {
-        set same [expr {[file normalize $out] eq [file normalize $options(-ibis)]}]
-        if {!$same && [file exists $out] && [file exists $options(-ibis)]} {
-            file stat $out one
-            file stat $options(-ibis) two
-            set same [expr {$one(dev) == $two(dev) && $one(ino) == $two(ino)}]
-        }
-        if {$same} {
-            error "$out is the -ibis file $options(-ibis), which the subcircuit would replace; give another -out"
-        }
+    if {$out ne "" && [::sovita::spice::sameFile $out $options(-ibis)]} {
+        error "$out is the -ibis file $options(-ibis), which the subcircuit would replace; give another -out"
     }
 
     # Without -out the subcircuit goes to standard output, never over the flow's own models

@@ -149,7 +149,7 @@ proc ::sovita::flow::options {arguments} {
     # Refuse to write over an input or over a file that sovita did not write
     foreach {option input} [list -pins $options(-pins) -corners $options(-corners)] {
         foreach output [list $out $report] {
-            if {$input ne "" && [sameFile $input $output]} {
+            if {$input ne "" && [::sovita::spice::sameFile $input $output]} {
                 error "$output is the $option file $input, which the call would replace; give another -out"
             }
         }
@@ -161,19 +161,6 @@ proc ::sovita::flow::options {arguments} {
     }
     return [dict create pads $options(-pads) columns $options(-columns) workers $options(-jobs) \
         launch $options(-launch) build $build out $out report $report behave $behave pinList $pinList]
-}
-
-# Whether two paths name one file, also through a link or another spelling of the path
-proc ::sovita::flow::sameFile {first second} {
-    if {[file normalize $first] eq [file normalize $second]} {
-        return 1
-    }
-    if {![file exists $first] || ![file exists $second]} {
-        return 0
-    }
-    file stat $first one
-    file stat $second two
-    return [expr {$one(dev) == $two(dev) && $one(ino) == $two(ino)}]
 }
 
 # First line of a file, or "" where it can't be read

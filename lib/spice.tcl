@@ -105,6 +105,19 @@ proc ::sovita::spice::writeText {path text} {
     file rename -force $temporary $path
 }
 
+# Whether two paths name one file, also through a link or another spelling of the path
+proc ::sovita::spice::sameFile {first second} {
+    if {[file normalize $first] eq [file normalize $second]} {
+        return 1
+    }
+    if {![file exists $first] || ![file exists $second]} {
+        return 0
+    }
+    file stat $first one
+    file stat $second two
+    return [expr {$one(dev) == $two(dev) && $one(ino) == $two(ino)}]
+}
+
 # Model library lines of a corner
 proc ::sovita::spice::libraries {process} {
     return [::sovita::kit::libraries $process [dict get [kit] models]]
