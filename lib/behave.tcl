@@ -160,6 +160,11 @@ proc ::sovita::behave::name {pad column} {
     return ${pad}_$column
 }
 
+# Subcircuit files that writeAll writes for pads and columns
+proc ::sovita::behave::files {pads columns} {
+    return [concat {*}[lmap pad $pads {lmap column $columns {string cat [name $pad $column] .sp}}]]
+}
+
 # ngspice subcircuit of one pad and column of a read IBIS file
 proc ::sovita::behave::subckt {models pad column source} {
     variable drivers
@@ -362,7 +367,7 @@ proc ::sovita::behave::writeAll {ibis pads columns folder} {
                 lappend texts $column [dict get [subckt $models $pad $column $ibis] text]
             }
             foreach {column text} $texts {
-                ::sovita::spice::writeText [file join $folder [name $pad $column].sp] $text
+                ::sovita::spice::writeText [file join $folder [files $pad $column]] $text
             }
             lappend written $pad
         } on error {message} {

@@ -236,12 +236,10 @@ proc ::sovita::flow::claim {build report behave pads columns} {
     if {[file exists $list] && [firstLine $list] ne [listHeader]} {
         error "$list is no list of sovita ibis, and the call would replace it with its list of subcircuits; move it or give another -out"
     }
-    foreach pad $pads {
-        foreach column $columns {
-            set path [file join $behave [::sovita::behave::name $pad $column].sp]
-            if {[file exists $path] && ![ownSubckt $path]} {
-                error "$path is no subcircuit written by sovita, and the call would replace it; move it or give another -out"
-            }
+    foreach name [::sovita::behave::files $pads $columns] {
+        set path [file join $behave $name]
+        if {[file exists $path] && ![ownSubckt $path]} {
+            error "$path is no subcircuit written by sovita, and the call would replace it; move it or give another -out"
         }
     }
 }
@@ -465,12 +463,11 @@ proc ::sovita::flow::Run {options} {
     set cpu [cpuSeconds]
     claim $build $report $behave $written $columns
     set earlier [listed $behave]
-    set names [concat {*}[lmap pad $written {lmap column $columns {string cat [::sovita::behave::name $pad $column] .sp}}]]
-    writeList $behave [lsort -unique [concat $earlier $names]]
+    writeList $behave [lsort -unique [concat $earlier [::sovita::behave::files $written $columns]]]
     lassign [::sovita::behave::writeAll $out $written $columns $behave] modelled failed
 
     # Remove the listed subcircuits of an earlier call that this call did not write again
-    set names [concat {*}[lmap pad $modelled {lmap column $columns {string cat [::sovita::behave::name $pad $column] .sp}}]]
+    set names [::sovita::behave::files $modelled $columns]
     foreach name $earlier {
         set path [file join $behave $name]
         if {$name ni $names && [ownSubckt $path]} {
